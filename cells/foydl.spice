@@ -1,0 +1,69 @@
+* foydl MDLL clock core (release 0.1: control codes are ports until the logic lands)
+.subckt foydl ref_in clk_out_p clk_out_n clk50 early rst_n
++ band0 band1 band2 band3 nsel0 nsel1 icp0 icp1 icp2
++ trim0 trim1 trim2 trim3 trim4 trim5
++ preset0 preset1 preset2 preset3 preset4 preset5 preset_en iso
++ inj_en pump_en standby vdd33 vdd vss
+
+* bias
+Xbias standby vbn vdd33 vdd vss bias
+
+* reference path
+Xrx ref_in ref_cmos vdd vss ref_rx
+Xdiv ref_cmos clk50 rst_n vdd vss div4
+Xc2c ref_cmos ref_p ref_n vbn vdd33 vdd vss cmos2cml
+
+* ring: multiplexer and delay line
+* The delay line's outputs are crossed here, so fb is the multiplexer's B input and
+* tap2 is in phase with it: the ring edge that the reference replaces is a rising fb edge.
+Xmux ref_p ref_n fb_p fb_n sel_p sel_n ring_p ring_n vbn vdd33 vss mux
+Xdl ring_p ring_n fb_n fb_p tap2_n tap2_p itail band0 band1 band2 band3 vbn vdd33 vdd vss dline
+Xv2i vctrl itail vdd vbn vdd33 vdd vss vtoi
+
+* count and select
+Xcnt fb_p fb_n nsel0 nsel1 tc_p tc_n vbn vdd33 vdd vss counter
+Xsel tc_p tc_n tap2_p tap2_n ref_p ref_n inj_en sel_p sel_n vbn vdd33 vdd vss select_ff
+Xsmp ref_p ref_n fb_p fb_n early vbn vdd33 vdd vss sample_ff
+
+* detector inputs: two equal cells at the multiplexer inputs
+Xtie open_p open_n vbn vdd33 vss cml_tie
+Xinr ref_p ref_n open_p open_n ref_pfd vbn vdd33 vdd vss pfd_in
+Xinf fb_p fb_n sel_p sel_n fb_pfd vbn vdd33 vdd vss pfd_in
+
+* detector, pump and filter
+Xpfd ref_pfd fb_pfd pump_en up dn vdd vss pfd
+Xcp up dn icp0 icp1 icp2 trim0 trim1 trim2 trim3 trim4 trim5 pump_en pump vbn vdd vss cp
+Xflt vctrl pump preset0 preset1 preset2 preset3 preset4 preset5 preset_en iso vdd vss cfilt
+
+* output
+Xdrv fb_n fb_p clk_out_p clk_out_n vbn vdd33 vss driver
+
+* wire estimates
+Cw_ref_p ref_p vss 20f
+Cw_ref_n ref_n vss 20f
+Cw_fb_p fb_p vss 20f
+Cw_fb_n fb_n vss 20f
+Cw_tap2_p tap2_p vss 20f
+Cw_tap2_n tap2_n vss 20f
+Cw_ring_p ring_p vss 10f
+Cw_ring_n ring_n vss 10f
+Cw_sel_p sel_p vss 10f
+Cw_sel_n sel_n vss 10f
+Cw_tc_p tc_p vss 10f
+Cw_tc_n tc_n vss 10f
+Cw_open_p open_p vss 10f
+Cw_open_n open_n vss 10f
+Cw_clk_p clk_out_p vss 10f
+Cw_clk_n clk_out_n vss 10f
+Cw_ref_cmos ref_cmos vss 5f
+Cw_ref_pfd ref_pfd vss 5f
+Cw_fb_pfd fb_pfd vss 5f
+Cw_up up vss 5f
+Cw_dn dn vss 5f
+Cw_pump pump vss 5f
+Cw_vctrl vctrl vss 5f
+Cw_itail itail vss 5f
+Cw_early early vss 5f
+Cw_clk50 clk50 vss 5f
+Cw_vbn vbn vss 50f
+.ends foydl
