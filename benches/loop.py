@@ -27,9 +27,12 @@ CODES = {"band": int(os.environ.get("FOYDL_BAND", "7")),
 PRESET_LOW, PRESET_HIGH = 16, 48
 START_OFFSET_V = 0.015
 REF_LATE = 25e-12
-T_RELEASE, T_INJECT = 2.0e-9, 2.5e-9
+T_RELEASE, T_INJECT = 6.0e-9, 6.5e-9
+T_SETTLED = 5.0e-9
 SETTLE_CYCLES, MEASURE_CYCLES = 24, 8
 PARENTS = ["counter", "select_ff", "sample_ff", "pfd_in", "foydl"]
+STDCELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
+                        "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
 # bring-up only: parents named here come from their behavioural views
 BEHAVIOURAL = os.environ.get("FOYDL_BEHAVIOURAL", "").split()
 
@@ -120,14 +123,32 @@ def step(moment, rising=True):
     return f"pwl(0 {low} {moment:.6g} {low} {moment + 100e-12:.6g} {high})"
 
 
+def counter_clear():
+    """Bench pulls that clear the counter during power-up, since it has no reset."""
+    if "counter" in BEHAVIOURAL:
+        return "* behavioural counter: no clear"
+    lines = ["* The counter has neither reset nor self-correction, so the bench clears it",
+             "* during power-up: every latch's p output is pulled low for 2.5 ns."]
+    for stage in range(1, 9):
+        for latch in ("m", "q"):
+            lines.append(f"I{latch}{stage} xdut.xcnt.{latch}{stage}_p 0 pwl(0 0 2n 0 2.05n 0.6m 4.5n 0.6m 4.55n 0)")
+    return "\n".join(lines)
+
+
+def preset_volts(code):
+    """Nominal preset DAC output, used only to start the filter capacitor near it."""
+    return 0.35 + 0.45 * code / 63
+
+
 def common(header, cells, vdd33, preset):
     return {
-        "HEADER": header, "NETLIST": cells,
+        "HEADER": header, "NETLIST": cells, "STDCELLS": STDCELLS,
         "PARENTS": "\n".join(f".include {parent_file(name)}" for name in PARENTS),
         "BAND": CODES["band"], "ICP": CODES["icp"], "TRIM": CODES["trim"], "NSEL": CODES["nsel"],
         "PRESET": preset,
-        "IC": f"v(xdut.ring_p)={vdd33} v(xdut.ring_n)={vdd33 - 0.3:.4f}",
-        "VCE": "",
+        "IC": (f"v(xdut.ring_p)=0.2 v(xdut.vctrl)={preset_volts(preset):.4f} "
+               f"v(xdut.xflt.xc.1)={preset_volts(preset):.4f}"),
+        "VCE": "", "COUNTER_CLEAR": counter_clear(),
     }
 
 
@@ -157,19 +178,19 @@ def read(folder, waves, names, extra=()):
 def open_loop(header, cells, folder, vdd33, preset, name):
     """Ring period and vctrl with the preset held and injection off."""
     fields = common(header, cells, vdd33, preset)
-    stop = 6e-9
-    fields.update({"REF_SPEC": "pulse(0 {vdd} 1n 100p 100p 2.4n 5n)",
+    stop = T_SETTLED + 4e-9
+    fields.update({"REF_SPEC": f"pulse(0 {{vdd}} {T_SETTLED + 1e-9:.4g} 100p 100p 2.4n 5n)",
                    "PRESET_PWL": "dc {vdd}", "INJECT_PWL": step(None), "PUMP_PWL": step(None),
                    "TSTEP": "3p", "TSTOP": f"{stop:.4g}", "TMAX": "3p",
                    "WAVES": f"{name}.txt", "COLUMNS": columns(["fb", "ref"], ["v(xdut.vctrl)", "v(ref_src)"]),
                    "SAVES": columns(["fb", "ref"], ["v(xdut.vctrl)", "v(ref_src)"])})
     simulate(folder, name, deck(fields))
     time, table = read(folder, f"{name}.txt", ["fb", "ref"], ["v(xdut.vctrl)", "v(ref_src)"])
-    rises = [edge for edge in measure.crossings(time, differential(table, "fb"), 0.0) if edge > 3e-9]
+    rises = [edge for edge in measure.crossings(time, differential(table, "fb"), 0.0) if edge > T_SETTLED]
     if len(rises) < 4:
-        raise BenchError(f"{name}: the ring does not run ({len(rises)} edges after 3 ns)")
+        raise BenchError(f"{name}: the ring does not run ({len(rises)} edges after {T_SETTLED * 1e9:.0f} ns)")
     period = (rises[-1] - rises[0]) / (len(rises) - 1)
-    vctrl = [value for moment, value in zip(time, table["v(xdut.vctrl)"]) if moment > 3e-9]
+    vctrl = [value for moment, value in zip(time, table["v(xdut.vctrl)"]) if moment > T_SETTLED]
     source = measure.crossings(time, table["v(ref_src)"], 0.0 + 0.5 * float(os.environ.get("SIGNOFF_VDD", "1.2")))
     arrival = measure.crossings(time, differential(table, "ref"), 0.0)
     # the source's mid-swing point is 50 ps after its delay
@@ -221,9 +242,9 @@ def main():
     first = first_injection(header, cells, folder, vdd33, preset)
     arrival = first + REF_LATE
     source_delay = arrival - ref_delay - 50e-12
-    while source_delay - REF_PERIOD > 0.3e-9:
+    while source_delay - REF_PERIOD > T_SETTLED:
         source_delay -= REF_PERIOD
-    if source_delay < 0.3e-9:
+    if source_delay < T_SETTLED:
         raise BenchError(f"first injection at {first * 1e9:.3f} ns is too early to place the reference")
     pump_on = max(first - 0.5 * REF_PERIOD, T_RELEASE + 0.1e-9)
     print(f"first_injection_ns = {first * 1e9:.4f}")
@@ -258,7 +279,7 @@ def main():
     start = ref[-MEASURE_CYCLES - 1]
     rise_margin, fall_margin = measure.window_margins(ref, fb, sel_rises, sel_falls, start)
     power = measure.mean_power(time, [table["i(vdd)"], table["i(vdd33)"]],
-                               [float(os.environ.get("SIGNOFF_VDD", "1.2")), float(os.environ["SIGNOFF_VDD33"])],
+                               [float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDD33"])],
                                start, ref[-1])
     vce = [(float(value), path) for path, value in re.findall(r"^vce (\S+) (\S+)$", log, re.M)]
     if len(vce) != len(devices):

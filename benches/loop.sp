@@ -2,11 +2,13 @@ foydl closed loop at 3.2 GHz
 * The fields between at-signs are filled in by benches/loop.py for each run.
 .include @HEADER@
 .include @NETLIST@
+* kit cells that parent cells use by name; repeated definitions are ignored
+.include @STDCELLS@
 @PARENTS@
 
-* supplies
-Vdd vdd 0 {vdd}
-Vdd33 vdd33 0 {vdd33}
+* supplies: a cold power-up, because the whole deck has no DC solution in ngspice
+Vdd vdd 0 pwl(0 0 0.2n {vdd})
+Vdd33 vdd33 0 pwl(0 0 0.2n 0 0.7n {vdd33})
 
 * reference through 50 ohm with 100 ps edges
 Vref ref_src 0 @REF_SPEC@
@@ -71,6 +73,8 @@ Rpre pre_src preset_en 1k
 Rinj inj_src inj_en 1k
 Rpmp pmp_src pump_en 1k
 
+@COUNTER_CLEAR@
+
 Xdut ref_in clk_out_p clk_out_n clk50 early rst_n
 + band0 band1 band2 band3 nsel0 nsel1 icp0 icp1 icp2
 + trim0 trim1 trim2 trim3 trim4 trim5
@@ -90,7 +94,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-tran @TSTEP@ @TSTOP@ 0 @TMAX@
+tran @TSTEP@ @TSTOP@ 0 @TMAX@ uic
 wrdata @WAVES@ @COLUMNS@
 @VCE@
 quit

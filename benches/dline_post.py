@@ -1,0 +1,32 @@
+#!/usr/bin/env python3
+"""Band figures of the delay-line bench from the bands.csv that its deck writes."""
+
+import os
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "python"))
+from foydl import measure  # noqa: E402
+
+TARGET_GHZ = 3.2
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    bands = measure.read_bands(os.path.join(folder, "bands.csv"))
+    if len(bands) != 16:
+        raise measure.MeasureError(f"{len(bands)} bands in bands.csv, need 16")
+    figures = measure.band_figures(bands, TARGET_GHZ)
+    print(f"band_low_ghz = {figures['band_low_ghz']:.4f}")
+    print(f"band_high_ghz = {figures['band_high_ghz']:.4f}")
+    print(f"band_overlap_pct = {figures['band_overlap_pct']:.3f}")
+    print(f"lock_band = {figures['lock_band']}")
+    print(f"kt_ps_per_v = {abs(figures['kt_ps_per_v']):.2f}")
+    print(f"lock_vctrl_v = {figures['lock_vctrl_v']:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except measure.MeasureError as error:
+        print(f"dline post failed: {error}", file=sys.stderr)
+        sys.exit(1)

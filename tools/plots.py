@@ -1,0 +1,62 @@
+#!/usr/bin/env python3
+"""Datasheet plots from the last signoff sim runs: tuning curves and the lock transient.
+
+Reads build/signoff/foydl.sim.dline/spec/dline/CORNER/bands.csv and
+build/signoff/foydl.sim.loop/spec/loop/tt/loop.txt, and writes doc/plots/*.png.
+"""
+
+import os
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "python"))
+from foydl import measure  # noqa: E402
+
+RUNS = os.path.join(ROOT, "build", "signoff")
+PLOTS = os.path.join(ROOT, "doc", "plots")
+
+
+def tuning_curves():
+    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
+    found = False
+    for corner, style in (("tt", "-"), ("slow", "--"), ("fast", ":")):
+        path = os.path.join(RUNS, "foydl.sim.dline", "spec", "dline", corner, "bands.csv")
+        if not os.path.exists(path):
+            continue
+        found = True
+        for band, ends in sorted(measure.read_bands(path).items()):
+            volts = sorted(ends)
+            axes.plot(volts, [ends[v] for v in volts], style, color=f"C{band % 10}",
+                      label=corner if band == 0 else None)
+    if not found:
+        raise SystemExit("no dline run found; run make dline CORNER=tt (slow, fast) first")
+    axes.axhline(3.2, color="k", linewidth=0.5)
+    axes.set_xlabel("vctrl (V)")
+    axes.set_ylabel("ring frequency (GHz)")
+    axes.set_title("Delay-line bands at the vctrl window ends (schematic)")
+    axes.legend()
+    figure.tight_layout()
+    figure.savefig(os.path.join(PLOTS, "tuning_curves.png"))
+
+
+def lock_transient():
+    path = os.path.join(RUNS, "foydl.sim.loop", "spec", "loop", "tt", "loop.txt")
+    time, table = measure.read_wrdata(path, ["v(xdut.vctrl)"])
+    figure, axes = plt.subplots(figsize=(6, 3), dpi=100)
+    axes.plot([t * 1e9 for t in time[::20]], table["v(xdut.vctrl)"][::20])
+    axes.set_xlabel("time (ns)")
+    axes.set_ylabel("vctrl (V)")
+    axes.set_title("Lock transient at tt, 3.2 GHz (schematic)")
+    figure.tight_layout()
+    figure.savefig(os.path.join(PLOTS, "lock_transient.png"))
+
+
+if __name__ == "__main__":
+    os.makedirs(PLOTS, exist_ok=True)
+    tuning_curves()
+    lock_transient()

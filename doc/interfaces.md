@@ -52,6 +52,8 @@ cml_latch is transparent while ck_p is above ck_n. Its ck inputs are at follower
 
 | Net | Meaning |
 |---|---|
+| fb | the multiplexer's B input; the top cell crosses the delay line's outputs onto it, so a rising fb edge is the ring edge that the reference replaces |
+| tap2 | the delay line's stage-2 output, crossed like fb, so its edges lead the same fb edges by two stage delays |
 | itail | current that vtoi sources into the delay line's mirror diode; it rises with vctrl |
 | tc | one ring cycle high in every N, from the counter |
 | sel | high for the half-cycle window around the N-th ring edge; the multiplexer then passes A (the reference) |
