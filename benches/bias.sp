@@ -1,7 +1,7 @@
 bias: unit current, standby and wake
 .options method=trap
 
-* cold power-up as in the whole-deck runs: every node starts at 0 V (uic)
+* cold power-up as in the whole-deck runs, every node starting at 0 V (uic)
 vsupply vdd33 0 pwl(0 0 0.2n 0 0.7n {vdd33})
 vcore vdd 0 pwl(0 0 0.2n {vdd})
 
@@ -21,10 +21,14 @@ xtails tail_drain vbn 0 0 sg13_hv_nmos w=1490u l=1u ng=298
 tran 10p 600n 0 20p uic
 
 * operating point at the end of each active window
+* Currents are averaged because trap rings on the source currents.
 meas tran unit_a avg i(vunit) from=550n to=600n
+meas tran active_supply avg i(vsupply) from=550n to=600n
+meas tran active_core avg i(vcore) from=550n to=600n
 meas tran vbn_v find v(vbn) at=600n
 meas tran cold_v find v(vbn) at=99n
 let unit_current_ua = -unit_a*1e6
+let supply_current_ua = -(active_supply+active_core)*1e6
 
 * standby
 meas tran standby_vbn find v(vbn) at=290n
@@ -32,7 +36,7 @@ meas tran standby_supply avg i(vsupply) from=200n to=290n
 meas tran standby_core avg i(vcore) from=200n to=290n
 let standby_current_ua = -(standby_supply+standby_core)*1e6
 
-* wake: the last time vbn leaves the 1 % band before it stays inside
+* wake: the last time vbn crosses the edge of its 1 % band
 let cold_error = abs(v(vbn)-cold_v)/cold_v
 let release_error = abs(v(vbn)-vbn_v)/vbn_v
 let cold_settled = -1
@@ -50,11 +54,12 @@ end
 
 echo "unit_current_ua = $&unit_current_ua"
 echo "vbn_v = $&vbn_v"
+echo "supply_current_ua = $&supply_current_ua"
 echo "standby_vbn_v = $&standby_vbn"
 echo "standby_current_ua = $&standby_current_ua"
 echo "settle_ns = $&wake_standby_ns"
 echo "wake_ns = $&wake_ns"
 echo "wake_standby_ns = $&wake_standby_ns"
-wrdata bias_wave.txt v(vbn) v(xbias.vref) v(xbias.x) v(xbias.pg) v(xbias.start) v(xbias.boost) v(xbias.kg)
+wrdata bias_wave.txt v(vbn) v(xbias.vref) v(xbias.x) v(xbias.pg) v(xbias.start) v(xbias.low) v(xbias.kg)
 .endc
 .end

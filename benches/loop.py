@@ -20,16 +20,22 @@ from foydl import measure, netlist  # noqa: E402
 RATIO = 16
 REF_PERIOD = 5e-9
 RING_PERIOD = REF_PERIOD / RATIO
-CODES = {"band": int(os.environ.get("FOYDL_BAND", "7")),
-         "icp": int(os.environ.get("FOYDL_ICP", "2")),
-         "trim": int(os.environ.get("FOYDL_TRIM", "32")),
-         "nsel": 2}
+# Preset codes at each corner until the logic chooses them: the band that holds
+# 3.2 GHz inside its vctrl window (dline bench), icp for a loop gain near 0.25,
+# and the trim that cancels the untrimmed offset (2.8 ps a code; at tt the loop
+# with transistor detector and counter settled at +26 ps with code 7, so code 0
+# is used; at slow the detector bench's offset exceeds the trim's range).
+PRESETS = {"tt": {"band": 4, "icp": 3, "trim": 0},
+           "slow": {"band": 0, "icp": 3, "trim": 63},
+           "fast": {"band": 8, "icp": 3, "trim": 7}}
+if "FOYDL_BEHAVIOURAL" in os.environ:
+    PRESETS = {corner: dict(codes, band=3) for corner, codes in PRESETS.items()}
 PRESET_LOW, PRESET_HIGH = 16, 48
 START_OFFSET_V = 0.015
 REF_LATE = 25e-12
-T_RELEASE, T_INJECT = 6.0e-9, 6.5e-9
-T_SETTLED = 5.0e-9
-SETTLE_CYCLES, MEASURE_CYCLES = 24, 8
+T_SETTLED = 12.0e-9
+T_RELEASE, T_INJECT = 13.0e-9, 13.5e-9
+SETTLE_CYCLES, MEASURE_CYCLES = 20, 8
 PARENTS = ["counter", "select_ff", "sample_ff", "pfd_in", "foydl"]
 STDCELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                         "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
@@ -51,9 +57,12 @@ def environment():
         header, cells, folder = (os.environ[name] for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
     except KeyError as error:
         raise BenchError(f"{error.args[0]} is not set; run this bench through signoff") from error
-    vdd33 = float(os.environ.get("SIGNOFF_VDD33", "nan"))
-    if vdd33 != vdd33:
-        raise BenchError("SIGNOFF_VDD33 is not set")
+    for name in ("SIGNOFF_VDD", "SIGNOFF_VDD33", "SIGNOFF_CORNER"):
+        if name not in os.environ:
+            raise BenchError(f"{name} is not set")
+    if os.environ["SIGNOFF_CORNER"] not in PRESETS:
+        raise BenchError(f"no preset codes for corner {os.environ['SIGNOFF_CORNER']}")
+    vdd33 = float(os.environ["SIGNOFF_VDD33"])
     return header, cells, folder, vdd33
 
 
@@ -70,11 +79,16 @@ def hbt_nodes(cells):
     return [(path, nodes[0], nodes[2]) for path, nodes in found]
 
 
-def vce_lines(devices):
-    lines = []
+def vce_lines(devices, since):
+    """Largest Vce of each HBT after the power-up ramp has settled.
+
+    The cold start ramps both supplies in under a nanosecond, which no board
+    does, so its transient Vce is left out and the window is printed.
+    """
+    lines = [f"let settled = time ge {since:.6g}"]
     for path, collector, emitter in devices:
         emitter_term = "0" if emitter == "0" else f"v({emitter})"
-        lines.append(f"let vce = vecmax(v({collector}) - {emitter_term})")
+        lines.append(f"let vce = vecmax((v({collector}) - {emitter_term}) * settled)")
         lines.append(f"echo vce {path} $&vce")
     return "\n".join(lines)
 
@@ -128,10 +142,10 @@ def counter_clear():
     if "counter" in BEHAVIOURAL:
         return "* behavioural counter: no clear"
     lines = ["* The counter has neither reset nor self-correction, so the bench clears it",
-             "* during power-up: every latch's p output is pulled low for 2.5 ns."]
+             "* during power-up: every latch's p output is pulled low for 3 ns."]
     for stage in range(1, 9):
         for latch in ("m", "q"):
-            lines.append(f"I{latch}{stage} xdut.xcnt.{latch}{stage}_p 0 pwl(0 0 2n 0 2.05n 0.6m 4.5n 0.6m 4.55n 0)")
+            lines.append(f"I{latch}{stage} xdut.xcnt.{latch}{stage}_p 0 pwl(0 0 3n 0 3.05n 0.6m 6n 0.6m 6.05n 0)")
     return "\n".join(lines)
 
 
@@ -140,12 +154,26 @@ def preset_volts(code):
     return 0.35 + 0.45 * code / 63
 
 
+def preset_sources(first, second=None, switch=None):
+    """Preset code bits, holding one code or switching from one to another."""
+    lines = []
+    for bit in range(6):
+        low = "{vdd}" if first >> bit & 1 else "0"
+        if second is None:
+            lines.append(f"Vp{bit} p{bit} 0 dc {low}")
+        else:
+            high = "{vdd}" if second >> bit & 1 else "0"
+            lines.append(f"Vp{bit} p{bit} 0 pwl(0 {low} {switch:.6g} {low} {switch + 100e-12:.6g} {high})")
+    return "\n".join(lines)
+
+
 def common(header, cells, vdd33, preset):
+    codes = PRESETS[os.environ["SIGNOFF_CORNER"]]
     return {
         "HEADER": header, "NETLIST": cells, "STDCELLS": STDCELLS,
         "PARENTS": "\n".join(f".include {parent_file(name)}" for name in PARENTS),
-        "BAND": CODES["band"], "ICP": CODES["icp"], "TRIM": CODES["trim"], "NSEL": CODES["nsel"],
-        "PRESET": preset,
+        "BAND": codes["band"], "ICP": codes["icp"], "TRIM": codes["trim"], "NSEL": 2,
+        "PRESET_SOURCES": preset_sources(preset),
         "IC": (f"v(xdut.ring_p)=0.2 v(xdut.vctrl)={preset_volts(preset):.4f} "
                f"v(xdut.xflt.xc.1)={preset_volts(preset):.4f}"),
         "VCE": "", "COUNTER_CLEAR": counter_clear(),
@@ -175,27 +203,36 @@ def read(folder, waves, names, extra=()):
     return time, table
 
 
-def open_loop(header, cells, folder, vdd33, preset, name):
-    """Ring period and vctrl with the preset held and injection off."""
-    fields = common(header, cells, vdd33, preset)
-    stop = T_SETTLED + 4e-9
+def ring_period(time, table, start, stop, name):
+    rises = [edge for edge in measure.crossings(time, differential(table, "fb"), 0.0) if start < edge < stop]
+    if len(rises) < 4:
+        raise BenchError(f"{name}: the ring does not run ({len(rises)} edges from {start * 1e9:.1f} ns)")
+    vctrl = [value for moment, value in zip(time, table["v(xdut.vctrl)"]) if start < moment < stop]
+    return (rises[-1] - rises[0]) / (len(rises) - 1), sum(vctrl) / len(vctrl)
+
+
+def open_loop(header, cells, folder, vdd33):
+    """Ring period and vctrl at two preset codes, injection off, and the reference path's delay."""
+    switch = T_SETTLED + 4e-9
+    stop = switch + 8e-9
+    fields = common(header, cells, vdd33, PRESET_LOW)
+    saved = columns(["fb", "ref"], ["v(xdut.vctrl)", "v(ref_src)"])
     fields.update({"REF_SPEC": f"pulse(0 {{vdd}} {T_SETTLED + 1e-9:.4g} 100p 100p 2.4n 5n)",
+                   "PRESET_SOURCES": preset_sources(PRESET_LOW, PRESET_HIGH, switch),
                    "PRESET_PWL": "dc {vdd}", "INJECT_PWL": step(None), "PUMP_PWL": step(None),
                    "TSTEP": "3p", "TSTOP": f"{stop:.4g}", "TMAX": "3p",
-                   "WAVES": f"{name}.txt", "COLUMNS": columns(["fb", "ref"], ["v(xdut.vctrl)", "v(ref_src)"]),
-                   "SAVES": columns(["fb", "ref"], ["v(xdut.vctrl)", "v(ref_src)"])})
-    simulate(folder, name, deck(fields))
-    time, table = read(folder, f"{name}.txt", ["fb", "ref"], ["v(xdut.vctrl)", "v(ref_src)"])
-    rises = [edge for edge in measure.crossings(time, differential(table, "fb"), 0.0) if edge > T_SETTLED]
-    if len(rises) < 4:
-        raise BenchError(f"{name}: the ring does not run ({len(rises)} edges after {T_SETTLED * 1e9:.0f} ns)")
-    period = (rises[-1] - rises[0]) / (len(rises) - 1)
-    vctrl = [value for moment, value in zip(time, table["v(xdut.vctrl)"]) if moment > T_SETTLED]
-    source = measure.crossings(time, table["v(ref_src)"], 0.0 + 0.5 * float(os.environ.get("SIGNOFF_VDD", "1.2")))
-    arrival = measure.crossings(time, differential(table, "ref"), 0.0)
+                   "WAVES": "open.txt", "COLUMNS": saved, "SAVES": saved})
+    simulate(folder, "open", deck(fields))
+    time, table = read(folder, "open.txt", ["fb", "ref"], ["v(xdut.vctrl)", "v(ref_src)"])
+    low = ring_period(time, table, T_SETTLED, switch, "open")
+    high = ring_period(time, table, switch + 4e-9, stop, "open")
     # the source's mid-swing point is 50 ps after its delay
-    delay = measure.first_after(arrival, source[0]) - source[0]
-    return period, sum(vctrl) / len(vctrl), delay
+    source = [edge for edge in measure.crossings(time, table["v(ref_src)"], 0.5 * float(os.environ["SIGNOFF_VDD"]))
+              if edge > T_SETTLED]
+    if not source:
+        raise BenchError(f"open: no reference edge after {T_SETTLED * 1e9:.0f} ns")
+    arrival = measure.crossings(time, differential(table, "ref"), 0.0)
+    return low, high, measure.first_after(arrival, source[0]) - source[0]
 
 
 def first_injection(header, cells, folder, vdd33, preset):
@@ -220,10 +257,9 @@ def main():
     spiceinit(folder)
 
     # lock value of vctrl from two open-loop runs
-    period_low, vctrl_low, ref_delay = open_loop(header, cells, folder, vdd33, PRESET_LOW, "open_low")
-    period_high, vctrl_high, _ = open_loop(header, cells, folder, vdd33, PRESET_HIGH, "open_high")
-    print(f"open_low: period {period_low * 1e12:.2f} ps at vctrl {vctrl_low:.4f} V")
-    print(f"open_high: period {period_high * 1e12:.2f} ps at vctrl {vctrl_high:.4f} V")
+    (period_low, vctrl_low), (period_high, vctrl_high), ref_delay = open_loop(header, cells, folder, vdd33)
+    print(f"open loop: period {period_low * 1e12:.2f} ps at vctrl {vctrl_low:.4f} V, "
+          f"{period_high * 1e12:.2f} ps at {vctrl_high:.4f} V")
     kt = (period_high - period_low) / (vctrl_high - vctrl_low)
     if not kt < 0:
         raise BenchError(f"the ring does not speed up with vctrl (Kt {kt * 1e12:.1f} ps/V)")
@@ -262,7 +298,7 @@ def main():
                    "TSTEP": "1.5p", "TSTOP": f"{stop:.6g}", "TMAX": "1.5p",
                    "WAVES": "loop.txt", "COLUMNS": columns(signals, extra),
                    "SAVES": columns(signals, extra) + " " + " ".join(f"v({node})" for node in hbt),
-                   "VCE": vce_lines(devices)})
+                   "VCE": vce_lines(devices, T_SETTLED)})
     log = simulate(folder, "loop", deck(fields))
 
     time, table = read(folder, "loop.txt", signals, extra)
@@ -289,7 +325,7 @@ def main():
 
     print(f"errors_ps: {' '.join(f'{error:.2f}' for error in figures['errors_ps'])}")
     print(f"counts: {' '.join(str(count) for count in figures['counts'])}")
-    print(f"worst Vce at {worst_device}")
+    print(f"worst Vce at {worst_device}, after {T_SETTLED * 1e9:.0f} ns")
     print(f"locked = {figures['locked']}")
     print(f"spe_ps = {abs(figures['spe_ps']):.3f}")
     print(f"spe_signed_ps = {figures['spe_ps']:.3f}")

@@ -15,7 +15,7 @@ Vref ref_src 0 @REF_SPEC@
 Rref ref_src ref_in 50
 
 * static codes through 1 kohm
-.param band=@BAND@ icp=@ICP@ trim=@TRIM@ preset=@PRESET@ nsel=@NSEL@
+.param band=@BAND@ icp=@ICP@ trim=@TRIM@ nsel=@NSEL@
 Vb0 b0 0 {vdd*(floor(band/1)-2*floor(band/2))}
 Vb1 b1 0 {vdd*(floor(band/2)-2*floor(band/4))}
 Vb2 b2 0 {vdd*(floor(band/4)-2*floor(band/8))}
@@ -31,12 +31,7 @@ Vt2 t2 0 {vdd*(floor(trim/4)-2*floor(trim/8))}
 Vt3 t3 0 {vdd*(floor(trim/8)-2*floor(trim/16))}
 Vt4 t4 0 {vdd*(floor(trim/16)-2*floor(trim/32))}
 Vt5 t5 0 {vdd*(floor(trim/32)-2*floor(trim/64))}
-Vp0 p0 0 {vdd*(floor(preset/1)-2*floor(preset/2))}
-Vp1 p1 0 {vdd*(floor(preset/2)-2*floor(preset/4))}
-Vp2 p2 0 {vdd*(floor(preset/4)-2*floor(preset/8))}
-Vp3 p3 0 {vdd*(floor(preset/8)-2*floor(preset/16))}
-Vp4 p4 0 {vdd*(floor(preset/16)-2*floor(preset/32))}
-Vp5 p5 0 {vdd*(floor(preset/32)-2*floor(preset/64))}
+@PRESET_SOURCES@
 Vrst rst 0 {vdd}
 Viso iso 0 0
 Vstb stb 0 0

@@ -1,4 +1,4 @@
-* pfdcp: detector inputs, PFD, charge pump and filter
+detector inputs, PFD, charge pump and filter at 3.2 GHz
 .include $ROOT/cells/pfd_in.spice
 .options method=trap
 .param off=0
