@@ -45,7 +45,8 @@ First review
      - high
      - ``cml2cmos`` shifts down with sg13_hv devices on vdd33 first. The
        ``pfd_in`` output pulse is stretched.
-     - Translator bench: levels at -40 and 125 C. Loop run at tt.
+     - Translator bench (``make bench BENCH=translator``): levels at -40 and
+       125 C. Loop run at each corner.
    * - R4
      - With injection always on, every count window ends on a reference
        edge, so a fast ring reads on frequency and the band search fails.

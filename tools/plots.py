@@ -1,9 +1,11 @@
 #!/usr/bin/env python3
 """Datasheet plots from the last signoff sim runs: tuning curves and the lock transient.
 
-Reads build/signoff/foydl.sim.dline/spec/dline/CORNER/bands.csv and
-build/signoff/foydl.sim.loop/spec/loop/tt/loop.txt, and writes doc/plots/*.png.
+Reads the newest dline bands.csv at each corner and the newest loop.txt at tt
+under build/signoff (from `make dline` and `make loop`), and writes doc/plots/*.png.
 """
+
+import glob
 
 import os
 import sys
@@ -21,12 +23,17 @@ RUNS = os.path.join(ROOT, "build", "signoff")
 PLOTS = os.path.join(ROOT, "doc", "plots")
 
 
+def newest(pattern):
+    found = glob.glob(os.path.join(RUNS, pattern))
+    return max(found, key=os.path.getmtime) if found else None
+
+
 def tuning_curves():
-    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
+    figure, axes = plt.subplots(figsize=(6, 4), dpi=80)
     found = False
     for corner, style in (("tt", "-"), ("slow", "--"), ("fast", ":")):
-        path = os.path.join(RUNS, "foydl.sim.dline", "spec", "dline", corner, "bands.csv")
-        if not os.path.exists(path):
+        path = newest(f"*.sim.dline*/spec/dline*/{corner}/bands.csv")
+        if path is None:
             continue
         found = True
         for band, ends in sorted(measure.read_bands(path).items()):
@@ -45,9 +52,11 @@ def tuning_curves():
 
 
 def lock_transient():
-    path = os.path.join(RUNS, "foydl.sim.loop", "spec", "loop", "tt", "loop.txt")
+    path = newest("*.sim.loop*/spec/loop*/tt/loop.txt")
+    if path is None:
+        raise SystemExit("no loop run found; run make loop first")
     time, table = measure.read_wrdata(path, ["v(xdut.vctrl)"])
-    figure, axes = plt.subplots(figsize=(6, 3), dpi=100)
+    figure, axes = plt.subplots(figsize=(6, 3), dpi=80)
     axes.plot([t * 1e9 for t in time[::20]], table["v(xdut.vctrl)"][::20])
     axes.set_xlabel("time (ns)")
     axes.set_ylabel("vctrl (V)")

@@ -26,7 +26,27 @@ The blocks, their ports and the levels between them are in [doc/interfaces.md](d
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (transistor cells with estimated wire loads) through `signoff sim`. Nothing is from an extracted layout or from the model yet. The loop runs are `loop` at each corner (`benches/loop.py`) and the band figures are `dline` (`benches/dline.sp` with `benches/dline_post.py`). Rows that are not met, and every part not built yet, are in `signoff/pending`.
+
+| Row | Limit | tt | slow | fast | Run |
+|---|---|---|---|---|---|
+| lock on transistors at 3.2 GHz | 1 | 1 | 1 | 1 | loop, schematic |
+| static phase error | at most 8 ps | 61.4 | 236.2 | 115.3 | loop, schematic (not met) |
+| deterministic jitter, peak to peak | at most 12 ps | 62.4 | 237.5 | 116.7 | loop, schematic (not met) |
+| power, both supplies | at most 160 mW at tt | 121.1 | 115.6 | 136.0 | loop, schematic |
+| largest HBT Vce after power-up | at most 1.4 V | 1.221 | 1.199 | 1.279 | loop, schematic |
+| select window margins, before and after | (plan about 55 ps) | 56.8 / 98.9 | 48.8 / 101.6 | 60.1 / 97.7 | loop, schematic |
+| serializer load's tail voltage | (at least 0.4 V) | 1.49 | 1.45 | 1.56 | loop, schematic |
+| lowest band | at most 2.4 GHz | 1.722 | 1.287 | 2.233 | dline, schematic |
+| highest band | at least 3.2 GHz | 4.427 | 3.319 | 5.666 | dline, schematic |
+| least band overlap | at least 3 % | 6.14 | 5.81 | 7.08 | dline, schematic |
+| Kt of the band used for lock | (plan 85 ps/V) | 100.9 ps/V (band 4) | 92.2 ps/V (band 0) | 104.5 ps/V (band 8) | dline, schematic |
+
+The loop bench starts each corner from a cold power-up with preset band, icp and trim codes, vctrl about 15 mV above its lock value and the reference 25 ps after the ring edge that the first injection replaces. It settles for 20 reference cycles and measures the last 8. The preset codes are in `benches/loop.py`. The loop run's CPU time at tt was 43 minutes (2595 s; 2482 s at slow, 2959 s at fast) (three ngspice runs: two short open-loop and start runs, then the closed loop). That is over the 30 minutes a corner that the specification allows before a loop run must be split into a behavioural settling run and ten cycles on transistors. That split is not built yet and stands in the pending list.
+
+Plots from these runs: the bands at each corner (doc/plots/tuning_curves.png) and vctrl over the loop run at tt (doc/plots/lock_transient.png), both schematic, made by `make plots` from the last `signoff sim` runs.
+
+Block benches (`select`, `counter`, `detector`, `translator`, `bias`, `refpath`, `driver`) print each block's own figures, for example `make bench BENCH=translator CORNER=slow`. `signoff run` runs only the benches that its rows name (`dline` and `loop`), so CI does not run the block benches. Their first results are in the bring-up record ([doc/bringup.md](doc/bringup.md)), and the design review with its covering runs is in [doc/design_review.rst](doc/design_review.rst).
 
 ## Tools
 
