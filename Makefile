@@ -3,18 +3,30 @@ SIGNOFF ?= signoff
 CONFIG := signoff/foydl.toml
 CORNER ?= tt
 PYTHON ?= python3
+VENV := build/venv
+VPYTHON := $(VENV)/bin/python
 
-.PHONY: all test loop dline bench signoff plots clean
+.PHONY: all test loop loop-full dline bench signoff plots clean
 
 all: test
 
+# what the project imports, into a virtual environment of its own
+$(VENV)/installed: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VPYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
 # project tests: measurement code and netlist handling
-test:
-	$(PYTHON) -m pytest -p no:cacheprovider -q tests
+test: $(VENV)/installed
+	$(VPYTHON) -m pytest -p no:cacheprovider -q tests
 
 # one bench at one corner while designing, for example: make bench BENCH=select CORNER=slow
 loop:
 	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
+
+# the whole closed transistor run from a phase error, recorded in doc/runs
+loop-full:
+	$(SIGNOFF) sim $(CONFIG) loop_full --corner $(CORNER)
 
 dline:
 	$(SIGNOFF) sim $(CONFIG) dline --corner $(CORNER)
@@ -26,8 +38,8 @@ bench:
 signoff:
 	@for config in $$(ls signoff/*.toml | grep -v limits); do $(SIGNOFF) run $$config || exit 1; done
 
-plots:
-	$(PYTHON) tools/plots.py
+plots: $(VENV)/installed
+	$(VPYTHON) tools/plots.py
 
 clean:
 	rm -rf build

@@ -348,6 +348,8 @@ echo "itail_low_ua = $itail_low"
 echo "itail_high_ua = $itail_high"
 echo "vce_max_v = $vce_max"
 echo "failed_runs = $failures"
+* CPU seconds of all analyses, read by the post script
+rusage time
 if $failures > 0
   echo "ERROR: $failures runs failed, see the nan rows in bands.csv"
   quit 1

@@ -5,7 +5,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "python"))
-from foydl import measure  # noqa: E402
+from foydl import cpu, measure  # noqa: E402
 
 TARGET_GHZ = 3.2
 
@@ -22,11 +22,13 @@ def main():
     print(f"lock_band = {figures['lock_band']}")
     print(f"kt_ps_per_v = {abs(figures['kt_ps_per_v']):.2f}")
     print(f"lock_vctrl_v = {figures['lock_vctrl_v']:.4f}")
+    with open(os.path.join(folder, "run.log"), errors="replace") as handle:
+        print(f"cpu_s = {cpu.ngspice_seconds(handle.read(), 'run.log'):.1f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except measure.MeasureError as error:
+    except (measure.MeasureError, cpu.CpuError, OSError) as error:
         print(f"dline post failed: {error}", file=sys.stderr)
         sys.exit(1)
