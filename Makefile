@@ -6,7 +6,7 @@ PYTHON ?= python3
 VENV := build/venv
 VPYTHON := $(VENV)/bin/python
 
-.PHONY: all test loop loop-full dline bench signoff plots clean
+.PHONY: all test loop loop-full dline logic bench signoff plots clean
 
 all: test
 
@@ -30,6 +30,10 @@ loop-full:
 
 dline:
 	$(SIGNOFF) sim $(CONFIG) dline --corner $(CORNER)
+
+# the logic around the block model, and the reset test
+logic:
+	$(SIGNOFF) sim $(CONFIG) logic --corner tt
 
 bench:
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)

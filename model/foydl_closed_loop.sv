@@ -1,0 +1,154 @@
+// The logic closed around the model, with a reference, register tasks and the model assertions
+
+`timescale 1ns / 1fs
+
+module foydl_closed_loop;
+
+  logic       ref_in;
+  logic       rst_n;
+  logic       clk_out;
+  logic       clk50;
+  logic       early;
+  logic       skipped;
+  logic       fcount_clk;
+  logic [3:0] reg_addr;
+  logic [7:0] reg_wdata;
+  logic       reg_write;
+  logic [7:0] reg_rdata;
+  logic       locked;
+  logic       cal_fail;
+  logic [3:0] band;
+  logic [1:0] nsel;
+  logic [2:0] icp;
+  logic [6:0] trim;
+  logic [5:0] preset;
+  logic       preset_en;
+  logic       iso;
+  logic       inj_en;
+  logic       capture;
+  logic       load;
+  logic       pump_en;
+  logic       standby;
+
+  initial begin
+    rst_n     = 1'b0;
+    reg_addr  = 4'd0;
+    reg_wdata = 8'd0;
+    reg_write = 1'b0;
+  end
+
+  foydl_model_reference reference (.ref_in(ref_in));
+
+  foydl_model model (
+    .ref_in    (ref_in),
+    .rst_n     (rst_n),
+    .clk_out   (clk_out),
+    .clk50     (clk50),
+    .early     (early),
+    .skipped   (skipped),
+    .fcount_clk(fcount_clk),
+    .band      (band),
+    .nsel      (nsel),
+    .icp       (icp),
+    .trim      (trim),
+    .preset    (preset),
+    .preset_en (preset_en),
+    .iso       (iso),
+    .inj_en    (inj_en),
+    .capture   (capture),
+    .load      (load),
+    .pump_en   (pump_en),
+    .standby   (standby)
+  );
+
+  foydl_logic logic_top (
+    .clk50     (clk50),
+    .rst_n     (rst_n),
+    .early     (early),
+    .skipped   (skipped),
+    .fcount_clk(fcount_clk),
+    .reg_addr  (reg_addr),
+    .reg_wdata (reg_wdata),
+    .reg_write (reg_write),
+    .reg_rdata (reg_rdata),
+    .locked    (locked),
+    .cal_fail  (cal_fail),
+    .band      (band),
+    .nsel      (nsel),
+    .icp       (icp),
+    .trim      (trim),
+    .preset    (preset),
+    .preset_en (preset_en),
+    .iso       (iso),
+    .inj_en    (inj_en),
+    .capture   (capture),
+    .load      (load),
+    .pump_en   (pump_en),
+    .standby   (standby)
+  );
+
+  foydl_model_checks checks (
+    .locked    (locked),
+    .ref_in    (ref_in),
+    .fb        (model.fb),
+    .skipped   (skipped),
+    .nsel      (nsel),
+    .vctrl     (model.vctrl),
+    .period    (model.period),
+    .open_time (model.select.open_time),
+    .close_time(model.select.close_time),
+    .ref_time  (model.select.ref_time),
+    .taken     (model.select.taken),
+    .injections(model.select.injections)
+  );
+
+  // vctrl range from pump start to lock
+  real acquire_vctrl_min = 10.0;
+  real acquire_vctrl_max = -10.0;
+
+  always @(model.vctrl)
+    if (pump_en && !locked) begin
+      if (model.vctrl < acquire_vctrl_min)
+        acquire_vctrl_min = model.vctrl;
+      if (model.vctrl > acquire_vctrl_max)
+        acquire_vctrl_max = model.vctrl;
+    end
+
+  // register port, driven away from the clk50 edge
+  task automatic write_register(input logic [3:0] address, input logic [7:0] data);
+    @(negedge clk50);
+    reg_addr  = address;
+    reg_wdata = data;
+    reg_write = 1'b1;
+    @(negedge clk50);
+    reg_write = 1'b0;
+  endtask
+
+  task automatic read_register(input logic [3:0] address, output logic [7:0] data);
+    @(negedge clk50);
+    reg_addr = address;
+    @(negedge clk50);
+    data = reg_rdata;
+  endtask
+
+  function automatic int modulus();
+    return nsel == 2'd0 ? 12 : nsel == 2'd1 ? 14 : 16;
+  endfunction
+
+  // loop gain at the present band, vctrl and icp
+  function automatic real loop_gain();
+    real slope;
+    slope = (foydl_model_pkg::period_at(band, model.vctrl - 0.01)
+           - foydl_model_pkg::period_at(band, model.vctrl + 0.01)) / 0.02;
+    return modulus() * slope * foydl_model_pkg::icp_a[icp] / foydl_model_pkg::cap_f;
+  endfunction
+
+  // Moves vctrl so that the ring runs a given percentage off its target, as a
+  // start that the preset did not reach.
+  task automatic offset_start(input real percent);
+    real target;
+    target = 5.0e-9 / modulus();
+    model.filter.set_vctrl(foydl_model_pkg::vctrl_for_period(band, target / (1.0 + percent / 100.0)));
+  endtask
+
+endmodule

@@ -1,0 +1,82 @@
+// Cold start of the logic around the model
+
+`timescale 1ns / 1fs
+
+module tb_cold_start;
+
+  foydl_closed_loop bench ();
+
+  localparam real TimeoutNs = 30000.0;
+  localparam real HoldNs    = 2000.0;
+
+  int  n;
+  real start_pct;
+  bit  have_start;
+  real release_time;
+  real lock_time;
+  bit  held;
+
+  initial begin
+    if (!$value$plusargs("n=%d", n))
+      n = 16;
+    if (n != 12 && n != 14 && n != 16)
+      $fatal(1, "tb_cold_start: +n must be 12, 14 or 16");
+    have_start = $value$plusargs("start_pct=%f", start_pct);
+
+    #100;
+    bench.rst_n = 1'b1;
+    release_time = $realtime;
+    // the register block leaves reset two clk50 edges after rst_n
+    repeat (3) @(posedge bench.clk50);
+    if (n != 16)
+      bench.write_register(4'd0, {1'b0, 1'b1, 1'b0, 1'b0, n == 12 ? 2'd0 : 2'd1, 1'b0, 1'b1});
+  end
+
+  // the ring leaves the preset this far off its target
+  initial begin
+    @(posedge bench.rst_n);
+    @(negedge bench.preset_en);
+    if (have_start)
+      bench.offset_start(start_pct);
+  end
+
+  initial begin
+    @(posedge bench.rst_n);
+    fork
+      begin
+        wait (bench.locked || bench.cal_fail);
+      end
+      begin
+        #(TimeoutNs);
+      end
+    join_any
+    lock_time = $realtime;
+    held = bench.locked;
+    if (held) begin
+      fork
+        begin
+          @(negedge bench.locked);
+          held = 0;
+        end
+        begin
+          #(HoldNs);
+        end
+      join_any
+    end
+
+    $display("locked = %0d", held);
+    $display("cold_lock_us = %0.4f", bench.locked || held ? (lock_time - release_time) / 1000.0 : -1.0);
+    $display("band = %0d", bench.band);
+    $display("icp = %0d", bench.icp);
+    $display("trim = %0d", bench.trim);
+    $display("preset = %0d", bench.preset);
+    $display("cal_fail = %0d", bench.cal_fail);
+    $display("loop_gain_g = %0.4f", bench.loop_gain());
+    $display("vctrl_v = %0.4f", bench.model.vctrl);
+    $display("acquire_vctrl_min_v = %0.4f", bench.acquire_vctrl_min);
+    $display("acquire_vctrl_max_v = %0.4f", bench.acquire_vctrl_max);
+    $display("model_violations = %0d", bench.checks.violations);
+    $finish(0);
+  end
+
+endmodule
