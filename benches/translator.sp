@@ -1,97 +1,169 @@
-* translator: CML-to-CMOS levels and pulse response at -40 C and 125 C
+translator: detector input pulse widths, CML-to-CMOS levels, thin gates over power-up and standby
 .include $ROOT/cells/pfd_in.spice
 .options method=trap
 
-* cold start: the operating point fails hot at tt, so supplies ramp and the run starts with uic
+* cold power-up, bias held in standby until 3 ns, standby again from 16.9 ns
 vdd vdd 0 pwl(0 0 0.2n {vdd})
 vdd33 vdd33 0 pwl(0 0 0.2n 0 0.7n {vdd33})
-* bias stand-in, one unit into a diode
-ibias vdd33 vbn 100u
-xbias_diode vbn vbn 0 0 sg13_hv_nmos w=10u l=1u ng=2
+vstandby standby_source 0 pwl(0 0 0.2n {vdd} 3n {vdd} 3.05n 0 16.9n 0 16.95n {vdd})
+rstandby standby_source standby 1k
+xbias standby vbn vdd33 vdd 0 bias
 
-* a 120 ps pulse at 9 ns and a 2.5 ns pulse at 12 ns, after the cold start has settled,, through 50 ohm and 10 fF
-.param lo={vdd33-0.3}
-vin_p src_p 0 pwl(0 0 0.2n 0 0.7n {lo} 9n {lo} 9.025n {vdd33} 9.12n {vdd33} 9.145n {lo} 12n {lo} 12.025n {vdd33} 14.5n {vdd33} 14.525n {lo})
-vin_n src_n 0 pwl(0 0 0.2n 0 0.7n {vdd33} 9n {vdd33} 9.025n {lo} 9.12n {lo} 9.145n {vdd33} 12n {vdd33} 12.025n {lo} 14.5n {lo} 14.525n {vdd33})
-rin_p src_p in_p 50
-rin_n src_n in_n 50
-cin_p in_p 0 10f
-cin_n in_n 0 10f
+* CML pulse of a given width every reference cycle, through 50 ohm onto 20 fF of wire.
+* The source rides on vdd33, so it never lifts a base above the collectors during the ramp.
+.subckt cml_pulse out_p out_n vdd33 width=100p
+vp high_p vdd33 pulse(-0.3 0 7n 25p 25p {width-25p} 5n)
+vn high_n vdd33 pulse(0 -0.3 7n 25p 25p {width-25p} 5n)
+rp high_p out_p 50
+rn high_n out_n 50
+cp out_p 0 20f
+cn out_n 0 20f
+.ends cml_pulse
+
+* detector inputs, gate held open, each into a pfd flop clock and wire
+xtie open_p open_n vbn vdd33 0 cml_tie
+xs1 d1_p d1_n vdd33 cml_pulse width=100p
+xs2 d2_p d2_n vdd33 cml_pulse width=150p
+xs3 d3_p d3_n vdd33 cml_pulse width=300p
+xs4 d4_p d4_n vdd33 cml_pulse width=2.5n
+xin1 d1_p d1_n open_p open_n out1 vbn vdd33 vdd 0 pfd_in
+xin2 d2_p d2_n open_p open_n out2 vbn vdd33 vdd 0 pfd_in
+xin3 d3_p d3_n open_p open_n out3 vbn vdd33 vdd 0 pfd_in
+xin4 d4_p d4_n open_p open_n out4 vbn vdd33 vdd 0 pfd_in
+
+* The load flops are held in reset so that the operating point has one solution.
+xff1 q1 q1_n out1 vdd 0 vdd 0 sg13g2_dfrbp_2
+xff2 q2 q2_n out2 vdd 0 vdd 0 sg13g2_dfrbp_2
+xff3 q3 q3_n out3 vdd 0 vdd 0 sg13g2_dfrbp_2
+xff4 q4 q4_n out4 vdd 0 vdd 0 sg13g2_dfrbp_2
+cw1 out1 0 5f
+cw2 out2 0 5f
+cw3 out3 0 5f
+cw4 out4 0 5f
+
+* cml2cmos alone with a terminal-count pulse (one ring cycle at 3.2 GHz)
+xs5 tc_p tc_n vdd33 cml_pulse width=312p
+xc2c tc_p tc_n c2c_out vbn vdd33 vdd 0 cml2cmos
+xff5 q5 q5_n c2c_out vdd 0 vdd 0 sg13g2_dfrbp_1
+cw5 c2c_out 0 5f
+
 * measurement only
-bdiff in_diff 0 v=v(in_p)-v(in_n)
-
-* cml2cmos alone, into a kit flip-flop clock. The load flops are held in reset
-* so that the operating point has one solution.
-xc2c in_p in_n c2c_out vbn vdd33 vdd 0 cml2cmos
-xload q q_n c2c_out vdd 0 vdd 0 sg13g2_dfrbp_1
-cload c2c_out 0 5f
-
-* the same input through a pfd_in with its gate held open
-xtie tie_hi tie_lo vbn vdd33 0 cml_tie
-xpin in_p in_n tie_hi tie_lo pin_out vbn vdd33 vdd 0 pfd_in
-xpin_load pq pq_n pin_out vdd 0 vdd 0 sg13g2_dfrbp_1
-cpin pin_out 0 5f
-
+bdiff1 diff1 0 v=v(d1_p)-v(d1_n)
+bdiff2 diff2 0 v=v(d2_p)-v(d2_n)
+bdiff3 diff3 0 v=v(d3_p)-v(d3_n)
+bdiff4 diff4 0 v=v(d4_p)-v(d4_n)
+bdiff5 diff5 0 v=v(tc_p)-v(tc_n)
 
 .control
 set wr_singlescale
-foreach celsius 125 -40
-  set temp=$celsius
-  tran 1p 16n 0 1p uic
-  meas tran in_hi find v(in_p) at=13n
-  meas tran in_lo find v(in_n) at=13n
-  meas tran gate_max max v(xc2c.lp) from=8n
-  meas tran gate_min min v(xc2c.lp) from=8n
-  meas tran c2c_hi find v(c2c_out) at=13n
-  meas tran c2c_lo find v(c2c_out) at=11.5n
-  meas tran pin_hi find v(pin_out) at=13n
-  meas tran pin_lo find v(pin_out) at=11.5n
-  meas tran t_in1 when v(in_diff)=0 rise=1 td=8.9n
-  meas tran t_in2 when v(in_diff)=0 rise=1 td=11.9n
-  meas tran c2c_r1 when v(c2c_out)=0.6 rise=1 td=8.9n
-  meas tran c2c_f1 when v(c2c_out)=0.6 fall=1 td=9n
-  meas tran c2c_r2 when v(c2c_out)=0.6 rise=1 td=11.9n
-  meas tran pin_r1 when v(pin_out)=0.6 rise=1 td=8.9n
-  meas tran pin_f1 when v(pin_out)=0.6 fall=1 td=9n
-  meas tran pin_r2 when v(pin_out)=0.6 rise=1 td=11.9n
-  let c2c_delay = (c2c_r1-t_in1)*1e12
-  let c2c_shift = (c2c_r2-t_in2-c2c_r1+t_in1)*1e12
-  let c2c_width = (c2c_f1-c2c_r1)*1e12
-  let pin_delay = (pin_r1-t_in1)*1e12
-  let pin_shift = (pin_r2-t_in2-pin_r1+t_in1)*1e12
-  let pin_width = (pin_f1-pin_r1)*1e12
-  let settled = time ge 8n
-  let vce_list = vector(7)
-  let vce_list[0] = vecmax((v(vdd33)-v(xpin.gf_p))*settled)
-  let vce_list[1] = vecmax((v(vdd33)-v(xpin.gf_n))*settled)
-  let vce_list[2] = vecmax((v(xpin.y_n)-v(xpin.xgate.upper))*settled)
-  let vce_list[3] = vecmax((v(xpin.y_p)-v(xpin.xgate.upper))*settled)
-  let vce_list[4] = vecmax((v(xpin.y_p)-v(xpin.xgate.cascode))*settled)
-  let vce_list[5] = vecmax((v(xpin.xgate.upper)-v(xpin.xgate.tail))*settled)
-  let vce_list[6] = vecmax((v(xpin.xgate.cascode)-v(xpin.xgate.tail))*settled)
-  let vce_max = vecmax(vce_list)
-  if $celsius < 0
-    set tag = cold
-  else
-    set tag = hot
-  end
-  echo "in_high_v_$tag = $&in_hi"
-  echo "in_low_v_$tag = $&in_lo"
-  echo "thin_gate_max_v_$tag = $&gate_max"
-  echo "thin_gate_min_v_$tag = $&gate_min"
-  echo "c2c_out_high_v_$tag = $&c2c_hi"
-  echo "c2c_out_low_v_$tag = $&c2c_lo"
-  echo "c2c_delay_ps_$tag = $&c2c_delay"
-  echo "c2c_width_ps_$tag = $&c2c_width"
-  echo "c2c_rise_shift_ps_$tag = $&c2c_shift"
-  echo "pfd_in_out_high_v_$tag = $&pin_hi"
-  echo "pfd_in_out_low_v_$tag = $&pin_lo"
-  echo "pfd_in_delay_ps_$tag = $&pin_delay"
-  echo "pfd_in_width_ps_$tag = $&pin_width"
-  echo "pfd_in_rise_shift_ps_$tag = $&pin_shift"
-  echo "vce_max_v_$tag = $&vce_max"
-  destroy all
+tran 1p 20n 0 1p uic
+
+* delay at the second pulse, input crossing to output rising through 0.6 V
+meas tran in1 when v(diff1)=0 rise=2
+meas tran in2 when v(diff2)=0 rise=2
+meas tran in3 when v(diff3)=0 rise=2
+meas tran in4 when v(diff4)=0 rise=2
+meas tran in5 when v(diff5)=0 rise=2
+meas tran rise1 when v(out1)=0.6 rise=1 td=11.9n
+meas tran rise2 when v(out2)=0.6 rise=1 td=11.9n
+meas tran rise3 when v(out3)=0.6 rise=1 td=11.9n
+meas tran rise4 when v(out4)=0.6 rise=1 td=11.9n
+meas tran rise5 when v(c2c_out)=0.6 rise=1 td=11.9n
+meas tran fall1 when v(out1)=0.6 fall=1 td=11.9n
+meas tran fall2 when v(out2)=0.6 fall=1 td=11.9n
+meas tran fall3 when v(out3)=0.6 fall=1 td=11.9n
+meas tran fall4 when v(out4)=0.6 fall=1 td=11.9n
+meas tran fall5 when v(c2c_out)=0.6 fall=1 td=11.9n
+let delays = vector(4)
+let delays[0] = (rise1-in1)*1e12
+let delays[1] = (rise2-in2)*1e12
+let delays[2] = (rise3-in3)*1e12
+let delays[3] = (rise4-in4)*1e12
+let widths = vector(4)
+let widths[0] = (fall1-rise1)*1e12
+let widths[1] = (fall2-rise2)*1e12
+let widths[2] = (fall3-rise3)*1e12
+let widths[3] = (fall4-rise4)*1e12
+let spread = vecmax(delays)-vecmin(delays)
+let width_min = vecmin(widths)
+let width_max = vecmax(widths)
+let return_margin = (in4+5n-fall4)*1e9
+let delay_100 = delays[0]
+let delay_150 = delays[1]
+let delay_300 = delays[2]
+let delay_2500 = delays[3]
+let c2c_delay = (rise5-in5)*1e12
+let c2c_width = (fall5-rise5)*1e12
+
+* levels before and inside the second pulse
+meas tran pin_low find v(out4) at=11.8n
+let pin_at = rise4+0.3n
+meas tran pin_high find v(out4) at=pin_at
+meas tran c2c_low find v(c2c_out) at=11.8n
+let c2c_at = rise5+0.1n
+meas tran c2c_high find v(c2c_out) at=c2c_at
+
+* Rising output edges while active, two pulses each. A count other than 2 is a
+* missed or a doubled pulse.
+let active = time ge 6n and time le 16.9n
+let points = length(time)
+let edges = vector(5)
+let high = (v(out1) gt 0.6)*active
+let edges[0] = mean((high[1,points-1]-high[0,points-2]) gt 0.5)*(points-1)
+let high = (v(out2) gt 0.6)*active
+let edges[1] = mean((high[1,points-1]-high[0,points-2]) gt 0.5)*(points-1)
+let high = (v(out3) gt 0.6)*active
+let edges[2] = mean((high[1,points-1]-high[0,points-2]) gt 0.5)*(points-1)
+let high = (v(out4) gt 0.6)*active
+let edges[3] = mean((high[1,points-1]-high[0,points-2]) gt 0.5)*(points-1)
+let high = (v(c2c_out) gt 0.6)*active
+let edges[4] = mean((high[1,points-1]-high[0,points-2]) gt 0.5)*(points-1)
+let edges_min = vecmin(edges)
+let edges_max = vecmax(edges)
+
+* thin gates: divider outputs of every translator, and the first stage of one
+let top = v(xc2c.lp)
+foreach node xc2c.ln xc2c.ap xc2c.an xin1.xtranslate.lp xin1.xtranslate.ln xin2.xtranslate.lp xin2.xtranslate.ln xin3.xtranslate.lp xin3.xtranslate.ln xin4.xtranslate.lp xin4.xtranslate.ln
+  let candidate = v($node)
+  let top = top + (candidate-top)*(candidate gt top)
 end
+let powerup = time le 3n
+let standby = time ge 16.9n
+let thin_gate_max = vecmax(top)
+let thin_gate_powerup = vecmax(top*powerup)
+let thin_gate_standby = vecmax(top*standby)
+
+* HBTs of the reference cell while active
+let vce_list = vector(7)
+let vce_list[0] = vecmax((v(vdd33)-v(xin4.gf_p))*active)
+let vce_list[1] = vecmax((v(vdd33)-v(xin4.gf_n))*active)
+let vce_list[2] = vecmax((v(xin4.y_n)-v(xin4.upper))*active)
+let vce_list[3] = vecmax((v(xin4.y_p)-v(xin4.upper))*active)
+let vce_list[4] = vecmax((v(xin4.y_p)-v(xin4.cascode))*active)
+let vce_list[5] = vecmax((v(xin4.upper)-v(xin4.tail))*active)
+let vce_list[6] = vecmax((v(xin4.cascode)-v(xin4.tail))*active)
+let vce_max = vecmax(vce_list)
+
+echo "pfd_in_delay_w100_ps = $&delay_100"
+echo "pfd_in_delay_w150_ps = $&delay_150"
+echo "pfd_in_delay_w300_ps = $&delay_300"
+echo "pfd_in_delay_w2500_ps = $&delay_2500"
+echo "pfd_in_spread_ps = $&spread"
+echo "pfd_in_width_min_ps = $&width_min"
+echo "pfd_in_width_max_ps = $&width_max"
+echo "pfd_in_return_margin_ns = $&return_margin"
+echo "pfd_in_out_high_v = $&pin_high"
+echo "pfd_in_out_low_v = $&pin_low"
+echo "edges_per_two_pulses_min = $&edges_min"
+echo "edges_per_two_pulses_max = $&edges_max"
+echo "c2c_delay_ps = $&c2c_delay"
+echo "c2c_width_ps = $&c2c_width"
+echo "c2c_out_high_v = $&c2c_high"
+echo "c2c_out_low_v = $&c2c_low"
+echo "thin_gate_max_v = $&thin_gate_max"
+echo "thin_gate_powerup_v = $&thin_gate_powerup"
+echo "thin_gate_standby_v = $&thin_gate_standby"
+echo "vce_max_v = $&vce_max"
 rusage totcputime
 .endc
 .end

@@ -8,13 +8,15 @@ XMsn sn vbn vss vss sg13_hv_nmos w=20u l=1u ng=4
 
 * The divider brings the follower level (about 1.8 V) down to 0.8 V before
 * any thin gate sees it. The caps across the upper legs keep its edges sharp.
+* Its lower legs go straight to vss, so with vbn at 0 (power-up, standby) the
+* followers carry the divider current alone and lp/ln settle below 0.9 V. A
+* switch in the lower legs let them float up to 2.3 V.
 XR1p sp lp vss rppd w=1u l=38.5u b=0                       $ 10 kohm
 XR1n sn ln vss rppd w=1u l=38.5u b=0
 XCp sp lp cap_cmim w=4u l=4u                               $ 24 fF, overcompensates the 7 kohm leg
 XCn sn ln cap_cmim w=4u l=4u
-XR2p lp bot vss rppd w=1u l=27u b=0                        $ 7 kohm, ratio 0.41
-XR2n ln bot vss rppd w=1u l=27u b=0
-XMsw bot vbn vss vss sg13_hv_nmos w=40u l=1u ng=8          $ switch, opens the divider in standby
+XR2p lp vss vss rppd w=1u l=27u b=0                        $ 7 kohm, ratio 0.41
+XR2n ln vss vss rppd w=1u l=27u b=0
 
 * first gain stage
 XM1 an lp tail vss sg13_lv_nmos w=10u l=0.13u ng=2         $ wide, switches on 100 mV
