@@ -1,37 +1,52 @@
-* injection select flop, sel = (tc and not ref, retimed on tap2 falling) and tap2
-.subckt select_ff tc_p tc_n tap2_p tap2_n ref_p ref_n inj_en sel_p sel_n vbn vdd33 vdd vss
+* injection select flop with capture hold and skipped-injection flag
+.subckt select_ff tc_p tc_n tap2_p tap2_n ref_p ref_n inj_en capture sel_p sel_n skipped vbn vdd33 vdd vss
 
-* followers for the lower pairs and the flop clock
+* followers for the lower pairs and the flop clocks
 Xref ref_p ref_n rf_p rf_n vbn vdd33 vss cml_ef
 Xtck tap2_p tap2_n tk_p tk_n vbn vdd33 vss cml_ef
 Xtsel tap2_p tap2_n ts_p ts_n vbn vdd33 vss cml_ef
 
 * While inj_en is low, force sits 0.6 V under vdd33, above every follower
-* level, and its transistors take both AND tails into the p-side cascodes, so
-* d and sel are full-swing zeros. Switching the tails off instead left the
-* lower emitters floating, and tap2 kicked sel up by 100 mV through them.
+* level, and its transistors take the gate tails into their zero side, so the
+* slave input, the skip input and sel are full-swing zeros. Switching the tails
+* off instead left the lower emitters floating, and tap2 kicked sel up through them.
 * With inj_en high force drops 1.8 V, below any follower level.
 XRf vdd33 force vss rppd w=1u l=21.6u b=0
 XMfk force vbn vss vss sg13_hv_nmos w=10u l=1u ng=2
 XMfi force vbn f_switch vss sg13_hv_nmos w=20u l=1u ng=4
 XMfs f_switch inj_en vss vss sg13_hv_nmos w=10u l=0.45u ng=2
 
-* d = tc and not ref
-XRdp vdd33 d_p vss rppd w=1u l=3.6u b=0
-XRdn vdd33 d_n vss rppd w=1u l=3.6u b=0
-XQdap d_n tc_p d_upper vss npn13G2 Nx=1
-XQdan d_p tc_n d_upper vss npn13G2 Nx=1
-XQdc d_p vdd33 d_cascode vss npn13G2 Nx=1
-XQdbp d_upper rf_n d_lower vss npn13G2 Nx=1
-XQdbn d_cascode rf_p d_lower vss npn13G2 Nx=1
-XQdf d_cascode force d_lower vss npn13G2 Nx=1
-XMdt d_lower vbn vss vss sg13_hv_nmos w=30u l=1u ng=6
+* hold level, the same levels as force but set by the capture flop
+XRh vdd33 hold vss rppd w=1u l=21.6u b=0                    $ 6 kohm, 0.6 V on one unit
+XMhk hold vbn vss vss sg13_hv_nmos w=10u l=1u ng=2           $ keep unit
+XMhi hold hold_gate vss vss sg13_hv_nmos w=20u l=1u ng=4     $ 2 units, 1.8 V in all when hold is off
+XMhp hold_gate hold_q vbn vdd sg13_lv_pmos w=2u l=0.13u ng=1  $ inverter supplied from vbn, small, static load
+XMhn hold_gate hold_q vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
-* flop, q moves on the tap2 falling edge
-Xmq d_p d_n tk_p tk_n mq_p mq_n vbn vdd33 vss cml_latch
-Xq mq_p mq_n tk_n tk_p q_p q_n vbn vdd33 vss cml_latch
+* The master takes tc while tap2 is high and holds it from tap2 falling. The
+* slave passes master and not ref while tap2 is low, so sel opens on tap2
+* rising only if the reference was still low then. The skip latch beside it
+* catches master and ref, a terminal count whose reference came first.
+Xmq tc_p tc_n tk_p tk_n mq_p mq_n vbn vdd33 vss cml_latch
 
-* sel = q and tap2
+* g = master and not ref, zero while force is up, one while hold is up
+XRgp vdd33 g_p vss rppd w=1u l=3.6u b=0
+XRgn vdd33 g_n vss rppd w=1u l=3.6u b=0
+XQgap g_n mq_p g_upper vss npn13G2 Nx=1
+XQgan g_p mq_n g_upper vss npn13G2 Nx=1
+XQgc g_p vdd33 g_cascode vss npn13G2 Nx=1
+XQgbp g_upper rf_n g_lower vss npn13G2 Nx=1
+XQgbn g_cascode rf_p g_lower vss npn13G2 Nx=1
+XQgf g_cascode force g_lower vss npn13G2 Nx=1
+XQgh g_hold hold g_lower vss npn13G2 Nx=1
+XQghc g_n vdd33 g_hold vss npn13G2 Nx=1
+XMgb g_hold vbn vss vss sg13_hv_nmos w=1u l=1u ng=1                $ bleed, else g_hold floats up and XQgh sees 2 Vbe
+XMgt g_lower vbn vss vss sg13_hv_nmos w=30u l=1u ng=6
+
+* slave, open while tap2 is low
+Xq g_p g_n tk_n tk_p q_p q_n vbn vdd33 vss cml_latch
+
+* sel = slave and (tap2 or hold), zero while force is up
 XRsp vdd33 sel_p vss rppd w=1u l=3.6u b=0
 XRsn vdd33 sel_n vss rppd w=1u l=3.6u b=0
 XQsap sel_n q_p s_upper vss npn13G2 Nx=1
@@ -40,5 +55,39 @@ XQsc sel_p vdd33 s_cascode vss npn13G2 Nx=1
 XQsbp s_upper ts_p s_lower vss npn13G2 Nx=1
 XQsbn s_cascode ts_n s_lower vss npn13G2 Nx=1
 XQsf s_cascode force s_lower vss npn13G2 Nx=1
+XQsh s_upper hold s_lower vss npn13G2 Nx=1
 XMst s_lower vbn vss vss sg13_hv_nmos w=30u l=1u ng=6
+
+* k = master and ref, zero while force is up
+XRkp vdd33 k_p vss rppd w=1u l=3.6u b=0
+XRkn vdd33 k_n vss rppd w=1u l=3.6u b=0
+XQkap k_n mq_p k_upper vss npn13G2 Nx=1
+XQkan k_p mq_n k_upper vss npn13G2 Nx=1
+XQkc k_p vdd33 k_cascode vss npn13G2 Nx=1
+XQkbp k_upper rf_p k_lower vss npn13G2 Nx=1
+XQkbn k_cascode rf_n k_lower vss npn13G2 Nx=1
+XQkf k_cascode force k_lower vss npn13G2 Nx=1
+XMkt k_lower vbn vss vss sg13_hv_nmos w=30u l=1u ng=6
+
+* skip latch, open while tap2 is low like the slave
+Xkq k_p k_n tk_n tk_p kq_p kq_n vbn vdd33 vss cml_latch
+
+* translators, the skip latch inverted and the reference
+* The reference reaches its translator through a buffer, which keeps the
+* translator's MOS followers off the multiplexer's A input.
+Xset kq_n kq_p set_n vbn vdd33 vdd vss cml2cmos
+Xrb ref_p ref_n rb_p rb_n vbn vdd33 vss cml_buf
+Xrefc rb_p rb_n ref_c vbn vdd33 vdd vss cml2cmos
+
+* Flag set by the skip latch and cleared while the reference is low. It ends
+* half a reference cycle before the next reference edge, so the detector that
+* it holds in reset is free again for that edge.
+Xflag flag set_n flag_n vdd vss sg13g2_nand2_1
+Xflag_n flag_n ref_c flag vdd vss sg13g2_nand2_1
+Xout skipped flag vdd vss sg13g2_buf_2
+
+* Capture flop, capture taken at each falling reference edge. hold therefore
+* rises and falls only while the reference is low, and inj_en clears it.
+Xrefb ref_b ref_c vdd vss sg13g2_inv_1
+Xhold hold_q hold_qn ref_b capture inj_en vdd vss sg13g2_dfrbp_1
 .ends select_ff
