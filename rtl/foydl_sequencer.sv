@@ -64,7 +64,7 @@ module foydl_sequencer #(
 
   typedef enum logic [4:0] {
     DISABLED, BIAS, SEARCH_SETTLE, SEARCH_COUNT, ENDS_SETTLE, ENDS_COUNT,
-    CHOOSE, ICP_SEARCH, PRESET_CODE, PRESET_START, PRESET, CLEAR, CAPTURE, ACQUIRE,
+    CHOOSE, ICP_SEARCH, PRESET_CODE, PRESET_START, PRESET, CLEAR, CAPTURE, RELEASE, ACQUIRE,
     TRIM_SETTLE, TRIM_SAMPLE, TRACK, STANDBY, WAKE, FAIL
   } state_t;
 
@@ -396,6 +396,11 @@ module foydl_sequencer #(
             // its first count is the first ring edge after that reference edge.
             load    <= 1'b0;
             capture <= 1'b0;
+            state   <= RELEASE;
+          end
+          RELEASE: begin
+            // The pump waits one more clk50 cycle, because the select flop
+            // holds sel high until the reference edge after capture falls.
             pump_en <= 1'b1;
             timer   <= 8'(AcquireCycles);
             state   <= ACQUIRE;
