@@ -35,7 +35,7 @@ Cw_sd sd vss 5f
 * Replica of one leg at a quarter scale, both switches on. The loop drives its
 * middle node to out, so the up and down currents are equal at vctrl.
 XMr_source r_su pd vdd vdd sg13_lv_pmos w=20u l=1u ng=4          $ a quarter of each device, same fingers
-XMr_up r_mid vss r_su vdd sg13_lv_pmos w=3u l=0.13u ng=1
+XMr_up r_mid vss r_su vdd sg13_lv_pmos w=6u l=0.13u ng=2
 XMr_dn r_mid vdd r_sd vss sg13_lv_nmos w=2u l=0.13u ng=1
 XMr_sink r_sd sum vss vss sg13_lv_nmos w=8u l=2u ng=2
 XMr_adjust r_sd match vss vss sg13_hv_nmos w=8u l=1u ng=2
@@ -58,7 +58,8 @@ XRr_load r_mid dump vss rppd w=1u l=38u b=0                   $ 10 kohm, no curr
 Cw_match match vss 10f
 
 * Dump buffer, one stage in unity gain with its pole on the dump capacitor.
-* Its tail covers the trim's 72 uA outside the overlap at icp code 7.
+* Its tail covers the 80 uA that the trim moves through dump during the
+* overlap at icp code 7.
 XMd_tail d_tail nb vss vss sg13_lv_nmos w=80u l=2u ng=20      $ 200 uA, 1/gm near 0.4 kohm in unity gain
 XMd_in_out d_diode out d_tail vss sg13_lv_nmos w=80u l=1u ng=16  $ weak inversion, works down to 0.35 V in
 XMd_in_dump dump dump d_tail vss sg13_lv_nmos w=80u l=1u ng=16
@@ -87,8 +88,8 @@ XMuf_n up_off_g up_a vss vss sg13_lv_nmos w=2u l=0.13u ng=1   $ strong fall, wea
 XMuf_p up_off_g up_a vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XMun_n up_on_g up_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 XMun_p up_on_g up_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XMup_on out up_on_g su vdd sg13_lv_pmos w=12u l=0.13u ng=4    $ 0.15 V drop at 130 uA, body at vdd
-XMup_off dump up_off_g su vdd sg13_lv_pmos w=12u l=0.13u ng=4
+XMup_on out up_on_g su vdd sg13_lv_pmos w=24u l=0.13u ng=8    $ 75 mV drop at 130 uA, body at vdd
+XMup_off dump up_off_g su vdd sg13_lv_pmos w=24u l=0.13u ng=8
 
 * dn pair
 Xinv_dn dn_a dn_g vdd vss sg13g2_inv_1
@@ -117,28 +118,49 @@ XMbk_n tk_on_g both_c vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMbk_p tk_on_g both_c vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
 XMbkf_n tk_off_g both_d vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMbkf_p tk_off_g both_d vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
-XMts_on out ts_on_g tsrc vdd sg13_lv_pmos w=4u l=0.13u ng=1    $ carries up to 127 units, 140 uA at icp code 7
+XMts_on out ts_on_g tsrc vdd sg13_lv_pmos w=4u l=0.13u ng=1    $ carries up to 127 units, 159 uA at icp code 7
 XMts_off dump ts_off_g tsrc vdd sg13_lv_pmos w=4u l=0.13u ng=1
-XMtk_on out tk_on_g tsnk vss sg13_lv_nmos w=2u l=0.13u ng=1    $ 63 units, 72 uA at icp code 7
+XMtk_on out tk_on_g tsnk vss sg13_lv_nmos w=2u l=0.13u ng=1    $ 63 units, 79 uA at icp code 7
 XMtk_off dump tk_off_g tsnk vss sg13_lv_nmos w=2u l=0.13u ng=1
 
 * Trim source, 127 units less the code, against a fixed sink of 63 units, so
 * code 64 is no trim and a higher code moves the balance later. A unit is
-* 0.47 % of the up current, 1.5 ps at the typical corner's overlap.
-XMt0 t0 pd vdd vdd sg13_lv_pmos w=0.38u l=1u ng=1            $ one unit, the up source's length and finger density
-XMt1 t1 pd vdd vdd sg13_lv_pmos w=0.76u l=1u ng=2
-XMt2 t2 pd vdd vdd sg13_lv_pmos w=1.52u l=1u ng=4
-XMt3 t3 pd vdd vdd sg13_lv_pmos w=3.04u l=1u ng=8
-XMt4 t4 pd vdd vdd sg13_lv_pmos w=6.08u l=1u ng=16
-XMt5 t5 pd vdd vdd sg13_lv_pmos w=12.16u l=1u ng=32
-XMt6 t6 pd vdd vdd sg13_lv_pmos w=24.32u l=1u ng=64
+* 0.53 % of the up current.
+XMt0 t0 pd vdd vdd sg13_lv_pmos w=0.42u l=1u ng=1            $ one unit, the up source's length
+XMt1 t1 pd vdd vdd sg13_lv_pmos w=0.84u l=1u ng=2
+XMt2 t2 pd vdd vdd sg13_lv_pmos w=1.68u l=1u ng=4
+XMt3 t3 pd vdd vdd sg13_lv_pmos w=3.36u l=1u ng=8
+XMt4 t4 pd vdd vdd sg13_lv_pmos w=6.72u l=1u ng=16
+XMt5 t5 pd vdd vdd sg13_lv_pmos w=13.44u l=1u ng=32
+XMt6 t6 pd vdd vdd sg13_lv_pmos w=26.88u l=1u ng=64
 XMts0 tsrc trim0 t0 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 XMts1 tsrc trim1 t1 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 XMts2 tsrc trim2 t2 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 XMts3 tsrc trim3 t3 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 XMts4 tsrc trim4 t4 vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XMts5 tsrc trim5 t5 vdd sg13_lv_pmos w=3u l=0.13u ng=1
-XMts6 tsrc trim6 t6 vdd sg13_lv_pmos w=6u l=0.13u ng=2        $ switch widths follow the bit's current
-XMtk_fixed tsnk sum vss vss sg13_lv_nmos w=9.5u l=2u ng=2     $ 63 units, same 80/20 split as the sink
-XMtk_adjust tsnk match vss vss sg13_hv_nmos w=9.5u l=1u ng=2
+XMts5 tsrc trim5 t5 vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XMts6 tsrc trim6 t6 vdd sg13_lv_pmos w=4u l=0.13u ng=2        $ switch widths follow the bit's current
+XMtk_fixed tsnk sum vss vss sg13_lv_nmos w=10.5u l=2u ng=2   $ 63 units, same 80/20 split as the sink
+XMtk_adjust tsnk match vss vss sg13_hv_nmos w=10.5u l=1u ng=2
+
+* The units that a code turns off run into dump, and a copy of the trim sink
+* always pulls from dump. The buffer then carries no trim current outside the
+* overlap. A code-dependent current there shifts dump, which the replica reads
+* through its 10 kohm, and the replica then pulls the sink against the trim.
+Xinv_t0 trim0_n trim0 vdd vss sg13g2_inv_1
+Xinv_t1 trim1_n trim1 vdd vss sg13g2_inv_1
+Xinv_t2 trim2_n trim2 vdd vss sg13g2_inv_1
+Xinv_t3 trim3_n trim3 vdd vss sg13g2_inv_1
+Xinv_t4 trim4_n trim4 vdd vss sg13g2_inv_1
+Xinv_t5 trim5_n trim5 vdd vss sg13g2_inv_1
+Xinv_t6 trim6_n trim6 vdd vss sg13g2_inv_1
+XMtd0 dump trim0_n t0 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMtd1 dump trim1_n t1 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMtd2 dump trim2_n t2 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMtd3 dump trim3_n t3 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMtd4 dump trim4_n t4 vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMtd5 dump trim5_n t5 vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XMtd6 dump trim6_n t6 vdd sg13_lv_pmos w=4u l=0.13u ng=2
+XMkd_fixed dump sum vss vss sg13_lv_nmos w=10.5u l=2u ng=2   $ matches the 63-unit trim sink
+XMkd_adjust dump match vss vss sg13_hv_nmos w=10.5u l=1u ng=2
 .ends cp
