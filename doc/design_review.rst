@@ -52,15 +52,16 @@ First review
        edge, so a fast ring reads on frequency and the band search fails.
      - high
      - ``inj_en`` holds sel low while the band search counts.
-     - ``select_ff`` bench shows sel held low with ``inj_en`` low. The band
-       search itself is not yet covered (logic and model).
+     - ``select_ff`` bench shows sel held low with ``inj_en`` low. The
+       logic bench's cold starts from a ring 2 % fast and 2 % slow at
+       N = 12, 14 and 16 (passes, model view).
    * - R5
      - A count at mid-window accepts only 1.6 %, so a binary search can end
        one band away, and 75 ps/V gave too little tuning.
      - high
      - Count the chosen band and its neighbour at both window ends.
-     - Not yet covered (logic bench and model). The dline bench prints the
-       measured Kt.
+     - Logic bench, target at a band edge and cold starts at every N
+       (passes, model view). The dline bench prints the measured Kt.
    * - R6
      - Driver followers feeding the load's followers put 1.5 to 2.3 V across
        the load's HBTs.
@@ -83,7 +84,8 @@ First review
      - icp is set from the measured gain, and the trim current flows only in
        the reset overlap.
      - The trim in the overlap is in ``cp`` and shown by the detector bench.
-       The gain setting is not yet covered (logic and model).
+       The logic bench checks g inside 0.22 to 0.36 after each cold start,
+       and the model bench prints ``bandwidth_mhz`` at each N and corner.
    * - R9
      - A slow ring whose reference edge came before sel produced a runt, which
        could stall the ring and dump 0.65 V onto vctrl.
@@ -91,8 +93,10 @@ First review
      - sel may rise only while ``ref_cml`` is low, so such an injection is
        skipped.
      - Loop run starts inside the window and its margins are printed. The
-       ``select_ff`` bench shows a skipped injection. Acquisition from outside
-       the window is not yet covered (model).
+       ``select_ff`` bench shows a skipped injection. The logic bench's half
+       reference cycle case and cold starts cover acquisition (model view).
+       The pump is not gated to cycles inside the window, so a late ring
+       still pumps vctrl up during skips, which is listed.
    * - R10
      - The loop run was estimated at 28 to 47 minutes a corner.
      - medium
@@ -110,14 +114,14 @@ First review
        injection on.
      - medium
      - Lock needs the trim tracking and both signs of the early samples.
-     - Not yet covered (logic bench).
+     - Logic bench lock, skipped-injection and loss-of-lock cases (pass,
+       model view).
    * - R13
      - A band search that leaves vctrl at mid-window leaves up to 6 %, outside
        the 1.1 % select window.
      - high
      - The logic presets vctrl through a 6-bit DAC in ``cfilt``.
-     - The loop run starts from the preset DAC. Acquisition from 2 % is not yet
-       covered (model).
+     - Logic bench and model bench cold starts from 2 % at every N.
 
 Second review
 -------------
@@ -136,21 +140,25 @@ Second review
        the detector sees a reference edge without a ring edge, sets up and
        holds vctrl at a rail.
      - high
-     - ``pfd`` is held in reset while ``pump_en`` is low. A skipped injection
-       still leaves up set for a reference cycle: the ring cell needs a
-       window that does not depend on the injection being taken. That part is
-       open.
-     - Loop run enables the pump within the last reference cycle before the
-       first injection. The skipped-injection case is open.
+     - ``pfd`` is held in reset while ``pump_en`` is low, and while
+       ``skipped`` from ``select_ff`` is high (from the skipped terminal
+       count until the reference falls).
+     - Select bench shows ``skipped`` for an early reference (tt and fast).
+       Logic bench skipped-injection case holds the detector and drops lock
+       (passes, model view).
    * - S2
      - With the pump gated outside the window, a ring preset within 0.01 % but
        with its terminal count just after the reference edge is never
        captured.
      - high
-     - Not built. Rule for the start sequence: when injection is enabled or
-       has been skipped, raise sel while the reference is low so the ring
-       waits for its edge, and reload the counter on that edge.
-     - Not yet covered (logic and model).
+     - Capture mode: with ``capture`` high, ``select_ff`` holds sel high for
+       the whole reference cycle so the ring follows the reference, and
+       ``load`` holds the counter cleared. Both fall on one clk50 edge, and
+       the pump starts one clk50 edge later.
+     - Select bench: no ring edge in the 4 ns before the captured edge, the
+       ring edge 5 to 9 ps after the reference (tt, slow, fast). Logic bench
+       cold starts (model view). The model holds sel high only while the
+       reference is low, which differs from the cell.
    * - S3
      - A band chosen at -40 C leaves too little of the vctrl window for the
        ring's drift up to 125 C.
@@ -162,10 +170,10 @@ Second review
      - The lock detector holds lock while the ring slips, because early
        samples beating against the ring never show one sign for 64 cycles.
      - medium
-     - Not built. Rule for the logic: declare lock only after an interval
-       with an injection in every reference cycle, and clear it when
-       injections are skipped.
-     - Not yet covered (logic bench).
+     - Lock needs a window of 16 clk50 cycles with both early signs and no
+       skipped injection, and a skip clears it.
+     - Logic bench skipped-injection case, and the planted fault
+       ``lock_through_skip`` that it catches (passes, model view).
    * - S5
      - 0.45 pF cannot hold vctrl through a standby of 0.5 ms at 125 C, and a
        preset code stored cold is wrong hot.
@@ -176,6 +184,181 @@ Second review
    * - S6
      - The register port is synchronous to clk50, which the user cannot see.
      - medium
-     - ``clk50`` is an output of the top cell. Its port constraints belong to
-       the logic's flow.
-     - Not yet covered (flow).
+     - ``clk50`` is an output of the top cell, and the port's setup, hold and
+       clock-to-output times are written in ``doc/interfaces.md``. They are
+       constrained in the logic's flow, which is not built.
+     - Not yet covered (flow). Listed in ``signoff/pending``.
+
+Review of release 0.1
+---------------------
+
+The landed release 0.1 was read as netlists and benches, and its pump and
+detector were simulated with the pump settled and vctrl held. "Passes" and
+"fails" below give the state of the covering run in release 0.2. Every
+figure is from the schematic. The detector figures are from the detector
+bench (``make bench BENCH=detector``) at icp code 3 and vctrl 0.55 V, run at
+tt, slow and fast on the final cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - 
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The pump's switch pairs were driven one inverter apart with
+       rail-to-rail gates, so the source drain floated and emptied 9.5 to
+       9.9 fC a cycle into vctrl, most of the 52 to 223 ps static error.
+     - high
+     - Each pair gets true and complement gates from one node, through an
+       inverter and an always-on transmission gate, skewed so both switches
+       are on at the crossing.
+     - Detector bench ``offset_ps`` (trim 64): -14.9 ps tt, -1.3 ps slow,
+       -21.0 ps fast, against 61 to 236 ps in release 0.1. Passes at tt and
+       slow against the aim of 15 ps and fails at fast, where the trim covers
+       it. The loop row ``spe_loop`` is the final cover.
+   * - F2
+     - A fixed divider held the dump node, so about 47 fF shared charge with
+       vctrl (+66 to -42 ps over the window).
+     - high
+     - A one-stage buffer holds dump at vctrl. Its input pair is sg13_lv in
+       weak inversion, not thick oxide, because an sg13_hv pair carries no
+       current at a 0.35 V input.
+     - Detector bench: dump within 7 to 16 mV of vctrl at 0.40, 0.55 and
+       0.70 V (passes). The charge per event at zero error still rises at
+       0.70 V: 1.6 / 1.9 / 3.7 fC at 0.40 / 0.55 / 0.70 V at tt, -0.2 / 0.1 /
+       4.5 fC at slow, 1.5 / 3.0 / 5.3 fC at fast. That fails the aim of
+       1 fC, and the trim absorbs it at the lock vctrl.
+   * - F3
+     - Up and down currents differed by 4.8 uA at 0.575 V over a 0.52 ns
+       overlap, about 19 ps.
+     - medium
+     - A quarter-scale replica loop sets an adjust device that carries about
+       20 % of the down current.
+     - Detector bench ``icp_up_ua`` and ``icp_dn_ua`` from the events at
+       plus and minus 200 ps: 122.8 / 127.5 uA tt, 97.2 / 88.6 uA slow,
+       137.2 / 138.9 uA fast. The large-signal currents still differ by up to
+       9 % at slow (fails the aim), while the charge at zero error is held
+       by the replica.
+   * - F4
+     - pump_en cut the mirror reference, so at enable the sink ran first
+       (one event of -47 fC).
+     - high
+     - The reference is never cut. pump_en only steers both currents to the
+       dump node.
+     - Detector bench ``q_enable``: -0.02 fC tt, -0.44 fC slow, -0.005 fC
+       fast (passes).
+   * - F5
+     - The detector bench read an unsettled cycle, so its offsets, gain and
+       the slow trim preset were wrong.
+     - high
+     - The bench settles the pump, holds vctrl with a source, integrates the
+       charge per event and converts with the measured Icp.
+     - Detector bench prints ``offset_ps``, ``gain`` (1.02 tt, 1.06 slow,
+       1.01 fast), ``overlap_ps`` (482, 674, 352) and ``trim_step_ps``
+       (2.00, 1.38, 1.72) at each corner (passes).
+   * - F6
+     - The lock flag needed only N edges, one injection and a steady error,
+       which a pump-off run also shows.
+     - high
+     - Lock also needs every injection taken, vctrl inside 0.40 to 0.75 V and
+       still, the halves of the window in agreement, and the ring's own edge
+       within 20 ps of the reference.
+     - ``tests/test_measure.py``: each condition failing alone, and a
+       stalled fast ring with the pump off, read 0 (passes). Loop run
+       ``locked``.
+   * - F7
+     - fb and tap2 carry the whole fan-out, and the band bench used a
+       resistor-fed diode.
+     - high
+     - Fan-out buffers and a band bench with the real bias (release 0.3).
+     - Not yet covered. Listed in ``signoff/pending``.
+   * - F8
+     - = S3.
+     - high
+     - As S3 (release 0.3).
+     - Not yet covered. Listed in ``signoff/pending``.
+   * - F9
+     - The counter had no reset, and its tap switches dropped 0.1 V of the
+       tail overdrive.
+     - medium
+     - ``load`` from the logic holds the counter cleared and releases it at
+       capture. The tap is chosen by switching its unit's gate.
+     - Counter bench: N = 12, 14, 16, first tc 11, 13, 15 edges after
+       release, tap swing 322 to 327 mV (passes at tt, slow and fast). The
+       loop bench has no current pulses on the counter any more.
+   * - F10
+     - Thin gates saw 2.1 to 2.5 V in cml2cmos at power-up and in standby,
+       and band-switch drains 2.6 to 2.9 V.
+     - high
+     - cml2cmos's divider goes to vss with no switch. The band plates are
+       release 0.3.
+     - Translator bench ``thin_gate_max_v``: 1.21 V tt, 1.15 V slow, 1.27 V
+       fast (passes). The loop run prints ``thin_gate_max_v`` over the whole
+       run. The band plates are listed in ``signoff/pending``.
+   * - F11
+     - The Vce row left out the first 12 ns of the run.
+     - medium
+     - Both supplies ramp over 10 ns and the row judges the whole run.
+     - Loop run ``vce_max_v``, whole run.
+   * - F12
+     - pfd_in's delay moved with pulse width at slow, and it missed a pulse
+       at -40 C.
+     - high
+     - pfd_in builds its own gate and stretches through a NAND. cml2cmos got
+       a stronger first stage and a skewed first inverter.
+     - Translator bench: the spread over 100 ps to 2.5 ns is under 0.9 ps at
+       tt, slow, fast and tt at -40 C (passes for the widths seen in lock).
+       A 70 ps pulse is 7.3 ps late at slow and 0.8 ps late at -40 C, and
+       at slow each cell gives one extra edge after standby. Both are listed.
+   * - F13
+     - ``make test`` and ``make plots`` failed on a fresh machine.
+     - low
+     - make installs pytest and matplotlib into ``build/venv`` from
+       ``requirements.txt``.
+     - CI on a clean clone with an empty HOME.
+   * - F14
+     - Tests missed a worst picked in one order, the since filter, the loop
+       checks, bad inputs and netlist cases.
+     - medium
+     - A test for each.
+     - ``tests/test_measure.py`` and ``tests/test_netlist.py`` (pass).
+   * - F15
+     - Figures in the notes named no run, and the review cited failing runs
+       without saying so.
+     - low
+     - Each figure names its bench, corner and view, or says that its run was
+       not kept. Each covering run above says whether it passes.
+     - Reading of ``doc/bringup.md`` and ``doc/failures``.
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - 
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P2
+     - A 0.25 ns overlap cannot be built from kit flip-flops.
+     - medium
+     - The overlap stays as the flip-flops give it, and the replica loop, not
+       the overlap, removes the mismatch. The trim step is set at slow and
+       its reach at fast.
+     - Detector bench ``overlap_ps`` 482 / 674 / 352 and trim reach about
+       plus and minus 127, 85 and 109 ps at tt, slow and fast (passes).
+   * - P3
+     - Ten transistor cycles cannot hold both an 8-cycle window and a phase
+       step, and a DAC preset is 5 ps off.
+     - medium
+     - vctrl is set from a short open-loop transistor run. Count, spe, dj and
+       lock are judged on four cycles before the step and the model on the
+       five after.
+     - Loop run in the two-run form, ``step_error_pct``.
