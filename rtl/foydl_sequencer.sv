@@ -18,8 +18,9 @@ module foydl_sequencer #(
   parameter int RecaptureRun   = 32,
   parameter int ShortTarget    = 32,
   parameter int LongTarget     = 128,
-  // icp weights: 8192 * T_ref * Icp_eff(code) / (C * preset span * LongTarget)
-  parameter logic [71:0] IcpWeight = {9'd296, 9'd263, 9'd229, 9'd196, 9'd163, 9'd130, 9'd97, 9'd63},
+  // icp weights: 8192 * T_ref * Icp_eff(code) / (C * preset span * LongTarget),
+  // with C = 0.705 pF, the filter node as the model bench measures it at tt
+  parameter logic [71:0] IcpWeight = {9'd189, 9'd168, 9'd146, 9'd125, 9'd104, 9'd83, 9'd62, 9'd40},
   // The pump's charge reaches the ring a few ring cycles after the edge, which
   // makes the error decay about 5 % faster than N Kt Icp / C says. The target
   // is therefore 0.295 * 8192, which lands the decay near g = 0.31.

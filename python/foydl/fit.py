@@ -1,0 +1,524 @@
+"""Block measurements at one corner and the model's parameter file fitted from them."""
+
+import math
+import os
+import re
+import subprocess
+
+from foydl import measure
+
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+STDCELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.ref", "sg13g2_stdcell",
+                        "spice", "sg13g2_stdcell.spice")
+PARAMS_NAME = "model_params.txt"
+
+# ring deck
+BANDS = tuple(range(16))
+VCTRL_POINTS = ("0.80", "0.575", "0.35")
+RING_STEPS = 40
+RING_PERIODS = 3
+RETRY_FROM_V = (0.575, 0.45)
+RETRY_SETTLE = 8e-9
+
+# Pump deck: one run for each (icp, trim), each with a reference edge at -ERROR_S and one at
+# +ERROR_S. The other icp codes scale from their static currents by the gain found at FIT_ICP,
+# and CHECK_ICP is measured both ways.
+HOLD_V = 0.575
+ERROR_S = 20e-12
+ICP_CODES = tuple(range(8))
+FIT_ICP = 3
+CHECK_ICP = 7
+NO_TRIM = 64
+TRIM_STEPS = 32
+PUMP_RUNS = ((FIT_ICP, NO_TRIM), (FIT_ICP, NO_TRIM + TRIM_STEPS), (CHECK_ICP, NO_TRIM))
+INPUTS_UP = 2e-9
+REF_PERIOD = 5e-9
+RING_PERIOD = 312.5e-12
+EVENTS = ((4e-9, -ERROR_S), (4e-9 + REF_PERIOD, ERROR_S))
+CML_EDGE = 25e-12
+SEL_EARLY, SEL_LATE = 55e-12, 100e-12
+BASELINE = (-1.8e-9, -0.9e-9)
+WINDOW = (-0.9e-9, 2.4e-9)
+PUMP_TMAX = 10e-12
+AC_HZ = 1e6
+
+# parameter file
+SCALARS = ("cap_f", "leak_a", "preset_lo_v", "preset_hi_v", "offset_s", "trim_step_s", "overlap_s",
+           "sampler_offset_s", "sel_early_s", "sel_late_s", "mux_delay_s", "counter_delay_s")
+DEFAULTS = {"leak_a": 0.0, "sampler_offset_s": 0.0, "sel_early_s": 55e-12, "sel_late_s": 100e-12,
+            "mux_delay_s": 0.0, "counter_delay_s": 0.0}
+
+
+class FitError(Exception):
+    """A block run or a parameter file that cannot give the model what it needs."""
+
+
+# Parameter file
+
+def write_params(path, params, notes=()):
+    """Write the parameter file: corner, ring table, icp table, then the scalars that are present."""
+    lines = [f"# {note}" for note in notes]
+    lines.append(f"corner {params['corner']}")
+    for band in sorted(params["ring"]):
+        for vctrl, period in sorted(params["ring"][band]):
+            lines.append(f"ring {band} {vctrl:.4f} {period:.6e}")
+    for code in sorted(params["icp"]):
+        lines.append(f"icp {code} {params['icp'][code]:.6e}")
+    for key in SCALARS:
+        if key in params:
+            lines.append(f"{key} {params[key]:.6e}")
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    return path
+
+
+def _number(text, where):
+    try:
+        value = float(text)
+    except ValueError as error:
+        raise FitError(f"{where}: not a number: {text}") from error
+    if math.isnan(value) or math.isinf(value):
+        raise FitError(f"{where}: {text}")
+    return value
+
+
+def _code(text, where, top):
+    if not re.fullmatch(r"\d+", text) or int(text) > top:
+        raise FitError(f"{where}: code {text} is not in 0..{top}")
+    return int(text)
+
+
+def read_params(path):
+    """Read and check a parameter file; a missing key without a default, or any bad line, raises."""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise FitError(f"cannot read {path}: {error}") from error
+    params = {"ring": {}, "icp": {}}
+    for number, line in enumerate(text.splitlines(), start=1):
+        fields = line.split("#", 1)[0].split()
+        if not fields:
+            continue
+        where = f"{path}:{number}"
+        key, values = fields[0], fields[1:]
+        if key == "corner":
+            if len(values) != 1 or "corner" in params:
+                raise FitError(f"{where}: corner needs one name, once")
+            params["corner"] = values[0]
+        elif key == "ring":
+            if len(values) != 3:
+                raise FitError(f"{where}: ring needs band, vctrl and period")
+            band = _code(values[0], where, 15)
+            vctrl, period = _number(values[1], where), _number(values[2], where)
+            if not period > 0:
+                raise FitError(f"{where}: period must be positive")
+            points = params["ring"].setdefault(band, [])
+            if any(abs(vctrl - known) < 1e-9 for known, _ in points):
+                raise FitError(f"{where}: band {band} repeats vctrl {vctrl}")
+            points.append((vctrl, period))
+        elif key == "icp":
+            if len(values) != 2:
+                raise FitError(f"{where}: icp needs code and current")
+            code = _code(values[0], where, 7)
+            if code in params["icp"]:
+                raise FitError(f"{where}: icp code {code} repeated")
+            params["icp"][code] = _number(values[1], where)
+        elif key in SCALARS:
+            if len(values) != 1 or key in params:
+                raise FitError(f"{where}: {key} needs one value, once")
+            params[key] = _number(values[0], where)
+        else:
+            raise FitError(f"{where}: unknown key {key}")
+
+    missing = [key for key in ("corner",) + SCALARS if key not in params and key not in DEFAULTS]
+    missing += [f"ring {band}" for band in BANDS if len(params["ring"].get(band, [])) < 2]
+    missing += [f"icp {code}" for code in ICP_CODES if code not in params["icp"]]
+    if missing:
+        raise FitError(f"{path}: missing {', '.join(missing)}")
+    for key, value in DEFAULTS.items():
+        params.setdefault(key, value)
+    for band in params["ring"]:
+        params["ring"][band].sort()
+    return params
+
+
+# Ring
+
+def ring_period(time, value, periods=RING_PERIODS, since=0.0):
+    """Mean period of a ring from its rising crossings after since, leaving out the first of them."""
+    edges = [edge for edge in measure.crossings(time, value, 0.0) if edge >= since][1:]
+    if len(edges) < periods + 1:
+        raise FitError(f"{len(edges)} ring edges after start-up, need {periods + 1}")
+    return (edges[-1] - edges[0]) / (len(edges) - 1)
+
+
+def point_period(folder, band, point, since=0.0):
+    time, columns = measure.read_wrdata(os.path.join(folder, f"ring_{band}_{point}.txt"), ["fbd"])
+    return ring_period(time, columns["fbd"], since=since)
+
+
+def check_ring(table):
+    """Sort each band's points by vctrl; every period must fall as vctrl rises."""
+    for band, rows in table.items():
+        rows.sort()
+        for (v_low, slow), (v_high, fast) in zip(rows, rows[1:]):
+            if not fast < slow:
+                raise FitError(f"band {band}: period {fast * 1e12:.1f} ps at {v_high} V is not below "
+                               f"{slow * 1e12:.1f} ps at {v_low} V")
+    return table
+
+
+def read_ring(folder, bands=BANDS, points=VCTRL_POINTS):
+    """{band: [(vctrl, period)]} from the ring deck's tables."""
+    table = {}
+    for band in bands:
+        for point in points:
+            try:
+                table.setdefault(band, []).append((float(point), point_period(folder, band, point)))
+            except (FitError, measure.MeasureError) as error:
+                raise FitError(f"band {band} at {point} V: {error}") from error
+    return check_ring(table)
+
+
+def measure_ring(folder, header, netlist, vdd, report=print):
+    """Run the ring deck; a point whose run failed is run again on its own, from RETRY_FROM_V.
+
+    The operating point fails now and then in the multiplexer, a few points a run
+    at the fast corner. A second run finds its operating point at another vctrl,
+    ramps vctrl to the point and lets the ring settle first.
+    """
+    simulate(folder, "model_ring", ring_deck(header, netlist, vdd), tolerate=True)
+    table, last = {}, None
+    for band in BANDS:
+        for point in VCTRL_POINTS:
+            try:
+                last = point_period(folder, band, point)
+                table.setdefault(band, []).append((float(point), last))
+                continue
+            except (FitError, measure.MeasureError) as error:
+                report(f"ring run band {band} at {point} V failed ({error})")
+            starts = [start for start in RETRY_FROM_V if abs(start - float(point)) > 0.01]
+            for start in starts:
+                name = f"model_ring_{band}_{point}_from_{start}"
+                deck = ring_deck(header, netlist, vdd, bands=(band,), points=(point,), ramp_from=start, estimate=last)
+                simulate(folder, name, deck, tolerate=True)
+                try:
+                    last = point_period(folder, band, point, since=RETRY_SETTLE)
+                    table.setdefault(band, []).append((float(point), last))
+                    report(f"ring run band {band} at {point} V from {start} V: passed")
+                    break
+                except (FitError, measure.MeasureError) as error:
+                    report(f"ring run band {band} at {point} V from {start} V failed ({error}), see {name}.log")
+            else:
+                raise FitError(f"band {band} at {point} V: no run of the ring gave a period")
+    return check_ring(table)
+
+
+def parents(names):
+    return "\n".join(f".include {os.path.join(ROOT, 'cells', name + '.spice')}" for name in names)
+
+
+def ring_deck(header, netlist, vdd, bands=BANDS, points=VCTRL_POINTS, ramp_from=None, estimate=None):
+    """The ring deck. estimate, a period near the first run's, sets that run's step and length."""
+    ramp = ramp_from is not None
+    if ramp:
+        if len(points) != 1:
+            raise FitError("a ramped ring run takes one vctrl point")
+        offset = ramp_from - float(points[0])
+        source = f"Vctrlramp vctrl_src vctrl_base pwl(0 {offset:.4f} 500p 0)"
+    else:
+        source = "Vctrlramp vctrl_src vctrl_base 0"
+    return fill(open(os.path.join(ROOT, "benches", "model_ring.sp")).read(), {
+        "HEADER": header, "NETLIST": netlist, "VDD": f"{vdd:g}", "RAMP": source,
+        "ESTIMATE": f"{estimate or 180e-12:.4g}", "SPAN": f"{1.2 * estimate if estimate else 330e-12:.4g}",
+        "SETTLE": f"{RETRY_SETTLE if ramp else 0:g}",
+        "BANDS": " ".join(str(band) for band in bands),
+        "VCTRLS": " ".join(points), "STEPS": RING_STEPS, "PERIODS": RING_PERIODS,
+    })
+
+
+# Pump
+
+def _pwl(name, plus, minus, points):
+    body = " ".join(f"{moment:.6e} {level:.6g}" for moment, level in points)
+    return f"{name} {plus} {minus} pwl({body})"
+
+
+def cml_pair(name, crossings, vdd33, swing=0.3):
+    """Two PWL sources of a CML pair, rising from 0 V to low; crossings are (time, rising) at mid-swing.
+
+    The inputs start at 0 V because the pump deck finds no operating point with
+    its detector cells' HBTs on.
+    """
+    high, low = vdd33, vdd33 - swing
+    points_p, points_n = [(0.0, 0.0), (INPUTS_UP, low)], [(0.0, 0.0), (INPUTS_UP, high)]
+    state = False
+    for moment, rising in sorted(crossings):
+        if rising == state:
+            raise FitError(f"{name}: two {'rising' if rising else 'falling'} edges in a row at {moment:.4g} s")
+        start, stop = moment - CML_EDGE / 2, moment + CML_EDGE / 2
+        before, after = (low, high) if rising else (high, low)
+        points_p += [(start, before), (stop, after)]
+        points_n += [(start, after), (stop, before)]
+        state = rising
+    return [_pwl(f"V{name}_p", f"{name}_src_p", "0", points_p), _pwl(f"V{name}_n", f"{name}_src_n", "0", points_n)]
+
+
+def pump_sources(vdd33):
+    """Reference, ring and select pairs for EVENTS: the ring's last edge comes error after the reference."""
+    ref, fb, sel = [], [], []
+    for moment, error in EVENTS:
+        ref += [(moment, True), (moment + REF_PERIOD / 2, False)]
+        ring = moment + error
+        for back in (1, 0):
+            fb += [(ring - back * RING_PERIOD, True), (ring - (back - 0.5) * RING_PERIOD, False)]
+        sel += [(ring - SEL_EARLY, True), (ring + SEL_LATE, False)]
+    return "\n".join(cml_pair("ref", ref, vdd33) + cml_pair("fb", fb, vdd33) + cml_pair("sel", sel, vdd33))
+
+
+def code_levels(name, bits, code, vdd):
+    return [(f"v{name}{bit}", vdd * (code >> bit & 1)) for bit in range(bits)]
+
+
+def code_sources():
+    lines = []
+    for name, bits in (("icp", 3), ("trim", 7)):
+        for bit in range(bits):
+            lines.append(f"V{name}{bit} {name}{bit}_src 0 0")
+            lines.append(f"R{name}{bit} {name}{bit}_src {name}{bit} 1k")
+    return "\n".join(lines)
+
+
+def pump_runs(vdd):
+    stop = EVENTS[-1][0] + WINDOW[1] + 0.1e-9
+    lines = []
+    for icp, trim in PUMP_RUNS:
+        for source, level in code_levels("icp", 3, icp, vdd) + code_levels("trim", 7, trim, vdd):
+            lines.append(f"alter {source} dc = {level:g}")
+        lines.append(f"tran {PUMP_TMAX:g} {stop:.6g} 0 {PUMP_TMAX:g}")
+        lines.append(f"wrdata pump_{icp}_{trim}.txt i(vhold) v(up) v(dn)")
+    return "\n".join(lines)
+
+
+def pump_deck(header, netlist, vdd, vdd33):
+    return fill(open(os.path.join(ROOT, "benches", "model_pump.sp")).read(), {
+        "HEADER": header, "NETLIST": netlist, "STDCELLS": STDCELLS, "PARENTS": parents(("pfd_in",)),
+        "CML_SOURCES": pump_sources(vdd33), "CODE_SOURCES": code_sources(), "VCTRL": HOLD_V,
+        "RELEASE": f"{INPUTS_UP + 0.5e-9:g}", "RELEASE_END": f"{INPUTS_UP + 0.55e-9:g}",
+        "RUNS": pump_runs(vdd),
+    })
+
+
+def static_runs(vdd):
+    """Operating points of the filter deck's pump copy with up, then down, on at each icp code."""
+    lines = []
+    for code in ICP_CODES:
+        for source, level in code_levels("static_icp", 3, code, vdd):
+            lines.append(f"alter {source} dc = {level:g}")
+        for direction, up, sign in (("up", vdd, ""), ("dn", 0, "-")):
+            lines.append(f"alter vstatic_up dc = {up:g}")
+            lines.append(f"alter vstatic_dn dc = {vdd - up:g}")
+            lines.append("op")
+            lines.append(f"let current = {sign}i(vstatic)")
+            lines.append(f"echo \"filter icp_{direction} {code} $&current\"")
+    return "\n".join(lines)
+
+
+def filter_deck(header, netlist, vdd):
+    return fill(open(os.path.join(ROOT, "benches", "model_filter.sp")).read(), {
+        "HEADER": header, "NETLIST": netlist, "VCTRL": HOLD_V, "AC_HZ": f"{AC_HZ:g}",
+        "STATIC_RUNS": static_runs(vdd)})
+
+
+def integrate(time, value, start, stop):
+    """Trapezoidal integral of value over [start, stop], interpolating at both ends."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise FitError(f"window {start:.4g} to {stop:.4g} s is outside the run")
+    total = 0.0
+    for index in range(1, len(time)):
+        left, right = max(time[index - 1], start), min(time[index], stop)
+        if right <= left:
+            continue
+        span = time[index] - time[index - 1]
+        at_left = value[index - 1] + (value[index] - value[index - 1]) * (left - time[index - 1]) / span
+        at_right = value[index - 1] + (value[index] - value[index - 1]) * (right - time[index - 1]) / span
+        total += 0.5 * (at_left + at_right) * (right - left)
+    return total
+
+
+def event_charge(time, current, moment):
+    """Charge one detector event delivers to vctrl, less the steady current before it."""
+    base_start, base_stop = moment + BASELINE[0], moment + BASELINE[1]
+    steady = integrate(time, current, base_start, base_stop) / (base_stop - base_start)
+    start, stop = moment + WINDOW[0], moment + WINDOW[1]
+    return integrate(time, current, start, stop) - steady * (stop - start)
+
+
+def balance(charge_minus, charge_plus, error=ERROR_S):
+    """Effective current and the error of zero net charge from events at -error and +error."""
+    current = (charge_plus - charge_minus) / (2 * error)
+    if not current > 0:
+        raise FitError(f"charge {charge_minus * 1e15:.3f} fC at -{error * 1e12:.0f} ps and "
+                       f"{charge_plus * 1e15:.3f} fC at +{error * 1e12:.0f} ps: the pump does not "
+                       "push vctrl up for a late ring")
+    return current, -(charge_plus + charge_minus) / (2 * current)
+
+
+def pulse_overlap(time, up, down, moment, level):
+    """Shorter of the up and down pulses of one event, the detector's reset overlap."""
+    widths = []
+    for wave in (up, down):
+        rises = [edge for edge in measure.crossings(time, wave, level) if moment + WINDOW[0] < edge < moment + WINDOW[1]]
+        falls = [edge for edge in measure.crossings(time, wave, level, rising=False)
+                 if rises and rises[0] < edge < moment + WINDOW[1]]
+        if not rises or not falls:
+            raise FitError(f"no whole {'up' if wave is up else 'down'} pulse near {moment * 1e9:.2f} ns")
+        widths.append(falls[0] - rises[0])
+    return min(widths)
+
+
+def fit_pump(runs, static):
+    """icp table, offset and trim step from {(icp, trim): (time, current)} and {icp: static current}."""
+    results = {}
+    for key in PUMP_RUNS:
+        if key not in runs:
+            raise FitError(f"no pump run at icp {key[0]}, trim {key[1]}")
+        time, current = runs[key]
+        charges = [event_charge(time, current, moment) for moment, _ in EVENTS]
+        results[key] = balance(*charges) + (charges,)
+    missing = [code for code in ICP_CODES if code not in static]
+    if missing:
+        raise FitError(f"no static pump current at icp {missing}")
+    gain = results[(FIT_ICP, NO_TRIM)][0] / static[FIT_ICP]
+    offset = results[(FIT_ICP, NO_TRIM)][1]
+    return {"icp": {code: gain * static[code] for code in ICP_CODES}, "gain": gain, "offset_s": offset,
+            "trim_step_s": (results[(FIT_ICP, NO_TRIM + TRIM_STEPS)][1] - offset) / TRIM_STEPS,
+            "check": results[(CHECK_ICP, NO_TRIM)][:2],
+            "charges": {key: result[2] for key, result in results.items()}}
+
+
+def read_filter_log(log):
+    """Figures that the filter deck echoes as 'filter name value'."""
+    found = {}
+    for name, value in re.findall(r"^filter (\w+) (\S+)\s*$", log, re.M):
+        found[name] = _number(value, f"filter deck {name}")
+    static = {}
+    for direction, code, value in re.findall(r"^filter icp_(up|dn) (\d) (\S+)\s*$", log, re.M):
+        static.setdefault(int(code), {})[direction] = _number(value, f"filter deck icp_{direction} {code}")
+    missing = [name for name in ("leak_a", "preset_lo_v", "preset_hi_v", "cap_f") if name not in found]
+    missing += [f"icp_{direction} {code}" for code in ICP_CODES for direction in ("up", "dn")
+                if direction not in static.get(code, {})]
+    if missing:
+        raise FitError(f"filter deck printed no {', '.join(missing)}")
+    for code, currents in static.items():
+        if not min(currents.values()) > 0:
+            raise FitError(f"static pump current at icp {code} is not positive both ways: {currents}")
+    found["static"] = {code: 0.5 * (currents["up"] + currents["dn"]) for code, currents in static.items()}
+    if not found["cap_f"] > 0:
+        raise FitError(f"capacitance on vctrl is {found['cap_f']:.3g} F")
+    return found
+
+
+# Runs
+
+def fill(text, fields):
+    for name, value in fields.items():
+        text = text.replace(f"@{name}@", str(value))
+    left = re.findall(r"@[A-Z_]+@", text)
+    if left:
+        raise FitError(f"deck fields not filled: {sorted(set(left))}")
+    return text
+
+
+def spiceinit(folder):
+    """ngspice set-up for our runs: one thread and the kit's compiled device models."""
+    models = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
+    names = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+    for name in names:
+        if not os.path.exists(os.path.join(models, name)):
+            raise FitError(f"kit model {name} not found in {models}")
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"]
+    lines += [f"osdi {os.path.join(models, name)}" for name in names]
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
+def simulate(folder, name, text, tolerate=False):
+    """Run one deck in folder. With tolerate, errors in the log are left to the caller's checks of each result."""
+    path = os.path.join(folder, f"{name}.sp")
+    with open(path, "w") as handle:
+        handle.write(text)
+    result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
+        handle.write(log)
+    failed = re.search(r"^\s*(error|Error)\b|simulation interrupted|timestep too small", log, re.M)
+    if result.returncode != 0 or failed and not tolerate:
+        raise FitError(f"{name}: ngspice failed, see {name}.log")
+    return log
+
+
+def environment(corner):
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_VDD33")
+    missing = [name for name in names if name not in os.environ]
+    if missing:
+        raise FitError(f"{', '.join(missing)} not set; run the block decks through signoff")
+    if os.environ["SIGNOFF_CORNER"] != corner:
+        raise FitError(f"asked for corner {corner}, but signoff runs {os.environ['SIGNOFF_CORNER']}")
+    return (os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+            float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDD33"]))
+
+
+def measure_and_fit(folder, corner, report=print):
+    """Run the ring and pump decks at this corner in folder and write the parameter file; returns its path."""
+    header, netlist, vdd, vdd33 = environment(corner)
+    spiceinit(folder)
+
+    # ring, filter and pump decks
+    ring = measure_ring(folder, header, netlist, vdd, report)
+
+    dc = read_filter_log(simulate(folder, "model_filter", filter_deck(header, netlist, vdd)))
+
+    simulate(folder, "model_pump", pump_deck(header, netlist, vdd, vdd33))
+    runs, overlaps = {}, {}
+    for icp, trim in PUMP_RUNS:
+        time, columns = measure.read_wrdata(os.path.join(folder, f"pump_{icp}_{trim}.txt"),
+                                            ["i(vhold)", "v(up)", "v(dn)"])
+        runs[(icp, trim)] = (time, columns["i(vhold)"])
+        for moment, error in EVENTS:
+            try:
+                overlaps[(icp, trim, error)] = pulse_overlap(time, columns["v(up)"], columns["v(dn)"], moment, vdd / 2)
+            except FitError as problem:
+                raise FitError(f"pump run at icp {icp}, trim {trim}: {problem}") from problem
+    pump = fit_pump(runs, dc["static"])
+    overlap = overlaps[(FIT_ICP, NO_TRIM, ERROR_S)]
+
+    # parameter file
+    params = {"corner": corner, "ring": ring, "icp": pump["icp"], "cap_f": dc["cap_f"], "leak_a": dc["leak_a"],
+              "preset_lo_v": dc["preset_lo_v"], "preset_hi_v": dc["preset_hi_v"], "offset_s": pump["offset_s"],
+              "trim_step_s": pump["trim_step_s"], "overlap_s": overlap}
+    path = write_params(os.path.join(folder, PARAMS_NAME), params, notes=(
+        f"fitted at corner {corner}",
+        "ring from benches/model_ring.sp, cap_f leak_a preset from benches/model_filter.sp,",
+        "icp from the static currents of benches/model_filter.sp and the detector gain of benches/model_pump.sp,",
+        "offset_s trim_step_s overlap_s from benches/model_pump.sp"))
+    read_params(path)
+
+    # what was fitted, and from which deck
+    report(f"fit from benches/model_ring.sp ({len(BANDS)} bands at {', '.join(VCTRL_POINTS)} V, schematic):")
+    for band in BANDS:
+        report(f"  band {band:2d}: " + "  ".join(f"{v:.3f} V {p * 1e12:7.2f} ps" for v, p in ring[band]))
+    report(f"fit from benches/model_pump.sp and the static currents of benches/model_filter.sp "
+           f"(vctrl held at {HOLD_V} V, schematic):")
+    for code in ICP_CODES:
+        report(f"  icp {code}: {dc['static'][code] * 1e6:7.2f} uA static, {pump['icp'][code] * 1e6:7.2f} uA effective")
+    check_current, check_offset = pump["check"]
+    report(f"  detector gain {pump['gain']:.3f} at icp {FIT_ICP}; icp {CHECK_ICP} measured {check_current * 1e6:.2f} uA "
+           f"effective, balance {check_offset * 1e12:+.2f} ps")
+    report(f"  offset {pump['offset_s'] * 1e12:+.2f} ps (icp {FIT_ICP}), trim step {pump['trim_step_s'] * 1e12:+.3f} ps, "
+           f"overlap {overlap * 1e12:.1f} ps")
+    report(f"fit from benches/model_filter.sp (vctrl held at {HOLD_V} V, schematic):")
+    report(f"  cap {dc['cap_f'] * 1e15:.1f} fF, leakage {dc['leak_a'] * 1e12:+.2f} pA, "
+           f"preset {dc['preset_lo_v']:.4f} to {dc['preset_hi_v']:.4f} V")
+    return path

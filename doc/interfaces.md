@@ -127,7 +127,7 @@ The loop gain is g = N Kt Icp / C. The two end counts c0 and c63 of the kept ban
 
 g = T_ref Icp d / (M C (V63 - V0)).
 
-The logic holds, for every icp code, the weight w(code) = 8192 T_ref Icp(code) / (128 C (V63 - V0)), with T_ref = 5 ns, C = 0.45 pF, V63 - V0 = 0.45 V and Icp(code) = 0.8 (50 uA + 26.3 uA x code), and picks the code for which d w(code) lies nearest 0.295 x 8192. The pump's charge reaches the ring over the first few ring cycles after the edge, which makes the error decay about 5 % faster than g predicts, so the decay then lands near 0.31. For example, d = 17 gives 0.27 at code 2 and 0.34 at code 3, and code 2 is picked. The weights must be recomputed when the pump's measured Icp or the capacitor changes.
+The logic holds, for every icp code, the weight w(code) = 8192 T_ref Icp(code) / (128 C (V63 - V0)), with T_ref = 5 ns, C = 0.705 pF (the 0.45 pF capacitor with the pump's, the isolation switch's and the V-to-I converter's loading, as the model bench measures the node at tt), V63 - V0 = 0.45 V and Icp(code) = 0.8 (50 uA + 26.3 uA x code), and picks the code for which d w(code) lies nearest 0.295 x 8192. The pump's charge reaches the ring over the first few ring cycles after the edge, which makes the error decay about 5 % faster than g predicts, so the decay then lands near 0.31. For example, d = 17 gives 0.30 at code 5 and 0.35 at code 6, and code 5 is picked. The weights must be recomputed when the pump's measured Icp or the capacitor changes.
 
 The preset code is the linear interpolation p = 63 (128 - c0) / d, rounded to the nearest code. The logic finds it by a binary search over the six bits, which needs no divider.
 
