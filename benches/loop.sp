@@ -1,14 +1,15 @@
-foydl closed loop at 3.2 GHz
-* The fields between at-signs are filled in by benches/loop.py for each run.
+foydl whole transistor deck at 3.2 GHz
+* The fields between at-signs are filled in by the loop benches for each run.
 .include @HEADER@
 .include @NETLIST@
 * kit cells that parent cells use by name; repeated definitions are ignored
 .include @STDCELLS@
 @PARENTS@
 
-* supplies: a cold power-up, because the whole deck has no DC solution in ngspice
-Vdd vdd 0 pwl(0 0 0.2n {vdd})
-Vdd33 vdd33 0 pwl(0 0 0.2n 0 0.7n {vdd33})
+* Both supplies ramp up together over @RAMP_NS@ ns. The HBT and thin-gate
+* ratings are judged over the whole run, power-up included.
+Vdd vdd 0 pwl(0 0 @RAMP@ {vdd})
+Vdd33 vdd33 0 pwl(0 0 @RAMP@ {vdd33})
 
 * reference through 50 ohm with 100 ps edges
 Vref ref_src 0 @REF_SPEC@
@@ -31,6 +32,7 @@ Vt2 t2 0 {vdd*(floor(trim/4)-2*floor(trim/8))}
 Vt3 t3 0 {vdd*(floor(trim/8)-2*floor(trim/16))}
 Vt4 t4 0 {vdd*(floor(trim/16)-2*floor(trim/32))}
 Vt5 t5 0 {vdd*(floor(trim/32)-2*floor(trim/64))}
+Vt6 t6 0 {vdd*(floor(trim/64)-2*floor(trim/128))}
 @PRESET_SOURCES@
 Vrst rst 0 {vdd}
 Viso iso 0 0
@@ -50,6 +52,7 @@ Rt2 t2 trim2 1k
 Rt3 t3 trim3 1k
 Rt4 t4 trim4 1k
 Rt5 t5 trim5 1k
+Rt6 t6 trim6 1k
 Rp0 p0 preset0 1k
 Rp1 p1 preset1 1k
 Rp2 p2 preset2 1k
@@ -60,28 +63,43 @@ Rrst rst rst_n 1k
 Riso iso iso_in 1k
 Rstb stb standby 1k
 
-* sequence: preset held, then injection, then the pump
+* sequence from the logic
 Vpre pre_src 0 @PRESET_PWL@
+Vld load_src 0 @LOAD_PWL@
 Vinj inj_src 0 @INJECT_PWL@
+Vcap cap_src 0 @CAPTURE_PWL@
 Vpmp pmp_src 0 @PUMP_PWL@
 Rpre pre_src preset_en 1k
+Rld load_src load 1k
 Rinj inj_src inj_en 1k
+Rcap cap_src capture 1k
 Rpmp pmp_src pump_en 1k
 
-@COUNTER_CLEAR@
+* A cold power-up moves a charged filter by tens of mV through the switches'
+* junctions, so the preset DAC holds vctrl through power-up instead. When the
+* DAC lets go as the pump starts, this charge moves vctrl the rest of the way
+* from the DAC's step to the value wanted, as an .ic would at time zero, within
+* 1.3 ns and before the first detector event.
+Ikick 0 xdut.vctrl @KICK@
 
-Xdut ref_in clk_out_p clk_out_n clk50 early rst_n
+* inputs of the logic's synchronisers
+Cclk50 clk50 0 5f
+Cearly early 0 3f
+Cskip skipped 0 3f
+Cfcount fcount_clk 0 3f
+
+Xdut ref_in clk_out_p clk_out_n clk50 early skipped fcount_clk rst_n
 + band0 band1 band2 band3 nsel0 nsel1 icp0 icp1 icp2
-+ trim0 trim1 trim2 trim3 trim4 trim5
++ trim0 trim1 trim2 trim3 trim4 trim5 trim6
 + preset0 preset1 preset2 preset3 preset4 preset5 preset_en iso_in
-+ inj_en pump_en standby vdd33 vdd 0 foydl
++ inj_en capture load pump_en standby vdd33 vdd 0 foydl
 
 * serializer clock input with its own bias
 Xlbias 0 lvbn vdd33 vdd 0 bias
 Xload clk_out_p clk_out_n lvbn vdd33 0 serializer_load
 
 .ic @IC@
-.options method=trap interp
+.options method=trap interp @SOLVER@
 .save @SAVES@
 
 .control
@@ -91,7 +109,7 @@ set wr_vecnames
 option numdgt=9
 tran @TSTEP@ @TSTOP@ 0 @TMAX@ uic
 wrdata @WAVES@ @COLUMNS@
-@VCE@
+@RATINGS@
 quit
 .endc
 .end

@@ -1,9 +1,9 @@
-* foydl MDLL clock core (release 0.1: control codes are ports until the logic lands)
-.subckt foydl ref_in clk_out_p clk_out_n clk50 early rst_n
+* foydl MDLL clock core; the control codes are ports until the logic is placed inside
+.subckt foydl ref_in clk_out_p clk_out_n clk50 early skipped fcount_clk rst_n
 + band0 band1 band2 band3 nsel0 nsel1 icp0 icp1 icp2
-+ trim0 trim1 trim2 trim3 trim4 trim5
++ trim0 trim1 trim2 trim3 trim4 trim5 trim6
 + preset0 preset1 preset2 preset3 preset4 preset5 preset_en iso
-+ inj_en pump_en standby vdd33 vdd vss
++ inj_en capture load pump_en standby vdd33 vdd vss
 
 * bias
 Xbias standby vbn vdd33 vdd vss bias
@@ -21,9 +21,12 @@ Xdl ring_p ring_n fb_n fb_p tap2_n tap2_p itail band0 band1 band2 band3 vbn vdd3
 Xv2i vctrl itail vdd vbn vdd33 vdd vss vtoi
 
 * count and select
-Xcnt fb_p fb_n nsel0 nsel1 tc_p tc_n vbn vdd33 vdd vss counter
-Xsel tc_p tc_n tap2_p tap2_n ref_p ref_n inj_en sel_p sel_n vbn vdd33 vdd vss select_ff
+Xcnt fb_p fb_n nsel0 nsel1 load tc_p tc_n vbn vdd33 vdd vss counter
+Xsel tc_p tc_n tap2_p tap2_n ref_p ref_n inj_en capture sel_p sel_n skipped vbn vdd33 vdd vss select_ff
 Xsmp ref_p ref_n fb_p fb_n early vbn vdd33 vdd vss sample_ff
+
+* terminal count to the logic's frequency counter
+Xtc2c tc_p tc_n fcount_clk vbn vdd33 vdd vss cml2cmos
 
 * detector inputs: two equal cells at the multiplexer inputs
 Xtie open_p open_n vbn vdd33 vss cml_tie
@@ -31,8 +34,10 @@ Xinr ref_p ref_n open_p open_n ref_pfd vbn vdd33 vdd vss pfd_in
 Xinf fb_p fb_n sel_p sel_n fb_pfd vbn vdd33 vdd vss pfd_in
 
 * detector, pump and filter
-Xpfd ref_pfd fb_pfd pump_en up dn vdd vss pfd
-Xcp up dn icp0 icp1 icp2 trim0 trim1 trim2 trim3 trim4 trim5 pump_en pump vbn vdd vss cp
+* A skipped injection holds the detector in reset for a reference cycle, so the
+* ring edge it never compared cannot leave up set.
+Xpfd ref_pfd fb_pfd pump_en skipped up dn vdd vss pfd
+Xcp up dn icp0 icp1 icp2 trim0 trim1 trim2 trim3 trim4 trim5 trim6 pump_en pump vbn vdd vss cp
 Xflt vctrl pump preset0 preset1 preset2 preset3 preset4 preset5 preset_en iso vdd vss cfilt
 
 * output
@@ -49,8 +54,8 @@ Cw_ring_p ring_p vss 10f
 Cw_ring_n ring_n vss 10f
 Cw_sel_p sel_p vss 10f
 Cw_sel_n sel_n vss 10f
-Cw_tc_p tc_p vss 10f
-Cw_tc_n tc_n vss 10f
+Cw_tc_p tc_p vss 15f
+Cw_tc_n tc_n vss 15f
 Cw_open_p open_p vss 10f
 Cw_open_n open_n vss 10f
 Cw_clk_p clk_out_p vss 10f
@@ -65,5 +70,10 @@ Cw_vctrl vctrl vss 5f
 Cw_itail itail vss 5f
 Cw_early early vss 5f
 Cw_clk50 clk50 vss 5f
+Cw_skipped skipped vss 10f
+Cw_fcount_clk fcount_clk vss 5f
+Cw_load load vss 10f
+Cw_capture capture vss 5f
+Cw_trim6 trim6 vss 5f
 Cw_vbn vbn vss 50f
 .ends foydl

@@ -37,7 +37,9 @@ def test_read_wrdata_reads_named_columns():
     assert columns["v(b)"] == [1.0, 0.5, 0.0, 0.5]
 
 
-@pytest.mark.parametrize("name", ["wave_garbled.txt", "wave_nan.txt", "no_such_file.txt"])
+@pytest.mark.parametrize("name", ["wave_garbled.txt", "wave_nan.txt", "wave_inf.txt", "wave_text.txt",
+                                  "wave_backwards.txt", "wave_repeated_time.txt", "wave_one_row.txt",
+                                  "no_such_file.txt"])
 def test_read_wrdata_refuses_bad_input(name):
     with pytest.raises(MeasureError):
         measure.read_wrdata(os.path.join(CASES, name), ["v(a)"])
@@ -48,50 +50,168 @@ def test_read_wrdata_refuses_a_missing_column():
         measure.read_wrdata(os.path.join(CASES, "wave_ok.txt"), ["v(c)"])
 
 
-def locked_edges(ratio, period, error, cycles=10, delay=40e-12):
-    """Reference edges and output edges of an ideal injected ring with a given error."""
-    ref = [index * ratio * period for index in range(cycles + 1)]
-    inject, out, falls = [], [], []
-    for start in ref[:-1]:
-        for k in range(ratio):
-            # the ring's own edges are early by error / ratio in every free cycle,
-            # so the injected cycle is error longer than the others on average
-            edge = start + k * (period - error / ratio) + delay
-            out.append(edge)
-            falls.append(edge + period / 2)
+RATIO, PERIOD = 16, 312.5e-12
+
+
+def loop_run(errors, vctrl=None, delay=40e-12, lead=2):
+    """Edges of an ideal injected ring whose own N-th edge comes errors[k] early in cycle k.
+
+    Returns the measured reference edges, the injected edges, the output's rising
+    and falling edges, the ring's edges at the multiplexer's B input and one vctrl
+    sample a cycle. lead cycles with the first error come before the measured ones.
+    """
+    # the error at a reference edge comes from the ring cycle that ends there
+    ring = [errors[0]] * (lead - 1) + list(errors) + [errors[-1]]
+    ref = [index * RATIO * PERIOD for index in range(len(ring) + 1)]
+    inject, out, falls, fb = [], [], [], []
+    for start, error in zip(ref, ring):
+        step = PERIOD - error / RATIO
         inject.append(start + 1e-13)
-    return ref, inject, out, falls
+        for k in range(RATIO):
+            out.append(start + k * step + delay)
+            falls.append(start + k * step + delay + PERIOD / 2)
+            fb.append(start + (k + 1) * step)
+    if vctrl is None:
+        vctrl = [0.55] * len(errors)
+    return ref[lead:lead + len(errors) + 1], inject, out, falls, fb, vctrl
+
+
+def figures_of(errors, **options):
+    return measure.loop_figures(*loop_run(errors, **options), RATIO)
 
 
 @pytest.mark.parametrize("error", [5e-12, -5e-12, 10e-12])
 def test_loop_figures_give_the_sign_and_size_of_the_error(error):
-    ratio, period = 16, 312.5e-12
-    ref, inject, out, falls = locked_edges(ratio, period, error)
-    figures = measure.loop_figures(ref, inject, out, falls, ratio)
+    figures = figures_of([error] * 4)
     assert figures["locked"] == 1
-    assert figures["counts"] == [ratio] * 8
+    assert figures["counts"] == [RATIO] * 4
+    assert figures["injections"] == [1] * 4
     assert abs(figures["spe_ps"] - error * 1e12) < 0.01
+    # an early ring edge is a negative e = t_ring - t_ref
+    assert all(abs(own + error * 1e12) < 0.01 for own in figures["own_errors_ps"])
     assert abs(figures["dj_pp_ps"] - abs(error) * 1e12) < 0.01
-    assert abs(figures["injected_high_ps"] - period / 2 * 1e12) < 0.01
+    assert abs(figures["injected_high_ps"] - PERIOD / 2 * 1e12) < 0.01
 
 
-def test_loop_figures_see_a_missing_edge():
-    ratio, period = 16, 312.5e-12
-    ref, inject, out, falls = locked_edges(ratio, period, 0.0)
+def test_a_clean_lock_passes_every_check():
+    figures = figures_of([3e-12] * 8)
+    assert figures["checks"] == dict.fromkeys(figures["checks"], 1)
+
+
+def test_a_missing_output_edge_fails_the_count():
+    ref, inject, out, falls, fb, vctrl = loop_run([3e-12] * 4)
     del out[-20]
-    assert measure.loop_figures(ref, inject, out, falls, ratio)["locked"] == 0
+    figures = measure.loop_figures(ref, inject, out, falls, fb, vctrl, RATIO)
+    assert figures["checks"]["counts"] == 0
+    assert figures["locked"] == 0
 
 
-def test_loop_figures_see_a_wandering_error():
-    ratio, period = 16, 312.5e-12
-    ref, inject, out, falls = locked_edges(ratio, period, 0.0)
-    shifted = [edge + (5e-12 if edge > ref[-3] else 0.0) for edge in out]
-    assert measure.loop_figures(ref, inject, shifted, falls, ratio)["locked"] == 0
+def test_a_skipped_injection_fails_the_injection_check():
+    ref, inject, out, falls, fb, vctrl = loop_run([3e-12] * 4)
+    inject.remove(inject[-2])
+    figures = measure.loop_figures(ref, inject, out, falls, fb, vctrl, RATIO)
+    assert figures["injections"] == [1, 1, 0, 1]
+    assert figures["checks"]["injections"] == 0
+    assert figures["locked"] == 0
 
 
-def test_loop_figures_need_enough_reference_cycles():
+def test_an_error_that_swings_fails_alone():
+    # halves agree and the mean is 4.75 ps, but two cycles sit 2.25 ps from it
+    figures = figures_of([2.5e-12, 7e-12, 2.5e-12, 7e-12])
+    assert figures["checks"] == dict(dict.fromkeys(figures["checks"], 1), steady=0)
+    assert figures["locked"] == 0
+
+
+def test_an_error_that_creeps_fails_the_halves_alone():
+    figures = figures_of([3.0e-12, 3.4e-12, 3.8e-12, 4.2e-12])
+    assert figures["checks"] == dict(dict.fromkeys(figures["checks"], 1), halves=0)
+    assert figures["locked"] == 0
+
+
+def test_an_error_that_creeps_slowly_passes():
+    assert figures_of([3.0e-12, 3.2e-12, 3.4e-12, 3.6e-12])["locked"] == 1
+
+
+@pytest.mark.parametrize("vctrl", [0.39, 0.76])
+def test_vctrl_outside_its_window_fails_alone(vctrl):
+    figures = figures_of([3e-12] * 4, vctrl=[vctrl] * 4)
+    assert figures["checks"] == dict(dict.fromkeys(figures["checks"], 1), vctrl_window=0)
+
+
+@pytest.mark.parametrize("step, locked", [(0.6e-3, 0), (-0.6e-3, 0), (0.4e-3, 1)])
+def test_vctrl_that_moves_fails_alone(step, locked):
+    figures = figures_of([3e-12] * 4, vctrl=[0.55 + k * step for k in range(4)])
+    assert figures["checks"]["vctrl_still"] == locked
+    assert figures["locked"] == locked
+
+
+def test_a_stalled_fast_ring_is_not_locked():
+    # pump held off: the ring's own edge 60 ps ahead of the reference every
+    # cycle, the injected cycle stretched by as much, and everything else steady
+    figures = figures_of([60e-12] * 8)
+    assert figures["counts"] == [RATIO] * 8
+    assert abs(figures["spe_ps"] - 60.0) < 0.01
+    assert figures["checks"] == dict(dict.fromkeys(figures["checks"], 1), own_edge=0)
+    assert figures["locked"] == 0
+
+
+@pytest.mark.parametrize("error, locked", [(19e-12, 1), (-19e-12, 1), (21e-12, 0), (-21e-12, 0)])
+def test_the_own_edge_limit_holds_on_both_sides(error, locked):
+    assert figures_of([error] * 4)["locked"] == locked
+
+
+def test_loop_figures_need_matching_vctrl_samples():
+    ref, inject, out, falls, fb, vctrl = loop_run([3e-12] * 4)
     with pytest.raises(MeasureError):
-        measure.loop_figures([0.0, 5e-9], [1e-13], [1e-12, 2e-12], [1.5e-12], 16)
+        measure.loop_figures(ref, inject, out, falls, fb, vctrl[:-1], RATIO)
+
+
+def test_loop_figures_need_two_reference_cycles():
+    with pytest.raises(MeasureError):
+        measure.loop_figures([0.0, 5e-9], [1e-13], [1e-12, 2e-12], [1.5e-12], [5e-9], [0.55], RATIO)
+
+
+def test_own_edge_errors_have_the_ring_minus_the_reference():
+    errors = measure.own_edge_errors([5e-9, 10e-9], [5e-9 + 7e-12, 10e-9 - 4e-12, 10.3e-9], 150e-12)
+    assert abs(errors[0] - 7e-12) < 1e-18
+    assert abs(errors[1] + 4e-12) < 1e-18
+
+
+def test_own_edge_errors_without_a_near_edge_are_nan():
+    errors = measure.own_edge_errors([5e-9], [5.2e-9], 150e-12)
+    assert math.isnan(errors[0])
+
+
+def test_gated_keeps_edges_inside_the_windows():
+    edges = [1.0, 2.0, 3.0, 4.0, 5.0]
+    assert measure.gated(edges, [1.5, 3.5], [2.5, 4.5]) == [2.0, 4.0]
+    # a fall before the first rise closes nothing
+    assert measure.gated(edges, [2.5], [1.5, 3.5]) == [3.0]
+    assert measure.gated(edges, [], [2.5]) == []
+
+
+def test_sample_interpolates():
+    time, value = [0.0, 1.0, 2.0], [0.0, 10.0, 30.0]
+    assert measure.sample(time, value, [0.5, 1.5, 2.0, 0.0]) == [5.0, 20.0, 30.0, 0.0]
+    with pytest.raises(MeasureError):
+        measure.sample(time, value, [2.5])
+
+
+@pytest.mark.parametrize("transistor, model, expected", [
+    ([-20.0, -6.0, -4.0], [-19.0, -4.0, -4.5], 10.0),
+    ([-19.0, -4.0, -4.5], [-20.0, -6.0, -4.0], 10.0),
+    ([-20.0, -6.0, -4.0], [-20.0, -6.0, -1.0], 15.0),
+])
+def test_step_difference_takes_the_worst_cycle(transistor, model, expected):
+    assert abs(measure.step_difference(transistor, model, 20.0) - expected) < 1e-9
+    assert abs(measure.step_difference(transistor, model, -20.0) - expected) < 1e-9
+
+
+@pytest.mark.parametrize("transistor, model, step", [
+    ([-20.0, -6.0], [-20.0], 20.0), ([], [], 20.0), ([-20.0], [-20.0], 0.0), ([math.nan], [-20.0], 20.0)])
+def test_step_difference_refuses_bad_input(transistor, model, step):
+    with pytest.raises(MeasureError):
+        measure.step_difference(transistor, model, step)
 
 
 @pytest.mark.parametrize("order", [(30e-12, 20e-12), (20e-12, 30e-12)])
@@ -104,6 +224,27 @@ def test_window_margins_take_the_worst_in_either_order(order):
     rise, fall = measure.window_margins(ref, fb, sel_rises, sel_falls, 0.0)
     assert abs(rise - 20e-12) < 1e-15
     assert abs(fall - min(first + 100e-12, second + 50e-12)) < 1e-15
+
+
+@pytest.mark.parametrize("order", [(90e-12, 60e-12), (60e-12, 90e-12)])
+def test_window_fall_margins_take_the_worst_in_either_order(order):
+    ref, fb = [5e-9, 10e-9], [5e-9, 10e-9]
+    sel_rises = [ref[0] - 50e-12, ref[1] - 50e-12]
+    sel_falls = [ref[0] + order[0], ref[1] + order[1]]
+    rise, fall = measure.window_margins(ref, fb, sel_rises, sel_falls, 0.0)
+    assert abs(rise - 50e-12) < 1e-15
+    assert abs(fall - 60e-12) < 1e-15
+
+
+def test_window_margins_leave_out_edges_before_since():
+    ref, fb = [5e-9, 10e-9, 15e-9], [5e-9, 10e-9, 15e-9]
+    sel_rises = [5e-9 - 5e-12, 10e-9 - 40e-12, 15e-9 - 50e-12]
+    sel_falls = [5e-9 + 10e-12, 10e-9 + 80e-12, 15e-9 + 70e-12]
+    rise, fall = measure.window_margins(ref, fb, sel_rises, sel_falls, 9e-9)
+    assert abs(rise - 40e-12) < 1e-15
+    assert abs(fall - 70e-12) < 1e-15
+    with pytest.raises(MeasureError):
+        measure.window_margins(ref, fb, sel_rises, sel_falls, 16e-9)
 
 
 def test_mean_power_of_a_known_current():
@@ -143,3 +284,19 @@ def test_band_figures_do_not_depend_on_row_order():
 def test_read_bands_refuses_bad_tables(name):
     with pytest.raises(MeasureError):
         measure.read_bands(os.path.join(CASES, name))
+
+
+@pytest.mark.parametrize("near, far", [(5, 6), (6, 5)])
+def test_the_lock_band_is_the_one_that_holds_the_target_nearest_its_centre(near, far):
+    # both hold 3.2 GHz; the near band's centre is 3.15 GHz, the far one's 3.30 GHz
+    bands = {near: {0.35: 3.0, 0.80: 3.3}, far: {0.35: 3.1, 0.80: 3.5}, 7: {0.35: 2.7, 0.80: 3.05}}
+    for ordered in (bands, dict(reversed(list(bands.items())))):
+        figures = measure.band_figures(ordered, 3.2)
+        assert figures["lock_band"] == near
+        assert abs(figures["lock_vctrl_v"] - (0.35 + 0.45 * 2 / 3)) < 1e-9
+
+
+def test_no_band_holding_the_target_gives_no_lock_band():
+    figures = measure.band_figures({0: {0.35: 2.5, 0.80: 2.9}, 1: {0.35: 2.8, 0.80: 3.1}}, 3.2)
+    assert figures["lock_band"] == -1
+    assert math.isnan(figures["kt_ps_per_v"])

@@ -1,9 +1,5 @@
 #!/usr/bin/env python3
-"""Datasheet plots from the last signoff sim runs: tuning curves and the lock transient.
-
-Reads the newest dline bands.csv at each corner and the newest loop.txt at tt
-under build/signoff (from `make dline` and `make loop`), and writes doc/plots/*.png.
-"""
+"""Datasheet plots from the last signoff sim runs under build/signoff, written to doc/plots."""
 
 import glob
 
@@ -51,21 +47,24 @@ def tuning_curves():
     figure.savefig(os.path.join(PLOTS, "tuning_curves.png"))
 
 
-def lock_transient():
-    path = newest("*.sim.loop*/spec/loop*/tt/loop.txt")
+def vctrl_plot(pattern, title, name, missing):
+    path = newest(pattern)
     if path is None:
-        raise SystemExit("no loop run found; run make loop first")
+        raise SystemExit(missing)
     time, table = measure.read_wrdata(path, ["v(xdut.vctrl)"])
     figure, axes = plt.subplots(figsize=(6, 3), dpi=80)
     axes.plot([t * 1e9 for t in time[::20]], table["v(xdut.vctrl)"][::20])
     axes.set_xlabel("time (ns)")
     axes.set_ylabel("vctrl (V)")
-    axes.set_title("Lock transient at tt, 3.2 GHz (schematic)")
+    axes.set_title(title)
     figure.tight_layout()
-    figure.savefig(os.path.join(PLOTS, "lock_transient.png"))
+    figure.savefig(os.path.join(PLOTS, name))
 
 
 if __name__ == "__main__":
     os.makedirs(PLOTS, exist_ok=True)
     tuning_curves()
-    lock_transient()
+    vctrl_plot("*.sim.loop_full*/spec/loop_full*/tt/loop.txt", "Lock transient at tt, 3.2 GHz (schematic)",
+               "lock_transient.png", "no loop_full run found; run make loop-full CORNER=tt first")
+    vctrl_plot("*.sim.loop*/spec/loop*/tt/cycles.txt", "Ten cycles with a 20 ps reference step at tt (schematic)",
+               "phase_step.png", "no loop run found; run make loop first")

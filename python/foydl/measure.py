@@ -1,5 +1,6 @@
 """Waveform measurements for the foydl benches: edges, periods, loop figures, bands and power."""
 
+import bisect
 import csv
 import math
 
@@ -90,24 +91,62 @@ def last_before(edges, moment):
 
 # Closed loop
 
-def loop_figures(ref_edges, inject_edges, out_edges, out_falls, ratio, cycles=8, hold_ps=2.0):
-    """Lock, static phase error and deterministic jitter over the last reference cycles.
+# lock rules, the same for every loop run
+HOLD_PS = 2.0
+HALVES_PS = 0.5
+VCTRL_LOW_V, VCTRL_HIGH_V = 0.40, 0.75
+VCTRL_STEP_MV = 0.5
+OWN_EDGE_PS = 20.0
 
-    ref_edges are rising reference edges, inject_edges the rising ring edges at the
-    multiplexer output that the reference replaced, out_edges and out_falls the
-    output's rising and falling edges. The injected output cycle ends at the first
-    output edge after each injected edge. The static phase error of one reference
-    cycle is the injected cycle's length minus the mean of the other ratio - 1.
+
+def sample(time, value, moments):
+    """value at each moment, by linear interpolation."""
+    if len(time) != len(value) or len(time) < 2:
+        raise MeasureError("time and value differ in length or are too short")
+    found = []
+    for moment in moments:
+        if not time[0] <= moment <= time[-1]:
+            raise MeasureError(f"{moment:.4g} s is outside the waveform")
+        index = min(max(bisect.bisect_left(time, moment), 1), len(time) - 1)
+        fraction = (moment - time[index - 1]) / (time[index] - time[index - 1])
+        found.append(value[index - 1] + fraction * (value[index] - value[index - 1]))
+    return found
+
+
+def own_edge_errors(ref_edges, fb_edges, span):
+    """e = t_ring - t_ref for each reference edge, from the ring edge at the multiplexer's B input nearest to it.
+
+    A reference edge with no ring edge within span gives nan.
     """
-    if cycles < 1 or ratio < 2:
-        raise MeasureError("cycles and ratio must be positive")
-    if len(ref_edges) < cycles + 1:
-        raise MeasureError(f"{len(ref_edges)} reference edges, need {cycles + 1}")
-    window = ref_edges[-cycles - 1:]
-    counts, errors, highs, out_periods = [], [], [], []
-    for start, stop in zip(window, window[1:]):
+    errors = []
+    for ref in ref_edges:
+        nearest = min(fb_edges, key=lambda edge: abs(edge - ref), default=None)
+        errors.append(nearest - ref if nearest is not None and abs(nearest - ref) <= span else math.nan)
+    return errors
+
+
+def loop_figures(ref_edges, inject_edges, out_edges, out_falls, fb_edges, vctrl, ratio):
+    """Lock, static phase error and deterministic jitter over the reference cycles between ref_edges.
+
+    ref_edges are the rising reference edges at the multiplexer that bound the
+    measured cycles, inject_edges the rising multiplexer output edges that sel
+    let through, out_edges and out_falls the output's rising and falling edges,
+    fb_edges the ring's own rising edges at the multiplexer's B input, and vctrl
+    one sample in each cycle. The static phase error of a cycle is the injected
+    output cycle's length minus the mean of the other ratio - 1, so it is
+    positive when the ring's own edge comes early.
+    """
+    cycles = len(ref_edges) - 1
+    if cycles < 2 or ratio < 2:
+        raise MeasureError(f"{cycles} reference cycles and ratio {ratio}: need at least 2 and 2")
+    if len(vctrl) != cycles:
+        raise MeasureError(f"{len(vctrl)} vctrl samples for {cycles} cycles")
+    period = (ref_edges[-1] - ref_edges[0]) / cycles / ratio
+    counts, injections, errors, highs = [], [], [], []
+    for start, stop in zip(ref_edges, ref_edges[1:]):
         counts.append(len([edge for edge in out_edges if start <= edge < stop]))
         injected = [edge for edge in inject_edges if start <= edge < stop]
+        injections.append(len(injected))
         if len(injected) != 1:
             errors.append(math.nan)
             continue
@@ -119,24 +158,56 @@ def loop_figures(ref_edges, inject_edges, out_edges, out_falls, ratio, cycles=8,
         lengths = periods(out_edges[index - ratio:index + 1])
         errors.append(lengths[-1] - sum(lengths[:-1]) / (ratio - 1))
         highs.append(first_after(out_falls, end) - end)
-    out_periods = periods([edge for edge in out_edges if window[0] <= edge <= window[-1]])
+    own = own_edge_errors(ref_edges[:-1], fb_edges, period / 2)
+    out_periods = periods([edge for edge in out_edges if ref_edges[0] <= edge <= ref_edges[-1]])
+    if not out_periods:
+        raise MeasureError("no output periods in the measured cycles")
+
     valid = [error for error in errors if not math.isnan(error)]
     mean_error = sum(valid) / len(valid) if valid else math.nan
-    locked = (
-        all(count == ratio for count in counts)
-        and len(valid) == cycles
-        and all(abs(error - mean_error) <= hold_ps * 1e-12 for error in valid)
-    )
-    if not out_periods:
-        raise MeasureError("no output periods in the measured window")
+    half = cycles // 2
+    complete = len(valid) == cycles
+    checks = {
+        "counts": all(count == ratio for count in counts),
+        "injections": all(count == 1 for count in injections),
+        "steady": complete and all(abs(error - mean_error) <= HOLD_PS * 1e-12 for error in errors),
+        "halves": complete and abs(sum(errors[:half]) - sum(errors[-half:])) / half <= HALVES_PS * 1e-12,
+        "vctrl_window": all(VCTRL_LOW_V <= value <= VCTRL_HIGH_V for value in vctrl),
+        "vctrl_still": all(abs(later - earlier) < VCTRL_STEP_MV * 1e-3 for earlier, later in zip(vctrl, vctrl[1:])),
+        "own_edge": all(abs(error) <= OWN_EDGE_PS * 1e-12 for error in own),
+    }
     return {
-        "locked": 1 if locked else 0,
-        "spe_ps": mean_error * 1e12 if valid else math.nan,
+        "locked": 1 if all(checks.values()) else 0,
+        "checks": {name: 1 if passed else 0 for name, passed in checks.items()},
+        "spe_ps": mean_error * 1e12,
         "dj_pp_ps": (max(out_periods) - min(out_periods)) * 1e12,
         "counts": counts,
+        "injections": injections,
         "errors_ps": [error * 1e12 for error in errors],
+        "own_errors_ps": [error * 1e12 for error in own],
         "injected_high_ps": min(highs) * 1e12 if highs else math.nan,
     }
+
+
+def gated(edges, rises, falls):
+    """Edges that fall inside a high window of a gate with the given rising and falling edges."""
+    windows = []
+    for up in rises:
+        down = next((fall for fall in falls if fall > up), math.inf)
+        windows.append((up, down))
+    return [edge for edge in edges if any(up < edge < down for up, down in windows)]
+
+
+def step_difference(transistor, model, step):
+    """Largest |transistor - model| over the compared cycles, as a percentage of the step."""
+    if not transistor or len(transistor) != len(model):
+        raise MeasureError(f"{len(transistor)} transistor cycles against {len(model)} model cycles")
+    if step == 0:
+        raise MeasureError("a step of zero")
+    differences = [abs(a - b) for a, b in zip(transistor, model)]
+    if any(math.isnan(value) for value in differences):
+        raise MeasureError("a compared cycle has no error")
+    return 100.0 * max(differences) / abs(step)
 
 
 def window_margins(ref_edges, fb_edges, sel_rises, sel_falls, since):

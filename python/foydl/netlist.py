@@ -1,4 +1,13 @@
-"""Flattening of our SPICE hierarchy, enough to name every HBT's terminals as ngspice does."""
+"""Flattening of our SPICE hierarchy, enough to name kit devices' terminals as ngspice does."""
+
+# kit devices that are subcircuits of the kit's model files, so never defined in ours
+KIT_DEVICES = frozenset({
+    "npn13g2", "npn13g2l", "npn13g2v", "pnpmpa",
+    "sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos",
+    "rppd", "rsil", "rhigh", "cap_cmim", "cap_rfcmim",
+})
+
+GROUND = ("0", "gnd")
 
 
 class NetlistError(Exception):
@@ -9,7 +18,12 @@ def logical_lines(text):
     """Join continuation lines and drop comments and blank lines."""
     lines = []
     for raw in text.splitlines():
-        line = raw.split(";")[0].split(" $ ")[0].rstrip()
+        line = raw.split(";")[0]
+        for marker in (" $ ", "\t$ ", " $\t"):
+            line = line.split(marker)[0]
+        line = line.rstrip()
+        if line.endswith(" $"):
+            line = line[:-2].rstrip()
         if not line.strip() or line.lstrip().startswith("*"):
             continue
         if line.lstrip().startswith("+"):
@@ -25,7 +39,7 @@ def parse(text):
     """Return (subcircuits, top-level instances) of a deck or cell file.
 
     A subcircuit maps to (ports, instances); an instance is (name, nodes, cell).
-    Only X instances are kept, since the HBTs are the kit's npn13G2 subcircuit.
+    Only X instances are kept, since the kit's devices are subcircuits too.
     """
     subcircuits, top, current = {}, [], None
     for line in logical_lines(text):
@@ -34,6 +48,8 @@ def parse(text):
         if head == ".subckt":
             if current is not None:
                 raise NetlistError(f"nested .subckt {words[1]}")
+            if len(words) < 2:
+                raise NetlistError(".subckt without a name")
             ports = [word.lower() for word in words[2:] if "=" not in word and word.lower() != "params:"]
             current = (words[1].lower(), ports, [])
         elif head == ".ends":
@@ -42,7 +58,7 @@ def parse(text):
             subcircuits[current[0]] = (current[1], current[2])
             current = None
         elif head.startswith("x"):
-            plain = [word.lower() for word in words if "=" not in word]
+            plain = [word.lower() for word in words if "=" not in word and word.lower() != "params:"]
             if len(plain) < 2:
                 raise NetlistError(f"instance without a cell: {line}")
             instance = (plain[0], plain[1:-1], plain[-1])
@@ -52,13 +68,18 @@ def parse(text):
     return subcircuits, top
 
 
-def devices(subcircuits, top, cell="npn13g2", ground=("0", "gnd")):
-    """Every instance of cell below the top, as (path, {port: flat node})."""
+def devices(subcircuits, top, cell="npn13g2", leaves=KIT_DEVICES):
+    """Every instance of cell below the top, as (path, [flat node of each port]).
+
+    An instance of a cell that is neither defined nor a kit device raises, so a
+    misspelt or missing cell cannot hide its devices.
+    """
     found = []
+    cell = cell.lower()
 
     def walk(instances, prefix, mapping):
         for name, nodes, kind in instances:
-            flat = [mapping.get(node, node if node in ground or not prefix else prefix + node) for node in nodes]
+            flat = ["0" if node in GROUND else mapping.get(node, prefix + node) for node in nodes]
             path = prefix + name
             if kind == cell:
                 found.append((path, flat))
@@ -67,6 +88,8 @@ def devices(subcircuits, top, cell="npn13g2", ground=("0", "gnd")):
                 if len(ports) != len(flat):
                     raise NetlistError(f"{path}: {len(flat)} nodes for {len(ports)} ports of {kind}")
                 walk(inner, path + ".", dict(zip(ports, flat)))
+            elif kind not in leaves:
+                raise NetlistError(f"{path}: no subcircuit {kind}")
 
     walk(top, "", {})
     return found

@@ -1,0 +1,404 @@
+"""Runs of the whole transistor deck (benches/loop.sp) for the loop benches."""
+
+import collections
+import math
+import os
+import re
+import resource
+import subprocess
+
+from foydl import fit, measure, model_run, netlist
+
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+RATIO = 16
+NSEL = 2
+REF_PERIOD = 5e-9
+RING_PERIOD = REF_PERIOD / RATIO
+RAMP = 10e-9
+EDGE = 100e-12
+TIME_STEP = 1.5e-12
+PARENTS = ["counter", "select_ff", "sample_ff", "pfd_in", "foydl"]
+STDCELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
+                        "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
+THIN_OXIDE = ("sg13_lv_nmos", "sg13_lv_pmos")
+START_PCT = 2.0
+T_READY = 25e-9
+REF_FIRST = 0.5e-9
+PRESET_SPAN_V = 0.03
+LOGIC_DELAY = 0.6e-9
+FIRST_CAPTURE = 25e-9
+KICK_LENGTH = 1e-9
+DAC_SETTLE = 8e-9
+
+SIGNALS = {
+    "ref": ("xdut.ref_p", "xdut.ref_n"), "fb": ("xdut.fb_p", "xdut.fb_n"),
+    "ring": ("xdut.ring_p", "xdut.ring_n"), "sel": ("xdut.sel_p", "xdut.sel_n"),
+    "out": ("clk_out_p", "clk_out_n"),
+}
+
+Setup = collections.namedtuple("Setup", "header cells folder corner vdd vdd33")
+
+
+class BenchError(Exception):
+    pass
+
+
+def environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_VDD33")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"{', '.join(missing)} not set; run this bench through signoff")
+    header, cells, folder, corner, vdd, vdd33 = (os.environ[name] for name in names)
+    return Setup(header, cells, folder, corner, float(vdd), float(vdd33))
+
+
+def cpu_seconds():
+    """CPU time of this process and every child it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def spiceinit(folder):
+    """ngspice set-up for our runs: one thread and the kit's compiled device models."""
+    models = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
+    names = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+    for name in names:
+        if not os.path.exists(os.path.join(models, name)):
+            raise BenchError(f"kit model {name} not found in {models}")
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"]
+    lines += [f"osdi {os.path.join(models, name)}" for name in names]
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
+def simulate(folder, name, text):
+    path = os.path.join(folder, f"{name}.sp")
+    with open(path, "w") as handle:
+        handle.write(text)
+    result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
+        handle.write(log)
+    if result.returncode != 0 or re.search(r"^\s*(error|Error)\b|simulation interrupted|timestep too small", log, re.M):
+        raise BenchError(f"{name}: ngspice failed, see {name}.log")
+    return log
+
+
+# Hierarchy and device ratings
+
+def parent_file(name):
+    return os.path.join(ROOT, "cells", f"{name}.spice")
+
+
+def hierarchy(cells):
+    """Subcircuits of the deck and its top-level instances under test."""
+    texts = [open(cells).read(), open(STDCELLS).read()] + [open(parent_file(name)).read() for name in PARENTS]
+    subcircuits = {}
+    # our cells come last, so they win over a kit cell of the same name
+    for text in reversed(texts):
+        found, _ = netlist.parse(text)
+        subcircuits.update(found)
+    deck = open(os.path.join(ROOT, "benches", "loop.sp")).read()
+    top = [line for line in netlist.logical_lines(deck) if line.lower().startswith(("xdut", "xload", "xlbias"))]
+    _, instances = netlist.parse("\n".join(top))
+    return subcircuits, instances
+
+
+def rating_nodes(cells):
+    """Collector and emitter of every HBT, and every thin-oxide gate node, as ngspice names them."""
+    subcircuits, instances = hierarchy(cells)
+    hbts = [(path, nodes[0], nodes[2]) for path, nodes in netlist.devices(subcircuits, instances)]
+    if not hbts:
+        raise BenchError("no HBT found under the deck's top")
+    gates = set()
+    for kind in THIN_OXIDE:
+        gates.update(nodes[1] for _, nodes in netlist.devices(subcircuits, instances, cell=kind))
+    gates.discard("0")
+    if not gates:
+        raise BenchError("no thin-oxide device found under the deck's top")
+    return hbts, sorted(gates)
+
+
+def rating_lines(hbts, gates):
+    lines = []
+    for path, collector, emitter in hbts:
+        emitter_term = "0" if emitter == "0" else f"v({emitter})"
+        lines.append(f"let rating = vecmax(v({collector}) - {emitter_term})")
+        lines.append(f"echo vce {path} $&rating")
+    for node in gates:
+        lines.append(f"let rating = vecmax(v({node}))")
+        lines.append(f"echo gate {node} $&rating")
+    return "\n".join(lines)
+
+
+def read_ratings(log, hbts, gates):
+    """(largest Vce, its HBT) and (largest thin-oxide gate voltage, its node) from a run's log."""
+    vce = [(float(value), path) for path, value in re.findall(r"^vce (\S+) (\S+)$", log, re.M)]
+    gate = [(float(value), node) for node, value in re.findall(r"^gate (\S+) (\S+)$", log, re.M)]
+    if len(vce) != len(hbts) or len(gate) != len(gates):
+        raise BenchError(f"{len(vce)} Vce values for {len(hbts)} HBTs, {len(gate)} gate values for {len(gates)} gates")
+    return max(vce), max(gate)
+
+
+def rating_saves(hbts, gates):
+    nodes = {node for _, c, e in hbts for node in (c, e)} | set(gates)
+    nodes.discard("0")
+    return " ".join(f"v({node})" for node in sorted(nodes))
+
+
+# Sources
+
+def levels(initial, changes=()):
+    """A 1.2 V control with 100 ps edges: initial level (0 or 1), then (time, level) changes."""
+    volts = {0: "0", 1: "{vdd}"}
+    if not changes:
+        return f"dc {volts[initial]}"
+    points, level = [f"0 {volts[initial]}"], initial
+    for moment, new in changes:
+        points.append(f"{moment:.6g} {volts[level]} {moment + EDGE:.6g} {volts[new]}")
+        level = new
+    return f"pwl({' '.join(points)})"
+
+
+def reference(first, stop, step_from=None, step=0.0):
+    """200 MHz source rising at first + k REF_PERIOD, delayed by step from edge step_from on."""
+    points, moment, index = ["0 0"], first, 0
+    while moment < stop:
+        shift = step if step_from is not None and index >= step_from else 0.0
+        rise = first + index * REF_PERIOD + shift
+        fall = rise + REF_PERIOD / 2
+        points.append(f"{rise:.6g} 0 {rise + EDGE:.6g} {{vdd}} {fall:.6g} {{vdd}} {fall + EDGE:.6g} 0")
+        index += 1
+        moment = first + index * REF_PERIOD
+    return f"pwl({' '.join(points)})"
+
+
+def preset_sources(first, second=None, switch=None):
+    """Preset code bits, holding one code or switching from one to another."""
+    lines = []
+    for bit in range(6):
+        low = "{vdd}" if first >> bit & 1 else "0"
+        if second is None:
+            lines.append(f"Vp{bit} p{bit} 0 dc {low}")
+        else:
+            high = "{vdd}" if second >> bit & 1 else "0"
+            lines.append(f"Vp{bit} p{bit} 0 pwl(0 {low} {switch:.6g} {low} {switch + EDGE:.6g} {high})")
+    return "\n".join(lines)
+
+
+def capture_sequence(capture_at):
+    """inj_en, capture, load and pump_en for a capture on the reference edge whose source starts at capture_at.
+
+    The controls move 0.6 ns after a reference edge, where clk50 puts the
+    logic's. capture is high across one falling reference edge and falls after
+    the rising edge before the captured one, and load falls with it, so the ring
+    waits at the multiplexer and restarts on the captured edge. The detector
+    stays in reset until half a cycle after that edge, because the captured edge
+    has no ring edge to meet it and would leave up set for a whole cycle.
+    """
+    start, end = capture_at - 2 * REF_PERIOD + LOGIC_DELAY, capture_at - REF_PERIOD + LOGIC_DELAY
+    return {
+        "INJECT_PWL": levels(0, [(start, 1)]),
+        "CAPTURE_PWL": levels(0, [(start, 1), (end, 0)]),
+        "LOAD_PWL": levels(1, [(end, 0)]),
+        "PUMP_PWL": levels(0, [(pump_start(capture_at), 1)]),
+    }
+
+
+def pump_start(capture_at):
+    """The pump starts half a reference cycle after the captured edge, and the preset DAC lets go then too."""
+    return capture_at + REF_PERIOD / 2
+
+
+def first_capture(earliest):
+    """Index and start time of the first reference source edge at or after earliest."""
+    index = math.ceil((earliest - REF_FIRST) / REF_PERIOD)
+    return index, REF_FIRST + index * REF_PERIOD
+
+
+# Deck
+
+def deck(fields):
+    text = open(os.path.join(ROOT, "benches", "loop.sp")).read()
+    for name, value in fields.items():
+        text = text.replace(f"@{name}@", str(value))
+    left = re.findall(r"@[A-Z_]+@", text)
+    if left:
+        raise BenchError(f"deck fields not filled: {sorted(set(left))}")
+    return text
+
+
+def columns(names, extra=()):
+    return " ".join([f"v({node})" for name in names for node in SIGNALS[name]] + list(extra))
+
+
+def base_fields(setup, codes, vctrl_ic, stop, waves, names, extra, klu=True):
+    """Fields every run shares: codes, the filter's start voltage, time step and outputs."""
+    saved = columns(names, extra)
+    return {
+        "HEADER": setup.header, "NETLIST": setup.cells, "STDCELLS": STDCELLS,
+        "PARENTS": "\n".join(f".include {parent_file(name)}" for name in PARENTS),
+        "RAMP": f"{RAMP:.6g}", "RAMP_NS": f"{RAMP * 1e9:g}",
+        "BAND": codes["band"], "ICP": codes["icp"], "TRIM": codes["trim"], "NSEL": NSEL,
+        "PRESET_SOURCES": preset_sources(codes.get("preset", 0)),
+        "IC": f"v(xdut.vctrl)={vctrl_ic:.5f} v(xdut.xflt.xc.1)={vctrl_ic:.5f} v(xdut.ring_p)=0.2",
+        "KICK": "dc 0",
+        "SOLVER": "klu" if klu else "",
+        "TSTEP": f"{TIME_STEP:.6g}", "TMAX": f"{TIME_STEP:.6g}", "TSTOP": f"{stop:.6g}",
+        "WAVES": waves, "COLUMNS": saved, "SAVES": saved, "RATINGS": "",
+    }
+
+
+def read(folder, waves, names, extra=()):
+    wanted = [f"v({node})" for name in names for node in SIGNALS[name]] + list(extra)
+    return measure.read_wrdata(os.path.join(folder, waves), wanted)
+
+
+def differential(table, name):
+    p, n = SIGNALS[name]
+    return measure.difference(table[f"v({p})"], table[f"v({n})"])
+
+
+def rising(time, table, name, since=0.0):
+    return [edge for edge in measure.crossings(time, differential(table, name), 0.0) if edge >= since]
+
+
+def ring_period(time, table, start, stop, label):
+    """Mean ring period over whole reference cycles' worth of fb edges, and mean vctrl, in [start, stop]."""
+    rises = [edge for edge in rising(time, table, "fb") if start <= edge <= stop]
+    if len(rises) < RATIO + 1:
+        raise BenchError(f"{label}: {len(rises)} ring edges from {start * 1e9:.2f} to {stop * 1e9:.2f} ns")
+    whole = (len(rises) - 1) // RATIO * RATIO
+    rises = rises[:whole + 1]
+    vctrl = [value for moment, value in zip(time, table["v(xdut.vctrl)"]) if rises[0] <= moment <= rises[-1]]
+    return (rises[-1] - rises[0]) / whole, sum(vctrl) / len(vctrl)
+
+
+# Model
+
+def model_vctrl(ring, band, period):
+    """vctrl at which the fitted ring of a band runs at period, linear between its points and beyond them."""
+    points = sorted(ring.get(band, []))
+    if len(points) < 2:
+        raise BenchError(f"the model parameters hold {len(points)} ring points for band {band}")
+    pairs = list(zip(points, points[1:]))
+    for (v_low, p_low), (v_high, p_high) in pairs:
+        if min(p_low, p_high) <= period <= max(p_low, p_high):
+            break
+    else:
+        nearer_first = abs(period - points[0][1]) < abs(period - points[-1][1])
+        (v_low, p_low), (v_high, p_high) = pairs[0] if nearer_first else pairs[-1]
+    return v_low + (period - p_low) * (v_high - v_low) / (p_high - p_low)
+
+
+def show(run, figures, notes=()):
+    """Figures of one run after a comment naming it; notes are printed as text, not as figures."""
+    print(f"# from the {run}")
+    for name, text in notes:
+        print(f"{name}: {text}")
+    for name, value in figures:
+        print(f"{name} = {value}")
+
+
+def kick(moment, charge):
+    """A bench current pulse that puts charge on vctrl: 1.1 ns of area at 1 ns flat with 100 ps edges."""
+    if charge == 0:
+        return "dc 0"
+    current = charge / (KICK_LENGTH + EDGE)
+    return (f"pwl(0 0 {moment:.6g} 0 {moment + EDGE:.6g} {current:.6g} "
+            f"{moment + EDGE + KICK_LENGTH:.6g} {current:.6g} {moment + 2 * EDGE + KICK_LENGTH:.6g} 0)")
+
+
+def open_loop(setup, codes, params, hbts, gates):
+    """Ring period against vctrl on the whole deck at the chosen band, injection and pump off.
+
+    The preset DAC holds vctrl at the code nearest the model's answer, then at a
+    code about 30 mV away, so the ring runs at two steady points. They give the
+    transistor ring's vctrl for 3.2 GHz and its Kt there.
+    """
+    balance = params["offset_s"] + params["trim_step_s"] * (codes["trim"] - 64)
+    target = (REF_PERIOD + balance) / RATIO
+    model_v = model_vctrl(params["ring"], codes["band"], target)
+    first_code = preset_code(params, model_v)
+    span = round(PRESET_SPAN_V / (params["preset_hi_v"] - params["preset_lo_v"]) * 63)
+    second_code = first_code + span if first_code + span <= 63 else first_code - span
+
+    segment = REF_PERIOD + RING_PERIOD
+    first_start = T_READY
+    switch = first_start + segment + 0.1e-9
+    second_start = switch + DAC_SETTLE
+    stop = second_start + segment + 0.2e-9
+    fields = base_fields(setup, codes, model_v, stop, "open.txt", ["fb"], ["v(xdut.vctrl)"])
+    fields.update({
+        "REF_SPEC": reference(REF_FIRST, stop),
+        "PRESET_SOURCES": preset_sources(first_code, second_code, switch),
+        "PRESET_PWL": levels(1),
+        "LOAD_PWL": levels(1, [(T_READY - 2e-9, 0)]),
+        "INJECT_PWL": levels(0), "CAPTURE_PWL": levels(0), "PUMP_PWL": levels(0),
+        "RATINGS": rating_lines(hbts, gates),
+    })
+    fields["SAVES"] += " " + rating_saves(hbts, gates)
+    log = simulate(setup.folder, "open", deck(fields))
+
+    time, table = read(setup.folder, "open.txt", ["fb"], ["v(xdut.vctrl)"])
+    period_first, vctrl_first = ring_period(time, table, first_start, first_start + segment, "open")
+    period_second, vctrl_second = ring_period(time, table, second_start, second_start + segment, "open")
+    kt = (period_second - period_first) / (vctrl_second - vctrl_first)
+    if not kt < 0:
+        raise BenchError(f"open: the ring does not speed up with vctrl (Kt {kt * 1e12:.1f} ps/V)")
+    lock_v = vctrl_first + (target - period_first) / kt
+    return {
+        "target": target, "kt": kt, "model_v": model_v, "lock_v": lock_v,
+        "codes": (first_code, second_code),
+        "volts_per_code": (vctrl_second - vctrl_first) / (second_code - first_code),
+        "points": [(period_first, vctrl_first), (period_second, vctrl_second)],
+        "ratings": read_ratings(log, hbts, gates),
+    }
+
+
+def dac_volts(found, code):
+    """vctrl that the preset DAC holds at a code, from the open-loop run's two codes."""
+    first_code, _ = found["codes"]
+    return found["points"][0][1] + (code - first_code) * found["volts_per_code"]
+
+
+def dac_code(found, vctrl):
+    """The DAC code that holds vctrl nearest the value asked for."""
+    first_code, _ = found["codes"]
+    return min(63, max(0, first_code + round((vctrl - found["points"][0][1]) / found["volts_per_code"])))
+
+
+def preset_code(params, vctrl):
+    """Preset DAC code nearest vctrl, from the DAC's fitted end points."""
+    low, high = params["preset_lo_v"], params["preset_hi_v"]
+    return min(63, max(0, round((vctrl - low) / (high - low) * 63)))
+
+
+def settle_and_open_loop(setup, hbts, gates):
+    """The fit, the model's settling run and the open-loop transistor run, with their figures printed.
+
+    Returns the codes the model's calibration found, the fitted parameters, their
+    file and what the open-loop run found.
+    """
+    params_path = fit.measure_and_fit(setup.folder, setup.corner)
+    params = fit.read_params(params_path)
+    settled = model_run.cold_start(params_path, RATIO, START_PCT)
+    if settled["cal_fail"]:
+        raise BenchError("the model's calibration failed, so there are no codes to run the transistors at")
+    codes = {name: int(settled[name]) for name in ("band", "icp", "trim", "preset")}
+    show(f"settling run on the model fitted at {setup.corner}, started {START_PCT:g} % off", [
+        ("settling_locked", int(settled["locked"])), ("band", codes["band"]), ("icp_code", codes["icp"]),
+        ("trim_code", codes["trim"]), ("preset_code", codes["preset"])])
+
+    found = open_loop(setup, codes, params, hbts, gates)
+    (period_first, vctrl_first), (period_second, vctrl_second) = found["points"]
+    show("open-loop transistor run at the model's band", [
+        ("kt_ps_per_v", f"{found['kt'] * 1e12:.2f}"),
+        ("model_vctrl_v", f"{found['model_v']:.4f}"),
+        ("vctrl_lock_v", f"{found['lock_v']:.4f}"),
+        ("preset_mv_per_code", f"{found['volts_per_code'] * 1e3:.3f}")], [
+        ("preset_codes_held", f"{found['codes'][0]} {found['codes'][1]}"),
+        ("ring_period_ps", f"{period_first * 1e12:.3f} at {vctrl_first:.4f} V, "
+                           f"{period_second * 1e12:.3f} at {vctrl_second:.4f} V")])
+    return codes, params, params_path, found

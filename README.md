@@ -7,19 +7,24 @@ Release 0.1 is the whole loop at transistor level, locking at the typical corner
 ## Block diagram
 
 ```
- ref_in --[ref_rx]--ref_cmos--+--[div4]-- clk50
-                              |
+ ref_in --[ref_rx]--ref_cmos--+--[div4]-- clk50 --------------------------------------------+--> clk50 (output)
+                              |                                                             |
                          [cmos2cml]--ref_cml--+--A [mux] ring --[dline: 4 stages, band bank]--+-- fb (B)
-                                              |      ^ sel             | tap2                  |
-                                              |  [select_ff]<--tc--[counter /12 /14 /16]<-----+
-                                              |      ^ tap2                                    |
-                                              +--[sample_ff]<----------------------------------+--> early
-                                              |                                                |
+                                              |      ^ sel             | tap2                 |
+                                              |  [select_ff]<--tc--[counter /12 /14 /16]<----+
+                                              |   ^ tap2  | skipped    ^ load     |tc          |
+                                              +--[sample_ff]<---------------------+------------+--> early
+                                              |                                   |[cml2cmos]  |
                                               +--[pfd_in]--ref_pfd--[pfd]--fb_pfd--[pfd_in]<---+ (gated by sel)
-                                                                      | up, dn                 |
-                                                  [cp + overlap trim]--pump--[cfilt: C, preset DAC]--vctrl--[vtoi]--itail--> dline
+                                                            skip --^  | up, dn                 |
+                                                  [cp + overlap trim]--pump--[cfilt: C, preset DAC, iso]--vctrl--[vtoi]--itail--> dline
                                                                                                +--[driver]--> clk_out
  [bias] (constant gm) gives vbn to every tail, follower and pump reference
+
+ [foydl_logic] on clk50: early, skipped, fcount_clk (tc) in;
+               band, nsel, icp, trim, preset, preset_en, iso, inj_en, capture, load, pump_en, standby out;
+               registers CTRL, BAND, TRIM, ICP, STATUS, FCOUNT on reg_addr, reg_wdata, reg_write, reg_rdata;
+               locked, cal_fail out
 ```
 
 The blocks, their ports and the levels between them are in [doc/interfaces.md](doc/interfaces.md). Each block is one hand-written SPICE subcircuit in `cells/`.
