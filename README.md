@@ -2,7 +2,7 @@
 
 foydl is a multiplying delay-locked loop (MDLL) clock IP on IHP SG13G2. It multiplies a clean 200 MHz reference by 12, 14 or 16 and gives the 2.4, 2.8 or 3.2 GHz half-rate clock of a 6.4 Gb/s serial-link transmitter. An HBT CML multiplexer closes a four-stage HBT CML delay line into a ring. For N - 1 cycles the ring runs on its own, and for the N-th edge a select pulse swaps in the reference edge, which clears the phase error that the ring has gathered. A tri-state detector and charge pump compare that reference edge with the ring's own N-th edge and integrate the difference on one capacitor, which sets the delay line's tail current through a V-to-I converter.
 
-Release 0.1 is the whole loop at transistor level, locking at the typical corner from preset band, trim and icp codes with a phase error. The logic, the model and the layout follow in later releases.
+Release 0.2 adds the logic (band search, icp from the measured gain, vctrl preset, capture, offset trim, lock detection and the register block, clocked by clk50), the real-number block model around it, the model bench that fits the model to block simulations at each corner, and the loop bench in the specification's two-run form. The pump and the detector's input cells were rebuilt after the review of release 0.1. The release is not complete: the closed transistor loop does not lock in its ten-cycle run, and the model's fit runs only at tt (see Results). The layout follows in release 0.3.
 
 ## Block diagram
 
@@ -31,31 +31,61 @@ The blocks, their ports and the levels between them are in [doc/interfaces.md](d
 
 ## Results
 
-Every figure below comes from the schematic (transistor cells with estimated wire loads) through `signoff sim`. Nothing is from an extracted layout or from the model yet. The loop runs are `loop` at each corner (`benches/loop.py`) and the band figures are `dline` (`benches/dline.sp` with `benches/dline_post.py`). Rows that are not met, and every part not built yet, are in `signoff/pending`.
+Every figure below comes from the schematic (transistor cells with estimated wire loads) or from the block model fitted to schematic runs at the same corner, through `signoff`. Nothing is from an extracted layout. The figures are those of the CI run of this release (`signoff run signoff/foydl.toml` on a clean clone), except where a development run is named. Rows that are not met, and every part not built yet, are in `signoff/pending` with their reasons.
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
-| lock on transistors at 3.2 GHz | 1 | 1 | 1 | 1 | loop, schematic |
-| static phase error | at most 8 ps | 61.4 | 236.2 | 115.3 | loop, schematic (not met) |
-| deterministic jitter, peak to peak | at most 12 ps | 62.4 | 237.5 | 116.7 | loop, schematic (not met) |
-| power, both supplies | at most 160 mW at tt | 121.1 | 115.6 | 136.0 | loop, schematic |
-| largest HBT Vce after power-up | at most 1.4 V | 1.221 | 1.199 | 1.279 | loop, schematic |
-| select window margins, before and after | (plan about 55 ps) | 56.8 / 98.9 | 48.8 / 101.6 | 60.1 / 97.7 | loop, schematic |
-| serializer load's tail voltage | (at least 0.4 V) | 1.49 | 1.45 | 1.56 | loop, schematic |
 | lowest band | at most 2.4 GHz | 1.722 | 1.287 | 2.233 | dline, schematic |
 | highest band | at least 3.2 GHz | 4.427 | 3.319 | 5.666 | dline, schematic |
 | least band overlap | at least 3 % | 6.14 | 5.81 | 7.08 | dline, schematic |
-| Kt of the band used for lock | (plan 85 ps/V) | 100.9 ps/V (band 4) | 92.2 ps/V (band 0) | 104.5 ps/V (band 8) | dline, schematic |
+| lock on transistors at 3.2 GHz | 1 | 0 (not met) | no run | no run | loop, ten-cycle transistor run, schematic |
+| static phase error | at most 8 ps | 90.5, not in lock (not met) | no run | no run | loop, ten-cycle transistor run, schematic |
+| deterministic jitter, peak to peak | at most 12 ps | 144.6, not in lock (not met) | no run | no run | loop, ten-cycle transistor run, schematic |
+| power, both supplies | at most 160 mW at tt | 143.1 | | | loop, ten-cycle transistor run, schematic |
+| largest HBT Vce, whole run with 10 ns supply ramps | at most 1.4 V | 1.294 | no run | no run | loop, open-loop and ten-cycle transistor runs, schematic |
+| largest thin-gate voltage, whole run | (1.32 V) | 1.379 (ref_rx, not met) | no run | no run | loop, open-loop and ten-cycle transistor runs, schematic |
+| model against transistors after a 20 ps step | at most 20 % | 367 (not met) | no run | no run | loop, ten-cycle transistor run and model |
+| lock at 2.4 GHz, N = 12 | 1 | 1 | fit stops | fit stops | model, fitted at the corner |
+| lock at 2.8 GHz, N = 14 | 1 | 1 | fit stops | fit stops | model, fitted at the corner |
+| closed-loop bandwidth at N = 12, 14, 16 | 8 to 15 MHz | 9.7, 11.9, 11.6 | fit stops | fit stops | model, fitted at the corner |
+| cold-start lock, worst of N and a 2 % start either side | at most 10 us | 7.99 | fit stops | fit stops | model with the logic, fitted at the corner |
+| logic bench failures | 0 | 0 | | | logic, RTL and model (test parameters) |
+| calibration failure flagged | 1 | 1 | | | logic |
+| outputs unknown after reset | 0 | 0 | | | logic, Icarus |
+| select window margins, before and after | (plan about 55 ps) | 54.9 / 97.4 | no run | no run | loop, ten-cycle transistor run, schematic |
+| serializer load's tail voltage | (at least 0.4 V) | 1.49 | no run | no run | loop, ten-cycle transistor run, schematic |
 
-The loop bench starts each corner from a cold power-up with preset band, icp and trim codes, vctrl about 15 mV above its lock value and the reference 25 ps after the ring edge that the first injection replaces. It settles for 20 reference cycles and measures the last 8. The preset codes are in `benches/loop.py`. The loop run's CPU time at tt was 43 minutes (2595 s; 2482 s at slow, 2959 s at fast) (three ngspice runs: two short open-loop and start runs, then the closed loop). That is over the 30 minutes a corner that the specification allows before a loop run must be split into a behavioural settling run and ten cycles on transistors. That split is not built yet and stands in the pending list.
+"fit stops" means that the model bench's pump deck failed at that corner (slow: no whole up pulse at the deck's select window; fast: no operating point), and "no run" that the loop bench, which starts with the same fit, stopped there too. The loop and model benches' CPU time in CI was 46 and 7 minutes at tt, and dline's 10, 9 and 12 minutes at tt, slow and fast. CI prints every bench run's CPU minutes.
 
-Plots from these runs: the bands at each corner (doc/plots/tuning_curves.png) and vctrl over the loop run at tt (doc/plots/lock_transient.png), both schematic, made by `make plots` from the last `signoff sim` runs.
+The cause of the failed lock at tt was found after the CI run (doc/failures/loop-closed-sign.md). The bench enables the pump at 28 ns, but the pump's replica loop settles only near 60 ns. Until then up wins about 18 fC in every event, and the ring runs away early. A copy of the run with the sequence 25 ns later corrected the right way at tt. The bench and the logic's wait for the pump are not changed yet.
 
-Block benches (`select`, `counter`, `detector`, `translator`, `bias`, `refpath`, `driver`) print each block's own figures, for example `make bench BENCH=translator CORNER=slow`. `signoff run` runs only the benches that its rows name (`dline` and `loop`), so CI does not run the block benches. Their first results are in the bring-up record ([doc/bringup.md](doc/bringup.md)), and the design review with its covering runs is in [doc/design_review.rst](doc/design_review.rst).
+The loop bench runs in the specification's two-run form (doc/runs/loop.md). It fits the model at its corner (ring periods over all 16 bands at three vctrl points, the pump's charge per event, the filter node), lets the model with the logic settle from a start 2 % off and takes the band, icp and trim codes that the model's calibration chose, finds the vctrl for 3.2 GHz in a short open-loop run of the whole transistor deck, and then runs ten reference cycles of the whole transistor deck, captured at that vctrl, with a 20 ps reference step after the fourth measured cycle. Count, static error, jitter and lock are judged on the four cycles before the step, and the model's answer to the same step on the five after it. The whole closed transistor run from a phase error is `make loop-full CORNER=...`, and it has not been run on the release 0.2 cells yet (doc/runs/loop_full.md).
+
+In the ten-cycle run at tt the ring is captured, with 16 edges and one injection in each cycle, but the loop corrects the wrong way because the pump starts before its replica loop has woken (above). At slow and fast the fit stops in the model bench's pump deck, so neither the model's rows nor the transistor run exist there yet.
+
+Block benches, schematic, run by `make bench BENCH=... CORNER=...` (signoff runs only the benches that a row names, so CI does not run these):
+
+| Bench | Figure | tt | slow | fast |
+|---|---|---|---|---|
+| detector | untrimmed offset at trim 64, ps | -14.9 | -1.3 | -21.0 |
+| detector | gain near zero error (charge over Icp x error) | 1.02 | 1.06 | 1.01 |
+| detector | reset overlap, ps | 482 | 674 | 352 |
+| detector | trim step, ps, and reach | 2.00, +-127 | 1.38, -85 / +90 | 1.72, +-109 |
+| detector | charge per event at zero error, vctrl 0.40 / 0.55 / 0.70 V, fC | 1.6 / 1.9 / 3.7 | -0.2 / 0.1 / 4.5 | 1.5 / 3.0 / 5.3 |
+| translator | pfd_in delay spread over 100 ps to 2.5 ns pulses, ps | under 0.9 | under 0.9 | under 0.9 |
+| translator | largest thin-gate voltage, V | 1.212 | 1.151 | 1.271 |
+| counter | N at nsel 0, 1, 2 | 12, 14, 16 | 12, 14, 16 | 12, 14, 16 |
+| counter | largest Vce, V | 1.218 | 1.209 | 1.218 |
+| select | capture: ring edge after the reference, ps | 6.7 | 8.5 | 5.4 |
+| select | first injection, window margins, ps | 59.1 / 68.8 | 53.0 / 67.3 | 60.4 / 61.1 |
+
+The detector row is from the run of the final cells at icp code 3 and vctrl 0.55 V. The translator figures are from the run of the final cml2cmos (also at tt -40 C: spread 1.13 ps over 70 ps to 2.5 ns, under 0.9 ps from 100 ps). The counter and select figures are from their designer's runs before the last cml2cmos change. The failure notes in doc/failures give the history of each block, and the design review with its covering runs, passing or failing, is in [doc/design_review.rst](doc/design_review.rst).
+
+Plots: the bands at each corner (doc/plots/tuning_curves.png, dline, schematic) and vctrl over release 0.1's whole loop run at tt (doc/plots/lock_transient.png, release 0.1 cells, schematic). `make plots` redraws them from the last `signoff sim` runs of dline and loop_full.
 
 ## Tools
 
-The project needs these tools on the machine: `signoff` (the sign-off command), ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with pytest, and GNU make. `signoff run` judges every locked row of the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list (`signoff/pending`).
+The project needs these tools on the machine: `signoff` (the sign-off command), ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog (the logic bench and the model), Yosys with read_slang (the logic's synthesis check), Python 3 with venv, and GNU make. make installs pytest and matplotlib into `build/venv` from `requirements.txt`. `signoff run` judges every locked row of the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list (`signoff/pending`).
 
 ## Set-up and use
 
@@ -63,10 +93,10 @@ On a fresh machine with the tools above:
 
 ```
 make test      # the project's own tests
-make loop      # the closed loop at tt on transistors
+make loop      # the loop bench at tt: fit, model settling run, ten transistor cycles
 ```
 
-`make bench BENCH=dline CORNER=slow` runs one bench at one corner, and `make signoff` runs every check as CI does. CI runs `.ci/run`, which installs what it uses, calls `make test`, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`.
+`make bench BENCH=dline CORNER=slow` runs one bench at one corner, `make logic` runs the logic bench, `make loop-full CORNER=tt` the whole closed transistor run, and `make signoff` runs every check as CI does. CI runs `.ci/run`, which installs what it uses, calls `make test`, runs `signoff run` on each configuration in `signoff/`, prints the CPU minutes of every bench run and prints `signoff/pending`.
 
 ## Layout of the repository
 
@@ -74,8 +104,9 @@ make loop      # the closed loop at tt on transistors
 |---|---|
 | cells | one SPICE subcircuit a block, and the top cell `foydl` |
 | benches | ngspice benches and the scripts that measure them |
-| python/foydl | measurement and netlist code used by the benches |
-| model/spice | behavioural views of the blocks, used only to bring up the loop |
+| rtl | the logic, synthesisable SystemVerilog |
+| python/foydl | measurement, fit, model-running and netlist code used by the benches |
+| model | real-number SystemVerilog block models and their runners; model/spice holds the behavioural SPICE views used to bring up release 0.1 |
 | signoff | the configuration, the locked limits and the pending list |
-| tests | tests of the measurement code, with inputs in tests/cases |
-| doc | interfaces, design review, bring-up record, failure notes |
+| tests | tests of the measurement code with inputs in tests/cases, the logic bench in tests/logic, planted faults in tests/faults |
+| doc | interfaces and registers, design review, bring-up record, runs, attempts, failure notes |

@@ -19,3 +19,11 @@ The loop holds lock, but with the ring's own edge at the multiplexer's B input w
 The deterministic jitter is this same stretched cycle, so it follows the static phase error.
 
 Next: measure the trim's effect inside the transistor loop (two or three codes at tt), find the source of the large integrated offset (the pump's jump in the second cycle after enable is one suspect), and close the trim loop from the sampling flop once the logic exists.
+
+## Attempt 2
+
+The pump was rebuilt after the review of release 0.1 (complementary switch drive, a buffer that holds the dump node at vctrl, a replica loop that equalises up and down, mirrors biased while the pump is off, a 7-bit trim that flows only in the reset overlap), and the detector's input cells and translator were rebuilt so that the ring's gated pulse passes at slow. On the detector bench (tt, slow and fast, schematic, vctrl held) the untrimmed offset fell from 61 to 236 ps to -14.9, -1.3 and -21.0 ps, inside the trim's reach at every corner.
+
+The loop bench in the two-run form at tt (development run, schematic; model settling run chose band 4, icp 2, trim 78) captured the ring, with 16 edges and one injection in each measured cycle, but did not lock. vctrl rose through the ten cycles while the ring's own edge came 12, 105, 129 and 149 ps before the reference, so the printed spe_ps (109.0) and dj_pp_ps (165.3) are those of a loop moving away from lock, not a static error. At slow and fast the bench stopped in the fit before any transistor run.
+
+Next: find why the closed deck corrects the wrong way while the detector bench does not (doc/failures/loop-closed-sign.md), then measure the static error after trim.
