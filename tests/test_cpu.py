@@ -34,6 +34,7 @@ def test_collect_reads_both_logs_and_lists_a_run_without_a_figure():
     assert minutes == pytest.approx((481.0 + 1200.0) / 60)
     assert missing == 1
     assert any("spec/model/fast | not printed" in line for line in lines)
+    assert "faults/pump" not in runs
 
 
 def test_table_of_no_runs_fails(tmp_path):

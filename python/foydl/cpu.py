@@ -46,17 +46,17 @@ def printed_seconds(text, where="log"):
 def collect(folder):
     """CPU seconds of each bench run under a signoff run folder, as {run folder: seconds or error text}.
 
-    A run is a folder holding run.log (named by its path, such as spec/loop/tt);
-    its cpu_s is the one printed in run.log (command benches) or in post.log
-    (decks with a post script).
+    A run is a folder holding command.log (a command bench) or run.sp (a deck),
+    named by its path, such as spec/loop/tt. Its cpu_s is the one printed in
+    command.log, run.log or post.log (decks with a post script).
     """
     runs = {}
     for here, _, files in os.walk(folder):
-        if "run.log" not in files:
+        if "command.log" not in files and "run.sp" not in files:
             continue
         key = os.path.relpath(here, folder).replace(os.sep, "/")
         texts = []
-        for name in ("run.log", "post.log"):
+        for name in ("command.log", "run.log", "post.log"):
             if name in files:
                 with open(os.path.join(here, name), errors="replace") as handle:
                     texts.append(handle.read())
