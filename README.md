@@ -31,7 +31,7 @@ The blocks, their ports and the levels between them are in [doc/interfaces.md](d
 
 ## Results
 
-Every figure below comes from the schematic (transistor cells with estimated wire loads) or from the block model fitted to schematic runs at the same corner, through `signoff`. Nothing is from an extracted layout. The figures are those of the CI run of this release (`signoff run signoff/foydl.toml` on a clean clone), except where a development run is named. Rows that are not met, and every part not built yet, are in `signoff/pending` with their reasons.
+Every figure below comes from the schematic (transistor cells with estimated wire loads) or from the block model fitted to schematic runs at the same corner, through `signoff`. Nothing is from an extracted layout. The figures are those of a full `.ci/run` of commit 2b2093f on a clean clone, except where a development run is named. That run's spec group was OPEN, with every failed row on the pending list. Its fault group failed, because signoff cannot judge the pump mirror fault while bandwidth fails at slow and fast without it, and that fault is now listed as pending too. Rows that are not met, and every part not built yet, are in `signoff/pending` with their reasons.
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
