@@ -39,68 +39,9 @@ module foydl_closed_loop;
 
   foydl_model_reference reference (.ref_in(ref_in));
 
-  foydl_model model (
-    .ref_in    (ref_in),
-    .rst_n     (rst_n),
-    .clk_out   (clk_out),
-    .clk50     (clk50),
-    .early     (early),
-    .skipped   (skipped),
-    .fcount_clk(fcount_clk),
-    .band      (band),
-    .nsel      (nsel),
-    .icp       (icp),
-    .trim      (trim),
-    .preset    (preset),
-    .preset_en (preset_en),
-    .iso       (iso),
-    .inj_en    (inj_en),
-    .capture   (capture),
-    .load      (load),
-    .pump_en   (pump_en),
-    .standby   (standby)
-  );
+  foydl_model model (.*);
 
-  foydl_logic logic_top (
-    .clk50     (clk50),
-    .rst_n     (rst_n),
-    .early     (early),
-    .skipped   (skipped),
-    .fcount_clk(fcount_clk),
-    .reg_addr  (reg_addr),
-    .reg_wdata (reg_wdata),
-    .reg_write (reg_write),
-    .reg_rdata (reg_rdata),
-    .locked    (locked),
-    .cal_fail  (cal_fail),
-    .band      (band),
-    .nsel      (nsel),
-    .icp       (icp),
-    .trim      (trim),
-    .preset    (preset),
-    .preset_en (preset_en),
-    .iso       (iso),
-    .inj_en    (inj_en),
-    .capture   (capture),
-    .load      (load),
-    .pump_en   (pump_en),
-    .standby   (standby)
-  );
-
-  foydl_model_checks checks (
-    .locked    (locked),
-    .ref_in    (ref_in),
-    .fb        (model.fb),
-    .skipped   (skipped),
-    .nsel      (nsel),
-    .vctrl     (model.vctrl),
-    .period    (model.period),
-    .open_time (model.select.open_time),
-    .close_time(model.select.close_time),
-    .ref_time  (model.select.ref_time),
-    .taken     (model.select.taken),
-    .injections(model.select.injections)
-  );
+  foydl_logic logic_top (.*);
 
   // vctrl range from pump start to lock
   real acquire_vctrl_min = 10.0;
@@ -129,6 +70,19 @@ module foydl_closed_loop;
     reg_addr = address;
     @(negedge clk50);
     data = reg_rdata;
+  endtask
+
+  // Releases reset and sets the ratio. The register block leaves reset two clk50
+  // edges after rst_n, so the write waits for the third.
+  real release_time;
+
+  task automatic release_reset(input int n);
+    #100;
+    rst_n        = 1'b1;
+    release_time = $realtime;
+    repeat (3) @(posedge clk50);
+    if (n != 16)
+      write_register(4'd0, {1'b0, 1'b1, 1'b0, 1'b0, n == 12 ? 2'd0 : 2'd1, 1'b0, 1'b1});
   endtask
 
   function automatic int modulus();

@@ -21,7 +21,9 @@ module foydl_model (
   input  logic       capture,
   input  logic       load,
   input  logic       pump_en,
-  input  logic       standby
+  input  logic       standby,
+  // gates the assertions only
+  input  logic       locked
 );
 
   import foydl_model_pkg::*;
@@ -127,6 +129,21 @@ module foydl_model (
   foydl_model_translator translator (
     .tc        (tc),
     .fcount_clk(fcount_clk)
+  );
+
+  foydl_model_checks checks (
+    .locked    (locked),
+    .ref_in    (ref_in),
+    .fb        (fb),
+    .skipped   (skipped),
+    .nsel      (nsel),
+    .vctrl     (vctrl),
+    .period    (period),
+    .open_time (select.open_time),
+    .close_time(select.close_time),
+    .ref_time  (select.ref_time),
+    .taken     (select.taken),
+    .injections(select.injections)
   );
 
   assign clk_out = fb;

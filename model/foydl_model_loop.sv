@@ -44,41 +44,14 @@ module foydl_model_loop;
 
   foydl_model_reference reference (.ref_in(ref_in));
 
+  // With no lock detector here, the model's checks run from pump start.
   foydl_model model (
-    .ref_in    (ref_in),
-    .rst_n     (rst_n),
-    .clk_out   (clk_out),
-    .clk50     (clk50),
-    .early     (early),
-    .skipped   (skipped),
-    .fcount_clk(fcount_clk),
-    .band      (band),
-    .nsel      (nsel),
-    .icp       (icp),
-    .trim      (trim),
-    .preset    (6'd32),
-    .preset_en (1'b0),
-    .iso       (1'b0),
-    .inj_en    (inj_en),
-    .capture   (capture),
-    .load      (load),
-    .pump_en   (pump_en),
-    .standby   (1'b0)
-  );
-
-  foydl_model_checks checks (
-    .locked    (pump_en),
-    .ref_in    (ref_in),
-    .fb        (model.fb),
-    .skipped   (skipped),
-    .nsel      (nsel),
-    .vctrl     (model.vctrl),
-    .period    (model.period),
-    .open_time (model.select.open_time),
-    .close_time(model.select.close_time),
-    .ref_time  (model.select.ref_time),
-    .taken     (model.select.taken),
-    .injections(model.select.injections)
+    .*,
+    .preset   (6'd32),
+    .preset_en(1'b0),
+    .iso      (1'b0),
+    .standby  (1'b0),
+    .locked   (pump_en)
   );
 
   // The nearest reference edge is taken from the reference's own schedule,
@@ -106,6 +79,21 @@ module foydl_model_loop;
       if (model.vctrl > vctrl_max)
         vctrl_max = model.vctrl;
     end
+
+  // ratio and codes from +n, +band, +icp and +trim
+  task automatic read_codes();
+    int n;
+    int value;
+    if (!$value$plusargs("n=%d", n))
+      n = 16;
+    nsel = n == 12 ? 2'd0 : n == 14 ? 2'd1 : 2'd2;
+    if ($value$plusargs("band=%d", value))
+      band = 4'(value);
+    if ($value$plusargs("icp=%d", value))
+      icp = 3'(value);
+    if ($value$plusargs("trim=%d", value))
+      trim = 7'(value);
+  endtask
 
   function automatic int modulus();
     return nsel == 2'd0 ? 12 : nsel == 2'd1 ? 14 : 16;

@@ -12,8 +12,6 @@ module tb_bandwidth;
   localparam real StepNs       = 0.020;
   localparam real ReferenceHz  = 200.0e6;
 
-  int  n;
-  int  value;
   real rest;
   real numerator;
   real denominator;
@@ -21,15 +19,7 @@ module tb_bandwidth;
   int  first;
 
   initial begin
-    if (!$value$plusargs("n=%d", n))
-      n = 16;
-    bench.nsel = n == 12 ? 2'd0 : n == 14 ? 2'd1 : 2'd2;
-    if ($value$plusargs("band=%d", value))
-      bench.band = 4'(value);
-    if ($value$plusargs("icp=%d", value))
-      bench.icp = 3'(value);
-    if ($value$plusargs("trim=%d", value))
-      bench.trim = 7'(value);
+    bench.read_codes();
 
     wait (foydl_model_pkg::loaded);
     bench.start(bench.lock_vctrl());
@@ -66,8 +56,8 @@ module tb_bandwidth;
       $display("bandwidth_mhz = nan");
     else
       $display("bandwidth_mhz = %0.4f", -$ln(1.0 - gain) * ReferenceHz / (2.0 * 3.14159265358979) / 1.0e6);
-    $display("skipped_injections = %0d", bench.checks.untaken);
-    $display("model_violations = %0d", bench.checks.violations);
+    $display("skipped_injections = %0d", bench.model.checks.untaken);
+    $display("model_violations = %0d", bench.model.checks.violations);
     $finish(0);
   end
 

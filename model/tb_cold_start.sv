@@ -12,7 +12,6 @@ module tb_cold_start;
   int  n;
   real start_pct;
   bit  have_start;
-  real release_time;
   real lock_time;
   bit  held;
 
@@ -23,13 +22,7 @@ module tb_cold_start;
       $fatal(1, "tb_cold_start: +n must be 12, 14 or 16");
     have_start = $value$plusargs("start_pct=%f", start_pct);
 
-    #100;
-    bench.rst_n = 1'b1;
-    release_time = $realtime;
-    // the register block leaves reset two clk50 edges after rst_n
-    repeat (3) @(posedge bench.clk50);
-    if (n != 16)
-      bench.write_register(4'd0, {1'b0, 1'b1, 1'b0, 1'b0, n == 12 ? 2'd0 : 2'd1, 1'b0, 1'b1});
+    bench.release_reset(n);
   end
 
   // the ring leaves the preset this far off its target
@@ -65,7 +58,7 @@ module tb_cold_start;
     end
 
     $display("locked = %0d", held);
-    $display("cold_lock_us = %0.4f", bench.locked || held ? (lock_time - release_time) / 1000.0 : -1.0);
+    $display("cold_lock_us = %0.4f", bench.locked || held ? (lock_time - bench.release_time) / 1000.0 : -1.0);
     $display("band = %0d", bench.band);
     $display("icp = %0d", bench.icp);
     $display("trim = %0d", bench.trim);
@@ -75,7 +68,7 @@ module tb_cold_start;
     $display("vctrl_v = %0.4f", bench.model.vctrl);
     $display("acquire_vctrl_min_v = %0.4f", bench.acquire_vctrl_min);
     $display("acquire_vctrl_max_v = %0.4f", bench.acquire_vctrl_max);
-    $display("model_violations = %0d", bench.checks.violations);
+    $display("model_violations = %0d", bench.model.checks.violations);
     $finish(0);
   end
 

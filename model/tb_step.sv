@@ -6,23 +6,13 @@ module tb_step;
 
   foydl_model_loop bench ();
 
-  int  n;
-  int  value;
   int  cycles;
   int  step_cycle;
   real vctrl;
   real step_ps;
 
   initial begin
-    if (!$value$plusargs("n=%d", n))
-      n = 16;
-    bench.nsel = n == 12 ? 2'd0 : n == 14 ? 2'd1 : 2'd2;
-    if ($value$plusargs("band=%d", value))
-      bench.band = 4'(value);
-    if ($value$plusargs("icp=%d", value))
-      bench.icp = 3'(value);
-    if ($value$plusargs("trim=%d", value))
-      bench.trim = 7'(value);
+    bench.read_codes();
     if (!$value$plusargs("vctrl_v=%f", vctrl))
       $fatal(1, "tb_step: +vctrl_v=V is needed");
     if (!$value$plusargs("step_ps=%f", step_ps))
@@ -45,8 +35,8 @@ module tb_step;
     $display("vctrl_end_v = %0.5f", bench.model.vctrl);
     $display("vctrl_min_v = %0.5f", bench.vctrl_min);
     $display("vctrl_max_v = %0.5f", bench.vctrl_max);
-    $display("skipped_injections = %0d", bench.checks.untaken);
-    $display("model_violations = %0d", bench.checks.violations);
+    $display("skipped_injections = %0d", bench.model.checks.untaken);
+    $display("model_violations = %0d", bench.model.checks.violations);
     $finish(0);
   end
 

@@ -15,7 +15,6 @@ module tb_logic;
   int    n;
   real   start_pct;
   bit    have_start;
-  real   release_time;
   int    expect_band;
 
   // register addresses
@@ -35,36 +34,16 @@ module tb_logic;
     end
   endtask
 
-  // waits for a condition with a limit in clk50 cycles; returns 1 if it came
-  task automatic wait_locked(input int cycles, output bit seen);
+  // waits up to a number of clk50 cycles for locked to reach a level; seen is 1 if it came
+  task automatic wait_lock(input bit level, input int cycles, output bit seen);
     seen = 0;
     repeat (cycles) begin
       @(posedge bench.clk50);
-      if (bench.locked) begin
+      if (bench.locked == level) begin
         seen = 1;
         break;
       end
     end
-  endtask
-
-  task automatic wait_unlocked(input int cycles, output bit seen);
-    seen = 0;
-    repeat (cycles) begin
-      @(posedge bench.clk50);
-      if (!bench.locked) begin
-        seen = 1;
-        break;
-      end
-    end
-  endtask
-
-  task automatic start_loop();
-    #100;
-    bench.rst_n  = 1'b1;
-    release_time = $realtime;
-    repeat (3) @(posedge bench.clk50);
-    if (n != 16)
-      bench.write_register(Ctrl, {1'b0, 1'b1, 1'b0, 1'b0, n == 12 ? 2'd0 : 2'd1, 1'b0, 1'b1});
   endtask
 
   // every logic output in one word, to see that nothing moves
@@ -121,10 +100,10 @@ module tb_logic;
     if (!$value$plusargs("expect_band=%d", expect_band))
       expect_band = -1;
 
-    start_loop();
+    bench.release_reset(n);
 
     if (case_name == "cold") begin
-      wait_locked(int'(ColdLimitNs / 20.0), seen);
+      wait_lock(1'b1, int'(ColdLimitNs / 20.0), seen);
       check($sformatf("cold_%0d_%s_locks_in_10us", n, start_pct >= 0 ? "fast" : "slow"), seen);
       check($sformatf("cold_%0d_no_cal_fail", n), !bench.cal_fail);
       check($sformatf("cold_%0d_acquisition_inside_vctrl_window", n),
@@ -133,18 +112,18 @@ module tb_logic;
             bench.loop_gain() >= 0.22 && bench.loop_gain() <= 0.36);
       bench.read_register(Status, value);
       check($sformatf("cold_%0d_status_locked_not_busy", n), value[0] && !value[3]);
-      wait_unlocked(100, seen);
+      wait_lock(1'b0, 100, seen);
       check($sformatf("cold_%0d_lock_held_2us", n), !seen);
-      $display("cold_lock_us = %0.3f", ($realtime - 2000.0 - release_time) / 1000.0);
+      $display("cold_lock_us = %0.3f", ($realtime - 2000.0 - bench.release_time) / 1000.0);
 
     end else if (case_name == "band_edge") begin
-      wait_locked(int'(ColdLimitNs / 20.0), seen);
+      wait_lock(1'b1, int'(ColdLimitNs / 20.0), seen);
       check("band_edge_locks", seen);
       check("band_edge_band_holds_target_nearest_centre", expect_band < 0 || bench.band == expect_band);
       check("band_edge_preset_inside_span", bench.preset >= 8 && bench.preset <= 55);
 
     end else if (case_name == "skip") begin
-      wait_locked(int'(ColdLimitNs / 20.0), seen);
+      wait_lock(1'b1, int'(ColdLimitNs / 20.0), seen);
       check("skip_locks_first", seen);
       #1000;
       bench.write_register(Status, 8'h02);
@@ -153,40 +132,40 @@ module tb_logic;
       @(negedge bench.ref_in);
       // one reference edge comes 150 ps late, after the window has closed
       bench.reference.late_once_ns = 0.150;
-      wait_unlocked(10, seen);
+      wait_lock(1'b0, 10, seen);
       check("skip_flagged", skips > 0);
       check("skip_drops_lock", seen);
       check("skip_detector_held", held_violations == 0);
       bench.read_register(Status, value);
       check("skip_status_loss_of_lock", value[1]);
-      wait_locked(250, seen);
+      wait_lock(1'b1, 250, seen);
       check("skip_lock_regained_in_5us", seen);
 
     end else if (case_name == "relock") begin
-      wait_locked(int'(ColdLimitNs / 20.0), seen);
+      wait_lock(1'b1, int'(ColdLimitNs / 20.0), seen);
       check("relock_locks_first", seen);
       #1000;
       trim_locked = bench.trim;
       // a 40 ps jump of the pump's offset holds the early samples at one sign
       shift_offset(40.0e-12);
-      wait_unlocked(250, seen);
+      wait_lock(1'b0, 250, seen);
       check("relock_loss_detected", seen);
       check("relock_no_skip", skips == 0);
       bench.read_register(Status, value);
       check("relock_status_loss_of_lock", value[1]);
-      wait_locked(500, seen);
+      wait_lock(1'b1, 500, seen);
       check("relock_lock_regained_in_10us", seen);
       check("relock_trim_followed", trim_locked - bench.trim >= 20);
 
     end else if (case_name == "half_cycle") begin
-      wait_locked(int'(ColdLimitNs / 20.0), seen);
+      wait_lock(1'b1, int'(ColdLimitNs / 20.0), seen);
       check("half_cycle_locks_first", seen);
       #1000;
       // every later reference edge comes half a reference cycle early
       bench.reference.phase_ns = -2.5;
-      wait_unlocked(10, seen);
+      wait_lock(1'b0, 10, seen);
       check("half_cycle_drops_lock", seen);
-      wait_locked(500, seen);
+      wait_lock(1'b1, 500, seen);
       check("half_cycle_lock_regained_in_10us", seen);
       check("half_cycle_vctrl_back_in_window", bench.model.vctrl >= 0.40 && bench.model.vctrl <= 0.75);
 
@@ -211,7 +190,7 @@ module tb_logic;
       $display("cal_fail_flagged = %0d", bench.cal_fail);
 
     end else if (case_name == "standby") begin
-      wait_locked(int'(ColdLimitNs / 20.0), seen);
+      wait_lock(1'b1, int'(ColdLimitNs / 20.0), seen);
       check("standby_locks_first", seen);
       #1000;
       band_locked = bench.band;
@@ -222,12 +201,12 @@ module tb_logic;
       check("standby_codes_kept", {bench.band, bench.icp, bench.trim, bench.preset} == codes);
       #1000;
       bench.write_register(Ctrl, 8'h49);
-      wait_locked(150, seen);
+      wait_lock(1'b1, 150, seen);
       check("standby_relock_in_3us", seen);
       check("standby_no_band_search", bench.band == band_locked);
 
     end else if (case_name == "registers") begin
-      wait_locked(int'(ColdLimitNs / 20.0), seen);
+      wait_lock(1'b1, int'(ColdLimitNs / 20.0), seen);
       check("registers_locks_first", seen);
       bench.read_register(Ctrl, saved[0]);
       bench.read_register(Band, saved[1]);
@@ -262,7 +241,7 @@ module tb_logic;
       $fatal(1, "tb_logic: unknown case %s", case_name);
     end
 
-    check($sformatf("%s_model_assertions", case_name), bench.checks.violations == 0);
+    check($sformatf("%s_model_assertions", case_name), bench.model.checks.violations == 0);
     $display("case %s failures = %0d", case_name, failures);
     $display("case %s done", case_name);
     $finish(0);
