@@ -6,12 +6,13 @@ model pump: detector cells, PFD, charge pump and filter switch with vctrl held
 .include @STDCELLS@
 @PARENTS@
 
-.options method=trap rshunt=1e10 gmin=1e-10 abstol=1e-12
+.options method=@METHOD@ rshunt=1e10 gmin=1e-10 abstol=1e-12
 
 * The operating point ends in NaN in the detector cells' translators unless the
 * CML inputs start at 0 V and the bias cell gets these guesses. A cold start
 * instead leaves the pump's replica loop 80 ns to settle, and every icp code
 * moves it again, so each code gets its own run from its own operating point.
+* Where this start fails, the fit starts the reference pair at 2.5 V instead.
 .nodeset v(vbn)=1.05 v(xbias.vref)=0.97 v(xbias.pg)=1.95 v(xbias.x)=1.99 v(xbias.rep)=1.03 v(xbias.src)=0.17
 
 * supplies

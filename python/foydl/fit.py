@@ -18,7 +18,7 @@ VCTRL_POINTS = ("0.80", "0.575", "0.35")
 RING_STEPS = 40
 RING_PERIODS = 3
 RETRY_FROM_V = (0.575, 0.45)
-RETRY_SETTLE = 8e-9
+RETRY_SETTLE = 4e-9
 
 # Pump deck: one run for each (icp, trim), each with a reference edge at -ERROR_S and one at
 # +ERROR_S. The other icp codes scale from their static currents by the gain found at FIT_ICP,
@@ -40,6 +40,9 @@ SEL_EARLY, SEL_LATE = 55e-12, 100e-12
 BASELINE = (-1.8e-9, -0.9e-9)
 WINDOW = (-0.9e-9, 2.4e-9)
 PUMP_TMAX = 10e-12
+# Pump deck set-ups in the order tried: integration method and whether the reference starts on
+PUMP_SETUPS = (("trap", False), ("gear", False), ("trap", True), ("gear", True))
+REFERENCE_START_V = 2.5
 AC_HZ = 1e6
 
 # parameter file
@@ -51,6 +54,10 @@ DEFAULTS = {"leak_a": 0.0, "sampler_offset_s": 0.0, "sel_early_s": 55e-12, "sel_
 
 class FitError(Exception):
     """A block run or a parameter file that cannot give the model what it needs."""
+
+
+class PumpRunStopped(FitError):
+    """A pump deck's transient that ended before its last event."""
 
 
 # Parameter file
@@ -245,14 +252,10 @@ def _pwl(name, plus, minus, points):
     return f"{name} {plus} {minus} pwl({body})"
 
 
-def cml_pair(name, crossings, vdd33, swing=0.3):
-    """Two PWL sources of a CML pair, rising from 0 V to low; crossings are (time, rising) at mid-swing.
-
-    The inputs start at 0 V because the pump deck finds no operating point with
-    its detector cells' HBTs on.
-    """
+def cml_pair(name, crossings, vdd33, swing=0.3, start=0.0):
+    """Two PWL sources of a CML pair, rising from start to low; crossings are (time, rising) at mid-swing."""
     high, low = vdd33, vdd33 - swing
-    points_p, points_n = [(0.0, 0.0), (INPUTS_UP, low)], [(0.0, 0.0), (INPUTS_UP, high)]
+    points_p, points_n = [(0.0, start), (INPUTS_UP, low)], [(0.0, start), (INPUTS_UP, high)]
     state = False
     for moment, rising in sorted(crossings):
         if rising == state:
@@ -265,8 +268,12 @@ def cml_pair(name, crossings, vdd33, swing=0.3):
     return [_pwl(f"V{name}_p", f"{name}_src_p", "0", points_p), _pwl(f"V{name}_n", f"{name}_src_n", "0", points_n)]
 
 
-def pump_sources(vdd33):
-    """Reference, ring and select pairs for EVENTS: the ring's last edge comes error after the reference."""
+def pump_sources(vdd33, swing=0.3, reference_on=False):
+    """Reference, ring and select pairs for EVENTS: the ring's last edge comes error after the reference.
+
+    Every input starts at 0 V unless reference_on, which starts both legs of the
+    reference pair at REFERENCE_START_V so that its cell conducts.
+    """
     ref, fb, sel = [], [], []
     for moment, error in EVENTS:
         ref += [(moment, True), (moment + REF_PERIOD / 2, False)]
@@ -274,7 +281,9 @@ def pump_sources(vdd33):
         for back in (1, 0):
             fb += [(ring - back * RING_PERIOD, True), (ring - (back - 0.5) * RING_PERIOD, False)]
         sel += [(ring - SEL_EARLY, True), (ring + SEL_LATE, False)]
-    return "\n".join(cml_pair("ref", ref, vdd33) + cml_pair("fb", fb, vdd33) + cml_pair("sel", sel, vdd33))
+    pairs = cml_pair("ref", ref, vdd33, swing, start=REFERENCE_START_V if reference_on else 0.0)
+    pairs += cml_pair("fb", fb, vdd33, swing) + cml_pair("sel", sel, vdd33, swing)
+    return "\n".join(pairs)
 
 
 def code_levels(name, bits, code, vdd):
@@ -290,23 +299,28 @@ def code_sources():
     return "\n".join(lines)
 
 
-def pump_runs(vdd):
-    stop = EVENTS[-1][0] + WINDOW[1] + 0.1e-9
+def pump_stop():
+    return EVENTS[-1][0] + WINDOW[1] + 0.1e-9
+
+
+def pump_runs(vdd, runs=PUMP_RUNS):
     lines = []
-    for icp, trim in PUMP_RUNS:
+    for icp, trim in runs:
+        lines.append("destroy all")
         for source, level in code_levels("icp", 3, icp, vdd) + code_levels("trim", 7, trim, vdd):
             lines.append(f"alter {source} dc = {level:g}")
-        lines.append(f"tran {PUMP_TMAX:g} {stop:.6g} 0 {PUMP_TMAX:g}")
+        lines.append(f"tran {PUMP_TMAX:g} {pump_stop():.6g} 0 {PUMP_TMAX:g}")
         lines.append(f"wrdata pump_{icp}_{trim}.txt i(vhold) v(up) v(dn)")
     return "\n".join(lines)
 
 
-def pump_deck(header, netlist, vdd, vdd33):
+def pump_deck(header, netlist, vdd, vdd33, method="trap", reference_on=False, runs=PUMP_RUNS):
     return fill(open(os.path.join(ROOT, "benches", "model_pump.sp")).read(), {
         "HEADER": header, "NETLIST": netlist, "STDCELLS": STDCELLS, "PARENTS": parents(("pfd_in",)),
-        "CML_SOURCES": pump_sources(vdd33), "CODE_SOURCES": code_sources(), "VCTRL": HOLD_V,
+        "METHOD": method, "CML_SOURCES": pump_sources(vdd33, reference_on=reference_on),
+        "CODE_SOURCES": code_sources(), "VCTRL": HOLD_V,
         "RELEASE": f"{INPUTS_UP + 0.5e-9:g}", "RELEASE_END": f"{INPUTS_UP + 0.55e-9:g}",
-        "RUNS": pump_runs(vdd),
+        "RUNS": pump_runs(vdd, runs),
     })
 
 
@@ -376,6 +390,56 @@ def pulse_overlap(time, up, down, moment, level):
             raise FitError(f"no whole {'up' if wave is up else 'down'} pulse near {moment * 1e9:.2f} ns")
         widths.append(falls[0] - rises[0])
     return min(widths)
+
+
+def read_pump_run(folder, icp, trim, level):
+    """(time, current) and {error: overlap} from one pump run's table."""
+    name = f"pump_{icp}_{trim}.txt"
+    try:
+        time, columns = measure.read_wrdata(os.path.join(folder, name), ["i(vhold)", "v(up)", "v(dn)"])
+    except measure.MeasureError as error:
+        raise PumpRunStopped(str(error)) from error
+    if time[-1] < pump_stop() * (1 - 1e-6):
+        raise PumpRunStopped(f"{name} ends at {time[-1] * 1e9:.4f} ns, before {pump_stop() * 1e9:.2f} ns")
+    overlaps = {}
+    for moment, error in EVENTS:
+        try:
+            overlaps[error] = pulse_overlap(time, columns["v(up)"], columns["v(dn)"], moment, level)
+        except FitError as problem:
+            raise FitError(f"pump run at icp {icp}, trim {trim}: {problem}") from problem
+    return (time, columns["i(vhold)"]), overlaps
+
+
+def measure_pump(folder, header, netlist, vdd, vdd33, report=print):
+    """Run the pump deck, one code pair a job, in the first set-up of PUMP_SETUPS where every run goes through.
+
+    At the slow corner a trapezoidal run stopped with a time step too small
+    where the select window closed, and gear integration runs through. At the
+    fast corner no run could take its first time step with the reference inputs
+    at 0 V, because the tie holds the reference cell's gate open and its whole
+    tail current then flows into one base. Starting both reference legs at 2.5 V
+    lets its data pair conduct. One set-up serves every run of a corner, and the first is kept
+    wherever it runs, because gear reads about 7 % more detector gain at tt.
+    """
+    for method, reference_on in PUMP_SETUPS:
+        setup = f"{method}{f', reference from {REFERENCE_START_V:g} V' if reference_on else ''}"
+        suffix = ("" if method == "trap" else f"_{method}") + ("_ref_on" if reference_on else "")
+        runs, overlaps = {}, {}
+        try:
+            for icp, trim in PUMP_RUNS:
+                stale = os.path.join(folder, f"pump_{icp}_{trim}.txt")
+                if os.path.exists(stale):
+                    os.remove(stale)
+                name = f"model_pump_{icp}_{trim}{suffix}"
+                deck = pump_deck(header, netlist, vdd, vdd33, method, reference_on, runs=((icp, trim),))
+                simulate(folder, name, deck, tolerate=True)
+                runs[(icp, trim)], found = read_pump_run(folder, icp, trim, vdd / 2)
+                overlaps.update({(icp, trim, error): overlap for error, overlap in found.items()})
+        except PumpRunStopped as error:
+            report(f"pump deck ({setup}) failed: {error}; see {name}.log")
+            continue
+        return runs, overlaps, setup
+    raise FitError("the pump deck stopped early in every set-up")
 
 
 def fit_pump(runs, static):
@@ -453,7 +517,7 @@ def simulate(folder, name, text, tolerate=False):
     log = result.stdout + result.stderr
     with open(os.path.join(folder, f"{name}.log"), "w") as handle:
         handle.write(log)
-    failed = re.search(r"^\s*(error|Error)\b|simulation interrupted|timestep too small", log, re.M)
+    failed = re.search(r"^\s*error\b|simulation interrupted|timestep too small|simulation\(s\) aborted", log, re.M | re.I)
     if result.returncode != 0 or failed and not tolerate:
         raise FitError(f"{name}: ngspice failed, see {name}.log")
     return log
@@ -480,17 +544,7 @@ def measure_and_fit(folder, corner, report=print):
 
     dc = read_filter_log(simulate(folder, "model_filter", filter_deck(header, netlist, vdd)))
 
-    simulate(folder, "model_pump", pump_deck(header, netlist, vdd, vdd33))
-    runs, overlaps = {}, {}
-    for icp, trim in PUMP_RUNS:
-        time, columns = measure.read_wrdata(os.path.join(folder, f"pump_{icp}_{trim}.txt"),
-                                            ["i(vhold)", "v(up)", "v(dn)"])
-        runs[(icp, trim)] = (time, columns["i(vhold)"])
-        for moment, error in EVENTS:
-            try:
-                overlaps[(icp, trim, error)] = pulse_overlap(time, columns["v(up)"], columns["v(dn)"], moment, vdd / 2)
-            except FitError as problem:
-                raise FitError(f"pump run at icp {icp}, trim {trim}: {problem}") from problem
+    runs, overlaps, setup = measure_pump(folder, header, netlist, vdd, vdd33, report)
     pump = fit_pump(runs, dc["static"])
     overlap = overlaps[(FIT_ICP, NO_TRIM, ERROR_S)]
 
@@ -502,15 +556,15 @@ def measure_and_fit(folder, corner, report=print):
         f"fitted at corner {corner}",
         "ring from benches/model_ring.sp, cap_f leak_a preset from benches/model_filter.sp,",
         "icp from the static currents of benches/model_filter.sp and the detector gain of benches/model_pump.sp,",
-        "offset_s trim_step_s overlap_s from benches/model_pump.sp"))
+        f"offset_s trim_step_s overlap_s from benches/model_pump.sp ({setup})"))
     read_params(path)
 
     # what was fitted, and from which deck
     report(f"fit from benches/model_ring.sp ({len(BANDS)} bands at {', '.join(VCTRL_POINTS)} V, schematic):")
     for band in BANDS:
         report(f"  band {band:2d}: " + "  ".join(f"{v:.3f} V {p * 1e12:7.2f} ps" for v, p in ring[band]))
-    report(f"fit from benches/model_pump.sp and the static currents of benches/model_filter.sp "
-           f"(vctrl held at {HOLD_V} V, schematic):")
+    report(f"fit from benches/model_pump.sp ({setup}) and the static currents of "
+           f"benches/model_filter.sp (vctrl held at {HOLD_V} V, schematic):")
     for code in ICP_CODES:
         report(f"  icp {code}: {dc['static'][code] * 1e6:7.2f} uA static, {pump['icp'][code] * 1e6:7.2f} uA effective")
     check_current, check_offset = pump["check"]
