@@ -13,56 +13,79 @@ from foydl.transistor_loop import BenchError, RATIO, REF_PERIOD, RING_PERIOD  # 
 STEP = 20e-12
 STEP_AFTER = 4
 COMPARED = 5
-EXTRA = ["v(xdut.vctrl)", "i(vdd)", "i(vdd33)", "v(xload.tail)", "v(skipped)"]
+EXTRA = ["v(xdut.vctrl)", "i(vdd)", "i(vdd33)", "v(xload.tail)", "v(skipped)", "v(xdut.xcp.match)"]
 
 
-def ten_cycles(setup, codes, params, found, hbts, gates):
-    """Ten reference cycles on the whole deck, captured in lock, with a reference phase step after four."""
-    capture_edge, capture_at = tl.first_capture(tl.FIRST_CAPTURE)
-    stop = capture_at + (STEP_AFTER + COMPARED) * REF_PERIOD + 0.5e-9
-    names = ["ref", "fb", "ring", "sel", "out"]
-    code = tl.dac_code(found, found["lock_v"])
-    held = tl.dac_volts(found, code)
-    # The DAC holds vctrl until the pump starts, because the disabled pump pulls
-    # a floating filter by tens of mV within a few ns.
+SEGMENT = REF_PERIOD + RING_PERIOD + 0.1e-9
+CLEAR_BEFORE_CAPTURE = 5e-9
+
+
+def ten_cycles(setup, codes, params, hbts, gates):
+    """One run of the whole deck: two open-loop points that steer vctrl to lock, then ten captured cycles.
+
+    The counter runs while the ring is free, as it does in lock, and load holds it
+    cleared again for 5 ns before capture. The reference steps after the fourth
+    measured cycle.
+    """
+    target = tl.target_period(params, codes)
+    model_v = tl.model_vctrl(params["ring"], codes["band"], target)
+    code_a = tl.preset_code(params, model_v)
+    times = {"a_start": tl.T_READY, "a_end": tl.T_READY + SEGMENT}
+    times["b_start"] = times["a_end"] + tl.DAC_SETTLE
+    times["b_end"] = times["b_start"] + SEGMENT
+    capture_edge, capture_at = tl.first_capture(
+        times["b_end"] + CLEAR_BEFORE_CAPTURE + 2 * REF_PERIOD - tl.LOGIC_DELAY)
     release = tl.pump_start(capture_at)
-    fields = tl.base_fields(setup, dict(codes, preset=code), held, stop, "cycles.txt", names, EXTRA)
+    times["release"], times["kick_on"] = release, release + 0.1e-9
+    stop = capture_at + (1 + STEP_AFTER + COMPARED) * REF_PERIOD + 1e-9
+
+    names = ["ref", "fb", "ring", "sel", "out"]
+    held = params["preset_lo_v"] + code_a / 63 * (params["preset_hi_v"] - params["preset_lo_v"])
+    fields = tl.base_fields(setup, dict(codes, preset=code_a), held, stop, "cycles.txt", names, EXTRA)
     fields.update({
-        "REF_SPEC": tl.reference(tl.REF_FIRST, stop, capture_edge + 1 + STEP_AFTER, STEP),
+        "REF_SPEC": tl.reference(tl.REF_FIRST, stop, capture_edge + 2 + STEP_AFTER, STEP),
         "PRESET_PWL": tl.levels(1, [(release, 0)]),
-        "KICK": tl.kick(release + 0.1e-9, (found["lock_v"] - held) * params["cap_f"]),
-        **tl.capture_sequence(capture_at),
+        **tl.capture_sequence(capture_at, running=(times["a_start"] - 2e-9, times["b_end"] + 0.1e-9)),
+        "TRAN": tl.steered_tran(stop, params["ring"][codes["band"]], target, params, times, setup.vdd),
         "RATINGS": tl.rating_lines(hbts, gates),
     })
     fields["SAVES"] += " " + tl.rating_saves(hbts, gates)
     log = tl.simulate(setup.folder, "cycles", tl.deck(fields))
+    steer = tl.read_steer(log)
+    tl.check_steer(steer, params, codes["band"], target)
 
     time, table = tl.read(setup.folder, "cycles.txt", names, EXTRA)
+    if time[-1] < stop - 1e-12:
+        raise BenchError(f"cycles: the table ends at {time[-1] * 1e9:.3f} ns, before {stop * 1e9:.3f} ns")
     ref = tl.rising(time, table, "ref", capture_at - 0.5e-9)
-    if len(ref) < 1 + STEP_AFTER + COMPARED:
+    if len(ref) < 2 + STEP_AFTER + COMPARED:
         raise BenchError(f"cycles: {len(ref)} reference edges after capture")
-    fb = tl.rising(time, table, "fb")
-    sel = tl.differential(table, "sel")
-    sel_rises, sel_falls = measure.crossings(time, sel, 0.0), measure.crossings(time, sel, 0.0, rising=False)
-    inject = measure.gated(tl.rising(time, table, "ring"), sel_rises, sel_falls)
-    out = tl.differential(table, "out")
-    measured = ref[1:2 + STEP_AFTER]
-    vctrl = measure.sample(time, table["v(xdut.vctrl)"], [edge + REF_PERIOD / 2 for edge in measured[:-1]])
-    figures = measure.loop_figures(measured, inject, measure.crossings(time, out, 0.0),
-                                   measure.crossings(time, out, 0.0, rising=False), fb, vctrl, RATIO)
-    own = measure.own_edge_errors(ref[1:1 + STEP_AFTER + COMPARED], fb, RING_PERIOD / 2)
-    rise_margin, fall_margin = measure.window_margins(measured[:-1], fb, sel_rises, sel_falls, measured[0])
-    power = measure.mean_power(time, [table["i(vdd)"], table["i(vdd33)"]], [setup.vdd, setup.vdd33],
-                               measured[0], measured[-1])
-    tail = [value for moment, value in zip(time, table["v(xload.tail)"]) if measured[0] <= moment <= measured[-1]]
-    skipped = max(value for moment, value in zip(time, table["v(skipped)"]) if moment >= measured[0])
+    judged = tl.judge_cycles(setup, time, table, ref[2:3 + STEP_AFTER])
+    skipped = max(value for moment, value in zip(time, table["v(skipped)"]) if moment >= ref[2])
     start = measure.sample(time, table["v(xdut.vctrl)"], [release + 1.3e-9])[0]
-    return {
-        "figures": figures, "own": own, "vctrl": sum(vctrl) / len(vctrl),
-        "margins": (rise_margin, fall_margin), "power": power, "tail": min(tail),
-        "skipped_v": skipped, "start_v": start, "preset_code": code,
-        "ratings": tl.read_ratings(log, hbts, gates),
-    }
+    match = measure.sample(time, table["v(xdut.xcp.match)"], [release, time[-1]])
+    return dict(judged, own=measure.own_edge_errors(ref[2:2 + STEP_AFTER + COMPARED], judged["fb"], RING_PERIOD / 2),
+                skipped_v=skipped, start_v=start, code_a=code_a, model_v=model_v, steer=steer, match=match,
+                ratings=tl.read_ratings(log, hbts, gates))
+
+
+def steer_lines(cycles, params, band):
+    """Figures of the open-loop points."""
+    steer = cycles["steer"]
+    shown = [("model_vctrl_v", f"{cycles['model_v']:.4f}"), ("vctrl_lock_v", f"{steer['b_lock']:.4f}"),
+             ("deck_over_fit", f"{steer['b_period'] / tl.model_period(params['ring'], band, steer['b_vctrl']):.4f}"),
+             ("dac_drift_mv", f"{(steer['v_release'] - steer['b_vctrl']) * 1e3:.2f}")]
+    notes = [("preset_codes_held", f"{cycles['code_a']} {steer['code_b']:g}"),
+             ("ring_period_ps", f"{steer['a_period'] * 1e12:.3f} at {steer['a_vctrl']:.4f} V, "
+                                f"{steer['b_period'] * 1e12:.3f} at {steer['b_vctrl']:.4f} V"),
+             ("first_lock_estimate_v", f"{steer['a_lock']:.4f}"),
+             ("kick_ua", f"{steer['kick_current'] * 1e6:.3f}")]
+    if abs(steer["b_vctrl"] - steer["a_vctrl"]) > 2e-3:
+        kt = (steer["b_period"] - steer["a_period"]) / (steer["b_vctrl"] - steer["a_vctrl"])
+        shown.append(("kt_ps_per_v", f"{kt * 1e12:.2f}"))
+    else:
+        notes.append(("kt_ps_per_v", "not measured, the two points hold the same vctrl"))
+    return shown, notes
 
 
 def main():
@@ -70,38 +93,18 @@ def main():
     tl.spiceinit(setup.folder)
     hbts, gates = tl.rating_nodes(setup.cells)
 
-    codes, params, params_path, found = tl.settle_and_open_loop(setup, hbts, gates)
+    codes, params, params_path = tl.settle(setup)
 
-    # ten cycles on transistors, started in lock
-    cycles = ten_cycles(setup, codes, params, found, hbts, gates)
-    figures = cycles["figures"]
-    checks = figures["checks"]
-    tl.show(f"ten-cycle transistor run, {STEP_AFTER} cycles before the phase step", [
-        ("locked", figures["locked"]),
-        ("spe_ps", f"{abs(figures['spe_ps']):.3f}"),
-        ("spe_signed_ps", f"{figures['spe_ps']:.3f}"),
-        ("dj_pp_ps", f"{figures['dj_pp_ps']:.3f}"),
-        ("vctrl_v", f"{cycles['vctrl']:.4f}"),
-        ("start_offset_mv", f"{(cycles['start_v'] - found['lock_v']) * 1e3:.2f}"),
-        ("power_mw", f"{cycles['power'] * 1e3:.2f}"),
-        ("sel_rise_margin_ps", f"{cycles['margins'][0] * 1e12:.2f}"),
-        ("sel_fall_margin_ps", f"{cycles['margins'][1] * 1e12:.2f}"),
-        ("injected_high_ps", f"{figures['injected_high_ps']:.2f}"),
-        ("load_tail_v", f"{cycles['tail']:.4f}"),
+    # ten cycles on transistors, steered to lock
+    cycles = ten_cycles(setup, codes, params, hbts, gates)
+    shown, notes = steer_lines(cycles, params, codes["band"])
+    tl.show("open-loop points of the ten-cycle transistor run, before capture", shown, notes)
+    shown, notes = tl.lock_lines(cycles)
+    tl.show(f"ten-cycle transistor run, {STEP_AFTER} cycles before the phase step", shown + [
+        ("start_offset_mv", f"{(cycles['start_v'] - cycles['steer']['b_lock']) * 1e3:.2f}"),
         ("skipped_max_v", f"{cycles['skipped_v']:.3f}")], [
-        ("preset_code_held", cycles["preset_code"]),
-        ("counts", " ".join(str(count) for count in figures["counts"])),
-        ("errors_ps", " ".join(f"{error:.2f}" for error in figures["errors_ps"])),
-        ("own_errors_ps", " ".join(f"{error:.2f}" for error in figures["own_errors_ps"])),
-        ("lock_checks", " ".join(f"{name} {passed}" for name, passed in checks.items()))])
-
-    (vce_open, device_open), (gate_open, node_open) = found["ratings"]
-    (vce_cycles, device_cycles), (gate_cycles, node_cycles) = cycles["ratings"]
-    vce, device = max((vce_open, device_open), (vce_cycles, device_cycles))
-    gate, node = max((gate_open, node_open), (gate_cycles, node_cycles))
-    tl.show(f"open-loop and ten-cycle transistor runs, whole runs with {tl.RAMP * 1e9:g} ns supply ramps", [
-        ("vce_max_v", f"{vce:.4f}"), ("thin_gate_max_v", f"{gate:.4f}")],
-        [("worst_hbt", device), ("worst_thin_gate", node)])
+        ("pump_match_v", f"{cycles['match'][0]:.4f} at the pump start, {cycles['match'][1]:.4f} at the end")] + notes)
+    tl.show_ratings([cycles["ratings"]], "ten-cycle transistor run")
 
     # The model starts at its own lock vctrl, the fitted ring's vctrl for the
     # transistor target, because the fitted ring and the whole deck need not run
@@ -110,7 +113,7 @@ def main():
     own = cycles["own"]
     before = sum(own[:STEP_AFTER]) / STEP_AFTER
     transistor = [(error - before) * 1e12 for error in own[STEP_AFTER:]]
-    arguments = (params_path, RATIO, codes["band"], codes["icp"], codes["trim"], found["model_v"])
+    arguments = (params_path, RATIO, codes["band"], codes["icp"], codes["trim"], cycles["model_v"])
     stepped = model_run.step_response(*arguments, STEP * 1e12, COMPARED)
     unstepped = model_run.step_response(*arguments, 0.0, COMPARED)
     model = [a - b for a, b in zip(stepped, unstepped)]

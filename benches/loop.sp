@@ -107,7 +107,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-tran @TSTEP@ @TSTOP@ 0 @TMAX@ uic
+@TRAN@
 wrdata @WAVES@ @COLUMNS@
 @RATINGS@
 quit

@@ -6,7 +6,7 @@ model pump: detector cells, PFD, charge pump and filter switch with vctrl held
 .include @STDCELLS@
 @PARENTS@
 
-.options method=@METHOD@ rshunt=1e10 gmin=1e-10 abstol=1e-12
+.options method=@METHOD@ reltol=@RELTOL@ rshunt=1e10 gmin=1e-10 abstol=1e-12
 
 * The operating point ends in NaN in the detector cells' translators unless the
 * CML inputs start at 0 V and the bias cell gets these guesses. A cold start

@@ -19,12 +19,14 @@ module foydl_sequencer #(
   parameter int ShortTarget    = 32,
   parameter int LongTarget     = 128,
   // icp weights: 8192 * T_ref * Icp_eff(code) / (C * preset span * LongTarget),
-  // with C = 0.705 pF, the filter node as the model bench measures it at tt
-  parameter logic [71:0] IcpWeight = {9'd189, 9'd168, 9'd146, 9'd125, 9'd104, 9'd83, 9'd62, 9'd40},
-  // The pump's charge reaches the ring a few ring cycles after the edge, which
-  // makes the error decay about 5 % faster than N Kt Icp / C says. The target
-  // is therefore 0.295 * 8192, which lands the decay near g = 0.31.
-  parameter int GainTarget     = 2417
+  // with Icp_eff from settled detector events and C = 0.705 pF, the pump and
+  // filter node as the model bench measures them at tt
+  parameter logic [71:0] IcpWeight = {9'd254, 9'd225, 9'd196, 9'd168, 9'd140, 9'd111, 9'd83, 9'd54},
+  // The end counts see the ring's gain but not the pump's current over the
+  // filter capacitance, which is about 1.3 times its tt value at fast. The
+  // target is therefore 0.254 * 8192, which keeps the bandwidth at every corner
+  // and N inside the window with the icp steps as they are.
+  parameter int GainTarget     = 2080
 ) (
   input  logic       clk,
   input  logic       rst_n,

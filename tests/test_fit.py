@@ -179,6 +179,20 @@ def test_pump_fit_recovers_currents_offset_and_trim_step():
         fit.fit_pump(runs, currents)
 
 
+def test_pump_fit_reads_only_the_measured_events():
+    # an unsettled first event with 1.3 fC too much, as the pump deck showed before
+    runs = {}
+    for key in fit.PUMP_RUNS:
+        pulses = [(moment, 100e-6 * error) for moment, error in fit.EVENTS]
+        pulses[0] = (pulses[0][0], pulses[0][1] + 1.3e-15)
+        runs[key] = pulse_current(pulses, stop=fit.EVENTS[-1][0] + 3e-9)
+    result = fit.fit_pump(runs, {code: 125e-6 for code in fit.ICP_CODES})
+    assert result["offset_s"] == pytest.approx(0.0, abs=0.1e-12)
+    assert result["gain"] == pytest.approx(0.8, rel=0.02)
+    assert result["charges"][(fit.FIT_ICP, fit.NO_TRIM)] == [pytest.approx(-2e-15, rel=0.02),
+                                                             pytest.approx(2e-15, rel=0.02)]
+
+
 def test_overlap_is_the_shorter_pulse():
     step = 2e-12
     time = [index * step for index in range(3000)]

@@ -49,10 +49,35 @@ def test_every_pump_run_starts_without_an_earlier_plot():
     assert all(previous < clear for previous, clear in zip(trans, clears[1:]))
 
 
-def test_pump_deck_takes_the_method():
+def test_pump_deck_takes_the_method_and_tolerance():
     for method in ("trap", "gear"):
         deck = fit.pump_deck("h.spice", "n.spice", 1.2, 3.3, method)
-        assert f".options method={method} " in deck
+        assert f".options method={method} reltol=0.001 " in deck
+    assert " reltol=0.0001 " in fit.pump_deck("h.spice", "n.spice", 1.2, 3.3, "gear", reltol=fit.TIGHT_RELTOL)
+
+
+def test_settling_events_come_before_the_measured_pair():
+    moments = [moment for moment, _ in fit.EVENTS]
+    assert len(fit.EVENTS) > 2 and fit.EVENTS[0][1] == 0.0
+    assert fit.measured_events() == ((moments[-2], -fit.ERROR_S), (moments[-1], fit.ERROR_S))
+    assert all(later - earlier == pytest.approx(fit.REF_PERIOD) for earlier, later in zip(moments, moments[1:]))
+    assert fit.pump_stop() > moments[-1] + fit.WINDOW[1]
+
+
+def test_reference_and_ring_edges_of_every_event():
+    lines = {line.split()[0]: line for line in fit.pump_sources(3.3).splitlines()}
+
+    def rising(name):
+        values = [float(field) for field in lines[name].split("pwl(")[1].rstrip(")").split()]
+        points = list(zip(values[0::2], values[1::2]))
+        return [(start + stop) / 2 for (start, low), (stop, high) in zip(points, points[1:])
+                if stop - start < 30e-12 and high > low]
+
+    references = rising("Vref_p")
+    rings = rising("Vfb_p")[1::2]
+    assert references == [pytest.approx(moment, abs=1e-15) for moment, _ in fit.EVENTS]
+    assert [ring - reference for ring, reference in zip(rings, references)] == [
+        pytest.approx(error, abs=1e-15) for _, error in fit.EVENTS]
 
 
 # tables
@@ -61,7 +86,7 @@ def test_a_whole_table_gives_the_run_and_its_overlaps(tmp_path):
     write_tables(tmp_path, fit.pump_stop() + 20e-12)
     (time, current), overlaps = fit.read_pump_run(str(tmp_path), fit.FIT_ICP, fit.NO_TRIM, LEVEL)
     assert time[-1] >= fit.pump_stop() and len(current) == len(time)
-    assert set(overlaps) == {error for _, error in fit.EVENTS}
+    assert set(overlaps) == {-fit.ERROR_S, fit.ERROR_S}
     assert overlaps[fit.ERROR_S] == pytest.approx(480e-12, abs=6e-12)
 
 
@@ -97,7 +122,8 @@ def fake_decks(monkeypatch, whole, stopped_run=None):
 
     def simulate(folder, name, text, tolerate=False):
         names.append(name)
-        setup = ("gear" if "method=gear" in text else "trap", "pwl(0.000000e+00 0 " not in text.split("Vref_p")[1].splitlines()[0])
+        setup = ("gear" if "method=gear" in text else "trap", "pwl(0.000000e+00 0 " not in text.split("Vref_p")[1].splitlines()[0],
+                 float(text.split("reltol=")[1].split()[0]))
         icp, trim = (int(field) for field in text.split("wrdata pump_")[1].split(".txt")[0].split("_"))
         stops = setup not in whole and stopped_run in (None, (icp, trim))
         pump_table(os.path.join(folder, f"pump_{icp}_{trim}.txt"), 4.5e-9 if stops else fit.pump_stop() + 20e-12)
@@ -108,7 +134,7 @@ def fake_decks(monkeypatch, whole, stopped_run=None):
 
 
 def test_first_setup_where_every_run_goes_through_is_taken(monkeypatch, tmp_path):
-    names = fake_decks(monkeypatch, {("trap", True)}, stopped_run=fit.PUMP_RUNS[1])
+    names = fake_decks(monkeypatch, {("trap", True, fit.RELTOL)}, stopped_run=fit.PUMP_RUNS[1])
     said = []
     runs, overlaps, setup = fit.measure_pump(str(tmp_path), "h.spice", "n.spice", 1.2, 3.3, report=said.append)
     assert setup == "trap, reference from 2.5 V"
@@ -121,9 +147,18 @@ def test_first_setup_where_every_run_goes_through_is_taken(monkeypatch, tmp_path
 
 
 def test_trapezoidal_deck_is_kept_where_it_runs(monkeypatch, tmp_path):
-    names = fake_decks(monkeypatch, {("trap", False), ("gear", False)})
+    names = fake_decks(monkeypatch, {("trap", False, fit.RELTOL), ("gear", False, fit.RELTOL)})
     assert fit.measure_pump(str(tmp_path), "h.spice", "n.spice", 1.2, 3.3, report=print)[2] == "trap"
     assert names == [f"model_pump_{icp}_{trim}" for icp, trim in fit.PUMP_RUNS]
+
+
+def test_tighter_tolerance_comes_last(monkeypatch, tmp_path):
+    names = fake_decks(monkeypatch, {("gear", False, fit.TIGHT_RELTOL)})
+    assert fit.measure_pump(str(tmp_path), "h.spice", "n.spice", 1.2, 3.3, report=lambda text: None)[2] == \
+        "gear, reltol 0.0001"
+    assert names[-len(fit.PUMP_RUNS) - 1:] == ["model_pump_3_64_tight"] + [
+        f"model_pump_{icp}_{trim}_gear_tight" for icp, trim in fit.PUMP_RUNS]
+    assert len(names) == len(fit.PUMP_SETUPS) - 1 + len(fit.PUMP_RUNS)
 
 
 def test_every_setup_stopping_fails(monkeypatch, tmp_path):

@@ -107,3 +107,110 @@ def test_dac_codes_follow_the_measured_step(step):
     assert tl.dac_code(found, 0.530 + 2.6 * abs(step)) == 33
     assert tl.dac_code(found, 5.0) == 63
     assert tl.dac_code(found, -5.0) == 0
+
+
+@pytest.mark.parametrize("order", [(1.25, 1.31), (1.31, 1.25)])
+def test_shown_ratings_are_the_worst_of_both_runs(order, capsys):
+    first = ((order[0], "xq1"), (order[1] - 0.1, "g1"))
+    second = ((order[1], "xq2"), (order[0] - 0.1, "g2"))
+    tl.show_ratings([first, second], "two runs")
+    printed = capsys.readouterr().out
+    assert "vce_max_v = 1.3100" in printed
+    assert f"worst_hbt: {'xq2' if order[1] > order[0] else 'xq1'}" in printed
+    assert "thin_gate_max_v = 1.2100" in printed
+    assert f"worst_thin_gate: {'g1' if order[1] > order[0] else 'g2'}" in printed
+
+
+RING = {4: [(0.35, 343.4e-12), (0.575, 318.7e-12), (0.80, 298.0e-12)]}
+
+
+@pytest.mark.parametrize("vctrl, period", [(0.35, 343.4e-12), (0.4625, 331.05e-12), (0.6875, 308.35e-12),
+                                           (0.90, 288.8e-12), (0.30, 348.888889e-12)])
+def test_model_period_interpolates_and_extrapolates(vctrl, period):
+    assert tl.model_period(RING, 4, vctrl) == pytest.approx(period, abs=0.01e-12)
+    assert tl.model_vctrl(RING, 4, period) == pytest.approx(vctrl, abs=1e-6)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_lock_vctrl_scales_the_fitted_curve(order):
+    # a deck 4 % faster than the fit everywhere locks where the fit runs at target / 0.96
+    measured = [(0.96 * tl.model_period(RING, 4, v), v) for v in (0.62, 0.66)]
+    if order:
+        measured.reverse()
+    lock, ratio = tl.lock_vctrl(RING, 4, 312.0e-12, measured)
+    assert ratio == pytest.approx(0.96)
+    assert tl.model_period(RING, 4, lock) * 0.96 == pytest.approx(312.0e-12, abs=1e-15)
+    assert lock < 0.575
+
+
+def test_lock_vctrl_needs_the_band():
+    with pytest.raises(tl.BenchError):
+        tl.lock_vctrl(RING, 5, 312e-12, [(300e-12, 0.6)])
+
+
+STEER_LOG = "\n".join(f"steer {name} {value}" for name, value in (
+    ("a_period", "3.15902E-10"), ("a_vctrl", "0.295303"), ("a_lock", "0.305028"), ("code_b", "0"),
+    ("b_period", "3.20567E-10"), ("b_vctrl", "0.353892"), ("b_lock", "0.415726"), ("v_release", "0.352187"),
+    ("kick_current", "4.47948E-05")))
+STEER_PARAMS = os.path.join(os.path.dirname(__file__), "cases", "model_params_tt.txt")
+
+
+def steer_target(params):
+    return tl.target_period(params, {"band": 4, "icp": 5, "trim": 78})
+
+
+def test_a_steered_run_agrees_with_the_bench():
+    # values printed by the steering script on a small deck with a made-up oscillator
+    from foydl import fit
+    params = fit.read_params(STEER_PARAMS)
+    steer = tl.read_steer(STEER_LOG)
+    assert steer["b_period"] == pytest.approx(320.567e-12)
+    tl.check_steer(steer, params, 4, steer_target(params))
+
+
+@pytest.mark.parametrize("name, value", [("b_lock", "0.4170"), ("a_lock", "0.3000"), ("code_b", "3")])
+def test_a_steered_run_that_disagrees_fails(name, value):
+    from foydl import fit
+    params = fit.read_params(STEER_PARAMS)
+    log = STEER_LOG.replace(f"steer {name} ", f"steer {name} {value} #")
+    steer = tl.read_steer(log.replace(" #", "\nsteer_old "))
+    with pytest.raises(tl.BenchError):
+        tl.check_steer(steer, params, 4, steer_target(params))
+
+
+@pytest.mark.parametrize("log", [STEER_LOG.replace("steer b_lock 0.415726\n", ""),
+                                 STEER_LOG + "\nsteer b_lock 0.4",
+                                 STEER_LOG.replace("0.353892", "nan?x")])
+def test_a_missing_repeated_or_garbled_steer_value_fails(log):
+    with pytest.raises(tl.BenchError):
+        tl.read_steer(log)
+
+
+def test_the_steering_script_reads_both_points_and_kicks():
+    from foydl import fit
+    params = fit.read_params(STEER_PARAMS)
+    times = {"a_start": 36e-9, "a_end": 41.4e-9, "b_start": 49.4e-9, "b_end": 54.8e-9, "release": 73e-9,
+             "kick_on": 73.1e-9}
+    script = tl.steered_tran(116e-9, params["ring"][4], steer_target(params), params, times, 1.2)
+    lines = script.splitlines()
+    assert lines[:2] == ["stop when time > 4.14e-08", "tran 1.5e-12 1.16e-07 0 1.5e-12 uic"]
+    assert "meas tran b_first when fbd=0 rise=1 td=4.94e-08" in lines
+    assert "meas tran a_last when fbd=0 rise=17 td=3.6e-08" in lines
+    assert sum(line.startswith("alter vp") for line in lines) == 6
+    assert lines.index("alter ikick dc = $&kick_current") < lines.index("alter ikick dc = 0")
+
+
+PAUSED = "436: condition met: stop  when time > 4.1e-08\ndoAnalyses: pause requested\n\ntran simulation interrupted\n"
+
+
+@pytest.mark.parametrize("log, finished", [
+    ("No. of Data Rows : 100\n", True),
+    (PAUSED * 3 + "No. of Data Rows : 100\n", True),
+    ("tran simulation interrupted\n", False),
+    (PAUSED + "simulation interrupted\n", False),
+    ("Error: measure a_first failed\n", False),
+    ("doAnalyses: TRAN:  Timestep too small; time = 9.1e-09\n", False),
+    ("tran simulation(s) aborted\n", False),
+])
+def test_only_the_runs_own_pauses_may_interrupt_it(log, finished):
+    assert tl.run_finished(log) == finished

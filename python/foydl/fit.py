@@ -20,9 +20,11 @@ RING_PERIODS = 3
 RETRY_FROM_V = (0.575, 0.45)
 RETRY_SETTLE = 4e-9
 
-# Pump deck: one run for each (icp, trim), each with a reference edge at -ERROR_S and one at
-# +ERROR_S. The other icp codes scale from their static currents by the gain found at FIT_ICP,
-# and CHECK_ICP is measured both ways.
+# Pump deck: one run for each (icp, trim). Two settling events at zero error come first, then the
+# measured events at -ERROR_S and +ERROR_S, one reference period apart. The bias line is still
+# recovering from the inputs' rise at the first event, which reads about 1.3 fC high at tt.
+# The other icp codes scale from their static currents by the gain found at FIT_ICP, and
+# CHECK_ICP is measured both ways.
 HOLD_V = 0.575
 ERROR_S = 20e-12
 ICP_CODES = tuple(range(8))
@@ -34,14 +36,21 @@ PUMP_RUNS = ((FIT_ICP, NO_TRIM), (FIT_ICP, NO_TRIM + TRIM_STEPS), (CHECK_ICP, NO
 INPUTS_UP = 2e-9
 REF_PERIOD = 5e-9
 RING_PERIOD = 312.5e-12
-EVENTS = ((4e-9, -ERROR_S), (4e-9 + REF_PERIOD, ERROR_S))
+FIRST_EVENT = 4e-9
+SETTLING_ERRORS = (0.0, 0.0)
+MEASURED_ERRORS = (-ERROR_S, ERROR_S)
+EVENTS = tuple((FIRST_EVENT + index * REF_PERIOD, error)
+               for index, error in enumerate(SETTLING_ERRORS + MEASURED_ERRORS))
 CML_EDGE = 25e-12
 SEL_EARLY, SEL_LATE = 55e-12, 100e-12
 BASELINE = (-1.8e-9, -0.9e-9)
 WINDOW = (-0.9e-9, 2.4e-9)
 PUMP_TMAX = 10e-12
-# Pump deck set-ups in the order tried: integration method and whether the reference starts on
-PUMP_SETUPS = (("trap", False), ("gear", False), ("trap", True), ("gear", True))
+# Pump deck set-ups in the order tried: integration method, whether the reference starts on, reltol
+RELTOL = 1e-3
+TIGHT_RELTOL = 1e-4
+PUMP_SETUPS = (("trap", False, RELTOL), ("gear", False, RELTOL), ("trap", True, RELTOL), ("gear", True, RELTOL),
+               ("trap", False, TIGHT_RELTOL), ("gear", False, TIGHT_RELTOL))
 REFERENCE_START_V = 2.5
 AC_HZ = 1e6
 
@@ -303,6 +312,11 @@ def pump_stop():
     return EVENTS[-1][0] + WINDOW[1] + 0.1e-9
 
 
+def measured_events():
+    """The events that the fit reads, the last len(MEASURED_ERRORS) of EVENTS."""
+    return EVENTS[-len(MEASURED_ERRORS):]
+
+
 def pump_runs(vdd, runs=PUMP_RUNS):
     lines = []
     for icp, trim in runs:
@@ -314,10 +328,10 @@ def pump_runs(vdd, runs=PUMP_RUNS):
     return "\n".join(lines)
 
 
-def pump_deck(header, netlist, vdd, vdd33, method="trap", reference_on=False, runs=PUMP_RUNS):
+def pump_deck(header, netlist, vdd, vdd33, method="trap", reference_on=False, runs=PUMP_RUNS, reltol=RELTOL):
     return fill(open(os.path.join(ROOT, "benches", "model_pump.sp")).read(), {
         "HEADER": header, "NETLIST": netlist, "STDCELLS": STDCELLS, "PARENTS": parents(("pfd_in",)),
-        "METHOD": method, "CML_SOURCES": pump_sources(vdd33, reference_on=reference_on),
+        "METHOD": method, "RELTOL": f"{reltol:g}", "CML_SOURCES": pump_sources(vdd33, reference_on=reference_on),
         "CODE_SOURCES": code_sources(), "VCTRL": HOLD_V,
         "RELEASE": f"{INPUTS_UP + 0.5e-9:g}", "RELEASE_END": f"{INPUTS_UP + 0.55e-9:g}",
         "RUNS": pump_runs(vdd, runs),
@@ -402,7 +416,7 @@ def read_pump_run(folder, icp, trim, level):
     if time[-1] < pump_stop() * (1 - 1e-6):
         raise PumpRunStopped(f"{name} ends at {time[-1] * 1e9:.4f} ns, before {pump_stop() * 1e9:.2f} ns")
     overlaps = {}
-    for moment, error in EVENTS:
+    for moment, error in measured_events():
         try:
             overlaps[error] = pulse_overlap(time, columns["v(up)"], columns["v(dn)"], moment, level)
         except FitError as problem:
@@ -413,17 +427,20 @@ def read_pump_run(folder, icp, trim, level):
 def measure_pump(folder, header, netlist, vdd, vdd33, report=print):
     """Run the pump deck, one code pair a job, in the first set-up of PUMP_SETUPS where every run goes through.
 
-    At the slow corner a trapezoidal run stopped with a time step too small
-    where the select window closed, and gear integration runs through. At the
-    fast corner no run could take its first time step with the reference inputs
-    at 0 V, because the tie holds the reference cell's gate open and its whole
-    tail current then flows into one base. Starting both reference legs at 2.5 V
-    lets its data pair conduct. One set-up serves every run of a corner, and the first is kept
+    At the slow corner the runs stop with a time step too small in the reference
+    cell where a select window closes, in both methods and from both reference
+    starts, and reltol 1e-4 runs through. At the fast corner no run
+    could take its first time step with the reference inputs at 0 V, because the
+    tie holds the reference cell's gate open and its whole tail current then
+    flows into one base. Starting both reference legs at 2.5 V lets its data pair
+    conduct. One set-up serves every run of a corner, and the first is kept
     wherever it runs, because gear reads about 7 % more detector gain at tt.
     """
-    for method, reference_on in PUMP_SETUPS:
-        setup = f"{method}{f', reference from {REFERENCE_START_V:g} V' if reference_on else ''}"
+    for method, reference_on, reltol in PUMP_SETUPS:
+        setup = method + (f", reference from {REFERENCE_START_V:g} V" if reference_on else "")
+        setup += f", reltol {reltol:g}" if reltol != RELTOL else ""
         suffix = ("" if method == "trap" else f"_{method}") + ("_ref_on" if reference_on else "")
+        suffix += "_tight" if reltol != RELTOL else ""
         runs, overlaps = {}, {}
         try:
             for icp, trim in PUMP_RUNS:
@@ -431,7 +448,7 @@ def measure_pump(folder, header, netlist, vdd, vdd33, report=print):
                 if os.path.exists(stale):
                     os.remove(stale)
                 name = f"model_pump_{icp}_{trim}{suffix}"
-                deck = pump_deck(header, netlist, vdd, vdd33, method, reference_on, runs=((icp, trim),))
+                deck = pump_deck(header, netlist, vdd, vdd33, method, reference_on, ((icp, trim),), reltol)
                 simulate(folder, name, deck, tolerate=True)
                 runs[(icp, trim)], found = read_pump_run(folder, icp, trim, vdd / 2)
                 overlaps.update({(icp, trim, error): overlap for error, overlap in found.items()})
@@ -449,7 +466,7 @@ def fit_pump(runs, static):
         if key not in runs:
             raise FitError(f"no pump run at icp {key[0]}, trim {key[1]}")
         time, current = runs[key]
-        charges = [event_charge(time, current, moment) for moment, _ in EVENTS]
+        charges = [event_charge(time, current, moment) for moment, _ in measured_events()]
         results[key] = balance(*charges) + (charges,)
     missing = [code for code in ICP_CODES if code not in static]
     if missing:
@@ -570,6 +587,9 @@ def measure_and_fit(folder, corner, report=print):
     check_current, check_offset = pump["check"]
     report(f"  detector gain {pump['gain']:.3f} at icp {FIT_ICP}; icp {CHECK_ICP} measured {check_current * 1e6:.2f} uA "
            f"effective, balance {check_offset * 1e12:+.2f} ps")
+    minus, plus = pump["charges"][(FIT_ICP, NO_TRIM)]
+    report(f"  charge {minus * 1e15:.3f} fC at -{ERROR_S * 1e12:.0f} ps and {plus * 1e15:.3f} fC at "
+           f"+{ERROR_S * 1e12:.0f} ps (icp {FIT_ICP}, trim {NO_TRIM}), after {len(SETTLING_ERRORS)} settling events")
     report(f"  offset {pump['offset_s'] * 1e12:+.2f} ps (icp {FIT_ICP}), trim step {pump['trim_step_s'] * 1e12:+.3f} ps, "
            f"overlap {overlap * 1e12:.1f} ps")
     report(f"fit from benches/model_filter.sp (vctrl held at {HOLD_V} V, schematic):")

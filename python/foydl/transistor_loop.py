@@ -7,7 +7,7 @@ import re
 import resource
 import subprocess
 
-from foydl import fit, measure, model_run, netlist
+from foydl import fit, fit_store, measure, model_run, netlist
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 RATIO = 16
@@ -22,11 +22,15 @@ STDCELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                         "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
 THIN_OXIDE = ("sg13_lv_nmos", "sg13_lv_pmos")
 START_PCT = 2.0
-T_READY = 25e-9
+# The dump buffer's wake lifts vctrl under the preset DAC by about 13 mV until
+# 34 ns (tt), so the open-loop points start after it. The pump's replica loop
+# (match) settles near 58 ns at tt, so the first capture waits for it, because an
+# earlier pump start adds up charge to every event.
+T_READY = 36e-9
 REF_FIRST = 0.5e-9
 PRESET_SPAN_V = 0.03
 LOGIC_DELAY = 0.6e-9
-FIRST_CAPTURE = 25e-9
+FIRST_CAPTURE = 55e-9
 KICK_LENGTH = 1e-9
 DAC_SETTLE = 8e-9
 
@@ -80,9 +84,17 @@ def simulate(folder, name, text):
     log = result.stdout + result.stderr
     with open(os.path.join(folder, f"{name}.log"), "w") as handle:
         handle.write(log)
-    if result.returncode != 0 or re.search(r"^\s*(error|Error)\b|simulation interrupted|timestep too small", log, re.M):
+    if result.returncode != 0 or not run_finished(log):
         raise BenchError(f"{name}: ngspice failed, see {name}.log")
     return log
+
+
+def run_finished(log):
+    """No error, no aborted step, and every interruption is one of the run's own pauses."""
+    if re.search(r"^\s*error\b|timestep too small|simulation\(s\) aborted", log, re.M | re.I):
+        return False
+    interrupted = len(re.findall(r"simulation interrupted", log))
+    return interrupted == len(re.findall(r"^doAnalyses: pause requested", log, re.M))
 
 
 # Hierarchy and device ratings
@@ -187,7 +199,7 @@ def preset_sources(first, second=None, switch=None):
     return "\n".join(lines)
 
 
-def capture_sequence(capture_at):
+def capture_sequence(capture_at, running=None):
     """inj_en, capture, load and pump_en for a capture on the reference edge whose source starts at capture_at.
 
     The controls move 0.6 ns after a reference edge, where clk50 puts the
@@ -201,14 +213,18 @@ def capture_sequence(capture_at):
     return {
         "INJECT_PWL": levels(0, [(start, 1)]),
         "CAPTURE_PWL": levels(0, [(start, 1), (end, 0)]),
-        "LOAD_PWL": levels(1, [(end, 0)]),
+        "LOAD_PWL": levels(1, ([(running[0], 0), (running[1], 1)] if running else []) + [(end, 0)]),
         "PUMP_PWL": levels(0, [(pump_start(capture_at), 1)]),
     }
 
 
 def pump_start(capture_at):
-    """The pump starts half a reference cycle after the captured edge, and the preset DAC lets go then too."""
-    return capture_at + REF_PERIOD / 2
+    """The pump and the preset DAC let go half a reference cycle after the first edge that follows the capture.
+
+    The ring's first cycle after it has waited at the multiplexer ends about 30 ps
+    late (tt), so the detector skips that edge, as the logic's later pump_en does.
+    """
+    return capture_at + 1.5 * REF_PERIOD
 
 
 def first_capture(earliest):
@@ -245,7 +261,7 @@ def base_fields(setup, codes, vctrl_ic, stop, waves, names, extra, klu=True):
         "IC": f"v(xdut.vctrl)={vctrl_ic:.5f} v(xdut.xflt.xc.1)={vctrl_ic:.5f} v(xdut.ring_p)=0.2",
         "KICK": "dc 0",
         "SOLVER": "klu" if klu else "",
-        "TSTEP": f"{TIME_STEP:.6g}", "TMAX": f"{TIME_STEP:.6g}", "TSTOP": f"{stop:.6g}",
+        "TRAN": f"tran {TIME_STEP:.6g} {stop:.6g} 0 {TIME_STEP:.6g} uic",
         "WAVES": waves, "COLUMNS": saved, "SAVES": saved, "RATINGS": "",
     }
 
@@ -292,6 +308,29 @@ def model_vctrl(ring, band, period):
     return v_low + (period - p_low) * (v_high - v_low) / (p_high - p_low)
 
 
+def model_period(ring, band, vctrl):
+    """Period of the fitted ring of a band at vctrl, linear between its points and beyond them."""
+    points = sorted(ring.get(band, []))
+    if len(points) < 2:
+        raise BenchError(f"the model parameters hold {len(points)} ring points for band {band}")
+    pairs = list(zip(points, points[1:]))
+    (v_low, p_low), (v_high, p_high) = next(
+        (pair for pair in pairs if pair[0][0] <= vctrl <= pair[1][0]), pairs[0] if vctrl < points[0][0] else pairs[-1])
+    return p_low + (vctrl - v_low) * (p_high - p_low) / (v_high - v_low)
+
+
+def lock_vctrl(ring, band, target, measured):
+    """vctrl at which the whole deck runs at target, from its (period, vctrl) points and the fitted ring's shape.
+
+    The whole deck and the fitted ring differ by a nearly constant factor, so the
+    fitted curve scaled by the measured factor gives the lock point, with the
+    fit's curvature instead of a straight line through two points far from it.
+    """
+    ratios = [period / model_period(ring, band, vctrl) for period, vctrl in measured]
+    ratio = sum(ratios) / len(ratios)
+    return model_vctrl(ring, band, target / ratio), ratio
+
+
 def show(run, figures, notes=()):
     """Figures of one run after a comment naming it; notes are printed as text, not as figures."""
     print(f"# from the {run}")
@@ -317,8 +356,7 @@ def open_loop(setup, codes, params, hbts, gates):
     code about 30 mV away, so the ring runs at two steady points. They give the
     transistor ring's vctrl for 3.2 GHz and its Kt there.
     """
-    balance = params["offset_s"] + params["trim_step_s"] * (codes["trim"] - 64)
-    target = (REF_PERIOD + balance) / RATIO
+    target = target_period(params, codes)
     model_v = model_vctrl(params["ring"], codes["band"], target)
     first_code = preset_code(params, model_v)
     span = round(PRESET_SPAN_V / (params["preset_hi_v"] - params["preset_lo_v"]) * 63)
@@ -347,14 +385,117 @@ def open_loop(setup, codes, params, hbts, gates):
     kt = (period_second - period_first) / (vctrl_second - vctrl_first)
     if not kt < 0:
         raise BenchError(f"open: the ring does not speed up with vctrl (Kt {kt * 1e12:.1f} ps/V)")
-    lock_v = vctrl_first + (target - period_first) / kt
+    lock_v, ratio = lock_vctrl(params["ring"], codes["band"], target,
+                               [(period_first, vctrl_first), (period_second, vctrl_second)])
     return {
-        "target": target, "kt": kt, "model_v": model_v, "lock_v": lock_v,
+        "target": target, "kt": kt, "model_v": model_v, "lock_v": lock_v, "ratio": ratio,
         "codes": (first_code, second_code),
         "volts_per_code": (vctrl_second - vctrl_first) / (second_code - first_code),
         "points": [(period_first, vctrl_first), (period_second, vctrl_second)],
         "ratings": read_ratings(log, hbts, gates),
     }
+
+
+# Open-loop points steered inside one transistor run
+
+def piecewise(out, x, points):
+    """nutmeg lines that set out to the straight-line interpolation of points (x, y) at x, extrapolated at both ends."""
+    points = sorted(points)
+    if len(points) < 2:
+        raise BenchError(f"{len(points)} points cannot be interpolated")
+    lines = []
+    for index, ((x0, y0), (x1, y1)) in enumerate(zip(points, points[1:])):
+        line = f"let {out} = {y0:.9g} + ({x} - {x0:.9g}) * ({(y1 - y0) / (x1 - x0):.9g})"
+        lines += [line] if index == 0 else [f"if {x} > {x0:.9g}", "  " + line, "end"]
+    return lines
+
+
+def segment_lines(name, start):
+    """Period and mean vctrl of the free-running ring over RATIO periods from the first fb edge after start."""
+    return [
+        "let fbd = v(xdut.fb_p) - v(xdut.fb_n)",
+        f"meas tran {name}_first when fbd=0 rise=1 td={start:.6g}",
+        f"meas tran {name}_last when fbd=0 rise={RATIO + 1} td={start:.6g}",
+        f"let {name}_period = ({name}_last - {name}_first) / {RATIO}",
+        f"meas tran {name}_vctrl avg v(xdut.vctrl) from=$&{name}_first to=$&{name}_last",
+    ]
+
+
+def steer_lock_lines(name, ring, target):
+    """The lock vctrl from one point, as lock_vctrl computes it: the fitted curve scaled by the point's ratio."""
+    return (piecewise(f"{name}_fitted", f"{name}_vctrl", ring)
+            + [f"let {name}_wanted = {target:.9g} * {name}_fitted / {name}_period"]
+            + piecewise(f"{name}_lock", f"{name}_wanted", [(period, vctrl) for vctrl, period in ring]))
+
+
+def code_lines(name, vctrl, low, high, vdd):
+    """The preset DAC code nearest vctrl, as preset_code computes it, and the alter of its bits."""
+    lines = [f"let {name} = floor(({vctrl} - {low:.9g}) / {high - low:.9g} * 63 + 0.5)",
+             f"if {name} < 0", f"  let {name} = 0", "end", f"if {name} > 63", f"  let {name} = 63", "end"]
+    for bit in range(6):
+        lines.append(f"let level = (floor({name} / {2 ** bit}) - 2 * floor({name} / {2 ** (bit + 1)})) * {vdd:g}")
+        lines.append(f"alter vp{bit} dc = $&level")
+    return lines
+
+
+def pause(moment):
+    return ["delete all", f"stop when time > {moment:.6g}", "resume"]
+
+
+STEERED = ("a_period", "a_vctrl", "a_lock", "code_b", "b_period", "b_vctrl", "b_lock", "v_release", "kick_current")
+
+
+def steered_tran(stop, ring, target, params, times, vdd):
+    """The transient of the ten-cycle run with its open-loop points and the steer to lock.
+
+    The preset DAC holds the model's code through power-up, and the ring runs
+    free. Its period over one segment gives a first lock estimate, and the DAC
+    moves to the code nearest it. A second segment there gives the lock vctrl
+    for the kick, which tops up the DAC's step as the DAC lets go.
+    """
+    low, high = params["preset_lo_v"], params["preset_hi_v"]
+    lines = [f"stop when time > {times['a_end']:.6g}",
+             f"tran {TIME_STEP:.6g} {stop:.6g} 0 {TIME_STEP:.6g} uic"]
+    lines += segment_lines("a", times["a_start"]) + steer_lock_lines("a", ring, target)
+    lines += code_lines("code_b", "a_lock", low, high, vdd)
+    lines += pause(times["b_end"])
+    lines += segment_lines("b", times["b_start"]) + steer_lock_lines("b", ring, target)
+    lines += pause(times["kick_on"])
+    lines += [f"meas tran v_release find v(xdut.vctrl) at={times['release'] - 0.1e-9:.6g}",
+              f"let kick_current = (b_lock - v_release) * {params['cap_f']:.9g} / {KICK_LENGTH:.6g}",
+              "alter ikick dc = $&kick_current"]
+    lines += pause(times["kick_on"] + KICK_LENGTH)
+    lines += ["alter ikick dc = 0", "delete all", "resume"]
+    lines += [f"echo \"steer {name} $&{name}\"" for name in STEERED]
+    return "\n".join(lines)
+
+
+def read_steer(log):
+    """What the steered run measured and chose, from its echo lines; every value must be there, once."""
+    found = {}
+    for name, value in re.findall(r"^steer (\w+) (\S+)\s*$", log, re.M):
+        if name in found:
+            raise BenchError(f"steer value {name} printed twice")
+        try:
+            found[name] = float(value)
+        except ValueError as error:
+            raise BenchError(f"steer value {name} is not a number: {value}") from error
+    missing = [name for name in STEERED if name not in found]
+    if missing:
+        raise BenchError(f"the steered run printed no {', '.join(missing)}")
+    return found
+
+
+def check_steer(steer, params, band, target):
+    """The run's own lock vctrl and code against ours from the same points; a difference is a bench error."""
+    ring = params["ring"][band]
+    for name in ("a", "b"):
+        ours, _ = lock_vctrl({band: ring}, band, target, [(steer[f"{name}_period"], steer[f"{name}_vctrl"])])
+        if abs(ours - steer[f"{name}_lock"]) > 0.1e-3:
+            raise BenchError(f"the run put the lock at {steer[f'{name}_lock']:.5f} V from point {name}, "
+                             f"the bench at {ours:.5f} V")
+    if preset_code(params, steer["a_lock"]) != round(steer["code_b"]):
+        raise BenchError(f"the run chose code {steer['code_b']:g}, the bench {preset_code(params, steer['a_lock'])}")
 
 
 def dac_volts(found, code):
@@ -375,13 +516,12 @@ def preset_code(params, vctrl):
     return min(63, max(0, round((vctrl - low) / (high - low) * 63)))
 
 
-def settle_and_open_loop(setup, hbts, gates):
-    """The fit, the model's settling run and the open-loop transistor run, with their figures printed.
+def settle(setup):
+    """The fit and the model's settling run, with its codes printed.
 
-    Returns the codes the model's calibration found, the fitted parameters, their
-    file and what the open-loop run found.
+    Returns the codes the model's calibration found, the fitted parameters and their file.
     """
-    params_path = fit.measure_and_fit(setup.folder, setup.corner)
+    params_path = fit_store.fitted(setup.folder, setup.corner, fit_store.bench_name())
     params = fit.read_params(params_path)
     settled = model_run.cold_start(params_path, RATIO, START_PCT)
     if settled["cal_fail"]:
@@ -390,15 +530,83 @@ def settle_and_open_loop(setup, hbts, gates):
     show(f"settling run on the model fitted at {setup.corner}, started {START_PCT:g} % off", [
         ("settling_locked", int(settled["locked"])), ("band", codes["band"]), ("icp_code", codes["icp"]),
         ("trim_code", codes["trim"]), ("preset_code", codes["preset"])])
+    return codes, params, params_path
 
+
+def target_period(params, codes):
+    """Ring period for 3.2 GHz with the balance point that the trim code leaves on the fitted pump."""
+    balance = params["offset_s"] + params["trim_step_s"] * (codes["trim"] - 64)
+    return (REF_PERIOD + balance) / RATIO
+
+
+def settle_and_open_loop(setup, hbts, gates):
+    """The fit, the model's settling run and the open-loop transistor run, with their figures printed.
+
+    Returns the codes the model's calibration found, the fitted parameters, their
+    file and what the open-loop run found.
+    """
+    codes, params, params_path = settle(setup)
     found = open_loop(setup, codes, params, hbts, gates)
     (period_first, vctrl_first), (period_second, vctrl_second) = found["points"]
     show("open-loop transistor run at the model's band", [
         ("kt_ps_per_v", f"{found['kt'] * 1e12:.2f}"),
         ("model_vctrl_v", f"{found['model_v']:.4f}"),
         ("vctrl_lock_v", f"{found['lock_v']:.4f}"),
+        ("deck_over_fit", f"{found['ratio']:.4f}"),
         ("preset_mv_per_code", f"{found['volts_per_code'] * 1e3:.3f}")], [
         ("preset_codes_held", f"{found['codes'][0]} {found['codes'][1]}"),
         ("ring_period_ps", f"{period_first * 1e12:.3f} at {vctrl_first:.4f} V, "
                            f"{period_second * 1e12:.3f} at {vctrl_second:.4f} V")])
     return codes, params, params_path, found
+
+
+# Figures of a run
+
+def judge_cycles(setup, time, table, measured):
+    """Lock figures, select window margins, power and the load's tail over the reference edges measured."""
+    fb = rising(time, table, "fb")
+    sel = differential(table, "sel")
+    sel_rises, sel_falls = measure.crossings(time, sel, 0.0), measure.crossings(time, sel, 0.0, rising=False)
+    inject = measure.gated(rising(time, table, "ring"), sel_rises, sel_falls)
+    out = differential(table, "out")
+    vctrl = measure.sample(time, table["v(xdut.vctrl)"], [edge + REF_PERIOD / 2 for edge in measured[:-1]])
+    figures = measure.loop_figures(measured, inject, measure.crossings(time, out, 0.0),
+                                   measure.crossings(time, out, 0.0, rising=False), fb, vctrl, RATIO)
+    margins = measure.window_margins(measured[:-1], fb, sel_rises, sel_falls, measured[0])
+    power = measure.mean_power(time, [table["i(vdd)"], table["i(vdd33)"]], [setup.vdd, setup.vdd33],
+                               measured[0], measured[-1])
+    tail = [value for moment, value in zip(time, table["v(xload.tail)"]) if measured[0] <= moment <= measured[-1]]
+    return {"figures": figures, "fb": fb, "vctrl": sum(vctrl) / len(vctrl), "margins": margins,
+            "power": power, "tail": min(tail)}
+
+
+def lock_lines(judged):
+    """The lock figures and notes that every closed transistor run prints."""
+    figures = judged["figures"]
+    shown = [
+        ("locked", figures["locked"]),
+        ("spe_ps", f"{abs(figures['spe_ps']):.3f}"),
+        ("spe_signed_ps", f"{figures['spe_ps']:.3f}"),
+        ("dj_pp_ps", f"{figures['dj_pp_ps']:.3f}"),
+        ("vctrl_v", f"{judged['vctrl']:.4f}"),
+        ("power_mw", f"{judged['power'] * 1e3:.2f}"),
+        ("sel_rise_margin_ps", f"{judged['margins'][0] * 1e12:.2f}"),
+        ("sel_fall_margin_ps", f"{judged['margins'][1] * 1e12:.2f}"),
+        ("injected_high_ps", f"{figures['injected_high_ps']:.2f}"),
+        ("load_tail_v", f"{judged['tail']:.4f}")]
+    notes = [
+        ("counts", " ".join(str(count) for count in figures["counts"])),
+        ("errors_ps", " ".join(f"{error:.2f}" for error in figures["errors_ps"])),
+        ("own_errors_ps", " ".join(f"{error:.2f}" for error in figures["own_errors_ps"])),
+        ("lock_checks", " ".join(f"{name} {passed}" for name, passed in figures["checks"].items()))]
+    return shown, notes
+
+
+def show_ratings(runs, names):
+    """Largest Vce and thin-gate voltage over the transistor runs named."""
+    vce, device = max(ratings[0] for ratings in runs)
+    gate, node = max(ratings[1] for ratings in runs)
+    show(f"{names}, whole runs with {RAMP * 1e9:g} ns supply ramps", [
+        ("vce_max_v", f"{vce:.4f}"), ("thin_gate_max_v", f"{gate:.4f}")],
+        [("worst_hbt", device), ("worst_thin_gate", node)])
+

@@ -105,6 +105,8 @@ A bad write is ignored whole, and it sets the bad-write bit in STATUS. These wri
 
 While manual band is set the sequencer skips the band search, counts only that band at both preset ends, and still sets icp and the preset from the two counts. Clearing trim enable freezes the trim where it is. Standby turns the tails and the pump off and opens the filter switch, and keeps every code. When standby is cleared, the sequencer waits 200 ns for the bias, closes the filter switch, presets vctrl from the stored code and captures the ring again with no band search. Lock is declared in our benches within 3 us of wake.
 
+The pump must not be enabled until its replica loop has settled, because until then the up current wins in the reset overlap and every detector event pushes vctrl up. On the whole transistor deck at tt the replica's control node settles about 45 ns after the supplies are up. The sequencer's first pump_en comes at least 0.5 us after reset and at least 0.3 us after wake, which covers it with margin. The wake at slow and after standby is not measured yet.
+
 ### Port timing
 
 Every output leaves a flop clocked by clk50, except icp and trim, which pass a two-way mux behind their flops that changes only on a register write. reg_addr, reg_wdata and reg_write are sampled on the rising clk50 edge. early, skipped and fcount_clk are asynchronous and are synchronised inside, so they carry no constraint. rst_n is asserted asynchronously and released through two flops.

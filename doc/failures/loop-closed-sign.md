@@ -49,3 +49,8 @@ The later start is confirmed at tt only. Slow and fast were not run, and the wak
 The bench should enable the pump only after match has settled, so that the ten cycles start in lock as the specification asks. Moving the sequence 30 ns later costs about 11 minutes of CPU a corner (22.5 s per ns of deck at tt), which takes the ten-cycle run from 27 to about 38 minutes. Starting match at its settled value by `.ic` does not serve. A run to 42.5 ns at tt on the schematic with match and the inner node of its capacitor set to 0.736 V kept match at 0.60 V through power-up, but the replica amplifier then pulled it down to 0.525 V while dump was still low. The events at 30.9, 35.9 and 40.9 ns gave +15.1, +4.7 and -3.0 fC for errors of -6.8, -80.3 and -91.8 ps, and vctrl started about 8 mV high. The dump buffer, which follows vctrl only from about 27 ns, sets the wake, so a faster wake must start there. The logic must also hold pump_en low until the replica loop has settled. That took about 45 ns after the supplies were up at tt. The wake at slow and the wake after standby were not run, and they must set the real figure.
 
 Two smaller findings came out of the later run. The DAC held 0.540 V at code 32, not the 0.550 V that the bench takes from the open-loop run, so the kick aimed 10 mV short. The ring at 0.542 V was still about 2 ps a period fast, so the lock vctrl lies below the 0.5531 V that the bench extrapolates linearly from the open-loop points at 0.62 and 0.65 V.
+
+## Fix
+
+The loop benches now capture on the first reference edge after 55 ns, so the pump starts near 58 ns, when match has settled at tt. The open-loop run's two points start at 36 ns, after the dump buffer's wake has stopped lifting vctrl under the DAC (it held 0.553 V at 28 to 31 ns and 0.540 to 0.541 V from 37 to 52 ns at code 32, tt), so the DAC voltage that the ten-cycle run starts from is the one that the open-loop run measured. The ten-cycle run prints match at the pump start and at its end. The logic needs no change, because its first pump_en comes at least 0.5 us after reset and 0.3 us after wake.
+

@@ -25,3 +25,20 @@ Gear is only the second choice, because at tt it reads the pump differently from
 | trim step | +2.63 ps | +2.50 ps |
 
 The charge of a 20 ps event is only about 2 fC, and the two methods differ by up to 0.3 fC an event, so the slow corner's fit may read the gain up to about 7 % high against a trapezoidal fit. We did not find which of the two is closer to a converged answer.
+
+## Again with settling events
+
+When the pump runs got two settling events at zero error (Model bench: detector gain 0.71 against the detector bench's 1.02), every set-up stopped at the slow corner at 4.1025 ns, with a time step too small in the reference cell (`xinr.xfollow.xqp` or `xinr.xqap`, schematic). That is the middle of the first select window's falling edge, as at 9.1225 ns before. Settling events at -10 or -20 ps, or pairs at -20 and +20 ps, only moved the stop to a later select window (9.0825 or 14.0825 ns) under gear.
+
+A smaller step or a tighter tolerance runs through. These runs had the two settling events and the measured pair (icp 3, trim 64, slow, schematic):
+
+| Set-up | Run | Charge at -20 / +20 ps |
+|---|---|---|
+| trap, reltol 1e-3 (default) | stopped at 4.1025 ns | |
+| gear, reltol 1e-3 | stopped at 4.1025 ns | |
+| gear, step at most 5 ps | whole | 1.191 / 6.185 fC |
+| gear, trtol 1 | whole | 1.193 / 6.242 fC |
+| gear, reltol 1e-4 | whole | 1.204 / 6.200 fC |
+| trap, reltol 1e-4 | whole | 1.217 / 6.221 fC |
+
+The fit now tries trap and then gear with reltol 1e-4 after the four earlier set-ups, and at slow it takes trap with reltol 1e-4 for every code pair. The four set-ups that stop take about 65 s before it, and the three runs that go through take 124 s (wall time of each ngspice job, one thread).
