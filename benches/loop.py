@@ -6,7 +6,7 @@ import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "python"))
-from foydl import fit, measure, model_run, netlist  # noqa: E402
+from foydl import measure, model_run  # noqa: E402
 from foydl import transistor_loop as tl  # noqa: E402
 from foydl.transistor_loop import BenchError, RATIO, REF_PERIOD, RING_PERIOD  # noqa: E402
 
@@ -132,9 +132,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, fit.FitError, model_run.ModelError, measure.MeasureError, netlist.NetlistError,
-            OSError, KeyError, ValueError) as error:
-        print(f"loop bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    tl.run_bench(main, "loop bench")

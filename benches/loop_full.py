@@ -6,9 +6,9 @@ import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "python"))
-from foydl import fit, measure, model_run, netlist  # noqa: E402
+from foydl import measure  # noqa: E402
 from foydl import transistor_loop as tl  # noqa: E402
-from foydl.transistor_loop import BenchError, RATIO, REF_PERIOD, RING_PERIOD  # noqa: E402
+from foydl.transistor_loop import BenchError, REF_PERIOD, RING_PERIOD  # noqa: E402
 
 START_OFFSET_V = 0.015
 SETTLE_CYCLES, MEASURE_CYCLES = 20, 8
@@ -64,9 +64,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, fit.FitError, model_run.ModelError, measure.MeasureError, netlist.NetlistError,
-            OSError, KeyError, ValueError) as error:
-        print(f"loop_full bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    tl.run_bench(main, "loop_full bench")

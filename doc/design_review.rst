@@ -360,5 +360,8 @@ Review of the revised plan
      - medium
      - vctrl is set from a short open-loop transistor run. Count, spe, dj and
        lock are judged on four cycles before the step and the model on the
-       five after.
+       five after. The open-loop points lie in the same transistor run, before
+       capture: the first at the model's vctrl steers the DAC to the code
+       nearest lock, the second there gives the lock vctrl, and a bench
+       charge on vctrl at the DAC's release adds the rest.
      - Loop run in the two-run form, ``step_error_pct``.

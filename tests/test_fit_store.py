@@ -71,3 +71,14 @@ def test_a_missing_header_fails(corner, monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", str(corner / "absent.spice"))
     with pytest.raises(fit.FitError):
         fit_store.fitted(str(corner), "tt", "model", report=lambda line: None, store=str(corner / "store"))
+
+
+def test_benches_whose_netlists_differ_only_in_comments_share_a_fit(corner, monkeypatch):
+    calls = []
+    monkeypatch.setattr(fit, "measure_and_fit", fake_fit(calls))
+    store = str(corner / "store")
+    (corner / "cells.spice").write_text("* The cells of bench model\n.subckt cell a b\n.ends\n")
+    fit_store.fitted(str(corner), "tt", "model", report=lambda line: None, store=store)
+    (corner / "cells.spice").write_text("* The cells of bench loop\n.subckt cell a b\n.ends\n")
+    fit_store.fitted(str(corner), "tt", "loop", report=lambda line: None, store=store)
+    assert len(calls) == 1

@@ -3,9 +3,8 @@
 import math
 import os
 import re
-import subprocess
 
-from foydl import measure
+from foydl import measure, spice
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 STDCELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.ref", "sg13g2_stdcell",
@@ -513,29 +512,14 @@ def fill(text, fields):
 
 
 def spiceinit(folder):
-    """ngspice set-up for our runs: one thread and the kit's compiled device models."""
-    models = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
-    names = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
-    for name in names:
-        if not os.path.exists(os.path.join(models, name)):
-            raise FitError(f"kit model {name} not found in {models}")
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"]
-    lines += [f"osdi {os.path.join(models, name)}" for name in names]
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write("\n".join(lines) + "\n")
+    spice.spiceinit(folder, FitError)
 
 
 def simulate(folder, name, text, tolerate=False):
     """Run one deck in folder. With tolerate, errors in the log are left to the caller's checks of each result."""
-    path = os.path.join(folder, f"{name}.sp")
-    with open(path, "w") as handle:
-        handle.write(text)
-    result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
-        handle.write(log)
+    code, log = spice.run(folder, name, text)
     failed = re.search(r"^\s*error\b|simulation interrupted|timestep too small|simulation\(s\) aborted", log, re.M | re.I)
-    if result.returncode != 0 or failed and not tolerate:
+    if code != 0 or failed and not tolerate:
         raise FitError(f"{name}: ngspice failed, see {name}.log")
     return log
 

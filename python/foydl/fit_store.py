@@ -32,12 +32,15 @@ def sources():
 def key(corner, header, netlist, supplies):
     """Digest of the corner, its supplies, the header and netlist that signoff wrote, and the fit's sources."""
     digest = hashlib.sha256(f"{corner} {supplies}\n".encode())
-    for path in [header, netlist] + sources():
+    for index, path in enumerate([header, netlist] + sources()):
         try:
             with open(path, "rb") as handle:
                 text = handle.read()
         except OSError as error:
             raise fit.FitError(f"cannot read {path} for the fit's key: {error}") from error
+        if index < 2:
+            # signoff names the bench in a comment line of what it writes
+            text = b"\n".join(line for line in text.splitlines() if not line.lstrip().startswith(b"*"))
         digest.update(os.path.basename(path).encode() + b"\n" + text)
     return digest.hexdigest()
 

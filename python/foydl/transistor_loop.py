@@ -5,9 +5,9 @@ import math
 import os
 import re
 import resource
-import subprocess
+import sys
 
-from foydl import fit, fit_store, measure, model_run, netlist
+from foydl import fit, fit_store, measure, model_run, netlist, spice
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 RATIO = 16
@@ -64,27 +64,12 @@ def cpu_seconds():
 
 
 def spiceinit(folder):
-    """ngspice set-up for our runs: one thread and the kit's compiled device models."""
-    models = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
-    names = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
-    for name in names:
-        if not os.path.exists(os.path.join(models, name)):
-            raise BenchError(f"kit model {name} not found in {models}")
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"]
-    lines += [f"osdi {os.path.join(models, name)}" for name in names]
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write("\n".join(lines) + "\n")
+    spice.spiceinit(folder, BenchError)
 
 
 def simulate(folder, name, text):
-    path = os.path.join(folder, f"{name}.sp")
-    with open(path, "w") as handle:
-        handle.write(text)
-    result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
-        handle.write(log)
-    if result.returncode != 0 or not run_finished(log):
+    code, log = spice.run(folder, name, text)
+    if code != 0 or not run_finished(log):
         raise BenchError(f"{name}: ngspice failed, see {name}.log")
     return log
 
@@ -610,3 +595,15 @@ def show_ratings(runs, names):
         ("vce_max_v", f"{vce:.4f}"), ("thin_gate_max_v", f"{gate:.4f}")],
         [("worst_hbt", device), ("worst_thin_gate", node)])
 
+
+ERRORS = (BenchError, fit.FitError, model_run.ModelError, measure.MeasureError, netlist.NetlistError,
+          OSError, KeyError, ValueError)
+
+
+def run_bench(main, name):
+    """Run a bench's main; a failure of any of its steps prints why and exits non-zero."""
+    try:
+        main()
+    except ERRORS as error:
+        print(f"{name} failed: {error}", file=sys.stderr)
+        sys.exit(1)

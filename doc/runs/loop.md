@@ -1,30 +1,33 @@
 # Loop bench runs
 
-The loop bench (`benches/loop.py`, signoff bench `loop`) runs in the specification's two-run form. The model, fitted to the block benches at the corner it runs, settles the loop from a cold start and gives the band, icp and trim codes. A short open-loop run of the whole transistor deck at that band then finds the vctrl for 3.2 GHz, and ten reference cycles on the whole transistor deck, captured in lock, show the count, the static phase error and the jitter on four cycles and the response to a 20 ps reference step on the five after it. Each figure the bench prints follows a comment line that names the run it came from.
+The loop bench (`benches/loop.py`, signoff bench `loop`) runs in the specification's two-run form. The model, fitted to the block benches at the corner it runs, settles the loop from a cold start and gives the band, icp and trim codes. One run of the whole transistor deck then does the rest. It powers up with 10 ns supply ramps and the preset DAC holding the model's vctrl for 3.2 GHz, and lets the ring run free at two open-loop points before it captures. The first point, from 36 ns (after the dump buffer's wake), gives the ratio of the deck's ring period to the fitted ring's, and the DAC moves to the code nearest the lock vctrl that the fitted curve, scaled by that ratio, gives. The second point, 8 ns later, gives the lock vctrl again from nearer by. The ring is captured on a reference edge, the detector skips the first cycle after capture, and the DAC lets go half a cycle later while a 1 ns bench current adds the charge from the DAC's voltage to the lock vctrl. The pump's replica loop has settled by then. The run then shows four measured cycles, a 20 ps reference step and five more cycles. Count, static phase error, jitter and lock are judged on the four, and the model's answer to the same step is compared on the five. Each figure the bench prints follows a comment line that names the run it came from.
+
+The arithmetic of the two points runs inside ngspice, between pauses of the transient (stop, alter, resume), because it must act within the run. The bench repeats it in Python from the values that the run prints, and stops with an error when the two disagree by more than 0.1 mV or one code.
+
+The fit is shared with the model bench through build/fit/, keyed by a hash of the corner, the supplies, the header and netlist that signoff wrote, every cell, the block decks and the fit's code. The bench that comes second at a corner waits for the first one's fit and prints that fit's report with the run it came from.
 
 ## Solver check
 
 KLU and ngspice's default sparse solver were compared once on the open-loop deck (release 0.1 cells behind the release 0.2 port list, tt, schematic, 30 ns at a 1.5 ps step). The ring's edges at the multiplexer's B input agreed within 1e-5 ps over all 65 edges, and vctrl within 1e-7 mV. The KLU run took 9.6 minutes and the sparse run 11.7 minutes on the same machine, so the benches use KLU in every transient.
 
+## Development runs
+
+Runs on the schematic on 2026-12-21 (machine clock). Each changed the bench after it.
+
+| Figure | tt, separate open-loop run | tt, first steered run | slow, first steered run | fast, first steered run |
+|---|---|---|---|---|
+| fit | before the settled-event change | settled events | settled events | settled events |
+| band, icp, trim | 4, 5, 78 | 4, 5, 75 | 0, 6, 76 | 9, 3, 77 |
+| open-loop points | 303.54 ps at 0.6132 V, 299.78 ps at 0.6529 V | 303.54 ps at 0.6132 V, 312.81 ps at 0.5190 V | 293.64 ps at 0.6872 V, 312.21 ps at 0.4566 V | 309.41 ps at 0.6478 V, 309.69 ps at 0.6425 V |
+| vctrl_lock_v | 0.5197 (straight line) | 0.5231 | 0.4541 | 0.6177 |
+| start_offset_mv | +19.8 | +6.2 | not read | not read |
+| own errors before the step, ps | -5.0, -27.9, -14.3, -6.5 | +30.9, -38.6, -18.8, -12.7 | not read | not read |
+| locked, spe_ps, dj_pp_ps | 0, 15.9, 34.6 | 0, 9.7, 47.1 | | |
+| step_error_pct | 103.4 | 35.0 | | |
+| cpu_s | 3450 | | | |
+
+The first run started the pump at 58 ns, after match had settled, and corrected the right way from the start, which confirms the cause in "loop: pump enabled before its replica loop had woken". It started 20 mV high because its open-loop points lay 90 mV above lock and a straight line through them missed the curvature. The steered runs started within a few mV. Their figures after the run were read again from their waveforms, because the bench took the run's own pauses for failures and stopped; at slow the last reference edge also fell after the end of the run. At fast the DAC had not settled 8 ns after its step (the two points lie 5 mV apart for a 5-code step), which the second point's ratio absorbs. Both tt runs show a first cycle after capture that ends about 30 ps late ("loop: first cycle after capture, and the DAC's release glitch"), and the bench now skips it.
+
 ## Results
 
-The runs below are `signoff sim build/scratch/loop.toml loop_scratch` on the schematic, started at 00:10 (tt) and 00:16 (slow, fast, from a copy of the work tree taken then) on 2026-12-21, machine clock.
-
-| Figure | tt | slow | fast | Run |
-|---|---|---|---|---|
-| settling_locked, band, icp, trim, preset | 1, 4, 2, 78, 41 | fit failed | fit failed | settling run on the model |
-| ring period, open loop | 303.60 ps at 0.6218 V, 299.51 ps at 0.6537 V | | | open-loop transistor run |
-| kt_ps_per_v | -128.16 | | | open-loop transistor run |
-| model_vctrl_v, vctrl_lock_v | 0.6436, 0.5531 | | | fitted ring, open-loop transistor run |
-| start_offset_mv | +19.22 | | | ten-cycle transistor run |
-| counts, injections | 16 in each of 4 cycles, 1 in each | | | ten-cycle transistor run |
-| own_errors_ps | -12.35, -104.73, -128.90, -148.75 | | | ten-cycle transistor run |
-| locked | 0 | | | ten-cycle transistor run |
-| spe_ps, dj_pp_ps | 109.0, 165.3 | | | ten-cycle transistor run |
-| sel margins | 54.61 / 95.65 ps | | | ten-cycle transistor run |
-| power_mw | 142.90 | | | ten-cycle transistor run |
-| vce_max_v, thin_gate_max_v | 1.2943, 1.3792 | | | both transistor runs, whole runs |
-| step_error_pct | not measured | | | ten-cycle run and model |
-| cpu_s | 3000 | | | whole bench |
-
-At tt the capture works and every cycle has 16 edges and one injection, but the loop is not in lock. vctrl started 19 mV above the value the open-loop run asked for, and then rose further while the ring's own edge came earlier every cycle (-12 to -149 ps), so the pump corrected in the wrong direction or the detector did not see the right events. The cause is not found. At slow the fit stopped in its pump run ("no whole up pulse near 9.00 ns"), and at fast in its ring runs (band 10), so neither reached the transistor runs. The fitted ring at tt runs about 3 % slower than the whole deck at the same vctrl, which is why the lock vctrl lies 90 mV under the model's.
+The CI run's figures are in the README's results table.

@@ -4,10 +4,22 @@
 
 ## Runs
 
-No run of `loop_full` on the release 0.2 cells has finished yet. The cells landed at 23:28 on 2026-12-20 (machine clock), and the three loop bench runs, which take about 45 minutes a corner, used the machine's three simulation slots until after 01:00, so the whole closed runs (about 70 CPU minutes a corner with the fit and the open-loop run) were not started. One earlier attempt at tt, on cells that were still changing, was stopped before its closed run ended, because it enabled the pump before the captured edge (see the failure note "loop: pump enabled before the captured edge"), so it is not a record.
-
-| Corner | View | Result | CPU time |
+| Figure | tt | slow | fast |
 |---|---|---|---|
-| tt | schematic | not run | |
-| slow | schematic | not run | |
-| fast | schematic | not run | |
+| run | `signoff sim signoff/foydl.toml loop_full --corner tt`, from 03:30 on 2026-12-21 (machine clock) | | |
+| view | schematic | | |
+| fit, codes | before the settled-event change; band 4, icp 5, trim 78 | | |
+| open-loop points | 303.54 ps at 0.6132 V, 299.78 ps at 0.6529 V | | |
+| preset code held through power-up, start_offset_mv | 33, +31.6 | | |
+| first_error_ps (first compared cycle) | -21.0 | | |
+| counts, last 8 cycles | 16 in each | | |
+| own errors, last 8 cycles, ps | +5.68 to +5.76 | | |
+| locked | 1 | | |
+| spe_ps, dj_pp_ps | 6.79, 7.34 | | |
+| vctrl_v | 0.5189 | | |
+| sel margins, ps | 53.8 / 88.9 | | |
+| power_mw | 142.75 | | |
+| vce_max_v, thin_gate_max_v | 1.2943, 1.3792 (xdut.xrx.trig) | | |
+| cpu_s | 5507 | | |
+
+At tt the whole closed transistor loop locks from a start 31.6 mV above its lock vctrl and holds lock over the last 8 of 28 reference cycles, with a static phase error of 6.8 ps and 7.3 ps peak to peak of period deviation, both inside the specification's 8 and 12 ps. The ring's own edge settles 5.7 ps after the reference. The fit before the settled-event change put the balance of trim 78 at -1.7 ps, and the settled-event fit puts it at +4.2 ps, which is nearer what the run shows. This run started its pump half a cycle after the captured edge and used the separate open-loop run, both since changed in the loop bench. The thin-gate figure is over 1.32 V (listed as ref_rx_thin_gate).
