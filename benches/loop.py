@@ -12,6 +12,9 @@ from foydl.transistor_loop import BenchError, RATIO, REF_PERIOD, RING_PERIOD  # 
 
 STEP = 20e-12
 STEP_AFTER = 4
+# The detector skips the first edge after capture, so the measured cycles start
+# at the second.
+FIRST_MEASURED = 2
 COMPARED = 5
 EXTRA = ["v(xdut.vctrl)", "i(vdd)", "i(vdd33)", "v(xload.tail)", "v(skipped)", "v(xdut.xcp.match)"]
 
@@ -20,8 +23,8 @@ SEGMENT = REF_PERIOD + RING_PERIOD + 0.1e-9
 CLEAR_BEFORE_CAPTURE = 5e-9
 
 
-def ten_cycles(setup, codes, params, hbts, gates):
-    """One run of the whole deck: two open-loop points that steer vctrl to lock, then ten captured cycles.
+def captured_run(setup, codes, params, hbts, gates):
+    """One run of the whole deck: two open-loop points that steer vctrl to lock, then the captured cycles.
 
     The counter runs while the ring is free, as it does in lock, and load holds it
     cleared again for 5 ns before capture. The reference steps after the fourth
@@ -37,13 +40,13 @@ def ten_cycles(setup, codes, params, hbts, gates):
         times["b_end"] + CLEAR_BEFORE_CAPTURE + 2 * REF_PERIOD - tl.LOGIC_DELAY)
     release = tl.pump_start(capture_at)
     times["release"], times["kick_on"] = release, release + 0.1e-9
-    stop = capture_at + (1 + STEP_AFTER + COMPARED) * REF_PERIOD + 1e-9
+    stop = capture_at + (FIRST_MEASURED - 1 + STEP_AFTER + COMPARED) * REF_PERIOD + 1e-9
 
     names = ["ref", "fb", "ring", "sel", "out"]
     held = params["preset_lo_v"] + code_a / 63 * (params["preset_hi_v"] - params["preset_lo_v"])
     fields = tl.base_fields(setup, dict(codes, preset=code_a), held, stop, "cycles.txt", names, EXTRA)
     fields.update({
-        "REF_SPEC": tl.reference(tl.REF_FIRST, stop, capture_edge + 2 + STEP_AFTER, STEP),
+        "REF_SPEC": tl.reference(tl.REF_FIRST, stop, capture_edge + FIRST_MEASURED + STEP_AFTER, STEP),
         "PRESET_PWL": tl.levels(1, [(release, 0)]),
         **tl.capture_sequence(capture_at, running=(times["a_start"] - 2e-9, times["b_end"] + 0.1e-9)),
         "TRAN": tl.steered_tran(stop, params["ring"][codes["band"]], target, params, times, setup.vdd),
@@ -58,13 +61,14 @@ def ten_cycles(setup, codes, params, hbts, gates):
     if time[-1] < stop - 1e-12:
         raise BenchError(f"cycles: the table ends at {time[-1] * 1e9:.3f} ns, before {stop * 1e9:.3f} ns")
     ref = tl.rising(time, table, "ref", capture_at - 0.5e-9)
-    if len(ref) < 2 + STEP_AFTER + COMPARED:
+    if len(ref) < FIRST_MEASURED + STEP_AFTER + COMPARED:
         raise BenchError(f"cycles: {len(ref)} reference edges after capture")
-    judged = tl.judge_cycles(setup, time, table, ref[2:3 + STEP_AFTER])
-    skipped = max(value for moment, value in zip(time, table["v(skipped)"]) if moment >= ref[2])
+    judged = tl.judge_cycles(setup, time, table, ref[FIRST_MEASURED:FIRST_MEASURED + 1 + STEP_AFTER])
+    skipped = max(value for moment, value in zip(time, table["v(skipped)"]) if moment >= ref[FIRST_MEASURED])
     start = measure.sample(time, table["v(xdut.vctrl)"], [release + 1.3e-9])[0]
     match = measure.sample(time, table["v(xdut.xcp.match)"], [release, time[-1]])
-    return dict(judged, own=measure.own_edge_errors(ref[2:2 + STEP_AFTER + COMPARED], judged["fb"], RING_PERIOD / 2),
+    return dict(judged, own=measure.own_edge_errors(ref[FIRST_MEASURED:FIRST_MEASURED + STEP_AFTER + COMPARED], judged["fb"],
+                                                          RING_PERIOD / 2),
                 skipped_v=skipped, start_v=start, code_a=code_a, model_v=model_v, steer=steer, match=match,
                 ratings=tl.read_ratings(log, hbts, gates))
 
@@ -96,15 +100,15 @@ def main():
     codes, params, params_path = tl.settle(setup)
 
     # ten cycles on transistors, steered to lock
-    cycles = ten_cycles(setup, codes, params, hbts, gates)
+    cycles = captured_run(setup, codes, params, hbts, gates)
     shown, notes = steer_lines(cycles, params, codes["band"])
-    tl.show("open-loop points of the ten-cycle transistor run, before capture", shown, notes)
+    tl.show("open-loop points of the captured transistor run, before capture", shown, notes)
     shown, notes = tl.lock_lines(cycles)
-    tl.show(f"ten-cycle transistor run, {STEP_AFTER} cycles before the phase step", shown + [
+    tl.show(f"captured transistor run, {STEP_AFTER} cycles before the phase step", shown + [
         ("start_offset_mv", f"{(cycles['start_v'] - cycles['steer']['b_lock']) * 1e3:.2f}"),
         ("skipped_max_v", f"{cycles['skipped_v']:.3f}")], [
         ("pump_match_v", f"{cycles['match'][0]:.4f} at the pump start, {cycles['match'][1]:.4f} at the end")] + notes)
-    tl.show_ratings([cycles["ratings"]], "ten-cycle transistor run")
+    tl.show_ratings([cycles["ratings"]], "captured transistor run")
 
     # The model starts at its own lock vctrl, the fitted ring's vctrl for the
     # transistor target, because the fitted ring and the whole deck need not run
@@ -126,7 +130,7 @@ def main():
         difference = [("step_error_pct", f"{measure.step_difference(transistor, model, STEP * 1e12):.1f}")]
     except measure.MeasureError as error:
         difference, notes = [], notes + [("step_error_pct", f"not measured, {error}")]
-    tl.show(f"ten-cycle transistor run and the model, {STEP * 1e12:g} ps reference step", difference, notes)
+    tl.show(f"captured transistor run and the model, {STEP * 1e12:g} ps reference step", difference, notes)
 
     print(f"cpu_s = {tl.cpu_seconds():.0f}")
 

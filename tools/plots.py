@@ -20,7 +20,8 @@ PLOTS = os.path.join(ROOT, "doc", "plots")
 
 
 def newest(pattern):
-    found = glob.glob(os.path.join(RUNS, pattern))
+    """The newest file under a development run (NAME.sim.BENCH) or a whole run (NAME/spec/BENCH)."""
+    found = glob.glob(os.path.join(RUNS, pattern)) + glob.glob(os.path.join(RUNS, "*", "spec", pattern.split("/spec/")[-1]))
     return max(found, key=os.path.getmtime) if found else None
 
 

@@ -431,7 +431,7 @@ STEERED = ("a_period", "a_vctrl", "a_lock", "code_b", "b_period", "b_vctrl", "b_
 
 
 def steered_tran(stop, ring, target, params, times, vdd):
-    """The transient of the ten-cycle run with its open-loop points and the steer to lock.
+    """The transient of the captured run with its open-loop points and the steer to lock.
 
     The preset DAC holds the model's code through power-up, and the ring runs
     free. Its period over one segment gives a first lock estimate, and the DAC

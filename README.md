@@ -2,7 +2,7 @@
 
 foydl is a multiplying delay-locked loop (MDLL) clock IP on IHP SG13G2. It multiplies a clean 200 MHz reference by 12, 14 or 16 and gives the 2.4, 2.8 or 3.2 GHz half-rate clock of a 6.4 Gb/s serial-link transmitter. An HBT CML multiplexer closes a four-stage HBT CML delay line into a ring. For N - 1 cycles the ring runs on its own, and for the N-th edge a select pulse swaps in the reference edge, which clears the phase error that the ring has gathered. A tri-state detector and charge pump compare that reference edge with the ring's own N-th edge and integrate the difference on one capacitor, which sets the delay line's tail current through a V-to-I converter.
 
-Release 0.2 adds the logic (band search, icp from the measured gain, vctrl preset, capture, offset trim, lock detection and the register block, clocked by clk50), the real-number block model around it, the model bench that fits the model to block simulations at each corner, and the loop bench in the specification's two-run form. The pump and the detector's input cells were rebuilt after the review of release 0.1. The release is not complete: the closed transistor loop does not lock in its ten-cycle run, and the model's fit runs only at tt (see Results). The layout follows in release 0.3.
+Release 0.2 adds the logic (band search, icp from the measured gain, vctrl preset, capture, offset trim, lock detection and the register block, clocked by clk50), the real-number block model around it, the model bench that fits the model to block simulations at each corner, and the loop bench in the specification's two-run form. The pump and the detector's input cells were rebuilt after the review of release 0.1. The model's rows are met at every corner, and the whole closed transistor loop locks at tt with a static phase error of 6.8 ps. The release is not complete: the loop bench's captured transistor run is not yet in lock in its measured cycles at any corner (see Results). The layout follows in release 0.3.
 
 ## Block diagram
 
@@ -31,37 +31,36 @@ The blocks, their ports and the levels between them are in [doc/interfaces.md](d
 
 ## Results
 
-Every figure below comes from the schematic (transistor cells with estimated wire loads) or from the block model fitted to schematic runs at the same corner, through `signoff`. Nothing is from an extracted layout. The figures are those of a full `.ci/run` of commit 2b2093f on a clean clone, except where a development run is named. That run's spec group was OPEN, with every failed row on the pending list. Its fault group failed, because signoff cannot judge the pump mirror fault while bandwidth fails at slow and fast without it, and that fault is now listed as pending too. Rows that are not met, and every part not built yet, are in `signoff/pending` with their reasons.
+Every figure below comes from the schematic (transistor cells with estimated wire loads) or from the block model fitted to schematic runs at the same corner, through `signoff`. Nothing is from an extracted layout. The figures are those of a full `.ci/run` of commit adf6259 on a clean clone (a copy of shared/ beside it, an empty HOME, CI=true), except where another run is named. Its spec group was OPEN (12 of 26 rows met), with every failed row on the pending list. Rows that are not met, and every part not built yet, are in `signoff/pending` with their reasons.
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
 | lowest band | at most 2.4 GHz | 1.722 | 1.287 | 2.233 | dline, schematic |
 | highest band | at least 3.2 GHz | 4.427 | 3.319 | 5.666 | dline, schematic |
 | least band overlap | at least 3 % | 6.14 | 5.81 | 7.08 | dline, schematic |
-| lock on transistors at 3.2 GHz | 1 | 0 (not met) | no run | no run | loop, ten-cycle transistor run, schematic |
-| static phase error | at most 8 ps | 90.5, not in lock (not met) | no run | no run | loop, ten-cycle transistor run, schematic |
-| deterministic jitter, peak to peak | at most 12 ps | 144.6, not in lock (not met) | no run | no run | loop, ten-cycle transistor run, schematic |
-| power, both supplies | at most 160 mW at tt | 143.1 | | | loop, ten-cycle transistor run, schematic |
-| largest HBT Vce, whole run with 10 ns supply ramps | at most 1.4 V | 1.294 | no run | no run | loop, open-loop and ten-cycle transistor runs, schematic |
-| largest thin-gate voltage, whole run | (1.32 V) | 1.379 (ref_rx, not met) | no run | no run | loop, open-loop and ten-cycle transistor runs, schematic |
-| model against transistors after a 20 ps step | at most 20 % | 367 (not met) | no run | no run | loop, ten-cycle transistor run and model |
-| lock at 2.4 GHz, N = 12 | 1 | 1 | fit stops | fit stops | model, fitted at the corner |
-| lock at 2.8 GHz, N = 14 | 1 | 1 | fit stops | fit stops | model, fitted at the corner |
-| closed-loop bandwidth at N = 12, 14, 16 | 8 to 15 MHz | 9.7, 11.9, 11.6 | fit stops | fit stops | model, fitted at the corner |
-| cold-start lock, worst of N and a 2 % start either side | at most 10 us | 7.99 | fit stops | fit stops | model with the logic, fitted at the corner |
+| lock at 2.4 GHz, N = 12 | 1 | 1 | 1 | 1 | model, fitted at the corner |
+| lock at 2.8 GHz, N = 14 | 1 | 1 | 1 | 1 | model, fitted at the corner |
+| closed-loop bandwidth at N = 12, 14, 16 | 8 to 15 MHz | 8.70, 10.53, 8.54 | 9.41, 9.08, 8.38 | 11.51, 9.43, 10.04 | model, fitted at the corner |
+| cold-start lock, worst of N and a 2 % start either side | at most 10 us | 7.99 | 7.99 | 7.99 | model with the logic, fitted at the corner |
+| lock on transistors at 3.2 GHz | 1 | 0 (not met) | 0 (not met) | 0 (not met) | loop, captured transistor run, schematic |
+| static phase error | at most 8 ps | 3.2, not in lock | 8.8 (not met) | 14.9 (not met) | loop, captured transistor run, schematic |
+| deterministic jitter, peak to peak | at most 12 ps | 10.5, not in lock | 19.4 (not met) | 20.1 (not met) | loop, captured transistor run, schematic |
+| power, both supplies | at most 160 mW at tt | 142.4 | (134.2) | (161.5) | loop, captured transistor run, schematic |
+| largest HBT Vce, whole run with 10 ns supply ramps | at most 1.4 V | 1.294 | 1.244 | 1.355 | loop, captured transistor run, schematic |
+| model against transistors after a 20 ps step | at most 20 % | 30.1 (not met) | 34.8 (not met) | 69.0 (not met) | loop, captured transistor run and model |
 | logic bench failures | 0 | 0 | | | logic, RTL and model (test parameters) |
 | calibration failure flagged | 1 | 1 | | | logic |
 | outputs unknown after reset | 0 | 0 | | | logic, Icarus |
-| select window margins, before and after | (plan about 55 ps) | 54.9 / 97.4 | no run | no run | loop, ten-cycle transistor run, schematic |
-| serializer load's tail voltage | (at least 0.4 V) | 1.49 | no run | no run | loop, ten-cycle transistor run, schematic |
+| largest thin-gate voltage, whole run | (1.32 V) | 1.379 (ref_rx) | 1.340 | 1.408 | loop, captured transistor run, schematic |
+| select window margins, before and after | (plan about 55 ps) | 52.0 / 86.7 | 40.1 / 81.8 | 55.8 / 83.2 | loop, captured transistor run, schematic |
+| codes from the model's calibration, N = 16 (band, icp, trim) | | 4, 2, 76 | 0, 3, 76 | 9, 1, 77 | loop, settling run on the model |
+| lock vctrl found by the steered open-loop points, V | | 0.5202 | 0.4551 | 0.6178 | loop, captured transistor run |
 
-"fit stops" means that the model bench's pump deck failed at that corner (slow: no whole up pulse at the deck's select window; fast: no operating point), and "no run" that the loop bench, which starts with the same fit, stopped there too. The loop and model benches' CPU time in CI was 46 and 7 minutes at tt, and dline's 10, 9 and 12 minutes at tt, slow and fast. CI prints every bench run's CPU minutes.
+The whole closed transistor loop, run from preset codes with a phase error and 28 reference cycles long, locks at tt with a static phase error of 6.79 ps and 7.34 ps of deterministic jitter (`make loop-full CORNER=tt`, development run started at 03:30 on 2026-12-21, machine clock, on the same cells, with the earlier pump fit from its first detector event and a separate open-loop run; doc/runs/loop_full.md).
 
-The cause of the failed lock at tt was found after the CI run (doc/failures/loop-closed-sign.md). The bench enables the pump at 28 ns, but the pump's replica loop settles only near 60 ns. Until then up wins about 18 fC in every event, and the ring runs away early. A copy of the run with the sequence 25 ns later corrected the right way at tt. The bench and the logic's wait for the pump are not changed yet.
+In the loop bench's captured run the steered open-loop points start vctrl within 1.4 mV (tt), 0.1 mV (slow) and 5.6 mV (fast) of lock, but the cycle in which the pump starts ends 17.7 ps (tt) and 36.6 ps (fast) early, and the loop is still settling in the four measured cycles. How the bench works, and the development runs behind each change, are in doc/runs/loop.md. The CPU time of the loop bench in CI was 49, 47 and 59 minutes at tt, slow and fast, of the model bench 7, 6 and 10 minutes, of dline 11, 8 and 11 minutes, and of the logic bench under 1 minute, and the pump mirror fault's model runs 24 minutes. In all CI took 232 CPU minutes and 72 minutes of wall time, over the 200 CPU minutes that it may use. The loop and model benches now share one fit a corner, which saves about 24 minutes. CI prints every bench run's CPU minutes.
 
-The loop bench runs in the specification's two-run form (doc/runs/loop.md). It fits the model at its corner (ring periods over all 16 bands at three vctrl points, the pump's charge per event, the filter node), lets the model with the logic settle from a start 2 % off and takes the band, icp and trim codes that the model's calibration chose, finds the vctrl for 3.2 GHz in a short open-loop run of the whole transistor deck, and then runs ten reference cycles of the whole transistor deck, captured at that vctrl, with a 20 ps reference step after the fourth measured cycle. Count, static error, jitter and lock are judged on the four cycles before the step, and the model's answer to the same step on the five after it. The whole closed transistor run from a phase error is `make loop-full CORNER=...`, and it has not been run on the release 0.2 cells yet (doc/runs/loop_full.md).
-
-In the ten-cycle run at tt the ring is captured, with 16 edges and one injection in each cycle, but the loop corrects the wrong way because the pump starts before its replica loop has woken (above). At slow and fast the fit stops in the model bench's pump deck, so neither the model's rows nor the transistor run exist there yet.
+The bandwidth row took two attempts (doc/attempts/bandwidth.md): the pump fit read its first, unsettled detector event, and the logic's icp weights and gain target were set again from the fit of settled events.
 
 Block benches, schematic, run by `make bench BENCH=... CORNER=...` (signoff runs only the benches that a row names, so CI does not run these):
 
@@ -81,7 +80,7 @@ Block benches, schematic, run by `make bench BENCH=... CORNER=...` (signoff runs
 
 The detector row is from the run of the final cells at icp code 3 and vctrl 0.55 V. The translator figures are from the run of the final cml2cmos (also at tt -40 C: spread 1.13 ps over 70 ps to 2.5 ns, under 0.9 ps from 100 ps). The counter and select figures are from their designer's runs before the last cml2cmos change. The failure notes in doc/failures give the history of each block, and the design review with its covering runs, passing or failing, is in [doc/design_review.rst](doc/design_review.rst).
 
-Plots: the bands at each corner (doc/plots/tuning_curves.png, dline, schematic) and vctrl over release 0.1's whole loop run at tt (doc/plots/lock_transient.png, release 0.1 cells, schematic). `make plots` redraws them from the last `signoff sim` runs of dline and loop_full.
+Plots: the bands at each corner (doc/plots/tuning_curves.png, dline, schematic) and vctrl over the whole closed transistor run at tt named above (doc/plots/lock_transient.png, loop_full, schematic). `make plots` redraws them, and a plot of the loop bench's captured run, from the newest runs of dline, loop_full and loop under build/signoff.
 
 ## Tools
 
@@ -93,7 +92,7 @@ On a fresh machine with the tools above:
 
 ```
 make test      # the project's own tests
-make loop      # the loop bench at tt: fit, model settling run, ten transistor cycles
+make loop      # the loop bench at tt: fit, model settling run, captured transistor run
 ```
 
 `make bench BENCH=dline CORNER=slow` runs one bench at one corner, `make logic` runs the logic bench, `make loop-full CORNER=tt` the whole closed transistor run, and `make signoff` runs every check as CI does. CI runs `.ci/run`, which installs what it uses, calls `make test`, runs `signoff run` on each configuration in `signoff/`, prints the CPU minutes of every bench run and prints `signoff/pending`.

@@ -27,3 +27,17 @@ The pump was rebuilt after the review of release 0.1 (complementary switch drive
 The loop bench in the two-run form at tt (development run, schematic; model settling run chose band 4, icp 2, trim 78) captured the ring, with 16 edges and one injection in each measured cycle, but did not lock. vctrl rose through the ten cycles while the ring's own edge came 12, 105, 129 and 149 ps before the reference, so the printed spe_ps (109.0) and dj_pp_ps (165.3) are those of a loop moving away from lock, not a static error. At slow and fast the bench stopped in the fit before any transistor run.
 
 Next: find why the closed deck corrects the wrong way while the detector bench does not (doc/failures/loop-closed-sign.md), then measure the static error after trim.
+
+## Attempt 3
+
+The pump now starts after its replica loop has settled, the pump fit reads settled detector events, and the loop bench steers vctrl to lock with two open-loop points inside its transistor run (doc/runs/loop.md). The whole closed transistor run at tt (`make loop-full CORNER=tt`, schematic, with the earlier fit and trim 78) locked from a start 31.6 mV off and settled with the ring's own edge 5.7 ps after the reference: spe_ps 6.79 and dj_pp_ps 7.34, both inside the limits.
+
+The loop bench's captured run in CI (commit adf6259, schematic) started within 1.4, 0.1 and 5.6 mV of lock at tt, slow and fast, but the cycle in which the pump starts ended 17.7 ps (tt) and 36.6 ps (fast) early, and the loop was still settling in the four measured cycles:
+
+| Corner | Own errors before the step, ps | spe_ps | dj_pp_ps | locked |
+|---|---|---|---|---|
+| tt | -17.7, +7.7, -1.6, +0.4 | 3.2 | 10.5 | 0 |
+| slow | -4.3, +16.0, +7.5, +10.5 | 8.8 | 19.4 | 0 |
+| fast | -36.6, +7.7, -8.7, -9.5 | 14.9 | 20.1 | 0 |
+
+Next: measure from the fifth edge after capture, so the loop has three cycles to settle from the pump's start, and find the source of that start's early cycle (listed as pump_start_transient). At slow the errors settle toward about +10 ps, which points at the trim that the slow fit gives.

@@ -1,6 +1,6 @@
 # Loop bench runs
 
-The loop bench (`benches/loop.py`, signoff bench `loop`) runs in the specification's two-run form. The model, fitted to the block benches at the corner it runs, settles the loop from a cold start and gives the band, icp and trim codes. One run of the whole transistor deck then does the rest. It powers up with 10 ns supply ramps and the preset DAC holding the model's vctrl for 3.2 GHz, and lets the ring run free at two open-loop points before it captures. The first point, from 36 ns (after the dump buffer's wake), gives the ratio of the deck's ring period to the fitted ring's, and the DAC moves to the code nearest the lock vctrl that the fitted curve, scaled by that ratio, gives. The second point, 8 ns later, gives the lock vctrl again from nearer by. The ring is captured on a reference edge, the detector skips the first cycle after capture, and the DAC lets go half a cycle later while a 1 ns bench current adds the charge from the DAC's voltage to the lock vctrl. The pump's replica loop has settled by then. The run then shows four measured cycles, a 20 ps reference step and five more cycles. Count, static phase error, jitter and lock are judged on the four, and the model's answer to the same step is compared on the five. Each figure the bench prints follows a comment line that names the run it came from.
+The loop bench (`benches/loop.py`, signoff bench `loop`) runs in the specification's two-run form. The model, fitted to the block benches at the corner it runs, settles the loop from a cold start and gives the band, icp and trim codes. One run of the whole transistor deck then does the rest. It powers up with 10 ns supply ramps and the preset DAC holding the model's vctrl for 3.2 GHz, and lets the ring run free at two open-loop points before it captures. The first point, from 36 ns (after the dump buffer's wake), gives the ratio of the deck's ring period to the fitted ring's, and the DAC moves to the code nearest the lock vctrl that the fitted curve, scaled by that ratio, gives. The second point, 8 ns later, gives the lock vctrl again from nearer by. The ring is captured on a reference edge, the detector skips the first cycle after capture, and the DAC lets go half a cycle later while a 1 ns bench current adds the charge from the DAC's voltage to the lock vctrl. The pump's replica loop has settled by then. The run then shows four measured cycles, a 20 ps reference step and five more cycles, ten cycles after the captured edge in all. Count, static phase error, jitter and lock are judged on the four, and the model's answer to the same step is compared on the five. Each figure the bench prints follows a comment line that names the run it came from.
 
 The arithmetic of the two points runs inside ngspice, between pauses of the transient (stop, alter, resume), because it must act within the run. The bench repeats it in Python from the values that the run prints, and stops with an error when the two disagree by more than 0.1 mV or one code.
 
