@@ -31,7 +31,7 @@ The blocks, their ports and the levels between them are in [doc/interfaces.md](d
 
 ## Results
 
-Every figure below comes from the schematic (transistor cells with estimated wire loads) or from the block model fitted to schematic runs at the same corner, through `signoff`. Nothing is from an extracted layout. The figures are those of a full `.ci/run` of commit adf6259 on a clean clone (a copy of shared/ beside it, an empty HOME, CI=true), except where another run is named. Its spec group was OPEN (12 of 26 rows met), with every failed row on the pending list. Rows that are not met, and every part not built yet, are in `signoff/pending` with their reasons.
+Every figure below comes from the schematic (transistor cells with estimated wire loads) or from the block model fitted to schematic runs at the same corner, through `signoff`. Nothing is from an extracted layout. The figures are those of a full `.ci/run` of commit adf6259 on a clean clone (a copy of shared/ beside it, an empty HOME, CI=true), except where another run is named. Its spec group was OPEN (12 of 26 rows met), with every failed row on the pending list. The same run of commit f16c9af repeated every figure to the printed digit, and also ended SIGNOFF OPEN with exit 0. Rows that are not met, and every part not built yet, are in `signoff/pending` with their reasons.
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
@@ -56,9 +56,9 @@ Every figure below comes from the schematic (transistor cells with estimated wir
 | codes from the model's calibration, N = 16 (band, icp, trim) | | 4, 2, 76 | 0, 3, 76 | 9, 1, 77 | loop, settling run on the model |
 | lock vctrl found by the steered open-loop points, V | | 0.5202 | 0.4551 | 0.6178 | loop, captured transistor run |
 
-The whole closed transistor loop, run from preset codes with a phase error and 28 reference cycles long, locks at tt with a static phase error of 6.79 ps and 7.34 ps of deterministic jitter (`make loop-full CORNER=tt`, development run started at 03:30 on 2026-12-21, machine clock, on the same cells, with the earlier pump fit from its first detector event and a separate open-loop run; doc/runs/loop_full.md).
+The whole closed transistor loop, run from preset codes with a phase error and 28 reference cycles long, locks at tt with a static phase error of 6.79 ps and 7.34 ps of deterministic jitter (`make loop-full CORNER=tt`, development run started at 03:30 on 2026-12-21, machine clock, on the same cells, with the earlier pump fit from its first detector event and a separate open-loop run; doc/runs/loop_full.md). The same run at slow, with the settled-event fit, locks with 9.87 ps (over the 8 ps limit) and 10.71 ps, and at fast it settles with the ring's own edge 36 ps early and reads locked = 0.
 
-In the loop bench's captured run the steered open-loop points start vctrl within 1.4 mV (tt), 0.1 mV (slow) and 5.6 mV (fast) of lock, but the cycle in which the pump starts ends 17.7 ps (tt) and 36.6 ps (fast) early, and the loop is still settling in the four measured cycles. How the bench works, and the development runs behind each change, are in doc/runs/loop.md. The CPU time of the loop bench in CI was 49, 47 and 59 minutes at tt, slow and fast, of the model bench 7, 6 and 10 minutes, of dline 11, 8 and 11 minutes, and of the logic bench under 1 minute, and the pump mirror fault's model runs 24 minutes. In all CI took 232 CPU minutes and 72 minutes of wall time, over the 200 CPU minutes that it may use. The loop and model benches now share one fit a corner, which saves about 24 minutes. CI prints every bench run's CPU minutes.
+In the loop bench's captured run the steered open-loop points start vctrl within 1.4 mV (tt), 0.1 mV (slow) and 5.6 mV (fast) of lock, but the cycle in which the pump starts ends 17.7 ps (tt) and 36.6 ps (fast) early, and the loop is still settling in the four measured cycles. How the bench works, and the development runs behind each change, are in doc/runs/loop.md. The CPU time of the loop bench in CI was 49, 47 and 59 minutes at tt, slow and fast, of the model bench 7, 6 and 10 minutes, of dline 11, 8 and 11 minutes, and of the logic bench under 1 minute, and the pump mirror fault's model runs 24 minutes. In all CI took 232 CPU minutes and 72 minutes of wall time, over the 200 CPU minutes that it may use. In the run of commit f16c9af the loop and model benches shared one fit a corner, which took the model bench to 0.2 minutes, but the machine was also running two loop_full runs, every other run was slower, and the total was 236 CPU minutes in 78 minutes. CI prints every bench run's CPU minutes.
 
 The bandwidth row took two attempts (doc/attempts/bandwidth.md): the pump fit read its first, unsettled detector event, and the logic's icp weights and gain target were set again from the fit of settled events.
 

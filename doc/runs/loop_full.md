@@ -6,20 +6,22 @@
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| run | `signoff sim signoff/foydl.toml loop_full --corner tt`, from 03:30 on 2026-12-21 (machine clock) | | |
-| view | schematic | | |
-| fit, codes | before the settled-event change; band 4, icp 5, trim 78 | | |
-| open-loop points | 303.54 ps at 0.6132 V, 299.78 ps at 0.6529 V | | |
-| preset code held through power-up, start_offset_mv | 33, +31.6 | | |
-| first_error_ps (first compared cycle) | -21.0 | | |
-| counts, last 8 cycles | 16 in each | | |
-| own errors, last 8 cycles, ps | +5.68 to +5.76 | | |
-| locked | 1 | | |
-| spe_ps, dj_pp_ps | 6.79, 7.34 | | |
-| vctrl_v | 0.5189 | | |
-| sel margins, ps | 53.8 / 88.9 | | |
-| power_mw | 142.75 | | |
-| vce_max_v, thin_gate_max_v | 1.2943, 1.3792 (xdut.xrx.trig) | | |
-| cpu_s | 5507 | | |
+| run | `signoff sim signoff/foydl.toml loop_full --corner tt`, from 03:30 on 2026-12-21 (machine clock) | `--corner slow --out build/signoff/loopfull_sf`, from 05:07 | same run, fast |
+| view | schematic | schematic | schematic |
+| fit, codes | before the settled-event change; band 4, icp 5, trim 78 | settled-event fit; band 0, icp 3, trim 76 | settled-event fit; band 9, icp 1, trim 77 |
+| open-loop points | 303.54 ps at 0.6132 V, 299.78 ps at 0.6529 V | 293.13 ps at 0.6917 V, 297.14 ps at 0.6452 V | 309.16 ps at 0.6501 V, 305.61 ps at 0.6814 V |
+| preset code held through power-up, start_offset_mv | 33, +31.6 | 36, +42.9 | 35, +14.6 |
+| first_error_ps (first compared cycle) | -21.0 | -51.4 | -33.2 |
+| counts, last 8 cycles | 16 in each | 16 in each | 16 in each |
+| own errors, last 8 cycles, ps | +5.68 to +5.76 | +8.20 to +8.82 | -35.95 to -36.32 |
+| locked | 1 | 1 | 0 (own edge 36 ps early) |
+| spe_ps, dj_pp_ps | 6.79, 7.34 | 9.87, 10.71 | 44.87, 45.63 |
+| vctrl_v | 0.5189 | 0.4579 | 0.6450 |
+| sel margins, ps | 53.8 / 88.9 | 46.3 / 89.7 | 61.0 / 95.5 |
+| power_mw | 142.75 | 134.24 | 161.64 |
+| vce_max_v, thin_gate_max_v | 1.2943, 1.3792 (xdut.xrx.trig) | 1.2435, 1.3396 (xdut.xrx.trig) | 1.3552, 1.4080 (xdut.xrx.trig) |
+| cpu_s | 5507 | 6277 | 7278 |
 
 At tt the whole closed transistor loop locks from a start 31.6 mV above its lock vctrl and holds lock over the last 8 of 28 reference cycles, with a static phase error of 6.8 ps and 7.3 ps peak to peak of period deviation, both inside the specification's 8 and 12 ps. The ring's own edge settles 5.7 ps after the reference. The fit before the settled-event change put the balance of trim 78 at -1.7 ps, and the settled-event fit puts it at +4.2 ps, which is nearer what the run shows. This run started its pump half a cycle after the captured edge and used the separate open-loop run, both since changed in the loop bench. The thin-gate figure is over 1.32 V (listed as ref_rx_thin_gate).
+
+The slow and fast runs used the loop_full bench of commit adf6259: the settled-event fit, the pump and the DAC's release half a cycle after the first edge that follows the capture, and the separate open-loop run. At slow the loop locks and holds, with the ring's own edge 8.8 ps after the reference, so spe_ps (9.9 ps) misses the 8 ps limit and dj_pp_ps (10.7 ps) meets 12 ps. At fast the loop settles just as steadily, but with the ring's own edge 36 ps before the reference, so it fails the lock flag's 20 ps condition. The fit put the balance of trim 77 at fast at -1.1 ps (offset -23.3 ps, step 1.71 ps), so the transistor detector and pump at fast balance about 35 ps away from the fitted pump deck's figure. The cause is not found. Both runs took over 100 CPU minutes.
