@@ -12,9 +12,11 @@ from foydl.transistor_loop import BenchError, RATIO, REF_PERIOD, RING_PERIOD  # 
 
 STEP = 20e-12
 STEP_AFTER = 4
-# The detector skips the first edge after capture, so the measured cycles start
-# at the second.
-FIRST_MEASURED = 2
+# The detector skips the first edge after capture and the pump starts at the
+# second. The loop then settles from the steered start to its own static phase
+# error, at about a quarter of the gap a cycle, so the measured cycles start at
+# the tenth edge after capture.
+FIRST_MEASURED = 10
 COMPARED = 5
 EXTRA = ["v(xdut.vctrl)", "i(vdd)", "i(vdd33)", "v(xload.tail)", "v(skipped)", "v(xdut.xcp.match)"]
 

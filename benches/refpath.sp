@@ -91,6 +91,13 @@ let vce_fol = v(vdd33)-v(fol_p)
 meas tran vce_load_mux max vce_mux from=170n to=200n
 meas tran vce_load_fol max vce_fol from=170n to=200n
 
+* thin gates of the receiver and of its loads on ref_cmos, over the whole run
+meas tran gate_in max v(ref_in)
+meas tran gate_a max v(xrx.a)
+meas tran gate_b max v(xrx.b)
+meas tran gate_c max v(xrx.c)
+meas tran gate_out max v(ref_cmos)
+
 let rx_delay_ps = 1e12*(rx_rise_delay+rx_fall_delay)/2
 let rx_rise_ps = rx_rise*1e12
 let rx_fall_ps = rx_fall*1e12
@@ -110,6 +117,15 @@ let vce_max_v = vce_conv_p
 if vce_conv_n > vce_max_v
   let vce_max_v = vce_conv_n
 end
+
+* a gate whose meas failed keeps 9 V and fails the figure
+let gates = 0*vector(5)+9
+let gates[0] = gate_in
+let gates[1] = gate_a
+let gates[2] = gate_b
+let gates[3] = gate_c
+let gates[4] = gate_out
+let thin_gate_max_v = vecmax(gates)
 echo "rx_delay_ps = $&rx_delay_ps"
 echo "rx_rise_ps = $&rx_rise_ps"
 echo "rx_fall_ps = $&rx_fall_ps"
@@ -125,6 +141,7 @@ echo "clk50_duty_pct = $&clk50_duty_pct"
 echo "conv_power_mw = $&conv_power_mw"
 echo "rx_power_mw = $&rx_power_mw"
 echo "vce_max_v = $&vce_max_v"
+echo "thin_gate_max_v = $&thin_gate_max_v"
 echo "vbn_v = $&vbn_v"
 echo "vce_load_mux_v = $&vce_load_mux"
 echo "vce_load_follower_v = $&vce_load_fol"

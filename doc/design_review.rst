@@ -298,7 +298,11 @@ tt, slow and fast on the final cells.
        release 0.3.
      - Translator bench ``thin_gate_max_v``: 1.21 V tt, 1.15 V slow, 1.27 V
        fast (passes). The loop run prints ``thin_gate_max_v`` over the whole
-       run. The band plates are listed in ``signoff/pending``.
+       run. It found the reference receiver's trigger node at 1.38 to 1.41 V,
+       and the receiver was rebuilt (refpath ``thin_gate_max_v`` 1.243 V tt,
+       1.184 V slow, 1.300 V fast). The loop run's largest is now on kit
+       cells' outputs in the PFD (1.333 V at tt, over 1.32 V). That and the
+       band plates are listed in ``signoff/pending``.
    * - F11
      - The Vce row left out the first 12 ns of the run.
      - medium

@@ -193,7 +193,7 @@ def test_the_steering_script_reads_both_points_and_kicks():
              "kick_on": 73.1e-9}
     script = tl.steered_tran(116e-9, params["ring"][4], steer_target(params), params, times, 1.2)
     lines = script.splitlines()
-    assert lines[:2] == ["stop when time > 4.14e-08", "tran 1.5e-12 1.16e-07 0 1.5e-12 uic"]
+    assert lines[:2] == ["stop when time > 4.14e-08", "tran 2e-12 1.16e-07 0 2e-12 uic"]
     assert "meas tran b_first when fbd=0 rise=1 td=4.94e-08" in lines
     assert "meas tran a_last when fbd=0 rise=17 td=3.6e-08" in lines
     assert sum(line.startswith("alter vp") for line in lines) == 6

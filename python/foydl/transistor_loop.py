@@ -16,7 +16,7 @@ REF_PERIOD = 5e-9
 RING_PERIOD = REF_PERIOD / RATIO
 RAMP = 10e-9
 EDGE = 100e-12
-TIME_STEP = 1.5e-12
+TIME_STEP = 2.0e-12
 PARENTS = ["counter", "select_ff", "sample_ff", "pfd_in", "foydl"]
 STDCELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                         "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")

@@ -2,7 +2,7 @@
 
 foydl is a multiplying delay-locked loop (MDLL) clock IP on IHP SG13G2. It multiplies a clean 200 MHz reference by 12, 14 or 16 and gives the 2.4, 2.8 or 3.2 GHz half-rate clock of a 6.4 Gb/s serial-link transmitter. An HBT CML multiplexer closes a four-stage HBT CML delay line into a ring. For N - 1 cycles the ring runs on its own, and for the N-th edge a select pulse swaps in the reference edge, which clears the phase error that the ring has gathered. A tri-state detector and charge pump compare that reference edge with the ring's own N-th edge and integrate the difference on one capacitor, which sets the delay line's tail current through a V-to-I converter.
 
-Release 0.2 adds the logic (band search, icp from the measured gain, vctrl preset, capture, offset trim, lock detection and the register block, clocked by clk50), the real-number block model around it, the model bench that fits the model to block simulations at each corner, and the loop bench in the specification's two-run form. The pump and the detector's input cells were rebuilt after the review of release 0.1. The model's rows are met at every corner, and the whole closed transistor loop locks at tt with a static phase error of 6.8 ps. The release is not complete: the loop bench's captured transistor run is not yet in lock in its measured cycles at any corner (see Results). The layout follows in release 0.3.
+Release 0.2 adds the logic (band search, icp from the measured gain, vctrl preset, capture, offset trim, lock detection and the register block, clocked by clk50), the real-number block model around it, the model bench that fits the model to block simulations at each corner, and the loop bench in the specification's two-run form. The pump and the detector's input cells were rebuilt after the review of release 0.1. The model's rows are met at every corner, and the whole closed transistor loop locks at tt with a static phase error of 6.8 ps. The release is not complete: the loop bench's captured transistor run is in lock at slow only, and its static phase error is over the limit at slow and fast (see Results). The layout follows in release 0.3.
 
 ## Block diagram
 
@@ -31,7 +31,7 @@ The blocks, their ports and the levels between them are in [doc/interfaces.md](d
 
 ## Results
 
-Every figure below comes from the schematic (transistor cells with estimated wire loads) or from the block model fitted to schematic runs at the same corner, through `signoff`. Nothing is from an extracted layout. The figures are those of a full `.ci/run` of commit adf6259 on a clean clone (a copy of shared/ beside it, an empty HOME, CI=true), except where another run is named. Its spec group was OPEN (12 of 26 rows met), with every failed row on the pending list. The same run of commit f16c9af repeated every figure to the printed digit, and also ended SIGNOFF OPEN with exit 0. Rows that are not met, and every part not built yet, are in `signoff/pending` with their reasons.
+Every figure below comes from the schematic (transistor cells with estimated wire loads) or from the block model fitted to schematic runs at the same corner, through `signoff`. Nothing is from an extracted layout. The figures are those of a full `.ci/run`, on a clean clone (a copy of shared/ beside it, an empty HOME, CI=true), of the commit that carries this table, except where another run is named. The loop bench's figures were first read from development runs of the same code on 2026-12-21 ([Loop bench runs](doc/runs/loop.md), Measured window and time step), and the CI run repeats them. Rows that are not met, and every part not built yet, are in `signoff/pending` with their reasons.
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
@@ -42,25 +42,25 @@ Every figure below comes from the schematic (transistor cells with estimated wir
 | lock at 2.8 GHz, N = 14 | 1 | 1 | 1 | 1 | model, fitted at the corner |
 | closed-loop bandwidth at N = 12, 14, 16 | 8 to 15 MHz | 8.70, 10.53, 8.54 | 9.41, 9.08, 8.38 | 11.51, 9.43, 10.04 | model, fitted at the corner |
 | cold-start lock, worst of N and a 2 % start either side | at most 10 us | 7.99 | 7.99 | 7.99 | model with the logic, fitted at the corner |
-| lock on transistors at 3.2 GHz | 1 | 0 (not met) | 0 (not met) | 0 (not met) | loop, captured transistor run, schematic |
-| static phase error | at most 8 ps | 3.2, not in lock | 8.8 (not met) | 14.9 (not met) | loop, captured transistor run, schematic |
-| deterministic jitter, peak to peak | at most 12 ps | 10.5, not in lock | 19.4 (not met) | 20.1 (not met) | loop, captured transistor run, schematic |
-| power, both supplies | at most 160 mW at tt | 142.4 | (134.2) | (161.5) | loop, captured transistor run, schematic |
+| lock on transistors at 3.2 GHz | 1 | 0 (not met) | 1 | 0 (not met) | loop, captured transistor run, schematic |
+| static phase error | at most 8 ps | 5.0, not in lock | 10.7 (not met) | 34.4 (not met) | loop, captured transistor run, schematic |
+| deterministic jitter, peak to peak | at most 12 ps | 6.3, not in lock | 11.3 | 37.7 (not met) | loop, captured transistor run, schematic |
+| power, both supplies | at most 160 mW at tt | 142.4 | (134.2) | (161.6) | loop, captured transistor run, schematic |
 | largest HBT Vce, whole run with 10 ns supply ramps | at most 1.4 V | 1.294 | 1.244 | 1.355 | loop, captured transistor run, schematic |
-| model against transistors after a 20 ps step | at most 20 % | 30.1 (not met) | 34.8 (not met) | 69.0 (not met) | loop, captured transistor run and model |
+| model against transistors after a 20 ps step | at most 20 % | 19.1 | 20.3 (not met) | 34.7 (not met) | loop, captured transistor run and model |
 | logic bench failures | 0 | 0 | | | logic, RTL and model (test parameters) |
 | calibration failure flagged | 1 | 1 | | | logic |
 | outputs unknown after reset | 0 | 0 | | | logic, Icarus |
-| largest thin-gate voltage, whole run | (1.32 V) | 1.379 (ref_rx) | 1.340 | 1.408 | loop, captured transistor run, schematic |
-| select window margins, before and after | (plan about 55 ps) | 52.0 / 86.7 | 40.1 / 81.8 | 55.8 / 83.2 | loop, captured transistor run, schematic |
+| largest thin-gate voltage, whole run | (1.32 V) | 1.333 (a kit nand2 in the PFD) | 1.280 | 1.390 | loop, captured transistor run, schematic |
+| select window margins, before and after | (plan about 55 ps) | 57.7 / 95.6 | 45.9 / 89.1 | 61.1 / 94.7 | loop, captured transistor run, schematic |
 | codes from the model's calibration, N = 16 (band, icp, trim) | | 4, 2, 76 | 0, 3, 76 | 9, 1, 77 | loop, settling run on the model |
-| lock vctrl found by the steered open-loop points, V | | 0.5202 | 0.4551 | 0.6178 | loop, captured transistor run |
+| lock vctrl found by the steered open-loop points, V | | 0.5206 | 0.4560 | 0.6181 | loop, captured transistor run |
 
-The whole closed transistor loop, run from preset codes with a phase error and 28 reference cycles long, locks at tt with a static phase error of 6.79 ps and 7.34 ps of deterministic jitter (`make loop-full CORNER=tt`, development run started at 03:30 on 2026-12-21, machine clock, on the same cells, with the earlier pump fit from its first detector event and a separate open-loop run; doc/runs/loop_full.md). The same run at slow, with the settled-event fit, locks with 9.87 ps (over the 8 ps limit) and 10.71 ps, and at fast it settles with the ring's own edge 36 ps early and reads locked = 0.
+The whole closed transistor loop, run from preset codes with a phase error and 28 reference cycles long, locks at tt with a static phase error of 6.79 ps and 7.34 ps of deterministic jitter (`make loop-full CORNER=tt`, development run started at 03:30 on 2026-12-21, machine clock, with the earlier reference receiver, a 1.5 ps step, the earlier pump fit from its first detector event and a separate open-loop run; [Whole closed transistor loop](doc/runs/loop_full.md)). The same run at slow, with the settled-event fit, locks with 9.87 ps (over the 8 ps limit) and 10.71 ps, and at fast it settles with the ring's own edge 36 ps early and reads locked = 0.
 
-In the loop bench's captured run the steered open-loop points start vctrl within 1.4 mV (tt), 0.1 mV (slow) and 5.6 mV (fast) of lock, but the cycle in which the pump starts ends 17.7 ps (tt) and 36.6 ps (fast) early, and the loop is still settling in the four measured cycles. How the bench works, and the development runs behind each change, are in doc/runs/loop.md. The CPU time of the loop bench in CI was 49, 47 and 59 minutes at tt, slow and fast, of the model bench 7, 6 and 10 minutes, of dline 11, 8 and 11 minutes, and of the logic bench under 1 minute, and the pump mirror fault's model runs 24 minutes. In all CI took 232 CPU minutes and 72 minutes of wall time, over the 200 CPU minutes that it may use. In the run of commit f16c9af the loop and model benches shared one fit a corner, which took the model bench to 0.2 minutes, but the machine was also running two loop_full runs, every other run was slower, and the total was 236 CPU minutes in 78 minutes. CI prints every bench run's CPU minutes.
+In the loop bench's captured run the steered open-loop points start vctrl within 1.3 mV (tt), 0.1 mV (slow) and 5.6 mV (fast) of the ring's edge on the reference. The loop then runs eight detector events before the four measured cycles. At slow it settles within two and is in lock with the ring's own edge 9.3 ps late. At tt it still drifts toward its own balance by about 0.3 ps a cycle, which fails the lock flag's halves check, and at fast it runs toward an edge about 36 ps early. How the bench works, and the runs behind each change, are in [Loop bench runs](doc/runs/loop.md), and the attempts at the loop's rows in [Transistor loop: lock, static phase error, jitter and agreement with the model](doc/attempts/loop.md). The loop bench's development runs took 57, 56 and 75 CPU minutes at tt, slow and fast, each with a fit of about 10 minutes. CI prints every bench run's CPU minutes, and its total is over the 200 CPU minutes that it may use.
 
-The bandwidth row took two attempts (doc/attempts/bandwidth.md): the pump fit read its first, unsettled detector event, and the logic's icp weights and gain target were set again from the fit of settled events.
+The bandwidth row took two attempts ([attempts at the bandwidth](doc/attempts/bandwidth.md)): the pump fit read its first, unsettled detector event, and the logic's icp weights and gain target were set again from the fit of settled events.
 
 Block benches, schematic, run by `make bench BENCH=... CORNER=...` (signoff runs only the benches that a row names, so CI does not run these):
 

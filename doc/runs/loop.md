@@ -1,6 +1,6 @@
 # Loop bench runs
 
-The loop bench (`benches/loop.py`, signoff bench `loop`) runs in the specification's two-run form. The model, fitted to the block benches at the corner it runs, settles the loop from a cold start and gives the band, icp and trim codes. One run of the whole transistor deck then does the rest. It powers up with 10 ns supply ramps and the preset DAC holding the model's vctrl for 3.2 GHz, and lets the ring run free at two open-loop points before it captures. The first point, from 36 ns (after the dump buffer's wake), gives the ratio of the deck's ring period to the fitted ring's, and the DAC moves to the code nearest the lock vctrl that the fitted curve, scaled by that ratio, gives. The second point, 8 ns later, gives the lock vctrl again from nearer by. The ring is captured on a reference edge, the detector skips the first cycle after capture, and the DAC lets go half a cycle later while a 1 ns bench current adds the charge from the DAC's voltage to the lock vctrl. The pump's replica loop has settled by then. The run then shows four measured cycles, a 20 ps reference step and five more cycles, ten cycles after the captured edge in all. Count, static phase error, jitter and lock are judged on the four, and the model's answer to the same step is compared on the five. Each figure the bench prints follows a comment line that names the run it came from.
+The loop bench (`benches/loop.py`, signoff bench `loop`) runs in the specification's two-run form. The model, fitted to the block benches at the corner it runs, settles the loop from a cold start and gives the band, icp and trim codes. One run of the whole transistor deck then does the rest. It powers up with 10 ns supply ramps and the preset DAC holding the model's vctrl for 3.2 GHz, and lets the ring run free at two open-loop points before it captures. The first point, from 36 ns (after the dump buffer's wake), gives the ratio of the deck's ring period to the fitted ring's, and the DAC moves to the code nearest the lock vctrl that the fitted curve, scaled by that ratio, gives. The second point, 8 ns later, gives the lock vctrl again from nearer by. The ring is captured on a reference edge, the detector skips the first cycle after capture, and the DAC lets go half a cycle later while a 1 ns bench current adds the charge from the DAC's voltage to the lock vctrl. The pump's replica loop has settled by then. The loop then settles for eight detector events from the steered start to its own static phase error, and the run shows four measured cycles, a 20 ps reference step and five more cycles, eighteen cycles after the captured edge in all. The specification's form has ten; the eight settling cycles were added because a start on the ring's edge is not the loop's own balance, and the loop needs them to reach it. Count, static phase error, jitter and lock are judged on the four, and the model's answer to the same step is compared on the five. Each figure the bench prints follows a comment line that names the run it came from.
 
 The arithmetic of the two points runs inside ngspice, between pauses of the transient (stop, alter, resume), because it must act within the run. The bench repeats it in Python from the values that the run prints, and stops with an error when the two disagree by more than 0.1 mV or one code.
 
@@ -27,6 +27,24 @@ Runs on the schematic on 2026-12-21 (machine clock). Each changed the bench afte
 | cpu_s | 3450 | | | |
 
 The first run started the pump at 58 ns, after match had settled, and corrected the right way from the start, which confirms the cause in "loop: pump enabled before its replica loop had woken". It started 20 mV high because its open-loop points lay 90 mV above lock and a straight line through them missed the curvature. The steered runs started within a few mV. Their figures after the run were read again from their waveforms, because the bench took the run's own pauses for failures and stopped; at slow the last reference edge also fell after the end of the run. At fast the DAC had not settled 8 ns after its step (the two points lie 5 mV apart for a 5-code step), which the second point's ratio absorbs. Both tt runs show a first cycle after capture that ends about 30 ps late ("loop: first cycle after capture, and the DAC's release glitch"), and the bench now skips it.
+
+## Measured window and time step
+
+Runs on the schematic on 2026-12-21 (machine clock). The first four measured from the fifth edge after capture at a 1.5 ps step (commit 595c623 with that change, from 09:01), and the last three from the tenth at a 2.0 ps step with the receiver of "ref_rx: thin gates above 1.32 V on the reference's edges" (from 10:02). Own errors are those of every cycle from the pump's start, and the measured cycles are in bold.
+
+| Run | Own errors, ps | locked | spe_ps | dj_pp_ps | step_error_pct | cpu_s |
+|---|---|---|---|---|---|---|
+| tt, fifth edge, 1.5 ps | -17.7, +7.7, -1.6, **+0.4, -1.8, -2.2, -3.0** | 0 | 1.455 | 3.798 | 27.4 | 3477 |
+| tt, fifth edge, 2.0 ps | -17.7, +7.7, -1.8, **+0.3, -1.9, -2.3, -3.1** | 0 | 1.569 | 3.904 | 27.3 | 2773 |
+| slow, fifth edge, 1.5 ps | -4.3, +16.0, +7.5, **+10.5, +9.3, +9.8, +9.6** | 1 | 11.244 | 11.789 | 22.0 | 3410 |
+| fast, fifth edge, 1.5 ps | -36.6, +7.7, -8.7, **-9.5, -14.7, -17.6, -20.5** | 0 | 19.329 | 26.488 | 72.0 | 4119 |
+| tt, tenth edge, 2.0 ps | -17.7, +7.8, -1.7, +0.4, -1.8, -2.3, -3.1, -3.6, **-4.1, -4.5, -4.8, -5.0** | 0 | 5.007 | 6.301 | 19.1 | 3446 |
+| slow, tenth edge, 2.0 ps | -3.5, +15.5, +7.2, +10.1, +9.0, +9.5, +9.3, +9.3, **+9.3, +9.3, +9.3, +9.2** | 1 | 10.698 | 11.288 | 20.3 | 3376 |
+| fast, tenth edge, 2.0 ps | -36.2, +7.7, -8.8, -9.6, -14.8, -17.7, -20.6, -23.0, **-25.1, -26.9, -28.3, -29.6** | 0 | 34.372 | 37.684 | 34.7 | 4506 |
+
+The two tt runs at the fifth edge differ only in the time step. From the pump's start on, their own errors agree within 0.15 ps and vctrl within 0.4 mV, and the 2.0 ps run took 20 % less CPU time, so the bench now steps at 2.0 ps. This is the whole deck of release 0.2, at tt; the same comparison was not run at slow or fast. The cpu_s of the tenth-edge runs includes a new fit, because the receiver had changed.
+
+At slow the loop settles within two events and stays there. At tt it moves toward its own balance by about 0.6 ps a cycle at first and 0.3 ps a cycle in the measured cycles, so the halves check fails (0.78 ps against 0.5). At fast it runs toward the 36 ps early edge at which the whole closed run settled.
 
 ## Results
 

@@ -1,0 +1,79 @@
+# Transistor loop: lock, static phase error, jitter and agreement with the model
+
+Each attempt is one set of loop bench runs, and each run judges five rows together: lock_typical and lock_3g2 (locked = 1), spe_loop (8 ps after trim), dj (12 ps peak to peak) and model_agreement (the model within 20 % of the transistors' answer to a 20 ps reference step). The first three attempts were aimed at the static phase error, and the later ones at lock in the measured cycles.
+
+## Attempt 1
+
+Loop bench (`loop`) at every corner, schematic, with preset codes (tt: band 4, icp 3, trim 0; slow: band 0, icp 3, trim 63; fast: band 8, icp 3, trim 7), 20 reference cycles of settling and 8 measured.
+
+| Corner | locked | spe_ps | dj_pp_ps | fb minus reference at the multiplexer |
+|---|---|---|---|---|
+| tt | 1 | 61.4 | 62.4 | -52 ps |
+| slow | 1 | 236.2 | 237.5 | -223 ps |
+| fast | 1 | 115.3 | 116.7 | not read |
+
+The loop bench prints locked, spe_ps and dj_pp_ps. It does not print the last column, and how that was read from the same runs is not recorded.
+
+The loop holds lock, but with the ring's own edge at the multiplexer's B input well before the reference. The select window has already switched the multiplexer to A, so the ring stalls until the reference edge arrives and the injected cycle is stretched by the static phase error (370 ps against 309 ps at tt, which the bench does not print but which agrees with the 61.4 ps). The detector and pump balance that early edge with an offset of their own. The detector bench alone measured -71 ps at tt and +126 ps at slow (schematic), and step 3 of the loop bring-up, with transistor detector and counter on a behavioural ring, settled toward +26 ps at tt with trim code 7 (its log was not kept). The offset therefore depends strongly on what drives the detector's inputs.
+
+The deterministic jitter is this same stretched cycle, so it follows the static phase error.
+
+Next: measure the trim's effect inside the transistor loop (two or three codes at tt), find the source of the large integrated offset (the pump's jump in the second cycle after enable is one suspect), and close the trim loop from the sampling flop once the logic exists.
+
+## Attempt 2
+
+The pump was rebuilt after the review of release 0.1 (complementary switch drive, a buffer that holds the dump node at vctrl, a replica loop that equalises up and down, mirrors biased while the pump is off, a 7-bit trim that flows only in the reset overlap), and the detector's input cells and translator were rebuilt so that the ring's gated pulse passes at slow. On the detector bench (tt, slow and fast, schematic, vctrl held) the untrimmed offset fell from 61 to 236 ps to -14.9, -1.3 and -21.0 ps, inside the trim's reach at every corner.
+
+The loop bench in the two-run form at tt (development run, schematic; model settling run chose band 4, icp 2, trim 78) captured the ring, with 16 edges and one injection in each measured cycle, but did not lock. vctrl rose through the ten cycles while the ring's own edge came 12, 105, 129 and 149 ps before the reference, so the printed spe_ps (109.0) and dj_pp_ps (165.3) are those of a loop moving away from lock, not a static error. At slow and fast the bench stopped in the fit before any transistor run.
+
+Next: find why the closed deck corrects the wrong way while the detector bench does not (doc/failures/loop-closed-sign.md), then measure the static error after trim.
+
+## Attempt 3
+
+The pump now starts after its replica loop has settled, the pump fit reads settled detector events, and the loop bench steers vctrl to lock with two open-loop points inside its transistor run (doc/runs/loop.md). The whole closed transistor run at tt (`make loop-full CORNER=tt`, schematic, with the earlier fit and trim 78) locked from a start 31.6 mV off and settled with the ring's own edge 5.7 ps after the reference: spe_ps 6.79 and dj_pp_ps 7.34, both inside the limits.
+
+The loop bench's captured run in CI (commit adf6259, schematic) started within 1.4, 0.1 and 5.6 mV of lock at tt, slow and fast, but the cycle in which the pump starts ended 17.7 ps (tt) and 36.6 ps (fast) early, and the loop was still settling in the four measured cycles:
+
+| Corner | Own errors before the step, ps | spe_ps | dj_pp_ps | locked |
+|---|---|---|---|---|
+| tt | -17.7, +7.7, -1.6, +0.4 | 3.2 | 10.5 | 0 |
+| slow | -4.3, +16.0, +7.5, +10.5 | 8.8 | 19.4 | 0 |
+| fast | -36.6, +7.7, -8.7, -9.5 | 14.9 | 20.1 | 0 |
+
+The model's answer to the step differed from the transistors' by 30.1, 34.8 and 69.0 % of the step (step_error_pct).
+
+Next: measure from the fifth edge after capture, so the loop has three cycles to settle from the pump's start, and find the source of that start's early cycle (listed as pump_start_transient). At slow the errors settle toward about +10 ps, which points at the trim that the slow fit gives.
+
+## Attempt 4
+
+The measured cycles now start at the fifth reference edge after capture, so three detector events lie between the pump's start and the first measured cycle (development runs of the loop bench on 2026-12-21 from 09:01, machine clock, commit 595c623 with that change, schematic, 1.5 ps step). The codes were those of the CI run: band 4, icp 2, trim 76 at tt; band 0, icp 3, trim 76 at slow; band 9, icp 1, trim 77 at fast.
+
+| Corner | Own errors, every cycle from the pump's start, ps | locked | spe_ps | dj_pp_ps | step_error_pct |
+|---|---|---|---|---|---|
+| tt | -17.7, +7.7, -1.6, **+0.4, -1.8, -2.2, -3.0** | 0 | 1.5 | 3.8 | 27.4 |
+| slow | -4.3, +16.0, +7.5, **+10.5, +9.3, +9.8, +9.6** | 1 | 11.2 | 11.8 | 22.0 |
+| fast | -36.6, +7.7, -8.7, **-9.5, -14.7, -17.6, -20.5** | 0 | 19.3 | 26.5 | 72.0 |
+
+The measured cycles are in bold. The slow loop settles within two cycles and is in lock, but with the ring's own edge 9.6 ps late, so the static phase error is over its limit. At tt and fast the loop starts where the ring's own edge meets the reference and drifts from there toward its own static error: about 0.6 mV of vctrl a cycle at tt, and 2 to 3 mV at fast, where the whole closed run settled 36 ps early ("Whole closed transistor loop", Runs). At tt the error moves by under 1 ps a cycle, but the halves and vctrl_still checks still fail.
+
+The loop's answer to the step differs from the model's in its second cycle: +6.7 ps at tt and +8.2 ps at slow against the model's +4.0 and +3.8 ps, and then it swings back within a cycle, while the model decays over several. At fast the drift toward -36 ps runs through the compared cycles.
+
+A copy of the tt run with a 2.0 ps step instead of 1.5 ps gave own errors within 0.15 ps of these from the pump's start on (0.6 ps in the skipped cycle after capture), spe_ps 1.569 against 1.455 and dj_pp_ps 3.904 against 3.798, in 2773 CPU seconds against 3477.
+
+Next: measure from the tenth edge, so the tt loop has settled, and find the source of the static error at slow and fast, where the fitted detector balance is within 2 ps of zero at the chosen trim.
+
+## Attempt 5
+
+The measured cycles start at the tenth reference edge after capture, so eight detector events lie between the pump's start and the first measured cycle. The transient steps at 2.0 ps, and the reference receiver is the rebuilt one (development runs on 2026-12-21 from 10:02, machine clock, schematic, the same codes as attempt 4; "Loop bench runs", Measured window and time step).
+
+| Corner | Own errors in the measured cycles, ps | locked | spe_ps | dj_pp_ps | step_error_pct |
+|---|---|---|---|---|---|
+| tt | -4.1, -4.5, -4.8, -5.0 | 0 | 5.0 | 6.3 | 19.1 |
+| slow | +9.3, +9.3, +9.3, +9.2 | 1 | 10.7 | 11.3 | 20.3 |
+| fast | -25.1, -26.9, -28.3, -29.6 | 0 | 34.4 | 37.7 | 34.7 |
+
+At tt every check passes except halves: the error still moves by about 0.3 ps a cycle, and its halves differ by 0.78 ps against 0.5. The drift shrinks by only about a tenth a cycle, more slowly than the model's loop gain gives (about a quarter). At slow the loop is in lock and the jitter is met, but the ring's own edge sits 9.3 ps late and the static phase error is 10.7 ps. At fast the loop runs toward the 36 ps early edge of the whole closed run. The model's answer to the step is now within 20 % at tt, and 20.3 % at slow.
+
+The static error at slow and fast is the detector's balance in the closed deck, which differs from the fitted one by about +9 ps at slow and -35 ps at fast at the trim chosen. Two differences between the fit and the deck are known, and neither has yet been shown to be the cause. The fit drives the detector's input cells from ideal CML sources with 25 ps edges, while the deck drives them from cmos2cml and the ring. The fit also takes the steady current between events off each event's charge; counted in, it would move the fitted balance at slow by about 13 ps, but toward an early ring edge, the opposite of the deck's error (read from the fit's own pump runs in attempt 4, at trim 64 and icp 3).
+
+Next: the identical fan-out buffers on both detector inputs (release 0.3) take the edge shapes of the two sources out of the balance, and the fit's sources can be made to match the deck's. Measuring from a later edge would let the tt loop finish settling, at about 80 CPU seconds a cycle.
