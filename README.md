@@ -31,7 +31,7 @@ The blocks, their ports and the levels between them are in [doc/interfaces.md](d
 
 ## Results
 
-Every figure below comes from the schematic (transistor cells with estimated wire loads) or from the block model fitted to schematic runs at the same corner, through `signoff`. Nothing is from an extracted layout. The figures are those of a full `.ci/run`, on a clean clone (a copy of shared/ beside it, an empty HOME, CI=true), of the commit that carries this table, except where another run is named. The loop bench's figures were first read from development runs of the same code on 2026-12-21 ([Loop bench runs](doc/runs/loop.md), Measured window and time step), and the CI run repeats them. Rows that are not met, and every part not built yet, are in `signoff/pending` with their reasons.
+Every figure below comes from the schematic (transistor cells with estimated wire loads) or from the block model fitted to schematic runs at the same corner, through `signoff`. Nothing is from an extracted layout. The figures are those of a full `.ci/run`, on a clean clone (a copy of shared/ beside it, an empty HOME, CI=true), of commit a35febb, except where another run is named. It ended SIGNOFF OPEN (12 of 26 spec rows met, every failure on the pending list) with 182 tests passed and exit 0. The commit after it changes only documents and the reason text of pending rows. The loop bench's figures were first read from development runs of the same code on 2026-12-21 ([Loop bench runs](doc/runs/loop.md), Measured window and time step), and the CI run repeats them. Rows that are not met, and every part not built yet, are in `signoff/pending` with their reasons.
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
@@ -58,7 +58,7 @@ Every figure below comes from the schematic (transistor cells with estimated wir
 
 The whole closed transistor loop, run from preset codes with a phase error and 28 reference cycles long, locks at tt with a static phase error of 6.79 ps and 7.34 ps of deterministic jitter (`make loop-full CORNER=tt`, development run started at 03:30 on 2026-12-21, machine clock, with the earlier reference receiver, a 1.5 ps step, the earlier pump fit from its first detector event and a separate open-loop run; [Whole closed transistor loop](doc/runs/loop_full.md)). The same run at slow, with the settled-event fit, locks with 9.87 ps (over the 8 ps limit) and 10.71 ps, and at fast it settles with the ring's own edge 36 ps early and reads locked = 0.
 
-In the loop bench's captured run the steered open-loop points start vctrl within 1.3 mV (tt), 0.1 mV (slow) and 5.6 mV (fast) of the ring's edge on the reference. The loop then runs eight detector events before the four measured cycles. At slow it settles within two and is in lock with the ring's own edge 9.3 ps late. At tt it still drifts toward its own balance by about 0.3 ps a cycle, which fails the lock flag's halves check, and at fast it runs toward an edge about 36 ps early. How the bench works, and the runs behind each change, are in [Loop bench runs](doc/runs/loop.md), and the attempts at the loop's rows in [Transistor loop: lock, static phase error, jitter and agreement with the model](doc/attempts/loop.md). The loop bench's development runs took 57, 56 and 75 CPU minutes at tt, slow and fast, each with a fit of about 10 minutes. CI prints every bench run's CPU minutes, and its total is over the 200 CPU minutes that it may use.
+In the loop bench's captured run the steered open-loop points start vctrl within 1.3 mV (tt), 0.1 mV (slow) and 5.6 mV (fast) of the ring's edge on the reference. The loop then runs eight detector events before the four measured cycles. At slow it settles within two and is in lock with the ring's own edge 9.3 ps late. At tt it still drifts toward its own balance by about 0.3 ps a cycle, which fails the lock flag's halves check, and at fast it runs toward an edge about 36 ps early. A development run at tt that measures from the sixteenth edge instead of the tenth passed every lock check, with 6.4 ps of static phase error and 7.4 ps of jitter (attempt 6); CI does not run it yet. The static error at slow and fast comes from the model's fit, which measures the detector's balance at 0.575 V and icp code 3, away from where the deck locks ([model: detector balance fitted away from the loop's vctrl](doc/failures/fit-pump-vctrl.md)). How the bench works, and the runs behind each change, are in [Loop bench runs](doc/runs/loop.md), and the attempts at the loop's rows in [Transistor loop: lock, static phase error, jitter and agreement with the model](doc/attempts/loop.md). In the CI run of commit a35febb the loop bench took 52, 59 and 71 CPU minutes at tt, slow and fast (the tt run took the model bench's fit at slow and fast it made its own), the model bench 8, 0.1 and 0.2, dline 8, 7 and 11, the logic bench under 1, and the pump mirror fault's model runs 21. In all CI took 239 CPU minutes and 81 minutes of wall time, over the 200 CPU minutes that it may use. CI prints every bench run's CPU minutes.
 
 The bandwidth row took two attempts ([attempts at the bandwidth](doc/attempts/bandwidth.md)): the pump fit read its first, unsettled detector event, and the logic's icp weights and gain target were set again from the fit of settled events.
 

@@ -74,6 +74,16 @@ The measured cycles start at the tenth reference edge after capture, so eight de
 
 At tt every check passes except halves: the error still moves by about 0.3 ps a cycle, and its halves differ by 0.78 ps against 0.5. The drift shrinks by only about a tenth a cycle, more slowly than the model's loop gain gives (about a quarter). At slow the loop is in lock and the jitter is met, but the ring's own edge sits 9.3 ps late and the static phase error is 10.7 ps. At fast the loop runs toward the 36 ps early edge of the whole closed run. The model's answer to the step is now within 20 % at tt, and 20.3 % at slow.
 
-The static error at slow and fast is the detector's balance in the closed deck, which differs from the fitted one by about +9 ps at slow and -35 ps at fast at the trim chosen. Two differences between the fit and the deck are known, and neither has yet been shown to be the cause. The fit drives the detector's input cells from ideal CML sources with 25 ps edges, while the deck drives them from cmos2cml and the ring. The fit also takes the steady current between events off each event's charge; counted in, it would move the fitted balance at slow by about 13 ps, but toward an early ring edge, the opposite of the deck's error (read from the fit's own pump runs in attempt 4, at trim 64 and icp 3).
+The static error at slow and fast is the detector's balance in the closed deck, which differs from the fitted one by about +9 ps at slow and -35 ps at fast at the trim chosen. After these runs, copies of the fit's pump deck found the cause ("model: detector balance fitted away from the loop's vctrl"). The fit holds vctrl at 0.575 V and uses icp code 3, while the deck locks at 0.455 V at slow and 0.634 V at fast, at icp code 1 at fast. With the loop's vctrl, its icp code and the deck's own detector inputs, the pump deck balances at +10.3 ps at slow and -22.5 ps at fast, close to the loop.
 
-Next: the identical fan-out buffers on both detector inputs (release 0.3) take the edge shapes of the two sources out of the balance, and the fit's sources can be made to match the deck's. Measuring from a later edge would let the tt loop finish settling, at about 80 CPU seconds a cycle.
+Next: fit the detector's balance at the vctrl and icp code of the deck's lock, with inputs like the deck's, so that the model's calibration picks the trim that balances the transistor loop. Measuring from a later edge would let the tt loop finish settling, at about 80 CPU seconds a cycle.
+
+## Attempt 6
+
+A copy of attempt 5's bench at tt that measures from the sixteenth reference edge after capture, so that fourteen detector events lie between the pump's start and the first measured cycle (development run on 2026-12-21 from 11:22, machine clock, schematic, the same codes and fit). The own errors from the tenth event on were -5.04, -5.28, -5.43, and then **-5.56, -5.71, -5.83, -5.89** ps in the measured cycles.
+
+| Corner | locked | spe_ps | dj_pp_ps | step_error_pct | cpu_s |
+|---|---|---|---|---|---|
+| tt | 1 | 6.4 | 7.4 | 21.0 | 3675 (the fit was already made) |
+
+Every lock check passes, and the static phase error and the jitter are inside their limits at tt. The model's answer to the step is 21.0 % off, because the transistors answer its first cycle with +8.2 ps against the model's +4.0 ps. The bench in CI still measures from the tenth edge: this run ended after the CI run of the commit that carries this record had started, and the slow and fast corners were not run this way.

@@ -41,10 +41,11 @@ Runs on the schematic on 2026-12-21 (machine clock). The first four measured fro
 | tt, tenth edge, 2.0 ps | -17.7, +7.8, -1.7, +0.4, -1.8, -2.3, -3.1, -3.6, **-4.1, -4.5, -4.8, -5.0** | 0 | 5.007 | 6.301 | 19.1 | 3446 |
 | slow, tenth edge, 2.0 ps | -3.5, +15.5, +7.2, +10.1, +9.0, +9.5, +9.3, +9.3, **+9.3, +9.3, +9.3, +9.2** | 1 | 10.698 | 11.288 | 20.3 | 3376 |
 | fast, tenth edge, 2.0 ps | -36.2, +7.7, -8.8, -9.6, -14.8, -17.7, -20.6, -23.0, **-25.1, -26.9, -28.3, -29.6** | 0 | 34.372 | 37.684 | 34.7 | 4506 |
+| tt, sixteenth edge, 2.0 ps (from 11:22) | ... -5.0, -5.3, -5.4, **-5.6, -5.7, -5.8, -5.9** | 1 | 6.446 | 7.356 | 21.0 | 3675 |
 
 The two tt runs at the fifth edge differ only in the time step. From the pump's start on, their own errors agree within 0.15 ps and vctrl within 0.4 mV, and the 2.0 ps run took 20 % less CPU time, so the bench now steps at 2.0 ps. This is the whole deck of release 0.2, at tt; the same comparison was not run at slow or fast. The cpu_s of the tenth-edge runs includes a new fit, because the receiver had changed.
 
-At slow the loop settles within two events and stays there. At tt it moves toward its own balance by about 0.6 ps a cycle at first and 0.3 ps a cycle in the measured cycles, so the halves check fails (0.78 ps against 0.5). At fast it runs toward the 36 ps early edge at which the whole closed run settled.
+At slow the loop settles within two events and stays there. At tt it moves toward its own balance by about 0.6 ps a cycle at first and 0.3 ps a cycle in the measured cycles, so the halves check fails (0.78 ps against 0.5). At fast it runs toward the 36 ps early edge at which the whole closed run settled. Measured from the sixteenth edge, the tt loop passes every lock check; that run used the fit already made, and its own errors before the tenth event are those of the tenth-edge run.
 
 ## Results
 
