@@ -12,46 +12,43 @@ from foydl.transistor_loop import BenchError, RATIO, REF_PERIOD, RING_PERIOD  # 
 
 STEP = 20e-12
 STEP_AFTER = 4
-# The detector skips the first edge after capture and the pump starts at the
-# second. The loop then settles from the steered start to its own static phase
-# error, at about a quarter of the gap a cycle, so the measured cycles start at
-# the tenth edge after capture.
-FIRST_MEASURED = 10
 COMPARED = 5
+# The first edge after capture ends late, because the ring waited at the
+# multiplexer, and the detector skips it. The second is the settling event,
+# and the four measured cycles start at the third.
+FIRST_MEASURED = 3
+RAMP = 2e-9
+SEGMENT_START = 6e-9
+SEGMENT = REF_PERIOD + RING_PERIOD + 0.1e-9
+RELEASE_SETTLE = 1e-9
+# vctrl's motion between events is fitted from 2.5 to 4.8 ns after each reference edge
+BETWEEN_EVENTS = (2.5e-9, 4.8e-9)
 EXTRA = ["v(xdut.vctrl)", "i(vdd)", "i(vdd33)", "v(xload.tail)", "v(skipped)", "v(xdut.xcp.match)"]
 
 
-SEGMENT = REF_PERIOD + RING_PERIOD + 0.1e-9
-CLEAR_BEFORE_CAPTURE = 5e-9
+def captured_run(setup, codes, params, lock, hbts, gates):
+    """One run of the whole deck: a free-running point that sets vctrl to lock, then the captured cycles.
 
-
-def captured_run(setup, codes, params, hbts, gates):
-    """One run of the whole deck: two open-loop points that steer vctrl to lock, then the captured cycles.
-
-    The counter runs while the ring is free, as it does in lock, and load holds it
-    cleared again for 5 ns before capture. The reference steps after the fourth
+    The counter runs while the ring is free, as it does in lock, and load holds
+    it cleared again until capture. The reference steps after the fourth
     measured cycle.
     """
-    target = tl.target_period(params, codes)
-    model_v = tl.model_vctrl(params["ring"], codes["band"], target)
-    code_a = tl.preset_code(params, model_v)
-    times = {"a_start": tl.T_READY, "a_end": tl.T_READY + SEGMENT}
-    times["b_start"] = times["a_end"] + tl.DAC_SETTLE
-    times["b_end"] = times["b_start"] + SEGMENT
-    capture_edge, capture_at = tl.first_capture(
-        times["b_end"] + CLEAR_BEFORE_CAPTURE + 2 * REF_PERIOD - tl.LOGIC_DELAY)
-    release = tl.pump_start(capture_at)
-    times["release"], times["kick_on"] = release, release + 0.1e-9
+    target = tl.target_period(params, lock)
+    code = tl.preset_code(params, lock["vctrl"])
+    times = {"a_start": SEGMENT_START, "a_end": SEGMENT_START + SEGMENT}
+    times["release"] = times["a_end"] + 0.1e-9
+    times["kick_on"] = times["release"] + RELEASE_SETTLE
+    capture_edge, capture_at = tl.first_capture(times["a_end"] + 2 * REF_PERIOD - tl.LOGIC_DELAY + 0.2e-9)
     stop = capture_at + (FIRST_MEASURED - 1 + STEP_AFTER + COMPARED) * REF_PERIOD + 1e-9
 
     names = ["ref", "fb", "ring", "sel", "out"]
-    held = params["preset_lo_v"] + code_a / 63 * (params["preset_hi_v"] - params["preset_lo_v"])
-    fields = tl.base_fields(setup, dict(codes, preset=code_a), held, stop, "cycles.txt", names, EXTRA)
+    held = params["preset_lo_v"] + code / 63 * (params["preset_hi_v"] - params["preset_lo_v"])
+    fields = tl.base_fields(setup, dict(codes, preset=code), held, stop, "cycles.txt", names, EXTRA, ramp=RAMP)
     fields.update({
         "REF_SPEC": tl.reference(tl.REF_FIRST, stop, capture_edge + FIRST_MEASURED + STEP_AFTER, STEP),
-        "PRESET_PWL": tl.levels(1, [(release, 0)]),
-        **tl.capture_sequence(capture_at, running=(times["a_start"] - 2e-9, times["b_end"] + 0.1e-9)),
-        "TRAN": tl.steered_tran(stop, params["ring"][codes["band"]], target, params, times, setup.vdd),
+        "PRESET_PWL": tl.levels(1, [(times["release"], 0)]),
+        **tl.capture_sequence(capture_at, running=(times["a_start"] - 2e-9, times["a_end"] + 0.1e-9)),
+        "TRAN": tl.steered_tran(stop, params["ring"][codes["band"]], target, params, times),
         "RATINGS": tl.rating_lines(hbts, gates),
     })
     fields["SAVES"] += " " + tl.rating_saves(hbts, gates)
@@ -65,32 +62,33 @@ def captured_run(setup, codes, params, hbts, gates):
     ref = tl.rising(time, table, "ref", capture_at - 0.5e-9)
     if len(ref) < FIRST_MEASURED + STEP_AFTER + COMPARED:
         raise BenchError(f"cycles: {len(ref)} reference edges after capture")
-    judged = tl.judge_cycles(setup, time, table, ref[FIRST_MEASURED:FIRST_MEASURED + 1 + STEP_AFTER])
-    skipped = max(value for moment, value in zip(time, table["v(skipped)"]) if moment >= ref[FIRST_MEASURED])
-    start = measure.sample(time, table["v(xdut.vctrl)"], [release + 1.3e-9])[0]
-    match = measure.sample(time, table["v(xdut.xcp.match)"], [release, time[-1]])
-    return dict(judged, own=measure.own_edge_errors(ref[FIRST_MEASURED:FIRST_MEASURED + STEP_AFTER + COMPARED], judged["fb"],
-                                                          RING_PERIOD / 2),
-                skipped_v=skipped, start_v=start, code_a=code_a, model_v=model_v, steer=steer, match=match,
-                ratings=tl.read_ratings(log, hbts, gates))
+    measured = ref[FIRST_MEASURED:FIRST_MEASURED + 1 + STEP_AFTER]
+    judged = tl.judge_cycles(setup, time, table, measured)
+    skipped = max(value for moment, value in zip(time, table["v(skipped)"]) if moment >= measured[0])
+    vctrl = table["v(xdut.vctrl)"]
+    pump_on = tl.pump_start(capture_at)
+    free = [edge for edge in tl.rising(time, table, "fb") if times["a_start"] <= edge <= times["a_end"]]
+    return dict(judged, own=measure.own_edge_errors(ref[FIRST_MEASURED:FIRST_MEASURED + STEP_AFTER + COMPARED],
+                                                     judged["fb"], RING_PERIOD / 2),
+                skipped_v=skipped, start_v=measure.sample(time, vctrl, [pump_on])[0], code=code, steer=steer,
+                match=measure.sample(time, table["v(xdut.xcp.match)"], [pump_on, time[-1]]),
+                excursions=measure.cycle_excursions(time, vctrl, measured),
+                slopes=measure.slope_between(time, vctrl, measured[:-1], *BETWEEN_EVENTS),
+                free_periods=measure.periods(free), ratings=tl.read_ratings(log, hbts, gates))
 
 
 def steer_lines(cycles, params, band):
-    """Figures of the open-loop points."""
+    """Figures of the free-running point."""
     steer = cycles["steer"]
-    shown = [("model_vctrl_v", f"{cycles['model_v']:.4f}"), ("vctrl_lock_v", f"{steer['b_lock']:.4f}"),
-             ("deck_over_fit", f"{steer['b_period'] / tl.model_period(params['ring'], band, steer['b_vctrl']):.4f}"),
-             ("dac_drift_mv", f"{(steer['v_release'] - steer['b_vctrl']) * 1e3:.2f}")]
-    notes = [("preset_codes_held", f"{cycles['code_a']} {steer['code_b']:g}"),
-             ("ring_period_ps", f"{steer['a_period'] * 1e12:.3f} at {steer['a_vctrl']:.4f} V, "
-                                f"{steer['b_period'] * 1e12:.3f} at {steer['b_vctrl']:.4f} V"),
-             ("first_lock_estimate_v", f"{steer['a_lock']:.4f}"),
-             ("kick_ua", f"{steer['kick_current'] * 1e6:.3f}")]
-    if abs(steer["b_vctrl"] - steer["a_vctrl"]) > 2e-3:
-        kt = (steer["b_period"] - steer["a_period"]) / (steer["b_vctrl"] - steer["a_vctrl"])
-        shown.append(("kt_ps_per_v", f"{kt * 1e12:.2f}"))
-    else:
-        notes.append(("kt_ps_per_v", "not measured, the two points hold the same vctrl"))
+    free = cycles["free_periods"]
+    half = len(free) // 2
+    drift = (sum(free[half:]) / (len(free) - half) - sum(free[:half]) / half) * 1e12 if half else float("nan")
+    shown = [("vctrl_lock_v", f"{steer['a_lock']:.5f}"),
+             ("deck_over_fit", f"{steer['a_period'] / tl.model_period(params['ring'], band, steer['a_vctrl']):.5f}")]
+    notes = [("preset_code_held", cycles["code"]),
+             ("ring_period_ps", f"{steer['a_period'] * 1e12:.3f} at {steer['a_vctrl']:.5f} V"),
+             ("free_period_drift_ps", f"{drift:.3f} from the first half of the segment to the second"),
+             ("kick_ua", f"{steer['kick_current'] * 1e6:.3f} from {steer['v_release']:.5f} V")]
     return shown, notes
 
 
@@ -99,40 +97,55 @@ def main():
     tl.spiceinit(setup.folder)
     hbts, gates = tl.rating_nodes(setup.cells)
 
-    codes, params, params_path = tl.settle(setup)
+    codes, params, params_path, lock = tl.settle(setup)
 
-    # ten cycles on transistors, steered to lock
-    cycles = captured_run(setup, codes, params, hbts, gates)
+    # ten cycles on transistors, started at the model's lock
+    cycles = captured_run(setup, codes, params, lock, hbts, gates)
     shown, notes = steer_lines(cycles, params, codes["band"])
-    tl.show("open-loop points of the captured transistor run, before capture", shown, notes)
+    tl.show("free-running point of the captured transistor run, before capture", shown, notes)
     shown, notes = tl.lock_lines(cycles)
+    excursion = max(cycles["excursions"])
+    slope = sum(cycles["slopes"]) / len(cycles["slopes"])
     tl.show(f"captured transistor run, {STEP_AFTER} cycles before the phase step", shown + [
-        ("start_offset_mv", f"{(cycles['start_v'] - cycles['steer']['b_lock']) * 1e3:.2f}"),
-        ("skipped_max_v", f"{cycles['skipped_v']:.3f}")], [
-        ("pump_match_v", f"{cycles['match'][0]:.4f} at the pump start, {cycles['match'][1]:.4f} at the end")] + notes)
-    tl.show_ratings([cycles["ratings"]], "captured transistor run")
+        ("start_offset_mv", f"{(cycles['start_v'] - cycles['steer']['a_lock']) * 1e3:.2f}"),
+        ("skipped_max_v", f"{cycles['skipped_v']:.3f}"),
+        ("vctrl_excursion_mv", f"{excursion * 1e3:.3f}"),
+        ("vctrl_slope_mv_per_ns", f"{slope * 1e3 / 1e9:.4f}"),
+        ("vctrl_current_na", f"{slope * params['cap_f'] * 1e9:.1f}")], [
+        ("pump_match_v", f"{cycles['match'][0]:.4f} at the pump start, {cycles['match'][1]:.4f} at the end"),
+        ("vctrl_excursions_mv", " ".join(f"{value * 1e3:.3f}" for value in cycles["excursions"]))] + notes)
+    tl.show_ratings([cycles["ratings"]], "captured transistor run", RAMP)
 
-    # The model starts at its own lock vctrl, the fitted ring's vctrl for the
-    # transistor target, because the fitted ring and the whole deck need not run
-    # at the same period at one vctrl. A run with no step is taken off its
+    # The model starts at its own lock, and a run with no step is taken off its
     # answer, so only the response to the step is compared.
     own = cycles["own"]
     before = sum(own[:STEP_AFTER]) / STEP_AFTER
     transistor = [(error - before) * 1e12 for error in own[STEP_AFTER:]]
-    arguments = (params_path, RATIO, codes["band"], codes["icp"], codes["trim"], cycles["model_v"])
+    arguments = (params_path, RATIO, codes["band"], codes["icp"], codes["trim"], lock["vctrl"])
     stepped = model_run.step_response(*arguments, STEP * 1e12, COMPARED)
     unstepped = model_run.step_response(*arguments, 0.0, COMPARED)
     model = [a - b for a, b in zip(stepped, unstepped)]
     notes = [("step_transistor_ps", " ".join(f"{error:.2f}" for error in transistor)),
              ("step_model_ps", " ".join(f"{error:.2f}" for error in model)),
              ("model_error_before_ps", f"{unstepped[0]:.2f}")]
-    # A cycle without a ring edge near the reference leaves step_error_pct
-    # unprinted, so its row fails as unmeasured and the other figures still count.
+    # A cycle without a ring edge near the reference leaves a figure unprinted,
+    # so its row fails as unmeasured and the other figures still count.
+    figures = []
     try:
-        difference = [("step_error_pct", f"{measure.step_difference(transistor, model, STEP * 1e12):.1f}")]
+        figures.append(("step_error_pct", f"{measure.step_difference(transistor, model, STEP * 1e12):.1f}"))
     except measure.MeasureError as error:
-        difference, notes = [], notes + [("step_error_pct", f"not measured, {error}")]
-    tl.show(f"captured transistor run and the model, {STEP * 1e12:g} ps reference step", difference, notes)
+        notes.append(("step_error_pct", f"not measured, {error}"))
+    try:
+        k_transistor, alpha = measure.step_gain(transistor)
+        k_model, alpha_model = measure.step_gain(model)
+        figures += [("k_transistor", f"{k_transistor:.4f}"), ("k_model", f"{k_model:.4f}"),
+                    ("k_ratio", f"{k_transistor / k_model:.3f}"), ("alpha", f"{alpha:.4f}"),
+                    ("alpha_model", f"{alpha_model:.4f}")]
+        figures.append(("bandwidth_transistor_mhz",
+                        f"{measure.bandwidth_from_gain(k_transistor, 1 / REF_PERIOD) / 1e6:.3f}"))
+    except measure.MeasureError as error:
+        notes.append(("k_transistor", f"not measured, {error}"))
+    tl.show(f"captured transistor run and the model, {STEP * 1e12:g} ps reference step", figures, notes)
 
     print(f"cpu_s = {tl.cpu_seconds():.0f}")
 

@@ -6,7 +6,7 @@ import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "python"))
-from foydl import fit, fit_store, measure, model_run  # noqa: E402
+from foydl import fit, measure, model_run  # noqa: E402
 
 RATIOS = {12: "lock_2g4", 14: "lock_2g8", 16: "lock_3g2_model"}
 START_PCT = (2, -2)
@@ -24,7 +24,7 @@ def main():
         raise fit.FitError(f"{error.args[0]} is not set; run this bench through signoff") from error
 
     # block fits
-    params = fit_store.fitted(folder, corner, fit_store.bench_name())
+    params = fit.measure_and_fit(folder, corner)
     print(f"parameter file {params}")
     fitted = cpu_seconds()
     print(f"fit_cpu_s = {fitted:.1f}")

@@ -76,13 +76,21 @@ module foydl_closed_loop;
   // edges after rst_n, so the write waits for the third.
   real release_time;
 
-  task automatic release_reset(input int n);
+  // A band of 0 to 15 is written with manual band set, so the sequence skips
+  // the band search; a negative band leaves the search to the logic.
+  task automatic release_reset(input int n, input int manual = -1);
+    logic [1:0] ratio;
+    ratio = n == 12 ? 2'd0 : n == 14 ? 2'd1 : 2'd2;
     #100;
     rst_n        = 1'b1;
     release_time = $realtime;
     repeat (3) @(posedge clk50);
-    if (n != 16)
-      write_register(4'd0, {1'b0, 1'b1, 1'b0, 1'b0, n == 12 ? 2'd0 : 2'd1, 1'b0, 1'b1});
+    if (manual >= 0) begin
+      write_register(4'd1, 8'(manual));
+      write_register(4'd0, {1'b0, 1'b1, 1'b0, 1'b1, ratio, 1'b0, 1'b1});
+    end else if (n != 16) begin
+      write_register(4'd0, {1'b0, 1'b1, 1'b0, 1'b0, ratio, 1'b0, 1'b1});
+    end
   endtask
 
   function automatic int modulus();

@@ -50,6 +50,7 @@ package foydl_model_pkg;
     real   swap;
     bit    seen_corner, seen_cap, seen_lo, seen_hi, seen_offset, seen_step, seen_overlap;
     bit    seen_icp [8];
+    int    fitted_bands;
 
     fd = $fopen(file_name, "r");
     if (fd == 0)
@@ -57,6 +58,7 @@ package foydl_model_pkg;
 
     foreach (ring_points[b])
       ring_points[b] = 0;
+    fitted_bands = 0;
     foreach (seen_icp[i])
       seen_icp[i] = 0;
     {seen_corner, seen_cap, seen_lo, seen_hi, seen_offset, seen_step, seen_overlap} = '0;
@@ -159,10 +161,15 @@ package foydl_model_pkg;
     require(seen_overlap, "overlap_s", file_name);
     for (int i = 0; i < 8; i++)
       require(seen_icp[i], $sformatf("icp %0d", i), file_name);
-    for (int b = 0; b < Bands; b++)
-      if (ring_points[b] < 2)
-        $fatal(1, "model parameters: band %0d has %0d ring points in %s, needs 2", b, ring_points[b],
-               file_name);
+    // A bench may fit only the bands it uses, so an empty band fails where it is used.
+    for (int b = 0; b < Bands; b++) begin
+      if (ring_points[b] == 1)
+        $fatal(1, "model parameters: band %0d has one ring point in %s, needs 2", b, file_name);
+      if (ring_points[b] > 0)
+        fitted_bands++;
+    end
+    if (fitted_bands == 0)
+      $fatal(1, "model parameters: no ring points in %s", file_name);
     if (cap_f <= 0.0)
       $fatal(1, "model parameters: cap_f must be positive");
     loaded = 1;
@@ -176,6 +183,8 @@ package foydl_model_pkg;
   // ring period in seconds, linear in vctrl between points and beyond the ends
   function automatic real period_at(input int band, input real vctrl);
     int i;
+    if (ring_points[band] < 2)
+      $fatal(1, "model parameters: band %0d was not fitted", band);
     i = 0;
     while (i < ring_points[band] - 2 && vctrl > ring_vctrl[band][i + 1])
       i++;

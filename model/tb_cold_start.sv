@@ -10,6 +10,7 @@ module tb_cold_start;
   localparam real HoldNs    = 2000.0;
 
   int  n;
+  int  manual;
   real start_pct;
   bit  have_start;
   real lock_time;
@@ -21,8 +22,10 @@ module tb_cold_start;
     if (n != 12 && n != 14 && n != 16)
       $fatal(1, "tb_cold_start: +n must be 12, 14 or 16");
     have_start = $value$plusargs("start_pct=%f", start_pct);
+    if (!$value$plusargs("band=%d", manual))
+      manual = -1;
 
-    bench.release_reset(n);
+    bench.release_reset(n, manual);
   end
 
   // the ring leaves the preset this far off its target

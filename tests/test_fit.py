@@ -253,3 +253,42 @@ def test_measure_and_fit_outside_signoff_fails(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(FitError, match="not set"):
         fit.measure_and_fit(str(tmp_path), "tt")
+
+
+ITAIL = [(0.30 + 0.05 * index, 140e-6 + 7e-6 * index) for index in range(12)]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_ring_law_recovers_delay_and_charge(order):
+    points = [(vctrl, 80e-12 + 38e-15 / fit.current_at(ITAIL, vctrl)) for vctrl in (0.35, 0.575, 0.80)][::order]
+    delay, charge, worst = fit.ring_law(points, ITAIL)
+    assert delay == pytest.approx(80e-12, rel=1e-6)
+    assert charge == pytest.approx(38e-15, rel=1e-6)
+    assert worst < 1e-18
+
+
+def test_ring_law_reports_the_worst_residual():
+    points = [(vctrl, 80e-12 + 38e-15 / fit.current_at(ITAIL, vctrl)) for vctrl in (0.35, 0.575, 0.80)]
+    points[1] = (points[1][0], points[1][1] + 1.5e-12)
+    _, _, worst = fit.ring_law(points, ITAIL)
+    assert 0.5e-12 < worst < 1.5e-12
+
+
+def test_ring_law_fails_on_too_few_or_rising_points():
+    with pytest.raises(fit.FitError):
+        fit.ring_law([(0.35, 330e-12), (0.80, 290e-12)], ITAIL)
+    with pytest.raises(fit.FitError):
+        fit.ring_law([(0.35, 290e-12), (0.575, 310e-12), (0.80, 330e-12)], ITAIL)
+
+
+def test_tail_current_outside_its_sweep_fails():
+    assert fit.current_at(ITAIL, 0.325) == pytest.approx(143.5e-6)
+    with pytest.raises(fit.FitError):
+        fit.current_at(ITAIL, 0.9)
+
+
+def test_law_points_fall_with_vctrl():
+    points = fit.law_points(80e-12, 38e-15, ITAIL)
+    assert len(points) == 12
+    assert points[0][1] == pytest.approx(80e-12 + 38e-15 / 140e-6)
+    assert all(later[1] < earlier[1] for earlier, later in zip(points, points[1:]))

@@ -300,3 +300,73 @@ def test_no_band_holding_the_target_gives_no_lock_band():
     figures = measure.band_figures({0: {0.35: 2.5, 0.80: 2.9}, 1: {0.35: 2.8, 0.80: 3.1}}, 3.2)
     assert figures["lock_band"] == -1
     assert math.isnan(figures["kt_ps_per_v"])
+
+
+def stepped(gain, memory, first=-20.0, count=5):
+    deviations = [first, -(gain + memory) * first]
+    while len(deviations) < count:
+        deviations.append((1 - gain - memory) * deviations[-1] + memory * deviations[-2])
+    return deviations
+
+
+@pytest.mark.parametrize("gain, memory", [(0.3, 0.2), (0.15, 0.0), (0.6, 0.1)])
+def test_step_gain_recovers_gain_and_memory(gain, memory):
+    found = measure.step_gain(stepped(gain, memory))
+    assert found == pytest.approx((gain, memory), abs=1e-9)
+
+
+def test_step_gain_keeps_gain_and_memory_apart():
+    # the same first answer, split two ways, must not read alike
+    first = measure.step_gain(stepped(0.3, 0.1))
+    second = measure.step_gain(stepped(0.1, 0.3))
+    assert first[0] == pytest.approx(0.3) and second[0] == pytest.approx(0.1)
+
+
+def test_step_gain_of_an_opposite_step():
+    assert measure.step_gain(stepped(0.25, 0.15, first=20.0)) == pytest.approx((0.25, 0.15))
+
+
+@pytest.mark.parametrize("deviations", [[-20.0, 5.0], [0.0, 1.0, 2.0], [-20.0, math.nan, 1.0, 0.5]])
+def test_step_gain_needs_a_whole_step(deviations):
+    with pytest.raises(measure.MeasureError):
+        measure.step_gain(deviations)
+
+
+def test_bandwidth_from_gain():
+    assert measure.bandwidth_from_gain(0.31, 200e6) == pytest.approx(11.81e6, rel=1e-3)
+    assert measure.bandwidth_from_gain(0.62, 200e6) > 2.5 * measure.bandwidth_from_gain(0.31, 200e6)
+    for gain in (0.0, 1.0, -0.1):
+        with pytest.raises(measure.MeasureError):
+            measure.bandwidth_from_gain(gain, 200e6)
+
+
+def test_cycle_excursions_in_each_cycle():
+    time = [index * 0.1e-9 for index in range(101)]
+    value = [0.5 + (2e-3 if 12 <= index <= 14 else 0.0) + (-5e-3 if index == 73 else 0.0) for index in range(101)]
+    found = measure.cycle_excursions(time, value, [0.0, 5e-9, 10e-9])
+    assert found == pytest.approx([2e-3, 5e-3])
+
+
+def test_cycle_excursions_outside_the_wave_fail():
+    time = [0.0, 1e-9, 2e-9]
+    with pytest.raises(measure.MeasureError):
+        measure.cycle_excursions(time, [0.0, 0.1, 0.2], [0.5e-9, 3e-9])
+    with pytest.raises(measure.MeasureError):
+        measure.cycle_excursions(time, [0.0, 0.1, 0.2], [0.5e-9])
+
+
+@pytest.mark.parametrize("rate", [0.12e6, -0.3e6])
+def test_slope_between_events(rate):
+    time = [index * 0.1e-9 for index in range(200)]
+    # a fast dip at each event, then a steady drift
+    value = [0.5 + rate * (moment % 5e-9) - (4e-3 if moment % 5e-9 < 0.7e-9 else 0.0) for moment in time]
+    slopes = measure.slope_between(time, value, [0.0, 5e-9], 2.5e-9, 4.8e-9)
+    assert slopes == pytest.approx([rate, rate], rel=1e-6)
+
+
+def test_slope_between_events_needs_samples():
+    time = [index * 1e-9 for index in range(6)]
+    with pytest.raises(measure.MeasureError):
+        measure.slope_between(time, [0.0] * 6, [3e-9], 2.5e-9, 4.8e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.slope_between(time, [0.0] * 6, [0.0], 3e-9, 2e-9)

@@ -20,6 +20,7 @@ def test_cold_start_figures_are_read():
     assert found["locked"] == 1
     assert found["cold_lock_us"] == pytest.approx(6.125)
     assert found["trim"] == 61
+    assert found["vctrl_v"] == pytest.approx(0.5215)
     assert "loop_gain_g" not in found
 
 

@@ -86,17 +86,6 @@ def test_ring_period_uses_whole_reference_cycles():
         tl.ring_period(time, table, 1e-9, 3e-9, "test")
 
 
-def test_a_kick_carries_the_charge_asked_for():
-    spec = tl.kick(20e-9, 2.2e-15)
-    values = [float(value) for value in spec[len("pwl("):-1].split()]
-    points = list(zip(values[::2], values[1::2]))
-    area = sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]))
-    assert area == pytest.approx(2.2e-15)
-    assert points[1] == pytest.approx((20e-9, 0.0))
-    assert tl.kick(20e-9, 0.0) == "dc 0"
-    assert float(tl.kick(20e-9, -2.2e-15).split()[5]) < 0
-
-
 @pytest.mark.parametrize("step", [7.1e-3, -7.1e-3])
 def test_dac_codes_follow_the_measured_step(step):
     # the open-loop run held codes 30 and 34 (or 26) and read vctrl at each
@@ -148,56 +137,57 @@ def test_lock_vctrl_needs_the_band():
         tl.lock_vctrl(RING, 5, 312e-12, [(300e-12, 0.6)])
 
 
+# The lock vctrl is the one that lock_vctrl gives for the case's band 4 and this period.
 STEER_LOG = "\n".join(f"steer {name} {value}" for name, value in (
-    ("a_period", "3.15902E-10"), ("a_vctrl", "0.295303"), ("a_lock", "0.305028"), ("code_b", "0"),
-    ("b_period", "3.20567E-10"), ("b_vctrl", "0.353892"), ("b_lock", "0.415726"), ("v_release", "0.352187"),
-    ("kick_current", "4.47948E-05")))
+    ("a_period", "3.15902E-10"), ("a_vctrl", "0.295303"), ("a_lock", "0.330370"), ("v_release", "0.301187"),
+    ("kick_current", "2.17948E-05")))
 STEER_PARAMS = os.path.join(os.path.dirname(__file__), "cases", "model_params_tt.txt")
-
-
-def steer_target(params):
-    return tl.target_period(params, {"band": 4, "icp": 5, "trim": 78})
+LOCK = {"vctrl": 0.52, "error": 6.0e-12}
 
 
 def test_a_steered_run_agrees_with_the_bench():
-    # values printed by the steering script on a small deck with a made-up oscillator
     from foydl import fit
     params = fit.read_params(STEER_PARAMS)
     steer = tl.read_steer(STEER_LOG)
-    assert steer["b_period"] == pytest.approx(320.567e-12)
-    tl.check_steer(steer, params, 4, steer_target(params))
+    assert steer["a_period"] == pytest.approx(315.902e-12)
+    tl.check_steer(steer, params, 4, tl.target_period(params, LOCK))
 
 
-@pytest.mark.parametrize("name, value", [("b_lock", "0.4170"), ("a_lock", "0.3000"), ("code_b", "3")])
-def test_a_steered_run_that_disagrees_fails(name, value):
+@pytest.mark.parametrize("value", ["0.3300", "0.3308"])
+def test_a_steered_run_that_disagrees_fails(value):
     from foydl import fit
     params = fit.read_params(STEER_PARAMS)
-    log = STEER_LOG.replace(f"steer {name} ", f"steer {name} {value} #")
-    steer = tl.read_steer(log.replace(" #", "\nsteer_old "))
+    steer = tl.read_steer(STEER_LOG.replace("steer a_lock 0.330370", f"steer a_lock {value}"))
     with pytest.raises(tl.BenchError):
-        tl.check_steer(steer, params, 4, steer_target(params))
+        tl.check_steer(steer, params, 4, tl.target_period(params, LOCK))
 
 
-@pytest.mark.parametrize("log", [STEER_LOG.replace("steer b_lock 0.415726\n", ""),
-                                 STEER_LOG + "\nsteer b_lock 0.4",
-                                 STEER_LOG.replace("0.353892", "nan?x")])
+def test_the_target_carries_the_error_and_the_memory():
+    params = {"alpha": 0.25}
+    assert tl.target_period(params, LOCK) * 16 == pytest.approx(5e-9 + 1.25 * 6e-12)
+    assert tl.target_period({"alpha": 0.0}, {"vctrl": 0.5, "error": -6e-12}) * 16 == pytest.approx(5e-9 - 6e-12)
+
+
+@pytest.mark.parametrize("log", [STEER_LOG.replace("steer a_lock 0.330370\n", ""),
+                                 STEER_LOG + "\nsteer a_lock 0.4",
+                                 STEER_LOG.replace("0.295303", "nan?x")])
 def test_a_missing_repeated_or_garbled_steer_value_fails(log):
     with pytest.raises(tl.BenchError):
         tl.read_steer(log)
 
 
-def test_the_steering_script_reads_both_points_and_kicks():
+def test_the_steering_script_reads_its_point_and_kicks():
     from foydl import fit
     params = fit.read_params(STEER_PARAMS)
-    times = {"a_start": 36e-9, "a_end": 41.4e-9, "b_start": 49.4e-9, "b_end": 54.8e-9, "release": 73e-9,
-             "kick_on": 73.1e-9}
-    script = tl.steered_tran(116e-9, params["ring"][4], steer_target(params), params, times, 1.2)
+    times = {"a_start": 6e-9, "a_end": 11.4e-9, "release": 11.5e-9, "kick_on": 12.5e-9}
+    script = tl.steered_tran(80e-9, params["ring"][4], tl.target_period(params, LOCK), params, times)
     lines = script.splitlines()
-    assert lines[:2] == ["stop when time > 4.14e-08", "tran 2e-12 1.16e-07 0 2e-12 uic"]
-    assert "meas tran b_first when fbd=0 rise=1 td=4.94e-08" in lines
-    assert "meas tran a_last when fbd=0 rise=17 td=3.6e-08" in lines
-    assert sum(line.startswith("alter vp") for line in lines) == 6
+    assert lines[:2] == ["stop when time > 1.14e-08", "tran 2e-12 8e-08 0 2e-12 uic"]
+    assert "meas tran a_first when fbd=0 rise=1 td=6e-09" in lines
+    assert "meas tran a_last when fbd=0 rise=17 td=6e-09" in lines
+    assert "meas tran v_release find v(xdut.vctrl) at=1.245e-08" in lines
     assert lines.index("alter ikick dc = $&kick_current") < lines.index("alter ikick dc = 0")
+    assert "stop when time > 1.35e-08" in lines
 
 
 PAUSED = "436: condition met: stop  when time > 4.1e-08\ndoAnalyses: pause requested\n\ntran simulation interrupted\n"

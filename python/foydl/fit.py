@@ -18,6 +18,7 @@ RING_STEPS = 40
 RING_PERIODS = 3
 RETRY_FROM_V = (0.575, 0.45)
 RETRY_SETTLE = 4e-9
+ITAIL_SWEEP = (0.30, 0.85, 0.05)
 
 # Pump deck: one run for each (icp, trim). Two settling events at zero error come first, then the
 # measured events at -ERROR_S and +ERROR_S, one reference period apart. The bias line is still
@@ -147,7 +148,9 @@ def read_params(path):
             raise FitError(f"{where}: unknown key {key}")
 
     missing = [key for key in ("corner",) + SCALARS if key not in params and key not in DEFAULTS]
-    missing += [f"ring {band}" for band in BANDS if len(params["ring"].get(band, [])) < 2]
+    missing += [f"ring {band}" for band, points in params["ring"].items() if len(points) < 2]
+    if not params["ring"]:
+        missing.append("ring")
     missing += [f"icp {code}" for code in ICP_CODES if code not in params["icp"]]
     if missing:
         raise FitError(f"{path}: missing {', '.join(missing)}")
@@ -196,17 +199,17 @@ def read_ring(folder, bands=BANDS, points=VCTRL_POINTS):
     return check_ring(table)
 
 
-def measure_ring(folder, header, netlist, vdd, report=print):
+def measure_ring(folder, header, netlist, vdd, report=print, bands=BANDS, points=VCTRL_POINTS):
     """Run the ring deck; a point whose run failed is run again on its own, from RETRY_FROM_V.
 
     The operating point fails now and then in the multiplexer, a few points a run
     at the fast corner. A second run finds its operating point at another vctrl,
     ramps vctrl to the point and lets the ring settle first.
     """
-    simulate(folder, "model_ring", ring_deck(header, netlist, vdd), tolerate=True)
+    simulate(folder, "model_ring", ring_deck(header, netlist, vdd, bands, points), tolerate=True)
     table, last = {}, None
-    for band in BANDS:
-        for point in VCTRL_POINTS:
+    for band in bands:
+        for point in points:
             try:
                 last = point_period(folder, band, point)
                 table.setdefault(band, []).append((float(point), last))
@@ -252,6 +255,61 @@ def ring_deck(header, netlist, vdd, bands=BANDS, points=VCTRL_POINTS, ramp_from=
         "VCTRLS": " ".join(points), "STEPS": RING_STEPS, "PERIODS": RING_PERIODS,
     })
 
+
+
+def itail_deck(header, netlist):
+    return fill(open(os.path.join(ROOT, "benches", "model_itail.sp")).read(), {
+        "HEADER": header, "NETLIST": netlist, "START": f"{ITAIL_SWEEP[0]:g}", "STOP": f"{ITAIL_SWEEP[1]:g}",
+        "STEP": f"{ITAIL_SWEEP[2]:g}"})
+
+
+def measure_itail(folder, header, netlist):
+    """[(vctrl, tail current)] of the V-to-I into the delay line's mirror; the current must rise with vctrl."""
+    simulate(folder, "model_itail", itail_deck(header, netlist))
+    try:
+        vctrl, columns = measure.read_wrdata(os.path.join(folder, "itail.txt"), ["itail_a"])
+    except measure.MeasureError as error:
+        raise FitError(f"tail current sweep: {error}") from error
+    table = list(zip(vctrl, columns["itail_a"]))
+    if not all(later[1] > earlier[1] > 0 for earlier, later in zip(table, table[1:])):
+        raise FitError("the tail current does not rise with vctrl over the whole sweep")
+    return table
+
+
+def ring_law(points, itail):
+    """Fixed delay and charge of a band, period = delay + charge / I_tail(vctrl), by least squares.
+
+    Returns (delay, charge, worst residual) from the band's measured (vctrl, period) points.
+    """
+    if len(points) < 3:
+        raise FitError(f"{len(points)} ring points cannot check the ring's law, need 3")
+    xs = [1.0 / current_at(itail, vctrl) for vctrl, _ in points]
+    ys = [period for _, period in points]
+    mean_x, mean_y = sum(xs) / len(xs), sum(ys) / len(ys)
+    spread = sum((x - mean_x) ** 2 for x in xs)
+    if spread <= 0:
+        raise FitError("the ring points share one tail current")
+    charge = sum((x - mean_x) * (y - mean_y) for x, y in zip(xs, ys)) / spread
+    delay = mean_y - charge * mean_x
+    if not charge > 0:
+        raise FitError(f"the ring's period does not fall as the tail current rises (charge {charge:.3g} C)")
+    worst = max(abs(delay + charge * x - y) for x, y in zip(xs, ys))
+    return delay, charge, worst
+
+
+def current_at(itail, vctrl):
+    """Tail current at vctrl, linear between the sweep's points; outside the sweep it fails."""
+    if not itail[0][0] - 1e-9 <= vctrl <= itail[-1][0] + 1e-9:
+        raise FitError(f"vctrl {vctrl:g} V is outside the tail current sweep")
+    for (v_low, i_low), (v_high, i_high) in zip(itail, itail[1:]):
+        if vctrl <= v_high + 1e-9:
+            return i_low + (vctrl - v_low) * (i_high - i_low) / (v_high - v_low)
+    return itail[-1][1]
+
+
+def law_points(delay, charge, itail):
+    """The band's period at every point of the tail current sweep."""
+    return [(vctrl, delay + charge / current) for vctrl, current in itail]
 
 # Pump
 
@@ -535,13 +593,20 @@ def environment(corner):
             float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDD33"]))
 
 
-def measure_and_fit(folder, corner, report=print):
-    """Run the ring and pump decks at this corner in folder and write the parameter file; returns its path."""
+def measure_and_fit(folder, corner, report=print, bands=BANDS, points=VCTRL_POINTS):
+    """Run the ring and pump decks at this corner in folder and write the parameter file; returns its path.
+
+    The ring is measured at the bands and vctrl points given, every band at all
+    of the window's points unless a bench needs fewer.
+    """
     header, netlist, vdd, vdd33 = environment(corner)
     spiceinit(folder)
 
     # ring, filter and pump decks
-    ring = measure_ring(folder, header, netlist, vdd, report)
+    measured = measure_ring(folder, header, netlist, vdd, report, bands, points)
+    itail = measure_itail(folder, header, netlist)
+    laws = {band: ring_law(rows, itail) for band, rows in measured.items()}
+    ring = check_ring({band: law_points(delay, charge, itail) for band, (delay, charge, _) in laws.items()})
 
     dc = read_filter_log(simulate(folder, "model_filter", filter_deck(header, netlist, vdd)))
 
@@ -555,15 +620,20 @@ def measure_and_fit(folder, corner, report=print):
               "trim_step_s": pump["trim_step_s"], "overlap_s": overlap}
     path = write_params(os.path.join(folder, PARAMS_NAME), params, notes=(
         f"fitted at corner {corner}",
-        "ring from benches/model_ring.sp, cap_f leak_a preset from benches/model_filter.sp,",
+        "ring from the law fitted to benches/model_ring.sp and benches/model_itail.sp,",
+        "cap_f leak_a preset from benches/model_filter.sp,",
         "icp from the static currents of benches/model_filter.sp and the detector gain of benches/model_pump.sp,",
         f"offset_s trim_step_s overlap_s from benches/model_pump.sp ({setup})"))
     read_params(path)
 
     # what was fitted, and from which deck
-    report(f"fit from benches/model_ring.sp ({len(BANDS)} bands at {', '.join(VCTRL_POINTS)} V, schematic):")
-    for band in BANDS:
-        report(f"  band {band:2d}: " + "  ".join(f"{v:.3f} V {p * 1e12:7.2f} ps" for v, p in ring[band]))
+    report(f"fit from benches/model_ring.sp ({len(bands)} bands at {', '.join(points)} V, schematic) and the "
+           f"tail current of benches/model_itail.sp, period = delay + charge / I_tail:")
+    for band in bands:
+        delay, charge, worst = laws[band]
+        report(f"  band {band:2d}: " + "  ".join(f"{v:.3f} V {p * 1e12:7.2f} ps" for v, p in measured[band])
+               + f"  law {delay * 1e12:.2f} ps + {charge * 1e15:.2f} fC / I_tail, worst residual {worst * 1e12:.2f} ps")
+    report("  I_tail " + "  ".join(f"{v:.2f} V {i * 1e6:.1f} uA" for v, i in itail))
     report(f"fit from benches/model_pump.sp ({setup}) and the static currents of "
            f"benches/model_filter.sp (vctrl held at {HOLD_V} V, schematic):")
     for code in ICP_CODES:

@@ -210,6 +210,78 @@ def step_difference(transistor, model, step):
     return 100.0 * max(differences) / abs(step)
 
 
+
+def step_gain(deviations):
+    """Loop gain K and delay-line memory alpha from the errors after a reference step.
+
+    deviations are the injected edges' errors less their value before the step,
+    the first of them the step itself. The pump moves the ring's own edge by K
+    times each error, and an injected edge leaves the line alpha times the
+    previous error's departure later, so
+
+        d[1] = -(K + alpha) d[0]
+        d[k + 1] = (1 - K - alpha) d[k] + alpha d[k - 1]
+
+    K and alpha follow by least squares over every cycle after the step.
+    """
+    if len(deviations) < 3:
+        raise MeasureError(f"{len(deviations)} errors after the step, need at least 3")
+    if any(math.isnan(value) or math.isinf(value) for value in deviations):
+        raise MeasureError("an error after the step is not a number")
+    if deviations[0] == 0:
+        raise MeasureError("the first error after the step is zero")
+    rows = [(-deviations[0], -deviations[0], deviations[1])]
+    for k in range(1, len(deviations) - 1):
+        previous, now, after = deviations[k - 1], deviations[k], deviations[k + 1]
+        rows.append((-now, previous - now, after - now))
+    aa = sum(a * a for a, _, _ in rows)
+    ab = sum(a * b for a, b, _ in rows)
+    bb = sum(b * b for _, b, _ in rows)
+    ay = sum(a * y for a, _, y in rows)
+    by = sum(b * y for _, b, y in rows)
+    determinant = aa * bb - ab * ab
+    if abs(determinant) <= 1e-12 * max(aa * bb, 1e-300):
+        raise MeasureError("the errors after the step cannot separate gain and memory")
+    return (ay * bb - by * ab) / determinant, (aa * by - ab * ay) / determinant
+
+
+def bandwidth_from_gain(gain, reference_hz):
+    """Closed-loop bandwidth of a loop whose error shrinks by 1 - gain each reference cycle."""
+    if not 0 < gain < 1:
+        raise MeasureError(f"gain {gain:.4f} a cycle is outside 0 to 1")
+    return -math.log(1 - gain) * reference_hz / (2 * math.pi)
+
+
+def cycle_excursions(time, value, edges):
+    """Peak-to-peak of value inside each interval between consecutive edges."""
+    if len(edges) < 2:
+        raise MeasureError(f"{len(edges)} edges bound no cycle")
+    if not (time[0] <= edges[0] and edges[-1] <= time[-1]):
+        raise MeasureError("the cycles lie outside the waveform")
+    found = []
+    for start, stop in zip(edges, edges[1:]):
+        inside = [level for moment, level in zip(time, value) if start <= moment < stop]
+        inside += sample(time, value, [start, stop])
+        found.append(max(inside) - min(inside))
+    return found
+
+
+def slope_between(time, value, edges, start, stop):
+    """Least-squares slope of value from start to stop after each edge, one for each edge."""
+    if not 0 <= start < stop:
+        raise MeasureError(f"window {start:.3g} to {stop:.3g} s after the edge")
+    slopes = []
+    for edge in edges:
+        window = [(moment, level) for moment, level in zip(time, value) if edge + start <= moment <= edge + stop]
+        if len(window) < 3 or edge + stop > time[-1]:
+            raise MeasureError(f"fewer than three samples {start * 1e9:.2f} to {stop * 1e9:.2f} ns after "
+                               f"the edge at {edge * 1e9:.3f} ns")
+        mean_t = sum(moment for moment, _ in window) / len(window)
+        mean_v = sum(level for _, level in window) / len(window)
+        spread = sum((moment - mean_t) ** 2 for moment, _ in window)
+        slopes.append(sum((moment - mean_t) * (level - mean_v) for moment, level in window) / spread)
+    return slopes
+
 def window_margins(ref_edges, fb_edges, sel_rises, sel_falls, since):
     """Worst select window margins after a time, in seconds.
 

@@ -8,7 +8,7 @@ import subprocess
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 RUNNERS = {"cold_start": "tb_cold_start", "bandwidth": "tb_bandwidth", "step": "tb_step"}
-COLD_START_FIGURES = ("locked", "cold_lock_us", "band", "icp", "trim", "preset", "cal_fail")
+COLD_START_FIGURES = ("locked", "cold_lock_us", "band", "icp", "trim", "preset", "cal_fail", "vctrl_v")
 BANDWIDTH_FIGURES = ("bandwidth_mhz", "loop_gain_g")
 # counted for a start that never locks, above the specification's 10 us
 NO_LOCK_US = 99.0
@@ -97,12 +97,18 @@ def errors(text, cycles):
     return [found[index] for index in range(cycles)]
 
 
-def cold_start(params, n, start_pct):
-    """Cold start from reset at ratio n with the ring start_pct off: locked, cold_lock_us and the chosen codes."""
-    text = run(RUNNERS["cold_start"], params, {"n": n, "start_pct": start_pct})
+def cold_start(params, n, start_pct, band=None):
+    """Cold start from reset at ratio n with the ring start_pct off: locked, cold_lock_us and the chosen codes.
+
+    With a band, the logic runs with manual band set and skips the band search.
+    """
+    arguments = {"n": n, "start_pct": start_pct}
+    if band is not None:
+        arguments["band"] = band
+    text = run(RUNNERS["cold_start"], params, arguments)
     found = figures(text, COLD_START_FIGURES)
     codes = {name: int(found[name]) for name in ("locked", "band", "icp", "trim", "preset", "cal_fail")}
-    return dict(codes, cold_lock_us=found["cold_lock_us"])
+    return dict(codes, cold_lock_us=found["cold_lock_us"], vctrl_v=found["vctrl_v"])
 
 
 def bandwidth(params, n, band, icp, trim):
@@ -113,10 +119,15 @@ def bandwidth(params, n, band, icp, trim):
 
 def step_response(params, n, band, icp, trim, vctrl_v, step_ps, cycles):
     """Phase error in ps at each of cycles reference cycles after a reference step of step_ps, from lock."""
+    return step_run(params, n, band, icp, trim, vctrl_v, step_ps, cycles)["errors"]
+
+
+def step_run(params, n, band, icp, trim, vctrl_v, step_ps, cycles):
+    """The errors of step_response and vctrl at the end of the run."""
     text = run(RUNNERS["step"], params, {"n": n, "band": band, "icp": icp, "trim": trim,
                                          "vctrl_v": f"{vctrl_v:.6g}", "step_ps": f"{step_ps:.6g}",
                                          "cycles": cycles})
-    return errors(text, cycles)
+    return {"errors": errors(text, cycles), "vctrl_end_v": figures(text, ("vctrl_end_v",))["vctrl_end_v"]}
 
 
 def worst_lock_us(results):

@@ -7,7 +7,7 @@ import re
 import resource
 import sys
 
-from foydl import fit, fit_store, measure, model_run, netlist, spice
+from foydl import fit, measure, model_run, netlist, spice
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 RATIO = 16
@@ -22,6 +22,10 @@ STDCELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                         "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
 THIN_OXIDE = ("sg13_lv_nmos", "sg13_lv_pmos")
 START_PCT = 2.0
+BANDS = 16
+CENTRE = "0.575"
+LOOP_POINTS = ("0.35", "0.4625", "0.575", "0.6875", "0.80")
+LOCK_CYCLES = 40
 # The dump buffer's wake lifts vctrl under the preset DAC by about 13 mV until
 # 34 ns (tt), so the open-loop points start after it. The pump's replica loop
 # (match) settles near 58 ns at tt, so the first capture waits for it, because an
@@ -234,13 +238,13 @@ def columns(names, extra=()):
     return " ".join([f"v({node})" for name in names for node in SIGNALS[name]] + list(extra))
 
 
-def base_fields(setup, codes, vctrl_ic, stop, waves, names, extra, klu=True):
+def base_fields(setup, codes, vctrl_ic, stop, waves, names, extra, klu=True, ramp=RAMP):
     """Fields every run shares: codes, the filter's start voltage, time step and outputs."""
     saved = columns(names, extra)
     return {
         "HEADER": setup.header, "NETLIST": setup.cells, "STDCELLS": STDCELLS,
         "PARENTS": "\n".join(f".include {parent_file(name)}" for name in PARENTS),
-        "RAMP": f"{RAMP:.6g}", "RAMP_NS": f"{RAMP * 1e9:g}",
+        "RAMP": f"{ramp:.6g}", "RAMP_NS": f"{ramp * 1e9:g}",
         "BAND": codes["band"], "ICP": codes["icp"], "TRIM": codes["trim"], "NSEL": NSEL,
         "PRESET_SOURCES": preset_sources(codes.get("preset", 0)),
         "IC": f"v(xdut.vctrl)={vctrl_ic:.5f} v(xdut.xflt.xc.1)={vctrl_ic:.5f} v(xdut.ring_p)=0.2",
@@ -325,24 +329,15 @@ def show(run, figures, notes=()):
         print(f"{name} = {value}")
 
 
-def kick(moment, charge):
-    """A bench current pulse that puts charge on vctrl: 1.1 ns of area at 1 ns flat with 100 ps edges."""
-    if charge == 0:
-        return "dc 0"
-    current = charge / (KICK_LENGTH + EDGE)
-    return (f"pwl(0 0 {moment:.6g} 0 {moment + EDGE:.6g} {current:.6g} "
-            f"{moment + EDGE + KICK_LENGTH:.6g} {current:.6g} {moment + 2 * EDGE + KICK_LENGTH:.6g} 0)")
-
-
-def open_loop(setup, codes, params, hbts, gates):
+def open_loop(setup, codes, params, lock, hbts, gates):
     """Ring period against vctrl on the whole deck at the chosen band, injection and pump off.
 
     The preset DAC holds vctrl at the code nearest the model's answer, then at a
     code about 30 mV away, so the ring runs at two steady points. They give the
     transistor ring's vctrl for 3.2 GHz and its Kt there.
     """
-    target = target_period(params, codes)
-    model_v = model_vctrl(params["ring"], codes["band"], target)
+    target = target_period(params, lock)
+    model_v = lock["vctrl"]
     first_code = preset_code(params, model_v)
     span = round(PRESET_SPAN_V / (params["preset_hi_v"] - params["preset_lo_v"]) * 63)
     second_code = first_code + span if first_code + span <= 63 else first_code - span
@@ -413,41 +408,27 @@ def steer_lock_lines(name, ring, target):
             + piecewise(f"{name}_lock", f"{name}_wanted", [(period, vctrl) for vctrl, period in ring]))
 
 
-def code_lines(name, vctrl, low, high, vdd):
-    """The preset DAC code nearest vctrl, as preset_code computes it, and the alter of its bits."""
-    lines = [f"let {name} = floor(({vctrl} - {low:.9g}) / {high - low:.9g} * 63 + 0.5)",
-             f"if {name} < 0", f"  let {name} = 0", "end", f"if {name} > 63", f"  let {name} = 63", "end"]
-    for bit in range(6):
-        lines.append(f"let level = (floor({name} / {2 ** bit}) - 2 * floor({name} / {2 ** (bit + 1)})) * {vdd:g}")
-        lines.append(f"alter vp{bit} dc = $&level")
-    return lines
-
-
 def pause(moment):
     return ["delete all", f"stop when time > {moment:.6g}", "resume"]
 
 
-STEERED = ("a_period", "a_vctrl", "a_lock", "code_b", "b_period", "b_vctrl", "b_lock", "v_release", "kick_current")
+STEERED = ("a_period", "a_vctrl", "a_lock", "v_release", "kick_current")
 
 
-def steered_tran(stop, ring, target, params, times, vdd):
-    """The transient of the captured run with its open-loop points and the steer to lock.
+def steered_tran(stop, ring, target, params, times):
+    """The transient of the captured run with its free-running point and the step to lock.
 
-    The preset DAC holds the model's code through power-up, and the ring runs
-    free. Its period over one segment gives a first lock estimate, and the DAC
-    moves to the code nearest it. A second segment there gives the lock vctrl
-    for the kick, which tops up the DAC's step as the DAC lets go.
+    The preset DAC holds the model's code through power-up while the ring runs
+    free. Its period over one segment, with the fitted curve scaled to it, gives
+    the lock vctrl. The DAC then lets go, and once its release has settled a
+    bench charge moves vctrl the rest of the way.
     """
-    low, high = params["preset_lo_v"], params["preset_hi_v"]
     lines = [f"stop when time > {times['a_end']:.6g}",
              f"tran {TIME_STEP:.6g} {stop:.6g} 0 {TIME_STEP:.6g} uic"]
     lines += segment_lines("a", times["a_start"]) + steer_lock_lines("a", ring, target)
-    lines += code_lines("code_b", "a_lock", low, high, vdd)
-    lines += pause(times["b_end"])
-    lines += segment_lines("b", times["b_start"]) + steer_lock_lines("b", ring, target)
     lines += pause(times["kick_on"])
-    lines += [f"meas tran v_release find v(xdut.vctrl) at={times['release'] - 0.1e-9:.6g}",
-              f"let kick_current = (b_lock - v_release) * {params['cap_f']:.9g} / {KICK_LENGTH:.6g}",
+    lines += [f"meas tran v_release find v(xdut.vctrl) at={times['kick_on'] - 0.05e-9:.6g}",
+              f"let kick_current = (a_lock - v_release) * {params['cap_f']:.9g} / {KICK_LENGTH:.6g}",
               "alter ikick dc = $&kick_current"]
     lines += pause(times["kick_on"] + KICK_LENGTH)
     lines += ["alter ikick dc = 0", "delete all", "resume"]
@@ -472,15 +453,10 @@ def read_steer(log):
 
 
 def check_steer(steer, params, band, target):
-    """The run's own lock vctrl and code against ours from the same points; a difference is a bench error."""
-    ring = params["ring"][band]
-    for name in ("a", "b"):
-        ours, _ = lock_vctrl({band: ring}, band, target, [(steer[f"{name}_period"], steer[f"{name}_vctrl"])])
-        if abs(ours - steer[f"{name}_lock"]) > 0.1e-3:
-            raise BenchError(f"the run put the lock at {steer[f'{name}_lock']:.5f} V from point {name}, "
-                             f"the bench at {ours:.5f} V")
-    if preset_code(params, steer["a_lock"]) != round(steer["code_b"]):
-        raise BenchError(f"the run chose code {steer['code_b']:g}, the bench {preset_code(params, steer['a_lock'])}")
+    """The run's own lock vctrl against ours from the same point; a difference is a bench error."""
+    ours, _ = lock_vctrl(params["ring"], band, target, [(steer["a_period"], steer["a_vctrl"])])
+    if abs(ours - steer["a_lock"]) > 0.1e-3:
+        raise BenchError(f"the run put the lock at {steer['a_lock']:.5f} V, the bench at {ours:.5f} V")
 
 
 def dac_volts(found, code):
@@ -501,27 +477,75 @@ def preset_code(params, vctrl):
     return min(63, max(0, round((vctrl - low) / (high - low) * 63)))
 
 
-def settle(setup):
-    """The fit and the model's settling run, with its codes printed.
+def choose_band(setup, target, report=print):
+    """The band whose ring runs nearest target at the window's centre, by a binary search on the ring deck.
 
-    Returns the codes the model's calibration found, the fitted parameters and their file.
+    Periods rise with the band code, so the search finds the first band slower
+    than target and keeps it or the band below, whichever is nearer.
     """
-    params_path = fit_store.fitted(setup.folder, setup.corner, fit_store.bench_name())
+    periods = {}
+
+    def period(band):
+        if band not in periods:
+            deck = fit.ring_deck(setup.header, setup.cells, setup.vdd, bands=(band,), points=(CENTRE,))
+            fit.simulate(setup.folder, f"band_{band}", deck, tolerate=True)
+            try:
+                periods[band] = fit.point_period(setup.folder, band, CENTRE)
+            except (fit.FitError, measure.MeasureError) as error:
+                raise BenchError(f"band search: band {band} at {CENTRE} V gave no period ({error})") from error
+            report(f"band search: band {band} at {CENTRE} V runs at {periods[band] * 1e12:.2f} ps")
+        return periods[band]
+
+    low, high = 0, BANDS - 1
+    while low < high:
+        middle = (low + high) // 2
+        if period(middle) < target:
+            low = middle + 1
+        else:
+            high = middle
+    near = [band for band in (low - 1, low) if band >= 0]
+    return min(near, key=lambda band: abs(period(band) - target))
+
+
+def settle(setup):
+    """The bench's own fit of the band it locks in, and the model's settling run, with its codes printed.
+
+    Returns the codes the model's calibration found, the fitted parameters, their
+    file and the model's lock point (vctrl and the injected edge's own error).
+    """
+    fit.spiceinit(setup.folder)
+    band = choose_band(setup, RING_PERIOD)
+    params_path = fit.measure_and_fit(setup.folder, setup.corner, bands=(band,), points=LOOP_POINTS)
     params = fit.read_params(params_path)
-    settled = model_run.cold_start(params_path, RATIO, START_PCT)
-    if settled["cal_fail"]:
-        raise BenchError("the model's calibration failed, so there are no codes to run the transistors at")
+    settled = model_run.cold_start(params_path, RATIO, START_PCT, band=band)
+    if settled["cal_fail"] or not settled["locked"]:
+        raise BenchError(f"the model's calibration at band {band} ended with locked {settled['locked']}, "
+                         f"cal_fail {settled['cal_fail']}, so there are no codes to run the transistors at")
     codes = {name: int(settled[name]) for name in ("band", "icp", "trim", "preset")}
-    show(f"settling run on the model fitted at {setup.corner}, started {START_PCT:g} % off", [
+    lock = model_lock(params_path, codes, settled["vctrl_v"])
+    show(f"settling run on the model fitted at {setup.corner} to band {band}, started {START_PCT:g} % off", [
         ("settling_locked", int(settled["locked"])), ("band", codes["band"]), ("icp_code", codes["icp"]),
-        ("trim_code", codes["trim"]), ("preset_code", codes["preset"])])
-    return codes, params, params_path
+        ("trim_code", codes["trim"]), ("preset_code", codes["preset"]),
+        ("model_lock_vctrl_v", f"{lock['vctrl']:.5f}"), ("model_lock_error_ps", f"{lock['error'] * 1e12:.3f}")])
+    return codes, params, params_path, lock
 
 
-def target_period(params, codes):
-    """Ring period for 3.2 GHz with the balance point that the trim code leaves on the fitted pump."""
-    balance = params["offset_s"] + params["trim_step_s"] * (codes["trim"] - 64)
-    return (REF_PERIOD + balance) / RATIO
+def model_lock(params_path, codes, vctrl):
+    """vctrl and the injected edge's own error where the model settles at the codes, after LOCK_CYCLES."""
+    run = model_run.step_run(params_path, RATIO, codes["band"], codes["icp"], codes["trim"], vctrl, 0.0, LOCK_CYCLES)
+    last = run["errors"][-4:]
+    if max(last) - min(last) > 0.05:
+        raise BenchError(f"the model still moves after {LOCK_CYCLES} cycles: errors {last} ps")
+    return {"vctrl": run["vctrl_end_v"], "error": sum(last) / len(last) * 1e-12}
+
+
+def target_period(params, lock):
+    """Free-running ring period that puts the injected edge at the model's own error.
+
+    An injected edge leaves the line alpha times its error later than a free
+    edge, so the free period must carry (1 + alpha) times the error.
+    """
+    return (REF_PERIOD + (1 + params.get("alpha", 0.0)) * lock["error"]) / RATIO
 
 
 def settle_and_open_loop(setup, hbts, gates):
@@ -530,8 +554,8 @@ def settle_and_open_loop(setup, hbts, gates):
     Returns the codes the model's calibration found, the fitted parameters, their
     file and what the open-loop run found.
     """
-    codes, params, params_path = settle(setup)
-    found = open_loop(setup, codes, params, hbts, gates)
+    codes, params, params_path, lock = settle(setup)
+    found = open_loop(setup, codes, params, lock, hbts, gates)
     (period_first, vctrl_first), (period_second, vctrl_second) = found["points"]
     show("open-loop transistor run at the model's band", [
         ("kt_ps_per_v", f"{found['kt'] * 1e12:.2f}"),
@@ -587,11 +611,11 @@ def lock_lines(judged):
     return shown, notes
 
 
-def show_ratings(runs, names):
+def show_ratings(runs, names, ramp=RAMP):
     """Largest Vce and thin-gate voltage over the transistor runs named."""
     vce, device = max(ratings[0] for ratings in runs)
     gate, node = max(ratings[1] for ratings in runs)
-    show(f"{names}, whole runs with {RAMP * 1e9:g} ns supply ramps", [
+    show(f"{names}, whole runs with {ramp * 1e9:g} ns supply ramps", [
         ("vce_max_v", f"{vce:.4f}"), ("thin_gate_max_v", f"{gate:.4f}")],
         [("worst_hbt", device), ("worst_thin_gate", node)])
 
