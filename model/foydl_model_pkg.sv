@@ -180,6 +180,10 @@ package foydl_model_pkg;
     offset_s = offset_s + delta;
   endfunction
 
+  function automatic bit fitted(input int band);
+    return ring_points[band] >= 2;
+  endfunction
+
   // ring period in seconds, linear in vctrl between points and beyond the ends
   function automatic real period_at(input int band, input real vctrl);
     int i;

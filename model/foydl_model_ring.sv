@@ -18,8 +18,10 @@ module foydl_model_ring (
     period = 0.0;
   end
 
-  always @(mux_out or negedge standby) begin
-    if (loaded && !standby) begin
+  // A band that the bench did not fit holds the ring still, so nothing can
+  // count or lock on it. A change to a fitted band starts the ring again.
+  always @(mux_out or negedge standby or band) begin
+    if (loaded && !standby && fitted(band)) begin
       period = period_at(band, vctrl);
       fb <= #(ns(0.5 * period)) !mux_out;
     end
@@ -29,7 +31,7 @@ module foydl_model_ring (
   initial begin
     wait (loaded);
     #1;
-    if (!standby) begin
+    if (!standby && fitted(band)) begin
       period = period_at(band, vctrl);
       fb <= #(ns(0.5 * period)) !mux_out;
     end
