@@ -27,6 +27,9 @@ Rin_n in_n_src in_n 50
 Xdl in_p in_n out_p out_n tap2_p tap2_n itail 0 0 0 0 vbn vdd33 vdd 0 dline
 
 .control
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
 dc vctrlsrc @START@ @STOP@ @STEP@
 let itail_a = i(vitail)
 wrdata itail.txt itail_a

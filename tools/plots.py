@@ -13,7 +13,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "python"))
-from foydl import measure  # noqa: E402
+from foydl import fit, measure  # noqa: E402
 
 RUNS = os.path.join(ROOT, "build", "signoff")
 PLOTS = os.path.join(ROOT, "doc", "plots")
@@ -29,20 +29,24 @@ def tuning_curves():
     figure, axes = plt.subplots(figsize=(6, 4), dpi=80)
     found = False
     for corner, style in (("tt", "-"), ("slow", "--"), ("fast", ":")):
-        path = newest(f"*.sim.dline*/spec/dline*/{corner}/bands.csv")
+        path = newest(f"*.sim.model*/spec/model*/{corner}/{fit.PARAMS_NAME}")
         if path is None:
             continue
         found = True
-        for band, ends in sorted(measure.read_bands(path).items()):
-            volts = sorted(ends)
-            axes.plot(volts, [ends[v] for v in volts], style, color=f"C{band % 10}",
+        folder = os.path.dirname(path)
+        params = fit.read_params(path)
+        for band, points in sorted(params["ring"].items()):
+            color = f"C{band % 10}"
+            axes.plot([v for v, _ in points], [1e-9 / p for _, p in points], style, color=color,
                       label=corner if band == 0 else None)
+            measured = [(float(point), fit.point_period(folder, band, point)) for point in fit.VCTRL_POINTS]
+            axes.plot([v for v, _ in measured], [1e-9 / p for _, p in measured], ".", color=color)
     if not found:
-        raise SystemExit("no dline run found; run make dline CORNER=tt (slow, fast) first")
+        raise SystemExit("no model run found; run make bench BENCH=model CORNER=tt (slow, fast) first")
     axes.axhline(3.2, color="k", linewidth=0.5)
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("ring frequency (GHz)")
-    axes.set_title("Delay-line bands at the vctrl window ends (schematic)")
+    axes.set_title("Bands of the model's ring, law and measured points (schematic)")
     axes.legend()
     figure.tight_layout()
     figure.savefig(os.path.join(PLOTS, "tuning_curves.png"))
