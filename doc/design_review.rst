@@ -274,8 +274,10 @@ tt, slow and fast on the final cells.
      - fb and tap2 carry the whole fan-out, and the band bench used a
        resistor-fed diode.
      - high
-     - Fan-out buffers and a band bench with the real bias (release 0.3).
-     - Not yet covered. Listed in ``signoff/pending``.
+     - Fan-out buffers and a band bench with the real bias, built with
+       release 0.2's repairs (G3).
+     - As G3, loop bench ``deck_over_fit`` within 0.5 % at every corner (not
+       yet run).
    * - F8
      - = S3.
      - high
@@ -350,6 +352,16 @@ Review of the revised plan
      - Severity
      - Fix
      - Covered by
+   * - P1
+     - An fb buffer that feeds the ring's detector cell and the sampling flop,
+       while ref_cml reaches its own cell directly, delays the ring side by
+       about one stage, so the ring's edge locks about 30 ps early. A tap2
+       buffer also delays sel and eats the slow rise margin.
+     - high
+     - The detector cells and the sampling flop take fb and ref_cml each
+       through an equal buffer with equal loads, and tap2 is re-centred.
+       Built with release 0.2's repairs (G3).
+     - As G3, the loop bench with the buffers built (not yet run).
    * - P2
      - A 0.25 ns overlap cannot be built from kit flip-flops.
      - medium
@@ -369,3 +381,224 @@ Review of the revised plan
        nearest lock, the second there gives the lock vctrl, and a bench
        charge on vctrl at the DAC's release adds the rest.
      - Loop run in the two-run form, ``step_error_pct``.
+
+Review of release 0.2
+---------------------
+
+Release 0.2 (commit d48b28a) was read as netlists, benches and run records.
+The pump was simulated at tt with vctrl held from 0.45 to 0.70 V, the ring
+deck was stepped in vctrl at tt, the loop's error sequences were read cycle
+by cycle, and CI was repeated on a clean clone with an empty HOME. Every
+figure is from the schematic, and the loop figures are from the CI run of
+d48b28a unless the row names another run. A covering run marked "not yet
+run" is planned with its repair and has no result yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - 
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - The transistor loop does not decay at the model's gain of 0.24 an
+       event. At tt and fast a quick first step is followed by a drift of
+       about 0.9 a cycle, and at slow the error alternates in sign. The
+       answer to the 20 ps step is -20.83, +7.86, +0.24, +2.09, +0.66 ps at
+       tt against the model's -20.00, +4.03, +3.77, +2.89, +2.22 ps. The
+       bandwidth row is met by the model alone, and the icp DAC steps by
+       1.54 and 1.35 at its low codes, where the fast corner calibrates.
+     - high
+     - The loop bench measures the transistors' K from the decay after the
+       phase step. The model's ring follows the ring's law, a fixed delay
+       plus a charge over the tail current, fitted per band. The icp DAC
+       becomes geometric with steps of at most 1.25.
+     - Loop bench prints ``k_transistor``, ``k_model`` and the bandwidth
+       from ``k_transistor``, which must agree within 20 % and lie inside 8
+       to 15 MHz (not yet run). The geometric DAC is not yet covered and is
+       listed in ``signoff/pending``.
+   * - G2
+     - The pump's charge at zero error moves 4.2 fC from vctrl 0.45 to
+       0.70 V (tt, icp code 2, about 40 ps). The dump buffer and the replica
+       amplifier sit 6 to 13 mV above vctrl, the 10 kohm from r_mid to dump
+       turns that into up-over-down current, and the wide output switches
+       add their channel charge. A trim found at one vctrl leaves 9 ps at
+       slow and about 35 ps at fast.
+     - high
+     - The model's pump balance is a function of vctrl and icp code. The
+       pump loses the resistor from r_mid to dump, its amplifiers hold
+       within 1 mV of vctrl, and its switches are sized to the current.
+     - Model bench fits the balance at three vctrl points (not yet run). The
+       pump repair and the detector bench's balance span at icp codes 1, 3
+       and 7 are not yet covered and are listed in ``signoff/pending``.
+   * - G3
+     - The fit's ring deck loads fb with always-biased pairs and a 3 mA
+       driver pair, unlike the deck's cells, so the whole deck's ring runs
+       3.9 % (tt), 7.0 % (slow) and 1.7 % (fast) faster than the fit's at
+       the same vctrl. The model's bands and Kt are off by as much. The
+       biased pairs' diffusion capacitance is the likely cause, not yet
+       proven.
+     - high
+     - Fan-out buffers on fb and tap2 and equal buffers on both detector
+       inputs, so the ring sees a fixed load. The band bench and the fit's
+       ring deck use the bias cell and the real cells behind the buffers.
+     - Loop bench prints ``deck_over_fit``, which must lie within 0.5 % at
+       every corner (not yet run).
+   * - G4
+     - The loop bench took the model bench's fit from a shared store keyed by
+       a hash of listed files. Which bench fitted depended on which started
+       first, and a change to a file outside the key (the model's
+       SystemVerilog, the kit's cell netlists) reused a stale fit.
+     - high
+     - No store. Each bench fits what it uses in its own folder, the model
+       bench the whole table and the loop bench its band and the points its
+       model run needs.
+     - The model and loop benches' code (landed).
+   * - G5
+     - CI took 239 and 248 CPU minutes in two clean runs, which a 2-core
+       machine cannot finish in 120 minutes. The loop bench alone took 52 to
+       71 CPU minutes a corner, because its 161 ns transistor run held the
+       power-up, open-loop steering, eight settling events and eighteen
+       reference cycles after capture, against the specification's ten.
+     - high
+     - The transistor run starts in lock (H3). The loop bench aims at 18 CPU
+       minutes a corner and the model bench at 5, inside the plan's budget
+       table (H4).
+     - Loop bench transistor run of ten reference cycles from lock: capture,
+       one settling event, four measured cycles and five after the phase
+       step (not yet run). CI prints each bench's CPU minutes and their sum
+       against the budget table (not yet run).
+   * - G6
+     - Thin gates pass their 1.32 V rating every cycle. The PFD's kit nand2
+       output reaches 1.333 V at tt and 1.390 V at fast, and other kit
+       outputs in the PFD and the select flop pass 1.32 V at tt.
+     - high
+     - Find the mechanism (likely a Miller kick from the dfrbp_2 edges on a
+       5 fF node) and fix it in the cell.
+     - Not yet covered. Loop run ``thin_gate_max_v`` with no thin gate over
+       1.32 V on the PFD's reset path or in the select flop. Listed in
+       ``signoff/pending``.
+   * - G7
+     - A reference that stops stops clk50, so nothing clears locked, the
+       register port freezes, and the pump, left on, drives vctrl to a rail
+       (logic with the model). The user reads locked over a dead clock.
+     - high
+     - ``ref_det``, a CMOS one-shot on ref_cmos that needs no clk50, clears
+       locked and turns the pump and injection off. The return takes the
+       wake path (H5).
+     - Not yet covered (``ref_det`` and the wake path on return). Listed in
+       ``signoff/pending``.
+   * - G8
+     - The nsel pins change one clk50 cycle before locked falls, so locked
+       reads 1 for a cycle at the new ratio.
+     - medium
+     - The pins change on the edge that clears locked.
+     - Not yet covered. Listed in ``signoff/pending``.
+   * - G9
+     - Small inverters supplied from vbn in select_ff and in the counter's
+       gate drivers pull about 100 fC from the bias line at capture and load
+       edges (estimated from the netlist, not run), which disturbs every
+       tail at a mode change.
+     - medium
+     - No gate in select_ff or the counter is supplied from vbn.
+     - Not yet covered. The select bench prints vbn's excursion at capture.
+       Listed in ``signoff/pending``.
+   * - G10
+     - The deck's pump moves vctrl by 0.093 mV per ps of error at tt and
+       0.100 at fast, against the model's 0.147, so the transistor loop's K
+       is about 0.145 (tt) and 0.18 (fast) against the model's 0.235. vctrl
+       also dips 3.7 to 9 mV for about 0.7 ns at every event, a 200 MHz
+       ripple. Between events it rises 0.25 to 0.6 mV, roughly 80 to 150 nA
+       into the filter, which the loop balances with static error.
+     - high
+     - The fit measures the detector's gain with edges like the deck's
+       (about 75 ps, 20 to 80 %), and a failure note gives the cause of the
+       lost gain. The pump's excursion and its current between events are
+       to be made small in a later pump repair.
+     - Loop bench prints vctrl's largest excursion inside a reference cycle
+       and its slope between events (not yet run). The aims of under 1 mV
+       and under 10 nA are not yet covered and are listed in
+       ``signoff/pending``.
+   * - G11
+     - The injection leaves part of the error in the line. An edge's delay
+       grows about 0.25 ps for each ps that the multiplexer's output spent
+       longer low at tt (0.18 at fast), so a fifth to a quarter of each
+       cycle's error survives into the next. The +7.86 ps after the step is
+       this memory (+5.1 ps) plus the loop's correction (+3.2 ps), and the
+       model has no memory.
+     - high
+     - Measure the memory (alpha) on the dline bench and carry it in the
+       model. The top band keeps its stages' time constants well under the
+       half period.
+     - dline bench prints ``alpha`` at every corner, and the loop bench
+       prints alpha read from the step (not yet run).
+
+Review of the plan for release 0.2's repairs
+--------------------------------------------
+
+One reviewer read the revised plan by reading and arithmetic only. Each
+finding was checked against the fit's ring tables and the pump's legs before
+the plan was changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - 
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - The first fix for G1 took the gain from two counts around the lock
+       vctrl. Two 128-cycle counts 120 mV apart differ by only 2.6 counts at
+       fast and 4.8 at tt, so the slope is off by 21 to 38 %, and counts long
+       enough for 5 % would break the 10 us cold start. The ring's slope also
+       changes by only about 20 % over the window, so the premise was wrong.
+     - medium
+     - The logic's gain measurement stays as it is. The loop bench compares
+       the transistors' K with the model's (G1).
+     - As G1, loop bench ``k_transistor`` against ``k_model`` (not yet run).
+   * - H2
+     - The icp legs (50 uA fixed plus 27, 54 and 108 uA) step by 1.54 and
+       1.35 at the low codes, where the fast corner calibrates. The plan's
+       rule of g at 0.31 within a step of 1.25 allows 0.25 to 0.39, wider
+       than 0.25 to 0.35.
+     - medium
+     - The target is the specification's window, a bandwidth of 8 to 15 MHz
+       from the measured K. The icp DAC becomes geometric (G1).
+     - Loop bench bandwidth from ``k_transistor`` inside 8 to 15 MHz (not
+       yet run). The geometric DAC is not yet covered, as in G1.
+   * - H3
+     - The first form of the ten cycles from lock held 4 + 4 + 5 = 13
+       cycles. It put the reference on the ring's edge although the deck
+       balances 5 to 34 ps away, which fails the halves test at K = 0.3 for
+       any start over 4.8 ps, and it assumed an operating point that the
+       whole deck does not have.
+     - high
+     - The run starts from the deck's operating point in the capture state,
+       with vctrl at the lock value for the predicted static error, and runs
+       1 + 4 + 5 cycles after a skipped first edge.
+     - As G5, loop bench transistor run of ten reference cycles (not yet
+       run).
+   * - H4
+     - With the plan's own aims the benches of release 1.0 sum to about 290
+       CPU minutes (pfdcp alone 20 samples at 3 corners and 2 minutes each)
+       before the extracted blocks and the temperature bench. That is over
+       145 minutes on two cores.
+     - medium
+     - The plan's budget table, 165 CPU minutes with every release built.
+     - CI prints each bench's CPU minutes and their sum (not yet run).
+   * - H5
+     - The reference detector acts after about 50 ns, while a stop with dn
+       set pumps vctrl at 0.29 V a ns, so vctrl is at a rail first. A single
+       missing pulse rails it without the detector firing, and a relock from
+       the stored codes then starts far outside the select window.
+     - high
+     - The return from a reference stop takes the wake path: isolation
+       closed, vctrl preset from the stored code, one short count and
+       capture.
+     - Not yet covered, a later repair with G7. Listed in
+       ``signoff/pending``.
