@@ -18,7 +18,10 @@ COMPARED = 5
 # and the four measured cycles start at the third.
 FIRST_MEASURED = 3
 RAMP = 2e-9
-SEGMENT_START = 6e-9
+CHARGE_AT = RAMP + 0.3e-9
+# The HBTs warm up with a 4.9 ns thermal time constant after the supplies come
+# up, so the free-running period is taken from 12 ns.
+SEGMENT_START = 12e-9
 SEGMENT = REF_PERIOD + RING_PERIOD + 0.1e-9
 RELEASE_SETTLE = 1e-9
 # vctrl's motion between events is fitted from 2.5 to 4.8 ns after each reference edge
@@ -35,7 +38,7 @@ def captured_run(setup, codes, params, lock, hbts, gates):
     """
     target = tl.target_period(params, lock)
     code = tl.preset_code(params, lock["vctrl"])
-    times = {"a_start": SEGMENT_START, "a_end": SEGMENT_START + SEGMENT}
+    times = {"charge": CHARGE_AT, "a_start": SEGMENT_START, "a_end": SEGMENT_START + SEGMENT}
     times["release"] = times["a_end"] + 0.1e-9
     times["kick_on"] = times["release"] + RELEASE_SETTLE
     capture_edge, capture_at = tl.first_capture(times["a_end"] + 2 * REF_PERIOD - tl.LOGIC_DELAY + 0.2e-9)
@@ -43,12 +46,13 @@ def captured_run(setup, codes, params, lock, hbts, gates):
 
     names = ["ref", "fb", "ring", "sel", "out"]
     held = params["preset_lo_v"] + code / 63 * (params["preset_hi_v"] - params["preset_lo_v"])
+    slow = tl.slow_node_op(setup, codes, held)
     fields = tl.base_fields(setup, dict(codes, preset=code), held, stop, "cycles.txt", names, EXTRA, ramp=RAMP)
     fields.update({
         "REF_SPEC": tl.reference(tl.REF_FIRST, stop, capture_edge + FIRST_MEASURED + STEP_AFTER, STEP),
         "PRESET_PWL": tl.levels(1, [(times["release"], 0)]),
         **tl.capture_sequence(capture_at, running=(times["a_start"] - 2e-9, times["a_end"] + 0.1e-9)),
-        "TRAN": tl.steered_tran(stop, params["ring"][codes["band"]], target, params, times),
+        "TRAN": tl.steered_tran(stop, params["ring"][codes["band"]], target, params, times, slow),
         "RATINGS": tl.rating_lines(hbts, gates),
     })
     fields["SAVES"] += " " + tl.rating_saves(hbts, gates)
@@ -71,7 +75,7 @@ def captured_run(setup, codes, params, lock, hbts, gates):
     return dict(judged, own=measure.own_edge_errors(ref[FIRST_MEASURED:FIRST_MEASURED + STEP_AFTER + COMPARED],
                                                      judged["fb"], RING_PERIOD / 2),
                 skipped_v=skipped, start_v=measure.sample(time, vctrl, [pump_on])[0], code=code, steer=steer,
-                match=measure.sample(time, table["v(xdut.xcp.match)"], [pump_on, time[-1]]),
+                match=measure.sample(time, table["v(xdut.xcp.match)"], [pump_on, time[-1]]), slow=slow,
                 excursions=measure.cycle_excursions(time, vctrl, measured),
                 slopes=measure.slope_between(time, vctrl, measured[:-1], *BETWEEN_EVENTS),
                 free_periods=measure.periods(free), ratings=tl.read_ratings(log, hbts, gates))
@@ -112,7 +116,8 @@ def main():
         ("vctrl_excursion_mv", f"{excursion * 1e3:.3f}"),
         ("vctrl_slope_mv_per_ns", f"{slope * 1e3 / 1e9:.4f}"),
         ("vctrl_current_na", f"{slope * params['cap_f'] * 1e9:.1f}")], [
-        ("pump_match_v", f"{cycles['match'][0]:.4f} at the pump start, {cycles['match'][1]:.4f} at the end"),
+        ("pump_match_v", f"{cycles['match'][0]:.4f} at the pump start, {cycles['match'][1]:.4f} at the end, "
+                         f"{cycles['slow']['match']:.4f} at the pump's own operating point"),
         ("vctrl_excursions_mv", " ".join(f"{value * 1e3:.3f}" for value in cycles["excursions"]))] + notes)
     tl.show_ratings([cycles["ratings"]], "captured transistor run", RAMP)
 

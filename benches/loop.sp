@@ -82,6 +82,11 @@ Rpmp pmp_src pump_en 1k
 * 1.3 ns and before the first detector event.
 Ikick 0 xdut.vctrl @KICK@
 
+* The pump's replica loop wakes slowly after power-up, so these charge its
+* slow nodes to their operating point once the supplies are up.
+Ikick_match 0 xdut.xcp.match @KICK_MATCH@
+Ikick_dump 0 xdut.xcp.dump @KICK_DUMP@
+
 * inputs of the logic's synchronisers
 Cclk50 clk50 0 5f
 Cearly early 0 3f

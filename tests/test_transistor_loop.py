@@ -179,10 +179,14 @@ def test_a_missing_repeated_or_garbled_steer_value_fails(log):
 def test_the_steering_script_reads_its_point_and_kicks():
     from foydl import fit
     params = fit.read_params(STEER_PARAMS)
-    times = {"a_start": 6e-9, "a_end": 11.4e-9, "release": 11.5e-9, "kick_on": 12.5e-9}
-    script = tl.steered_tran(80e-9, params["ring"][4], tl.target_period(params, LOCK), params, times)
+    times = {"charge": 2.3e-9, "a_start": 6e-9, "a_end": 11.4e-9, "release": 11.5e-9, "kick_on": 12.5e-9}
+    slow = {"match": 0.7285, "dump": 0.6281}
+    script = tl.steered_tran(80e-9, params["ring"][4], tl.target_period(params, LOCK), params, times, slow)
     lines = script.splitlines()
-    assert lines[:2] == ["stop when time > 1.14e-08", "tran 2e-12 8e-08 0 2e-12 uic"]
+    assert lines[:2] == ["stop when time > 2.3e-09", "tran 2e-12 8e-08 0 2e-12 uic"]
+    assert "let match_current = (0.728500 - match_before) * 1.01e-12 / 1e-09" in lines
+    assert lines.index("alter ikick_dump dc = $&dump_current") < lines.index("alter ikick_dump dc = 0")
+    assert "stop when time > 1.14e-08" in lines
     assert "meas tran a_first when fbd=0 rise=1 td=6e-09" in lines
     assert "meas tran a_last when fbd=0 rise=17 td=6e-09" in lines
     assert "meas tran v_release find v(xdut.vctrl) at=1.245e-08" in lines

@@ -248,7 +248,7 @@ def base_fields(setup, codes, vctrl_ic, stop, waves, names, extra, klu=True, ram
         "BAND": codes["band"], "ICP": codes["icp"], "TRIM": codes["trim"], "NSEL": NSEL,
         "PRESET_SOURCES": preset_sources(codes.get("preset", 0)),
         "IC": f"v(xdut.vctrl)={vctrl_ic:.5f} v(xdut.xflt.xc.1)={vctrl_ic:.5f} v(xdut.ring_p)=0.2",
-        "KICK": "dc 0",
+        "KICK": "dc 0", "KICK_MATCH": "dc 0", "KICK_DUMP": "dc 0",
         "SOLVER": "klu" if klu else "",
         "TRAN": f"tran {TIME_STEP:.6g} {stop:.6g} 0 {TIME_STEP:.6g} uic",
         "WAVES": waves, "COLUMNS": saved, "SAVES": saved, "RATINGS": "",
@@ -279,6 +279,43 @@ def ring_period(time, table, start, stop, label):
     vctrl = [value for moment, value in zip(time, table["v(xdut.vctrl)"]) if rises[0] <= moment <= rises[-1]]
     return (rises[-1] - rises[0]) / whole, sum(vctrl) / len(vctrl)
 
+
+
+# The pump's replica loop wakes in about 58 ns after a cold power-up (tt), far
+# longer than the run, so the bench charges its slow nodes to their operating
+# point after the supplies are up, as it does vctrl before capture.
+SLOW_NODES = {"match": 1.01e-12, "dump": 1.01e-12}
+
+
+def slow_node_op(setup, codes, vctrl):
+    """The pump's match and dump at vctrl with the run's codes and the pump off, from the pump alone."""
+    bits = lambda code, count: " ".join("high" if code >> bit & 1 else "low" for bit in range(count))
+    text = open(os.path.join(ROOT, "benches", "loop_op.sp")).read()
+    fields = {"HEADER": setup.header, "NETLIST": setup.cells, "STDCELLS": STDCELLS, "VCTRL": f"{vctrl:.5f}",
+              "ICP_BITS": bits(codes["icp"], 3), "TRIM_BITS": bits(codes["trim"], 7)}
+    for name, value in fields.items():
+        text = text.replace(f"@{name}@", value)
+    log = simulate(setup.folder, "loop_op", text)
+    found = {}
+    for name, value in re.findall(r"^op (\w+) (\S+)\s*$", log, re.M):
+        try:
+            found[name] = float(value)
+        except ValueError as error:
+            raise BenchError(f"loop_op: {name} is not a number: {value}") from error
+    missing = [name for name in SLOW_NODES if name not in found]
+    if missing:
+        raise BenchError(f"loop_op printed no {', '.join(missing)}")
+    return found
+
+
+def charge_lines(moment, targets):
+    """nutmeg lines that charge each slow node to its target over KICK_LENGTH from moment."""
+    lines = []
+    for name, target in targets.items():
+        lines += [f"meas tran {name}_before find v(xdut.xcp.{name}) at={moment - 0.01e-9:.6g}",
+                  f"let {name}_current = ({target:.6f} - {name}_before) * {SLOW_NODES[name]:.4g} / {KICK_LENGTH:.6g}",
+                  f"alter ikick_{name} dc = $&{name}_current"]
+    return lines
 
 # Model
 
@@ -415,16 +452,20 @@ def pause(moment):
 STEERED = ("a_period", "a_vctrl", "a_lock", "v_release", "kick_current")
 
 
-def steered_tran(stop, ring, target, params, times):
+def steered_tran(stop, ring, target, params, times, slow):
     """The transient of the captured run with its free-running point and the step to lock.
 
     The preset DAC holds the model's code through power-up while the ring runs
-    free. Its period over one segment, with the fitted curve scaled to it, gives
+    free, and the pump's slow nodes are charged to their operating point. Its period over one segment, with the fitted curve scaled to it, gives
     the lock vctrl. The DAC then lets go, and once its release has settled a
     bench charge moves vctrl the rest of the way.
     """
-    lines = [f"stop when time > {times['a_end']:.6g}",
+    lines = [f"stop when time > {times['charge']:.6g}",
              f"tran {TIME_STEP:.6g} {stop:.6g} 0 {TIME_STEP:.6g} uic"]
+    lines += charge_lines(times["charge"], slow)
+    lines += pause(times["charge"] + KICK_LENGTH)
+    lines += [f"alter ikick_{name} dc = 0" for name in slow]
+    lines += pause(times["a_end"])
     lines += segment_lines("a", times["a_start"]) + steer_lock_lines("a", ring, target)
     lines += pause(times["kick_on"])
     lines += [f"meas tran v_release find v(xdut.vctrl) at={times['kick_on'] - 0.05e-9:.6g}",

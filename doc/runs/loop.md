@@ -1,18 +1,20 @@
 # Loop bench runs
 
-The loop bench (`benches/loop.py`, signoff bench `loop`) runs in the specification's two-run form. The model, fitted to the block benches at the corner it runs, settles the loop from a cold start and gives the band, icp and trim codes. One run of the whole transistor deck then does the rest. It powers up with 10 ns supply ramps and the preset DAC holding the model's vctrl for 3.2 GHz, and lets the ring run free at two open-loop points before it captures. The first point, from 36 ns (after the dump buffer's wake), gives the ratio of the deck's ring period to the fitted ring's, and the DAC moves to the code nearest the lock vctrl that the fitted curve, scaled by that ratio, gives. The second point, 8 ns later, gives the lock vctrl again from nearer by. The ring is captured on a reference edge, the detector skips the first cycle after capture, and the DAC lets go half a cycle later while a 1 ns bench current adds the charge from the DAC's voltage to the lock vctrl. The pump's replica loop has settled by then. The loop then settles for eight detector events from the steered start to its own static phase error, and the run shows four measured cycles, a 20 ps reference step and five more cycles, eighteen cycles after the captured edge in all. The specification's form has ten; the eight settling cycles were added because a start on the ring's edge is not the loop's own balance, and the loop needs them to reach it. Count, static phase error, jitter and lock are judged on the four, and the model's answer to the same step is compared on the five. Each figure the bench prints follows a comment line that names the run it came from.
+The loop bench (`benches/loop.py`, signoff bench `loop`) runs in the specification's two-run form, and it fits what it uses in its own folder. A binary search over the ring deck at vctrl 0.575 V finds the band that runs nearest 3.2 GHz at the window's centre, in four or five short runs. That band is measured at five vctrl points, the V-to-I's tail current is swept from 0.30 to 0.85 V, and the band's period is fitted to the ring's law, a fixed delay plus a charge over the tail current. The filter and pump decks follow as in the model bench. The model, fitted to those blocks, then runs the logic's cold start with the band set by hand (manual band in CTRL, so no band search), which gives the icp, trim and preset codes, and a model run from there gives the lock vctrl and the injected edge's own error at lock.
 
-The arithmetic of the two points runs inside ngspice, between pauses of the transient (stop, alter, resume), because it must act within the run. The bench repeats it in Python from the values that the run prints, and stops with an error when the two disagree by more than 0.1 mV or one code.
+One run of the whole transistor deck does the rest. Both supplies ramp over 2 ns, and the preset DAC holds the model's vctrl while the ring runs free. From 6 ns the ring's period over 16 cycles gives the ratio of the deck's ring to the fitted one, and the fitted curve scaled by that ratio gives the lock vctrl, the vctrl at which the free ring puts its 16th edge at the model's error (plus alpha times that error, for the delay line's memory). The DAC then lets go, and 1 ns later a 1 ns bench charge moves vctrl to the lock vctrl. The ring is captured on the next reference edge that the capture sequence allows, about 21 ns into the run. The detector skips the first edge after capture, because the ring's first cycle after waiting at the multiplexer ends late. The second edge is the settling event, the next four cycles are measured, and the reference then steps by 20 ps for five compared cycles, ten reference cycles after the captured one. Count, static phase error, jitter and lock are judged on the four, and the model's answer to the same step is compared on the five.
 
-The fit is shared with the model bench through build/fit/, keyed by a hash of the corner, the supplies, the header and netlist that signoff wrote, every cell, the block decks and the fit's code. The bench that comes second at a corner waits for the first one's fit and prints that fit's report with the run it came from.
+From the step the bench reads the transistor loop's gain per detector event and the delay line's memory: each error after the step is (1 - K - alpha) times the one before plus alpha times the one before that, and the first is -(K + alpha) times the step. The same fit of the model's own answer gives k_model. vctrl's largest peak-to-peak inside a measured cycle, and its slope from 2.5 to 4.8 ns after each reference edge, show what the pump does to the control node between and during events.
+
+The arithmetic of the free-running point runs inside ngspice, between pauses of the transient (stop, alter, resume), because it must act within the run. The bench repeats it in Python from the values that the run prints, and stops with an error when the two disagree by more than 0.1 mV.
 
 ## Solver check
 
 KLU and ngspice's default sparse solver were compared once on the open-loop deck (release 0.1 cells behind the release 0.2 port list, tt, schematic, 30 ns at a 1.5 ps step). The ring's edges at the multiplexer's B input agreed within 1e-5 ps over all 65 edges, and vctrl within 1e-7 mV. The KLU run took 9.6 minutes and the sparse run 11.7 minutes on the same machine, so the benches use KLU in every transient.
 
-## Development runs
+## Development runs of the earlier bench
 
-Runs on the schematic on 2026-12-21 (machine clock). Each changed the bench after it.
+The bench of release 0.2 powered the deck up with 10 ns ramps, steered vctrl from two open-loop points from 36 ns on and let the loop settle for eight detector events, 161 ns in all. Runs on the schematic on 2026-12-21 (machine clock). Each changed the bench after it.
 
 | Figure | tt, separate open-loop run | tt, first steered run | slow, first steered run | fast, first steered run |
 |---|---|---|---|---|
@@ -28,7 +30,7 @@ Runs on the schematic on 2026-12-21 (machine clock). Each changed the bench afte
 
 The first run started the pump at 58 ns, after match had settled, and corrected the right way from the start, which confirms the cause in "loop: pump enabled before its replica loop had woken". It started 20 mV high because its open-loop points lay 90 mV above lock and a straight line through them missed the curvature. The steered runs started within a few mV. Their figures after the run were read again from their waveforms, because the bench took the run's own pauses for failures and stopped; at slow the last reference edge also fell after the end of the run. At fast the DAC had not settled 8 ns after its step (the two points lie 5 mV apart for a 5-code step), which the second point's ratio absorbs. Both tt runs show a first cycle after capture that ends about 30 ps late ("loop: first cycle after capture, and the DAC's release glitch"), and the bench now skips it.
 
-## Measured window and time step
+## Measured window and time step of the earlier bench
 
 Runs on the schematic on 2026-12-21 (machine clock). The first four measured from the fifth edge after capture at a 1.5 ps step (commit 595c623 with that change, from 09:01), and the last three from the tenth at a 2.0 ps step with the receiver of "ref_rx: thin gates above 1.32 V on the reference's edges" (from 10:02). Own errors are those of every cycle from the pump's start, and the measured cycles are in bold.
 
