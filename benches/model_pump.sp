@@ -1,4 +1,4 @@
-model pump: detector cells, PFD, charge pump and filter switch with vctrl held
+model pump: detector cells, PFD, charge pump and filter, with vctrl free on its V-to-I converter
 * The fields between at-signs are filled in by python/foydl/fit.py.
 .include @HEADER@
 .include @NETLIST@
@@ -13,7 +13,7 @@ model pump: detector cells, PFD, charge pump and filter switch with vctrl held
 * instead leaves the pump's replica loop 80 ns to settle, and every icp code
 * moves it again, so each code gets its own run from its own operating point.
 * Where this start fails, the fit starts the reference pair at 2.5 V instead.
-.nodeset v(vbn)=1.05 v(xbias.vref)=0.97 v(xbias.pg)=1.95 v(xbias.x)=1.99 v(xbias.rep)=1.03 v(xbias.src)=0.17
+.nodeset v(vctrl)=@VCTRL@ v(vbn)=1.05 v(xbias.vref)=0.97 v(xbias.pg)=1.95 v(xbias.x)=1.99 v(xbias.rep)=1.03 v(xbias.src)=0.17
 
 * supplies
 Vsup33 vdd33 0 {vdd33}
@@ -23,18 +23,23 @@ Vsup12 vdd 0 {vdd}
 Vstandby standby 0 0
 Xbias standby vbn vdd33 vdd 0 bias
 
-* CML inputs through 50 ohm with the wire of each net
+* Ring and reference pairs behind their drivers' load resistance, into the rest of their fan-out,
+* select through 50 ohm; each with the wire of its net
 @CML_SOURCES@
-Rref_p ref_src_p ref_p 50
-Rref_n ref_src_n ref_n 50
-Rfb_p fb_src_p fb_p 50
-Rfb_n fb_src_n fb_n 50
+Rref_p ref_src_p ref_p @REF_OHMS@
+Rref_n ref_src_n ref_n @REF_OHMS@
+Rfb_p fb_src_p fb_p @FB_OHMS@
+Rfb_n fb_src_n fb_n @FB_OHMS@
 Rsel_p sel_src_p sel_p 50
 Rsel_n sel_src_n sel_n 50
-Cw_ref_p ref_p 0 20f
-Cw_ref_n ref_n 0 20f
-Cw_fb_p fb_p 0 20f
-Cw_fb_n fb_n 0 20f
+Cfan_ref_p ref_p 0 @REF_LOAD@
+Cfan_ref_n ref_n 0 @REF_LOAD@
+Cfan_fb_p fb_p 0 @FB_LOAD@
+Cfan_fb_n fb_n 0 @FB_LOAD@
+Cw_ref_p ref_p 0 @WIRE@
+Cw_ref_n ref_n 0 @WIRE@
+Cw_fb_p fb_p 0 @WIRE@
+Cw_fb_n fb_n 0 @WIRE@
 Cw_sel_p sel_p 0 10f
 Cw_sel_n sel_n 0 10f
 
@@ -63,15 +68,20 @@ Vlow low 0 0
 Xflt vctrl pump low low low low low low low low vdd 0 cfilt
 Cw_vctrl vctrl 0 5f
 
-* vctrl held at @VCTRL@ V: the source takes every charge the pump delivers
-Vhold vctrl 0 @VCTRL@
+* the V-to-I converter loads vctrl, its output into a tail diode
+Xvtoi vctrl itail vdd vbn vdd33 vdd 0 vtoi
+XMtail_diode itail itail 0 0 sg13_hv_nmos w=7u l=0.7u ng=2
+
+* vctrl set through @SET_OHMS@ ohm, so it moves freely during an event as in the loop
+Vset vctrl_set 0 @VCTRL@
+Rset vctrl vctrl_set @SET_OHMS@
 
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
 
-* charge per event, one run a code from its own operating point
+* charge per event, one run a code and vctrl from its own operating point
 @RUNS@
 quit
 .endc

@@ -107,6 +107,7 @@ module foydl_model (
     .dn    (dn),
     .icp   (icp),
     .trim  (trim),
+    .vctrl (vctrl),
     .charge(charge),
     .strobe(strobe)
   );

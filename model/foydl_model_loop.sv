@@ -100,10 +100,13 @@ module foydl_model_loop;
   endfunction
 
   // vctrl at which the loop rests with these codes
+  // The balance moves with vctrl, so a few passes settle both.
   function automatic real lock_vctrl();
-    real balance;
-    balance = offset_s + trim_step_s * (real'(trim) - 64.0);
-    return vctrl_for_period(band, (5.0e-9 + balance) / modulus());
+    real vctrl;
+    vctrl = vctrl_for_period(band, 5.0e-9 / modulus());
+    repeat (4)
+      vctrl = vctrl_for_period(band, (5.0e-9 + balance_at(vctrl, icp, trim)) / modulus());
+    return vctrl;
   endfunction
 
   // The same capture as the logic's: the counter held clear, one clk50 cycle of

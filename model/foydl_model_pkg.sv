@@ -16,7 +16,11 @@ package foydl_model_pkg;
   real   preset_lo_v;
   real   preset_hi_v;
   real   icp_a [8];
-  real   offset_s;
+  real   balance_vctrl  [MaxPoints];
+  real   balance_charge [MaxPoints];
+  int    balance_points;
+  real   balance_shift_s;
+  real   balance_time_s;
   real   trim_step_s;
   real   overlap_s;
   real   sampler_offset_s;
@@ -48,7 +52,7 @@ package foydl_model_pkg;
     real   first;
     real   second;
     real   swap;
-    bit    seen_corner, seen_cap, seen_lo, seen_hi, seen_offset, seen_step, seen_overlap;
+    bit    seen_corner, seen_cap, seen_lo, seen_hi, seen_step, seen_overlap;
     bit    seen_icp [8];
 
     fd = $fopen(file_name, "r");
@@ -59,7 +63,10 @@ package foydl_model_pkg;
       ring_points[b] = 0;
     foreach (seen_icp[i])
       seen_icp[i] = 0;
-    {seen_corner, seen_cap, seen_lo, seen_hi, seen_offset, seen_step, seen_overlap} = '0;
+    balance_points = 0;
+    balance_shift_s = 0.0;
+    balance_time_s  = 0.0;
+    {seen_corner, seen_cap, seen_lo, seen_hi, seen_step, seen_overlap} = '0;
     leak_a           = 0.0;
     sampler_offset_s = 0.0;
     sel_early_s      = 55e-12;
@@ -103,6 +110,22 @@ package foydl_model_pkg;
         ring_vctrl[band][slot]  = first;
         ring_period[band][slot] = second;
         ring_points[band]++;
+      end else if (key == "balance_q") begin
+        if ($sscanf(line, "%s %f %f", key, first, second) != 3)
+          $fatal(1, "model parameters: bad balance_q line '%s'", line);
+        if (balance_points == MaxPoints)
+          $fatal(1, "model parameters: more than %0d balance_q points", MaxPoints);
+        slot = balance_points;
+        while (slot > 0 && balance_vctrl[slot - 1] > first) begin
+          balance_vctrl[slot]  = balance_vctrl[slot - 1];
+          balance_charge[slot] = balance_charge[slot - 1];
+          slot--;
+        end
+        if (slot > 0 && balance_vctrl[slot - 1] == first)
+          $fatal(1, "model parameters: balance_q repeats vctrl %f", first);
+        balance_vctrl[slot]  = first;
+        balance_charge[slot] = second;
+        balance_points++;
       end else if (key == "icp") begin
         if ($sscanf(line, "%s %d %f", key, code, first) != 3 || code < 0 || code > 7)
           $fatal(1, "model parameters: bad icp line '%s'", line);
@@ -122,9 +145,10 @@ package foydl_model_pkg;
         end else if (key == "preset_hi_v") begin
           preset_hi_v = first;
           seen_hi     = 1;
+        end else if (key == "balance_time_s") begin
+          balance_time_s = first;
         end else if (key == "offset_s") begin
-          offset_s    = first;
-          seen_offset = 1;
+          // the transistor loop bench's figure; the pump takes balance_q
         end else if (key == "trim_step_s") begin
           trim_step_s = first;
           seen_step   = 1;
@@ -154,11 +178,12 @@ package foydl_model_pkg;
     require(seen_cap, "cap_f", file_name);
     require(seen_lo, "preset_lo_v", file_name);
     require(seen_hi, "preset_hi_v", file_name);
-    require(seen_offset, "offset_s", file_name);
     require(seen_step, "trim_step_s", file_name);
     require(seen_overlap, "overlap_s", file_name);
     for (int i = 0; i < 8; i++)
       require(seen_icp[i], $sformatf("icp %0d", i), file_name);
+    if (balance_points < 3)
+      $fatal(1, "model parameters: %0d balance_q points in %s, needs 3", balance_points, file_name);
     for (int b = 0; b < Bands; b++)
       if (ring_points[b] < 2)
         $fatal(1, "model parameters: band %0d has %0d ring points in %s, needs 2", b, ring_points[b],
@@ -168,9 +193,30 @@ package foydl_model_pkg;
     loaded = 1;
   endfunction
 
+  // pump's charge at zero error and trim 64, linear in vctrl between points and flat beyond them
+  function automatic real balance_charge_at(input real vctrl);
+    int i;
+    if (vctrl <= balance_vctrl[0])
+      return balance_charge[0];
+    if (vctrl >= balance_vctrl[balance_points - 1])
+      return balance_charge[balance_points - 1];
+    i = 0;
+    while (vctrl > balance_vctrl[i + 1])
+      i++;
+    return balance_charge[i] + (balance_charge[i + 1] - balance_charge[i])
+         * (vctrl - balance_vctrl[i]) / (balance_vctrl[i + 1] - balance_vctrl[i]);
+  endfunction
+
+  // Error of zero net charge in seconds. The pump leaves a fixed charge at every
+  // event, which scales as 1/icp, and the detector's ring path lags by a fixed time.
+  function automatic real balance_at(input real vctrl, input logic [2:0] icp, input logic [6:0] trim);
+    return -balance_charge_at(vctrl) / icp_a[icp] - balance_time_s + trim_step_s * (real'(trim) - 64.0)
+         + balance_shift_s;
+  endfunction
+
   // moves the pump's balance point, for benches that disturb a locked loop
   function automatic void shift_offset(input real delta);
-    offset_s = offset_s + delta;
+    balance_shift_s = balance_shift_s + delta;
   endfunction
 
   // ring period in seconds, linear in vctrl between points and beyond the ends

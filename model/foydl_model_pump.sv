@@ -7,6 +7,7 @@ module foydl_model_pump (
   input  logic       dn,
   input  logic [2:0] icp,
   input  logic [6:0] trim,
+  input  real        vctrl,
   output real        charge,
   output logic       strobe
 );
@@ -40,7 +41,7 @@ module foydl_model_pump (
   // balance point of a full event and adds nothing to a one-sided one.
   always @(negedge up or negedge dn) begin
     if (!up && !dn && (up_set || dn_set)) begin
-      balance = offset_s + trim_step_s * (real'(trim) - 64.0);
+      balance = balance_at(vctrl, icp, trim);
       if (up_set && dn_set)
         charge = icp_a[icp] * ((dn_time - up_time) - balance);
       else if (up_set)

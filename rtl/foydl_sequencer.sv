@@ -19,14 +19,17 @@ module foydl_sequencer #(
   parameter int ShortTarget    = 32,
   parameter int LongTarget     = 128,
   // icp weights: 8192 * T_ref * Icp_eff(code) / (C * preset span * LongTarget),
-  // with Icp_eff from settled detector events and C = 0.705 pF, the pump and
-  // filter node as the model bench measures them at tt
-  parameter logic [71:0] IcpWeight = {9'd254, 9'd225, 9'd196, 9'd168, 9'd140, 9'd111, 9'd83, 9'd54},
+  // with Icp_eff from settled detector events on a free vctrl and C = 0.705 pF,
+  // the pump and filter node as the model bench measures them at tt. Codes 5 to
+  // 7 weigh 0.9 of that: only the slow corner's smallest spans choose them, and
+  // there the pump's balance, which rises with vctrl, takes back about a tenth
+  // of the loop's gain.
+  parameter logic [71:0] IcpWeight = {9'd215, 9'd191, 9'd166, 9'd158, 9'd132, 9'd104, 9'd78, 9'd51},
   // The end counts see the ring's gain but not the pump's current over the
-  // filter capacitance, which is about 1.3 times its tt value at fast. The
-  // target is therefore 0.254 * 8192, which keeps the bandwidth at every corner
+  // filter capacitance, which is about 1.2 times its tt value at fast. The
+  // target is therefore 0.311 * 8192, which keeps the bandwidth at every corner
   // and N inside the window with the icp steps as they are.
-  parameter int GainTarget     = 2080
+  parameter int GainTarget     = 2550
 ) (
   input  logic       clk,
   input  logic       rst_n,

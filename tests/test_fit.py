@@ -16,8 +16,9 @@ def known_params():
         "corner": "tt",
         "ring": {band: [(0.35, 300e-12 + band * 20e-12), (0.80, 260e-12 + band * 20e-12)] for band in fit.BANDS},
         "icp": {code: 50e-6 + code * 20e-6 for code in fit.ICP_CODES},
+        "balance_q": [(0.70, 1.5e-15), (0.40, 3.5e-15), (0.55, 2.5e-15)],
         "cap_f": 0.45e-12, "leak_a": 2e-10, "preset_lo_v": 0.35, "preset_hi_v": 0.807,
-        "offset_s": -12e-12, "trim_step_s": 1.5e-12, "overlap_s": 0.52e-9,
+        "offset_s": -12e-12, "balance_time_s": 18e-12, "trim_step_s": 1.5e-12, "overlap_s": 0.52e-9,
     }
 
 
@@ -30,6 +31,9 @@ def test_written_parameters_read_back(tmp_path):
     assert params["ring"][15] == [(0.35, pytest.approx(600e-12)), (0.80, pytest.approx(560e-12))]
     assert params["icp"][7] == pytest.approx(190e-6)
     assert params["offset_s"] == pytest.approx(-12e-12)
+    assert params["balance_q"] == [(0.40, pytest.approx(3.5e-15)), (0.55, pytest.approx(2.5e-15)),
+                                   (0.70, pytest.approx(1.5e-15))]
+    assert params["balance_time_s"] == pytest.approx(18e-12)
     assert params["leak_a"] == pytest.approx(2e-10)
     assert params["sel_early_s"] == pytest.approx(55e-12)
 
@@ -39,7 +43,8 @@ def test_case_file_reads_with_defaults():
     assert params["corner"] == "slow"
     assert params["ring"][0] == [(0.35, pytest.approx(300e-12)), (0.80, pytest.approx(260e-12))]
     assert params["icp"][2] == pytest.approx(78.125e-6)
-    assert params["leak_a"] == 0.0
+    assert params["leak_a"] == 0.0 and params["balance_time_s"] == 0.0
+    assert params["balance_q"][1] == (0.55, pytest.approx(2.5e-15))
     assert params["sel_late_s"] == pytest.approx(100e-12)
 
 
@@ -47,6 +52,7 @@ def test_case_file_reads_with_defaults():
     ("fit_params_garbled.txt", "not a number"),
     ("fit_params_no_trim_step.txt", "trim_step_s"),
     ("fit_params_one_point.txt", "ring 7"),
+    ("fit_params_two_balance.txt", "balance_q \\(2 points, need 3\\)"),
     ("no_such_file.txt", "cannot read"),
 ])
 def test_bad_parameter_files_fail(name, says):
@@ -56,7 +62,9 @@ def test_bad_parameter_files_fail(name, says):
 
 def test_unknown_key_and_repeated_key_fail(tmp_path):
     text = open(os.path.join(CASES, "fit_params_ok.txt")).read()
-    for extra, says in (("gain 3\n", "unknown key"), ("cap_f 1e-12\n", "once"), ("icp 8 1e-4\n", "code 8")):
+    for extra, says in (("gain 3\n", "unknown key"), ("cap_f 1e-12\n", "once"), ("icp 8 1e-4\n", "code 8"),
+                        ("balance_q 0.55 1e-15\n", "repeats vctrl"), ("balance_q 0.60\n", "vctrl and charge"),
+                        ("balance_q 0.60 nan\n", "nan")):
         path = tmp_path / "params.txt"
         path.write_text(text + extra)
         with pytest.raises(FitError, match=says):
@@ -112,21 +120,39 @@ def test_ring_table_sorts_by_vctrl(tmp_path):
 
 # charge and current
 
-def pulse_current(moments_and_charges, steady=0.0, stop=20e-9, step=2e-12, width=400e-12):
-    """Rectangular current pulses of the given charge 0.5 ns after each moment, on a steady current."""
+def filter_wave(moments_and_charges, cap=0.7e-12, vset=0.55, start=0.56, stop=20e-9, step=2e-12, width=400e-12):
+    """vctrl on a filter of cap, set through SET_OHMS to vset, with rectangular charge pulses 0.5 ns after each moment."""
     time = [index * step for index in range(int(stop / step) + 1)]
-    current = [steady] * len(time)
-    for moment, charge in moments_and_charges:
-        start = moment + 0.5e-9
-        for index, value in enumerate(time):
-            if start <= value < start + width:
-                current[index] += charge / width
-    return time, current
+    vctrl = [start]
+    for moment in time[1:]:
+        current = sum(charge / width for event, charge in moments_and_charges if event + 0.5e-9 <= moment < event + 0.5e-9 + width)
+        vctrl.append(vctrl[-1] + step * (current - (vctrl[-1] - vset) / fit.SET_OHMS) / cap)
+    return time, vctrl
 
 
-def test_event_charge_of_a_known_pulse_without_the_steady_current():
-    time, current = pulse_current([(5e-9, 2e-15)], steady=1e-6)
-    assert fit.event_charge(time, current, 5e-9) == pytest.approx(2e-15, rel=0.02)
+def test_event_charge_of_a_known_pulse_with_what_the_set_resistor_took(monkeypatch):
+    monkeypatch.setattr(fit, "SET_OHMS", 0.2e6)
+    time, vctrl = filter_wave([(5e-9, 2e-15)], start=0.57)
+    assert fit.event_charge(time, vctrl, 5e-9, 0.55, 0.7e-12) == pytest.approx(2e-15, rel=0.02)
+    # the resistor takes about 0.02 V / 0.2 Mohm over the 5 ns period, which the step alone misses
+    step = fit.sample(time, vctrl, 5e-9 + fit.WINDOW[1]) - fit.sample(time, vctrl, 5e-9 + fit.WINDOW[0])
+    assert 0.7e-12 * step == pytest.approx(1.5e-15, abs=0.1e-15)
+    with pytest.raises(FitError, match="outside"):
+        fit.event_charge(time, vctrl, 17e-9, 0.55, 0.7e-12)
+
+
+def test_event_charge_scales_with_the_filter_capacitance():
+    time, vctrl = filter_wave([(5e-9, 2e-15)], cap=0.5e-12, vset=0.56)
+    assert fit.event_charge(time, vctrl, 5e-9, 0.56, 0.5e-12) == pytest.approx(2e-15, rel=0.01)
+    assert fit.event_charge(time, vctrl, 5e-9, 0.56, 1.0e-12) == pytest.approx(4e-15, rel=0.01)
+
+
+def test_sample_interpolates_and_stays_inside_the_run():
+    time, value = [0.0, 1e-9, 2e-9], [0.0, 1.0, 3.0]
+    assert fit.sample(time, value, 1.5e-9) == pytest.approx(2.0)
+    assert fit.sample(time, value, 0.0) == 0.0 and fit.sample(time, value, 2e-9) == 3.0
+    with pytest.raises(FitError, match="outside"):
+        fit.sample(time, value, 2.1e-9)
 
 
 def test_integral_interpolates_inside_a_step():
@@ -136,61 +162,154 @@ def test_integral_interpolates_inside_a_step():
         fit.integrate(time, current, 1e-9, 3e-9)
 
 
-def test_balance_gives_current_and_offset_with_their_signs():
+def test_line_fit_gives_current_and_charge_at_zero_with_their_signs():
     # Q = I (e - b) with I = 100 uA and b = +5 ps
-    current, offset = fit.balance(100e-6 * (-25e-12), 100e-6 * 15e-12)
+    errors = [-25e-12, 15e-12, -10e-12, 0.0]
+    current, zero = fit.line_fit(errors, [100e-6 * (error - 5e-12) for error in errors])
     assert current == pytest.approx(100e-6)
-    assert offset == pytest.approx(5e-12)
-    current, offset = fit.balance(100e-6 * (-15e-12), 100e-6 * 25e-12)
-    assert offset == pytest.approx(-5e-12)
+    assert zero == pytest.approx(-0.5e-15)
+    current, zero = fit.line_fit([15e-12, -25e-12], [100e-6 * (error + 5e-12) for error in (15e-12, -25e-12)])
+    assert zero == pytest.approx(0.5e-15)
 
 
-def test_balance_rejects_a_pump_of_the_wrong_sign():
+def test_line_fit_rejects_a_pump_of_the_wrong_sign_and_equal_errors():
     with pytest.raises(FitError, match="does not push vctrl up"):
-        fit.balance(2e-15, -2e-15)
+        fit.line_fit([-20e-12, 20e-12], [2e-15, -2e-15])
+    with pytest.raises(FitError, match="same error"):
+        fit.line_fit([5e-12, 5e-12], [1e-15, 2e-15])
+    with pytest.raises(FitError, match="need two"):
+        fit.line_fit([5e-12], [1e-15])
 
 
-def test_pump_fit_recovers_currents_offset_and_trim_step():
-    def static(icp):
-        return 60e-6 * 1.25 ** icp
+def test_interpolation_is_linear_inside_and_flat_outside():
+    points = [(0.40, 3e-15), (0.55, 2e-15), (0.70, 4e-15)]
+    assert fit.interpolate(points, 0.475) == pytest.approx(2.5e-15)
+    assert fit.interpolate(points, 0.65) == pytest.approx(2e-15 + 2e-15 / 3)
+    assert fit.interpolate(points, 0.30) == 3e-15 and fit.interpolate(points, 0.90) == 4e-15
 
-    def charge(error, icp, trim):
-        balance = -10e-12 + 1.5e-12 * (trim - fit.NO_TRIM)
-        return 0.8 * static(icp) * (error - balance)
 
+def known_run(key, current, balance, cap=0.7e-12, step=2e-12, width=400e-12):
+    """vctrl of one run whose events leave current * (error - balance(vctrl at the event)) on the filter."""
+    events = fit.events(key)
+    time = [index * step for index in range(int(fit.pump_stop(key) / step) + 1)]
+    vctrl, charges = [key[2]], {}
+    for moment in time[1:]:
+        flowing = 0.0
+        for event, error in events:
+            start = event + 0.5e-9
+            if start <= moment < start + width:
+                if event not in charges:
+                    charges[event] = current * (error - balance(vctrl[-1]))
+                flowing += charges[event] / width
+        vctrl.append(vctrl[-1] + step * (flowing - (vctrl[-1] - key[2]) / fit.SET_OHMS) / cap)
+    return {"time": time, "vctrl": vctrl, "vset": key[2], "events": fit.measured_events(key),
+            "errors": [error for _, error in fit.measured_events(key)]}
+
+
+def known_pump(zero_charges, gain=0.8, step=1.5e-12, delay=0.0):
+    """Runs of a pump whose balance is -q(vctrl) / I - delay + step (trim - 64), q linear between its points."""
+    static = {code: 60e-6 * 1.25 ** code for code in fit.ICP_CODES}
     runs = {}
-    for icp, trim in fit.PUMP_RUNS:
-        pulses = [(moment, charge(error, icp, trim)) for moment, error in fit.EVENTS]
-        runs[(icp, trim)] = pulse_current(pulses, steady=0.3e-6, stop=fit.EVENTS[-1][0] + 3e-9)
-    currents = {code: static(code) for code in fit.ICP_CODES}
-    result = fit.fit_pump(runs, currents)
+    for icp, trim, vctrl in fit.PUMP_RUNS:
+        current = gain * static[icp]
+
+        def balance(now, current=current, trim=trim):
+            return -fit.interpolate(zero_charges, now) / current - delay + step * (trim - fit.NO_TRIM)
+
+        runs[(icp, trim, vctrl)] = known_run((icp, trim, vctrl), current, balance)
+    return runs, static
+
+
+def test_pump_fit_recovers_currents_balance_charges_and_trim_step():
+    zero = [(0.40, 4.0e-15), (0.55, 3.0e-15), (0.70, 1.0e-15)]
+    runs, static = known_pump(zero)
+    result = fit.fit_pump(runs, static, 0.7e-12)
     assert result["gain"] == pytest.approx(0.8, rel=0.02)
     assert result["icp"][0] == pytest.approx(48e-6, rel=0.02)
     assert result["icp"][7] == pytest.approx(48e-6 * 1.25 ** 7, rel=0.02)
-    assert result["check"][0] == pytest.approx(48e-6 * 1.25 ** fit.CHECK_ICP, rel=0.02)
-    assert result["offset_s"] == pytest.approx(-10e-12, abs=0.3e-12)
+    # vctrl drifts during a run, so each point sits at the mean vctrl of its measured events
+    for (vctrl, charge), (set_v, _) in zip(result["balance_q"], zero):
+        assert 0 < abs(vctrl - set_v) < 0.03
+        assert charge == pytest.approx(fit.interpolate(zero, vctrl), abs=0.1e-15)
+    assert result["balance_time_s"] == pytest.approx(0.0, abs=1e-12)
     assert result["trim_step_s"] == pytest.approx(1.5e-12, rel=0.03)
+    assert result["offset_s"] == pytest.approx(-fit.interpolate(result["balance_q"], fit.HOLD_V) / result["icp"][fit.FIT_ICP]
+                                               - result["balance_time_s"])
+    for code in fit.CHECK_ICPS:
+        check = result["checks"][code]
+        assert check["current"] == pytest.approx(check["scaled"], rel=0.02)
+        assert check["balance_s"] == pytest.approx(check["fixed_charge_s"], abs=1e-12)
+        assert check["balance_s"] == pytest.approx(check["model_s"], abs=1e-12)
+    assert result["checks"][1]["balance_s"] < 2 * result["checks"][7]["balance_s"] < 0
 
-    del currents[5]
+    del static[5]
     with pytest.raises(FitError, match="static pump current"):
-        fit.fit_pump(runs, currents)
-    del runs[(fit.FIT_ICP, fit.NO_TRIM + fit.TRIM_STEPS)]
+        fit.fit_pump(runs, static, 0.7e-12)
+    del runs[(fit.FIT_ICP, fit.NO_TRIM, 0.70)]
     with pytest.raises(FitError, match="no pump run"):
-        fit.fit_pump(runs, currents)
+        fit.fit_pump(runs, static, 0.7e-12)
+
+
+def test_pump_fit_separates_the_delay_from_the_charge():
+    zero = [(0.40, 3.0e-15), (0.55, 2.0e-15), (0.70, 1.0e-15)]
+    for delay in (15e-12, -8e-12):
+        result = fit.fit_pump(*known_pump(zero, delay=delay), 0.7e-12)
+        assert result["balance_time_s"] == pytest.approx(delay, abs=1e-12)
+        for vctrl, charge in result["balance_q"]:
+            assert charge == pytest.approx(fit.interpolate(zero, vctrl), abs=0.1e-15)
+        for check in result["checks"].values():
+            assert check["balance_s"] == pytest.approx(check["model_s"], abs=1e-12)
+            assert abs(check["balance_s"] - check["fixed_charge_s"]) > 2e-12
+
+
+def test_small_errors_read_the_same_current_while_vctrl_drifts():
+    zero = [(0.40, 8.0e-15), (0.55, 4.0e-15), (0.70, 0.0)]
+    runs, static = known_pump(zero)
+    result = fit.fit_pump(runs, static, 0.7e-12)
+    for vctrl in fit.BALANCE_V:
+        fitted = result["fits"][(fit.FIT_ICP, fit.NO_TRIM, vctrl)]
+        assert fitted["pairs"][fit.SMALL_ERROR_S] == pytest.approx(0.8 * static[fit.FIT_ICP], rel=0.05)
+        assert fitted["pairs"][fit.ERROR_S] == pytest.approx(0.8 * static[fit.FIT_ICP], rel=0.03)
+    # without the correction the pair at +-5 ps reads the drift too
+    rough = fit.fit_run(runs[(fit.FIT_ICP, fit.NO_TRIM, 0.55)], 0.7e-12)
+    assert rough["pairs"][fit.SMALL_ERROR_S] < 0.9 * 0.8 * static[fit.FIT_ICP]
+    assert fit.drift_slope(result["balance_q"], 0.3) == fit.drift_slope(result["balance_q"], 0.45)
+
+
+def test_trim_step_leaves_out_the_drift_of_its_own_run():
+    # a strong vctrl dependence and a trim run that drifts the other way
+    zero = [(0.40, 8.0e-15), (0.55, 4.0e-15), (0.70, 0.0)]
+    result = fit.fit_pump(*known_pump(zero, step=2.5e-12), 0.7e-12)
+    trimmed = result["fits"][(fit.FIT_ICP, fit.NO_TRIM + fit.TRIM_STEPS, fit.GAIN_V)]
+    assert abs(trimmed["vctrl"] - result["fits"][(fit.FIT_ICP, fit.NO_TRIM, fit.GAIN_V)]["vctrl"]) > 0.01
+    assert result["trim_step_s"] == pytest.approx(2.5e-12, rel=0.03)
+
+
+def test_pump_fit_reads_the_charge_in_both_orders_of_vctrl():
+    rising = [(0.40, 1.0e-15), (0.55, 2.0e-15), (0.70, 4.0e-15)]
+    falling = [(0.40, 4.0e-15), (0.55, 2.0e-15), (0.70, 1.0e-15)]
+    for zero in (rising, falling):
+        result = fit.fit_pump(*known_pump(zero), 0.7e-12)
+        assert [charge for _, charge in result["balance_q"]] == [
+            pytest.approx(fit.interpolate(zero, vctrl), abs=0.1e-15) for vctrl, _ in result["balance_q"]]
+        assert [vctrl for vctrl, _ in result["balance_q"]] == sorted(vctrl for vctrl, _ in result["balance_q"])
 
 
 def test_pump_fit_reads_only_the_measured_events():
     # an unsettled first event with 1.3 fC too much, as the pump deck showed before
+    static = {code: 100e-6 * 1.25 ** code for code in fit.ICP_CODES}
     runs = {}
     for key in fit.PUMP_RUNS:
-        pulses = [(moment, 100e-6 * error) for moment, error in fit.EVENTS]
+        pulses = [(moment, 0.8 * static[key[0]] * error) for moment, error in fit.events(key)]
         pulses[0] = (pulses[0][0], pulses[0][1] + 1.3e-15)
-        runs[key] = pulse_current(pulses, stop=fit.EVENTS[-1][0] + 3e-9)
-    result = fit.fit_pump(runs, {code: 125e-6 for code in fit.ICP_CODES})
+        time, wave = filter_wave(pulses, vset=key[2], start=key[2], stop=fit.pump_stop(key))
+        runs[key] = {"time": time, "vctrl": wave, "vset": key[2], "events": fit.measured_events(key),
+                     "errors": [error for _, error in fit.measured_events(key)]}
+    result = fit.fit_pump(runs, static, 0.7e-12)
     assert result["offset_s"] == pytest.approx(0.0, abs=0.1e-12)
     assert result["gain"] == pytest.approx(0.8, rel=0.02)
-    assert result["charges"][(fit.FIT_ICP, fit.NO_TRIM)] == [pytest.approx(-2e-15, rel=0.02),
-                                                             pytest.approx(2e-15, rel=0.02)]
+    assert result["fits"][(fit.FIT_ICP, fit.NO_TRIM, fit.GAIN_V)]["charges"] == [
+        pytest.approx(0.8 * static[fit.FIT_ICP] * error, abs=0.02e-15) for error in fit.MEASURED_ERRORS]
 
 
 def test_overlap_is_the_shorter_pulse():
@@ -209,20 +328,23 @@ def test_overlap_is_the_shorter_pulse():
 def test_cml_pair_levels_and_edge_order():
     lines = fit.cml_pair("ref", [(2e-9, True), (4.5e-9, False)], 3.3)
     assert lines[0].startswith("Vref_p ref_src_p 0 pwl(")
-    assert "2.012500e-09 3.3" in lines[0] and "2.012500e-09 3" in lines[1]
+    assert "2.012500000e-09 3.3" in lines[0] and "2.012500000e-09 3" in lines[1]
+    led = fit.cml_pair("fb", [(2e-9, True)], 3.3, lead=30e-12)
+    assert "1.982500000e-09 3.3" in led[0] and "1.957500000e-09 3" in led[0]
     with pytest.raises(FitError, match="two rising"):
         fit.cml_pair("fb", [(1e-9, True), (2e-9, True)], 3.3)
 
 
-def test_pump_runs_set_each_code_bit():
+def test_pump_runs_set_each_code_bit_and_vctrl():
     runs = fit.pump_runs(1.2).splitlines()
     first = runs[:runs.index(next(line for line in runs if line.startswith("tran")))]
     assert "alter vicp0 dc = 1.2" in first and "alter vicp1 dc = 1.2" in first and "alter vicp2 dc = 0" in first
-    assert "alter vtrim6 dc = 1.2" in first and "alter vtrim5 dc = 0" in first
-    middle = runs[12:24]
-    assert "alter vtrim5 dc = 1.2" in middle and "alter vtrim6 dc = 1.2" in middle
-    assert runs[-1] == f"wrdata pump_{fit.CHECK_ICP}_64.txt i(vhold) v(up) v(dn)"
-    assert "alter vicp2 dc = 1.2" in runs[-12:]
+    assert "alter vtrim6 dc = 1.2" in first and "alter vtrim5 dc = 0" in first and "alter vset dc = 0.4" in first
+    last = runs[len(runs) - runs[::-1].index("destroy all"):]
+    assert "alter vicp0 dc = 1.2" in last and "alter vicp1 dc = 1.2" in last and "alter vicp2 dc = 1.2" in last
+    assert last[-1] == "wrdata pump_7_64_0.55.txt v(vctrl) v(up) v(dn) ref_cml fb_cml"
+    trims = [line for line in runs if line.startswith("alter vtrim5")]
+    assert trims.count("alter vtrim5 dc = 1.2") == 1
 
 
 def test_static_runs_print_up_and_down_for_each_code():

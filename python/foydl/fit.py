@@ -1,5 +1,6 @@
 """Block measurements at one corner and the model's parameter file fitted from them."""
 
+import bisect
 import math
 import os
 import re
@@ -19,32 +20,45 @@ RING_PERIODS = 3
 RETRY_FROM_V = (0.575, 0.45)
 RETRY_SETTLE = 4e-9
 
-# Pump deck: one run for each (icp, trim). Two settling events at zero error come first, then the
-# measured events at -ERROR_S and +ERROR_S, one reference period apart. The bias line is still
-# recovering from the inputs' rise at the first event, which reads about 1.3 fC high at tt.
-# The other icp codes scale from their static currents by the gain found at FIT_ICP, and
-# CHECK_ICP is measured both ways.
+# Pump deck: one run for each (icp, trim, vctrl). Two settling events at zero error come first, then
+# the measured events one reference period apart: at -ERROR_S, +ERROR_S, -SMALL_ERROR_S and
+# +SMALL_ERROR_S in the balance runs at FIT_ICP and trim 64, at -ERROR_S and +ERROR_S in the others. The bias line is still recovering from the inputs' rise at the first event, which reads
+# about 1.3 fC high at tt. The balance is fitted as a charge at FIT_ICP at each of BALANCE_V; the
+# other icp codes scale from their static currents by the gain found at GAIN_V, and CHECK_ICPS are
+# measured both ways.
 HOLD_V = 0.575
+BALANCE_V = (0.40, 0.55, 0.70)
+GAIN_V = 0.55
 ERROR_S = 20e-12
+SMALL_ERROR_S = 5e-12
 ICP_CODES = tuple(range(8))
 FIT_ICP = 3
-CHECK_ICP = 7
+CHECK_ICPS = (1, 7)
 NO_TRIM = 64
 TRIM_STEPS = 32
-PUMP_RUNS = ((FIT_ICP, NO_TRIM), (FIT_ICP, NO_TRIM + TRIM_STEPS), (CHECK_ICP, NO_TRIM))
+PUMP_RUNS = (tuple((FIT_ICP, NO_TRIM, vctrl) for vctrl in BALANCE_V) + ((FIT_ICP, NO_TRIM + TRIM_STEPS, GAIN_V),)
+             + tuple((code, NO_TRIM, GAIN_V) for code in CHECK_ICPS))
 INPUTS_UP = 2e-9
 REF_PERIOD = 5e-9
 RING_PERIOD = 312.5e-12
 FIRST_EVENT = 4e-9
 SETTLING_ERRORS = (0.0, 0.0)
-MEASURED_ERRORS = (-ERROR_S, ERROR_S)
-EVENTS = tuple((FIRST_EVENT + index * REF_PERIOD, error)
-               for index, error in enumerate(SETTLING_ERRORS + MEASURED_ERRORS))
+MEASURED_ERRORS = (-ERROR_S, ERROR_S, -SMALL_ERROR_S, SMALL_ERROR_S)
+CHECK_ERRORS = (-ERROR_S, ERROR_S)
 CML_EDGE = 25e-12
 SEL_EARLY, SEL_LATE = 55e-12, 100e-12
-BASELINE = (-1.8e-9, -0.9e-9)
-WINDOW = (-0.9e-9, 2.4e-9)
-PUMP_TMAX = 10e-12
+# The ring and reference pairs switch behind the load resistance of the stage that drives them in the
+# top cell, into the rest of their fan-out: fb behind the delay line's last stage (about 75 ps from
+# 20 to 80 % in the whole deck), ref behind the output pair of cmos2cml (30 to 40 ps). Each pair's
+# sources lead by the delay of that R-C, and the fit reads the errors from the pairs themselves.
+FB_SOURCE = (460.0, 85e-15)
+REF_SOURCE = (200.0, 105e-15)
+WIRE_F = 20e-15
+EDGE_SEARCH = 100e-12
+WINDOW = (-0.9e-9, REF_PERIOD - 0.9e-9)
+SET_OHMS = 10e6
+# 20 ps against 10 ps read 1.5 % more current and moved the balance by 0.7 ps (tt), in 58 % of the time.
+PUMP_TMAX = 20e-12
 # Pump deck set-ups in the order tried: integration method, whether the reference starts on, reltol
 RELTOL = 1e-3
 TIGHT_RELTOL = 1e-4
@@ -54,10 +68,11 @@ REFERENCE_START_V = 2.5
 AC_HZ = 1e6
 
 # parameter file
-SCALARS = ("cap_f", "leak_a", "preset_lo_v", "preset_hi_v", "offset_s", "trim_step_s", "overlap_s",
-           "sampler_offset_s", "sel_early_s", "sel_late_s", "mux_delay_s", "counter_delay_s")
-DEFAULTS = {"leak_a": 0.0, "sampler_offset_s": 0.0, "sel_early_s": 55e-12, "sel_late_s": 100e-12,
-            "mux_delay_s": 0.0, "counter_delay_s": 0.0}
+MIN_BALANCE_POINTS = 3
+SCALARS = ("cap_f", "leak_a", "preset_lo_v", "preset_hi_v", "offset_s", "balance_time_s", "trim_step_s",
+           "overlap_s", "sampler_offset_s", "sel_early_s", "sel_late_s", "mux_delay_s", "counter_delay_s")
+DEFAULTS = {"leak_a": 0.0, "balance_time_s": 0.0, "sampler_offset_s": 0.0, "sel_early_s": 55e-12,
+            "sel_late_s": 100e-12, "mux_delay_s": 0.0, "counter_delay_s": 0.0}
 
 
 class FitError(Exception):
@@ -71,7 +86,7 @@ class PumpRunStopped(FitError):
 # Parameter file
 
 def write_params(path, params, notes=()):
-    """Write the parameter file: corner, ring table, icp table, then the scalars that are present."""
+    """Write the parameter file: corner, ring table, icp table, balance charges, then the scalars that are present."""
     lines = [f"# {note}" for note in notes]
     lines.append(f"corner {params['corner']}")
     for band in sorted(params["ring"]):
@@ -79,6 +94,8 @@ def write_params(path, params, notes=()):
             lines.append(f"ring {band} {vctrl:.4f} {period:.6e}")
     for code in sorted(params["icp"]):
         lines.append(f"icp {code} {params['icp'][code]:.6e}")
+    for vctrl, charge in sorted(params["balance_q"]):
+        lines.append(f"balance_q {vctrl:.4f} {charge:.6e}")
     for key in SCALARS:
         if key in params:
             lines.append(f"{key} {params[key]:.6e}")
@@ -110,7 +127,7 @@ def read_params(path):
             text = handle.read()
     except OSError as error:
         raise FitError(f"cannot read {path}: {error}") from error
-    params = {"ring": {}, "icp": {}}
+    params = {"ring": {}, "icp": {}, "balance_q": []}
     for number, line in enumerate(text.splitlines(), start=1):
         fields = line.split("#", 1)[0].split()
         if not fields:
@@ -139,6 +156,13 @@ def read_params(path):
             if code in params["icp"]:
                 raise FitError(f"{where}: icp code {code} repeated")
             params["icp"][code] = _number(values[1], where)
+        elif key == "balance_q":
+            if len(values) != 2:
+                raise FitError(f"{where}: balance_q needs vctrl and charge")
+            vctrl, charge = _number(values[0], where), _number(values[1], where)
+            if any(abs(vctrl - known) < 1e-9 for known, _ in params["balance_q"]):
+                raise FitError(f"{where}: balance_q repeats vctrl {vctrl}")
+            params["balance_q"].append((vctrl, charge))
         elif key in SCALARS:
             if len(values) != 1 or key in params:
                 raise FitError(f"{where}: {key} needs one value, once")
@@ -149,12 +173,15 @@ def read_params(path):
     missing = [key for key in ("corner",) + SCALARS if key not in params and key not in DEFAULTS]
     missing += [f"ring {band}" for band in BANDS if len(params["ring"].get(band, [])) < 2]
     missing += [f"icp {code}" for code in ICP_CODES if code not in params["icp"]]
+    if len(params["balance_q"]) < MIN_BALANCE_POINTS:
+        missing.append(f"balance_q ({len(params['balance_q'])} points, need {MIN_BALANCE_POINTS})")
     if missing:
         raise FitError(f"{path}: missing {', '.join(missing)}")
     for key, value in DEFAULTS.items():
         params.setdefault(key, value)
     for band in params["ring"]:
         params["ring"][band].sort()
+    params["balance_q"].sort()
     return params
 
 
@@ -256,19 +283,23 @@ def ring_deck(header, netlist, vdd, bands=BANDS, points=VCTRL_POINTS, ramp_from=
 # Pump
 
 def _pwl(name, plus, minus, points):
-    body = " ".join(f"{moment:.6e} {level:.6g}" for moment, level in points)
+    body = " ".join(f"{moment:.9e} {level:.6g}" for moment, level in points)
     return f"{name} {plus} {minus} pwl({body})"
 
 
-def cml_pair(name, crossings, vdd33, swing=0.3, start=0.0):
-    """Two PWL sources of a CML pair, rising from start to low; crossings are (time, rising) at mid-swing."""
+def cml_pair(name, crossings, vdd33, swing=0.3, start=0.0, lead=0.0):
+    """Two PWL sources of a CML pair, rising from start to low; crossings are (time, rising) at mid-swing.
+
+    Every edge comes lead earlier than its crossing, the delay that the pair's
+    own source resistance and load add behind the source.
+    """
     high, low = vdd33, vdd33 - swing
     points_p, points_n = [(0.0, start), (INPUTS_UP, low)], [(0.0, start), (INPUTS_UP, high)]
     state = False
     for moment, rising in sorted(crossings):
         if rising == state:
             raise FitError(f"{name}: two {'rising' if rising else 'falling'} edges in a row at {moment:.4g} s")
-        start, stop = moment - CML_EDGE / 2, moment + CML_EDGE / 2
+        start, stop = moment - lead - CML_EDGE / 2, moment - lead + CML_EDGE / 2
         before, after = (low, high) if rising else (high, low)
         points_p += [(start, before), (stop, after)]
         points_n += [(start, after), (stop, before)]
@@ -276,21 +307,28 @@ def cml_pair(name, crossings, vdd33, swing=0.3, start=0.0):
     return [_pwl(f"V{name}_p", f"{name}_src_p", "0", points_p), _pwl(f"V{name}_n", f"{name}_src_n", "0", points_n)]
 
 
-def pump_sources(vdd33, swing=0.3, reference_on=False):
-    """Reference, ring and select pairs for EVENTS: the ring's last edge comes error after the reference.
+def source_lead(source):
+    """Delay of a pair's R-C source to mid-swing, with the pair's wire."""
+    ohms, load = source
+    return ohms * (load + WIRE_F) * math.log(2)
+
+
+def pump_sources(vdd33, swing=0.3, reference_on=False, key=None):
+    """Reference, ring and select pairs for the events of run key: the ring's last edge comes error after the reference.
 
     Every input starts at 0 V unless reference_on, which starts both legs of the
     reference pair at REFERENCE_START_V so that its cell conducts.
     """
     ref, fb, sel = [], [], []
-    for moment, error in EVENTS:
+    for moment, error in events(key or PUMP_RUNS[0]):
         ref += [(moment, True), (moment + REF_PERIOD / 2, False)]
         ring = moment + error
         for back in (1, 0):
             fb += [(ring - back * RING_PERIOD, True), (ring - (back - 0.5) * RING_PERIOD, False)]
         sel += [(ring - SEL_EARLY, True), (ring + SEL_LATE, False)]
-    pairs = cml_pair("ref", ref, vdd33, swing, start=REFERENCE_START_V if reference_on else 0.0)
-    pairs += cml_pair("fb", fb, vdd33, swing) + cml_pair("sel", sel, vdd33, swing)
+    pairs = cml_pair("ref", ref, vdd33, swing, start=REFERENCE_START_V if reference_on else 0.0,
+                     lead=source_lead(REF_SOURCE))
+    pairs += cml_pair("fb", fb, vdd33, swing, lead=source_lead(FB_SOURCE)) + cml_pair("sel", sel, vdd33, swing)
     return "\n".join(pairs)
 
 
@@ -307,31 +345,54 @@ def code_sources():
     return "\n".join(lines)
 
 
-def pump_stop():
-    return EVENTS[-1][0] + WINDOW[1] + 0.1e-9
+def measured_errors(key):
+    return MEASURED_ERRORS if key[:2] == (FIT_ICP, NO_TRIM) else CHECK_ERRORS
 
 
-def measured_events():
-    """The events that the fit reads, the last len(MEASURED_ERRORS) of EVENTS."""
-    return EVENTS[-len(MEASURED_ERRORS):]
+def events(key):
+    """(moment, error) of every event of run key, the settling ones first."""
+    return tuple((FIRST_EVENT + index * REF_PERIOD, error)
+                 for index, error in enumerate(SETTLING_ERRORS + measured_errors(key)))
+
+
+def pump_stop(key):
+    return events(key)[-1][0] + WINDOW[1] + 0.1e-9
+
+
+def measured_events(key):
+    """The events that the fit reads, those after the settling ones."""
+    return events(key)[len(SETTLING_ERRORS):]
+
+
+def run_name(icp, trim, vctrl):
+    return f"{icp}_{trim}_{vctrl:.2f}"
+
+
+PUMP_COLUMNS = ("v(vctrl)", "v(up)", "v(dn)", "ref_cml", "fb_cml")
 
 
 def pump_runs(vdd, runs=PUMP_RUNS):
     lines = []
-    for icp, trim in runs:
+    for icp, trim, vctrl in runs:
         lines.append("destroy all")
         for source, level in code_levels("icp", 3, icp, vdd) + code_levels("trim", 7, trim, vdd):
             lines.append(f"alter {source} dc = {level:g}")
-        lines.append(f"tran {PUMP_TMAX:g} {pump_stop():.6g} 0 {PUMP_TMAX:g}")
-        lines.append(f"wrdata pump_{icp}_{trim}.txt i(vhold) v(up) v(dn)")
+        lines.append(f"alter vset dc = {vctrl:g}")
+        lines.append(f"tran {PUMP_TMAX:g} {pump_stop((icp, trim, vctrl)):.6g} 0 {PUMP_TMAX:g}")
+        lines.append("let ref_cml = v(ref_p) - v(ref_n)")
+        lines.append("let fb_cml = v(fb_p) - v(fb_n)")
+        lines.append(f"wrdata pump_{run_name(icp, trim, vctrl)}.txt {' '.join(PUMP_COLUMNS)}")
     return "\n".join(lines)
 
 
 def pump_deck(header, netlist, vdd, vdd33, method="trap", reference_on=False, runs=PUMP_RUNS, reltol=RELTOL):
     return fill(open(os.path.join(ROOT, "benches", "model_pump.sp")).read(), {
         "HEADER": header, "NETLIST": netlist, "STDCELLS": STDCELLS, "PARENTS": parents(("pfd_in",)),
-        "METHOD": method, "RELTOL": f"{reltol:g}", "CML_SOURCES": pump_sources(vdd33, reference_on=reference_on),
-        "CODE_SOURCES": code_sources(), "VCTRL": HOLD_V,
+        "METHOD": method, "RELTOL": f"{reltol:g}", "CML_SOURCES": pump_sources(vdd33, reference_on=reference_on, key=runs[0]),
+        "CODE_SOURCES": code_sources(), "VCTRL": f"{runs[0][2]:g}",
+        "REF_OHMS": f"{REF_SOURCE[0]:g}", "REF_LOAD": f"{REF_SOURCE[1]:g}",
+        "FB_OHMS": f"{FB_SOURCE[0]:g}", "FB_LOAD": f"{FB_SOURCE[1]:g}", "WIRE": f"{WIRE_F:g}",
+        "SET_OHMS": f"{SET_OHMS:g}",
         "RELEASE": f"{INPUTS_UP + 0.5e-9:g}", "RELEASE_END": f"{INPUTS_UP + 0.55e-9:g}",
         "RUNS": pump_runs(vdd, runs),
     })
@@ -374,22 +435,49 @@ def integrate(time, value, start, stop):
     return total
 
 
-def event_charge(time, current, moment):
-    """Charge one detector event delivers to vctrl, less the steady current before it."""
-    base_start, base_stop = moment + BASELINE[0], moment + BASELINE[1]
-    steady = integrate(time, current, base_start, base_stop) / (base_stop - base_start)
+def sample(time, value, moment):
+    """value at moment, linear between the table's points."""
+    if not time[0] <= moment <= time[-1]:
+        raise FitError(f"{moment:.4g} s is outside the run")
+    index = max(bisect.bisect_left(time, moment), 1)
+    share = (moment - time[index - 1]) / (time[index] - time[index - 1])
+    return value[index - 1] + share * (value[index] - value[index - 1])
+
+
+def event_charge(time, vctrl, moment, vset, cap):
+    """Charge one detector event leaves on the filter: vctrl's step over the event's reference period
+    times the filter's capacitance, with what the set resistor took meanwhile."""
     start, stop = moment + WINDOW[0], moment + WINDOW[1]
-    return integrate(time, current, start, stop) - steady * (stop - start)
+    if not time[0] <= start < stop <= time[-1]:
+        raise FitError(f"window {start:.4g} to {stop:.4g} s is outside the run")
+    step = sample(time, vctrl, stop) - sample(time, vctrl, start)
+    drained = integrate(time, [(value - vset) / SET_OHMS for value in vctrl], start, stop)
+    return cap * step + drained
 
 
-def balance(charge_minus, charge_plus, error=ERROR_S):
-    """Effective current and the error of zero net charge from events at -error and +error."""
-    current = (charge_plus - charge_minus) / (2 * error)
+def line_fit(errors, charges):
+    """Effective current and charge at zero error of the least-squares line through (error, charge)."""
+    if len(errors) != len(charges) or len(errors) < 2:
+        raise FitError(f"{len(errors)} errors and {len(charges)} charges: need two or more of each, alike")
+    mean_error, mean_charge = sum(errors) / len(errors), sum(charges) / len(charges)
+    spread = sum((error - mean_error) ** 2 for error in errors)
+    if not spread > 0:
+        raise FitError("every event has the same error")
+    current = sum((error - mean_error) * (charge - mean_charge) for error, charge in zip(errors, charges)) / spread
     if not current > 0:
-        raise FitError(f"charge {charge_minus * 1e15:.3f} fC at -{error * 1e12:.0f} ps and "
-                       f"{charge_plus * 1e15:.3f} fC at +{error * 1e12:.0f} ps: the pump does not "
-                       "push vctrl up for a late ring")
-    return current, -(charge_plus + charge_minus) / (2 * current)
+        shown = ", ".join(f"{charge * 1e15:.3f} fC at {error * 1e12:+.1f} ps" for error, charge in zip(errors, charges))
+        raise FitError(f"{shown}: the pump does not push vctrl up for a late ring")
+    return current, mean_charge - current * mean_error
+
+
+def interpolate(points, vctrl):
+    """Linear in vctrl between sorted (vctrl, value) points, flat beyond the ends."""
+    if vctrl <= points[0][0]:
+        return points[0][1]
+    for (low, below), (high, above) in zip(points, points[1:]):
+        if vctrl <= high:
+            return below + (above - below) * (vctrl - low) / (high - low)
+    return points[-1][1]
 
 
 def pulse_overlap(time, up, down, moment, level):
@@ -405,26 +493,58 @@ def pulse_overlap(time, up, down, moment, level):
     return min(widths)
 
 
-def read_pump_run(folder, icp, trim, level):
-    """(time, current) and {error: overlap} from one pump run's table."""
-    name = f"pump_{icp}_{trim}.txt"
+def pair_edge(time, wave, moment, name):
+    """The one rising zero crossing of a differential pair within EDGE_SEARCH of moment."""
+    found = [edge for edge in measure.crossings(time, wave, 0.0) if abs(edge - moment) < EDGE_SEARCH]
+    if len(found) != 1:
+        raise FitError(f"{len(found)} rising {name} crossings within {EDGE_SEARCH * 1e12:.0f} ps "
+                       f"of {moment * 1e9:.4f} ns, need one")
+    return found[0]
+
+
+def rise_time(time, wave, edge, swing=0.3):
+    """20 to 80 % time of a differential edge at edge, on the nominal swing of +-swing."""
+    low, high = -0.6 * swing, 0.6 * swing
+    before = [moment for moment in measure.crossings(time, wave, low) if edge - RING_PERIOD / 2 < moment <= edge]
+    after = [moment for moment in measure.crossings(time, wave, high) if edge <= moment < edge + RING_PERIOD / 2]
+    if not before or not after:
+        raise FitError(f"the edge at {edge * 1e9:.4f} ns does not span 20 to 80 % of {2 * swing:g} V")
+    return after[0] - before[-1]
+
+
+def read_pump_run(folder, icp, trim, vctrl, level):
+    """One pump run's table: {time, current, errors, ref_edge, fb_edge} and {error: overlap}.
+
+    errors are the measured events' errors read from the pairs, the ring's zero
+    crossing less the reference's, and the edges are mean 20 to 80 % times.
+    """
+    name = f"pump_{run_name(icp, trim, vctrl)}.txt"
     try:
-        time, columns = measure.read_wrdata(os.path.join(folder, name), ["i(vhold)", "v(up)", "v(dn)"])
+        time, columns = measure.read_wrdata(os.path.join(folder, name), list(PUMP_COLUMNS))
     except measure.MeasureError as error:
         raise PumpRunStopped(str(error)) from error
-    if time[-1] < pump_stop() * (1 - 1e-6):
-        raise PumpRunStopped(f"{name} ends at {time[-1] * 1e9:.4f} ns, before {pump_stop() * 1e9:.2f} ns")
-    overlaps = {}
-    for moment, error in measured_events():
+    stop = pump_stop((icp, trim, vctrl))
+    if time[-1] < stop * (1 - 1e-6):
+        raise PumpRunStopped(f"{name} ends at {time[-1] * 1e9:.4f} ns, before {stop * 1e9:.2f} ns")
+    overlaps, errors, ref_edges, fb_edges = {}, [], [], []
+    measured = measured_events((icp, trim, vctrl))
+    for moment, error in measured:
         try:
             overlaps[error] = pulse_overlap(time, columns["v(up)"], columns["v(dn)"], moment, level)
+            ref = pair_edge(time, columns["ref_cml"], moment, "reference")
+            ring = pair_edge(time, columns["fb_cml"], moment + error, "ring")
+            ref_edges.append(rise_time(time, columns["ref_cml"], ref))
+            fb_edges.append(rise_time(time, columns["fb_cml"], ring))
         except FitError as problem:
-            raise FitError(f"pump run at icp {icp}, trim {trim}: {problem}") from problem
-    return (time, columns["i(vhold)"]), overlaps
+            raise FitError(f"pump run at icp {icp}, trim {trim}, {vctrl:g} V: {problem}") from problem
+        errors.append(ring - ref)
+    run = {"time": time, "vctrl": columns["v(vctrl)"], "vset": vctrl, "events": measured, "errors": errors,
+           "ref_edge": sum(ref_edges) / len(ref_edges), "fb_edge": sum(fb_edges) / len(fb_edges)}
+    return run, overlaps
 
 
 def measure_pump(folder, header, netlist, vdd, vdd33, report=print):
-    """Run the pump deck, one code pair a job, in the first set-up of PUMP_SETUPS where every run goes through.
+    """Run the pump deck, one run a job, in the first set-up of PUMP_SETUPS where every run goes through.
 
     At the slow corner the runs stop with a time step too small in the reference
     cell where a select window closes, in both methods and from both reference
@@ -442,15 +562,15 @@ def measure_pump(folder, header, netlist, vdd, vdd33, report=print):
         suffix += "_tight" if reltol != RELTOL else ""
         runs, overlaps = {}, {}
         try:
-            for icp, trim in PUMP_RUNS:
-                stale = os.path.join(folder, f"pump_{icp}_{trim}.txt")
+            for key in PUMP_RUNS:
+                stale = os.path.join(folder, f"pump_{run_name(*key)}.txt")
                 if os.path.exists(stale):
                     os.remove(stale)
-                name = f"model_pump_{icp}_{trim}{suffix}"
-                deck = pump_deck(header, netlist, vdd, vdd33, method, reference_on, ((icp, trim),), reltol)
+                name = f"model_pump_{run_name(*key)}{suffix}"
+                deck = pump_deck(header, netlist, vdd, vdd33, method, reference_on, (key,), reltol)
                 simulate(folder, name, deck, tolerate=True)
-                runs[(icp, trim)], found = read_pump_run(folder, icp, trim, vdd / 2)
-                overlaps.update({(icp, trim, error): overlap for error, overlap in found.items()})
+                runs[key], found = read_pump_run(folder, *key, vdd / 2)
+                overlaps.update({key + (error,): overlap for error, overlap in found.items()})
         except PumpRunStopped as error:
             report(f"pump deck ({setup}) failed: {error}; see {name}.log")
             continue
@@ -458,24 +578,89 @@ def measure_pump(folder, header, netlist, vdd, vdd33, report=print):
     raise FitError("the pump deck stopped early in every set-up")
 
 
-def fit_pump(runs, static):
-    """icp table, offset and trim step from {(icp, trim): (time, current)} and {icp: static current}."""
-    results = {}
-    for key in PUMP_RUNS:
-        if key not in runs:
-            raise FitError(f"no pump run at icp {key[0]}, trim {key[1]}")
-        time, current = runs[key]
-        charges = [event_charge(time, current, moment) for moment, _ in measured_events()]
-        results[key] = balance(*charges) + (charges,)
+def fit_run(run, cap, drift=0.0):
+    """Charges, current and balance of one pump run from its measured events, and vctrl at their start.
+
+    Each event's charge is taken back to the run's mean vctrl by drift, the
+    slope of the charge at zero error against vctrl.
+    """
+    moments = [moment for moment, _ in run["events"]]
+    levels = [sample(run["time"], run["vctrl"], moment + WINDOW[0]) for moment in moments]
+    vctrl = sum(levels) / len(levels)
+    charges = [event_charge(run["time"], run["vctrl"], moment, run["vset"], cap) - drift * (level - vctrl)
+               for moment, level in zip(moments, levels)]
+    current, zero = line_fit(run["errors"], charges)
+    pairs = {}
+    for size in (ERROR_S, SMALL_ERROR_S):
+        picked = [index for index, (_, error) in enumerate(run["events"]) if abs(error) == size]
+        if picked:
+            pairs[size] = line_fit([run["errors"][index] for index in picked], [charges[index] for index in picked])[0]
+    return {"current": current, "zero_charge": zero, "balance_s": -zero / current, "charges": charges,
+            "errors": run["errors"], "pairs": pairs, "vctrl": vctrl}
+
+
+def drift_slope(points, vctrl):
+    """Slope of sorted (vctrl, charge) points at vctrl: the segment's, or the nearest end segment's."""
+    for (low, below), (high, above) in zip(points, points[1:]):
+        if vctrl <= high or high == points[-1][0]:
+            return (above - below) / (high - low)
+    raise FitError("fewer than two points")
+
+
+def fit_pump(runs, static, cap):
+    """icp table, balance charges and time, offset and trim step from {(icp, trim, vctrl): run},
+    {icp: static current} and the filter's capacitance.
+
+    The balance at icp code c and vctrl v is modelled as -q(v) / I(c) - t: a
+    charge that the switches and amplifiers leave at every event, and a time
+    by which the detector's ring path lags its reference path. The balance runs
+    at FIT_ICP give the balance at each point of BALANCE_V, the check runs at
+    CHECK_ICPS give t by least squares, and q follows from both. vctrl drifts
+    during a run, so each event's charge is taken back to the run's mean vctrl
+    and each figure is placed there, and the trim run's balance is compared with
+    FIT_ICP's at its own vctrl. The model keeps one current a code, the one at
+    GAIN_V.
+    """
+    missing = [key for key in PUMP_RUNS if key not in runs]
+    if missing:
+        raise FitError(f"no pump run at (icp, trim, vctrl) {missing}")
     missing = [code for code in ICP_CODES if code not in static]
     if missing:
         raise FitError(f"no static pump current at icp {missing}")
-    gain = results[(FIT_ICP, NO_TRIM)][0] / static[FIT_ICP]
-    offset = results[(FIT_ICP, NO_TRIM)][1]
-    return {"icp": {code: gain * static[code] for code in ICP_CODES}, "gain": gain, "offset_s": offset,
-            "trim_step_s": (results[(FIT_ICP, NO_TRIM + TRIM_STEPS)][1] - offset) / TRIM_STEPS,
-            "check": results[(CHECK_ICP, NO_TRIM)][:2],
-            "charges": {key: result[2] for key, result in results.items()}}
+    # vctrl drifts by the charge at zero error during a run; a first pass gives the charge's slope
+    rough = {key: fit_run(runs[key], cap) for key in PUMP_RUNS}
+    first = sorted((rough[(FIT_ICP, NO_TRIM, vctrl)]["vctrl"], rough[(FIT_ICP, NO_TRIM, vctrl)]["zero_charge"])
+                   for vctrl in BALANCE_V)
+    fits = {key: fit_run(runs[key], cap, drift_slope(first, rough[key]["vctrl"])) for key in PUMP_RUNS}
+    reference = fits[(FIT_ICP, NO_TRIM, GAIN_V)]
+    gain = reference["current"] / static[FIT_ICP]
+    icp = {code: gain * static[code] for code in ICP_CODES}
+    balances = sorted((fits[(FIT_ICP, NO_TRIM, vctrl)]["vctrl"], fits[(FIT_ICP, NO_TRIM, vctrl)]["balance_s"])
+                      for vctrl in BALANCE_V)
+
+    # time share from the check codes
+    across, along = 0.0, 0.0
+    for code in CHECK_ICPS:
+        checked = fits[(code, NO_TRIM, GAIN_V)]
+        ratio = icp[FIT_ICP] / icp[code]
+        across += (checked["balance_s"] - interpolate(balances, checked["vctrl"]) * ratio) * (ratio - 1)
+        along += (ratio - 1) ** 2
+    if not along > 0:
+        raise FitError("the check codes carry the same current as the fit's code")
+    delay = across / along
+
+    charges = [(vctrl, -(balance + delay) * icp[FIT_ICP]) for vctrl, balance in balances]
+    checks = {}
+    for code in CHECK_ICPS:
+        checked = fits[(code, NO_TRIM, GAIN_V)]
+        fixed = -interpolate(charges, checked["vctrl"]) / icp[code]
+        checks[code] = {"current": checked["current"], "scaled": icp[code], "balance_s": checked["balance_s"],
+                        "fixed_charge_s": fixed - delay * icp[FIT_ICP] / icp[code], "model_s": fixed - delay}
+    trimmed = fits[(FIT_ICP, NO_TRIM + TRIM_STEPS, GAIN_V)]
+    return {"icp": icp, "gain": gain, "balance_q": charges, "balance_time_s": delay,
+            "offset_s": -interpolate(charges, HOLD_V) / icp[FIT_ICP] - delay,
+            "trim_step_s": (trimmed["balance_s"] - interpolate(balances, trimmed["vctrl"])) / TRIM_STEPS,
+            "checks": checks, "fits": fits}
 
 
 def read_filter_log(log):
@@ -546,37 +731,53 @@ def measure_and_fit(folder, corner, report=print):
     dc = read_filter_log(simulate(folder, "model_filter", filter_deck(header, netlist, vdd)))
 
     runs, overlaps, setup = measure_pump(folder, header, netlist, vdd, vdd33, report)
-    pump = fit_pump(runs, dc["static"])
-    overlap = overlaps[(FIT_ICP, NO_TRIM, ERROR_S)]
+    pump = fit_pump(runs, dc["static"], dc["cap_f"])
+    overlap = overlaps[(FIT_ICP, NO_TRIM, GAIN_V, ERROR_S)]
 
     # parameter file
-    params = {"corner": corner, "ring": ring, "icp": pump["icp"], "cap_f": dc["cap_f"], "leak_a": dc["leak_a"],
-              "preset_lo_v": dc["preset_lo_v"], "preset_hi_v": dc["preset_hi_v"], "offset_s": pump["offset_s"],
-              "trim_step_s": pump["trim_step_s"], "overlap_s": overlap}
+    params = {"corner": corner, "ring": ring, "icp": pump["icp"], "balance_q": pump["balance_q"], "cap_f": dc["cap_f"],
+              "leak_a": dc["leak_a"], "preset_lo_v": dc["preset_lo_v"], "preset_hi_v": dc["preset_hi_v"],
+              "offset_s": pump["offset_s"], "balance_time_s": pump["balance_time_s"], "trim_step_s": pump["trim_step_s"],
+              "overlap_s": overlap}
     path = write_params(os.path.join(folder, PARAMS_NAME), params, notes=(
         f"fitted at corner {corner}",
         "ring from benches/model_ring.sp, cap_f leak_a preset from benches/model_filter.sp,",
         "icp from the static currents of benches/model_filter.sp and the detector gain of benches/model_pump.sp,",
-        f"offset_s trim_step_s overlap_s from benches/model_pump.sp ({setup})"))
+        f"balance_q balance_time_s offset_s trim_step_s overlap_s from benches/model_pump.sp ({setup})"))
     read_params(path)
 
     # what was fitted, and from which deck
     report(f"fit from benches/model_ring.sp ({len(BANDS)} bands at {', '.join(VCTRL_POINTS)} V, schematic):")
     for band in BANDS:
         report(f"  band {band:2d}: " + "  ".join(f"{v:.3f} V {p * 1e12:7.2f} ps" for v, p in ring[band]))
-    report(f"fit from benches/model_pump.sp ({setup}) and the static currents of "
-           f"benches/model_filter.sp (vctrl held at {HOLD_V} V, schematic):")
-    for code in ICP_CODES:
-        report(f"  icp {code}: {dc['static'][code] * 1e6:7.2f} uA static, {pump['icp'][code] * 1e6:7.2f} uA effective")
-    check_current, check_offset = pump["check"]
-    report(f"  detector gain {pump['gain']:.3f} at icp {FIT_ICP}; icp {CHECK_ICP} measured {check_current * 1e6:.2f} uA "
-           f"effective, balance {check_offset * 1e12:+.2f} ps")
-    minus, plus = pump["charges"][(FIT_ICP, NO_TRIM)]
-    report(f"  charge {minus * 1e15:.3f} fC at -{ERROR_S * 1e12:.0f} ps and {plus * 1e15:.3f} fC at "
-           f"+{ERROR_S * 1e12:.0f} ps (icp {FIT_ICP}, trim {NO_TRIM}), after {len(SETTLING_ERRORS)} settling events")
-    report(f"  offset {pump['offset_s'] * 1e12:+.2f} ps (icp {FIT_ICP}), trim step {pump['trim_step_s'] * 1e12:+.3f} ps, "
-           f"overlap {overlap * 1e12:.1f} ps")
+    report_pump(pump, dc["static"], runs, setup, overlap, report)
     report(f"fit from benches/model_filter.sp (vctrl held at {HOLD_V} V, schematic):")
     report(f"  cap {dc['cap_f'] * 1e15:.1f} fF, leakage {dc['leak_a'] * 1e12:+.2f} pA, "
            f"preset {dc['preset_lo_v']:.4f} to {dc['preset_hi_v']:.4f} V")
     return path
+
+
+def report_pump(pump, static, runs, setup, overlap, report=print):
+    """The pump fit's figures, run by run."""
+    report(f"fit from benches/model_pump.sp ({setup}, vctrl free on the filter and the V-to-I converter) and the "
+           f"static currents and capacitance of benches/model_filter.sp (schematic):")
+    for code in ICP_CODES:
+        report(f"  icp {code}: {static[code] * 1e6:7.2f} uA static, {pump['icp'][code] * 1e6:7.2f} uA effective")
+    report(f"  detector gain {pump['gain']:.3f} (effective over static) at icp {FIT_ICP}, {GAIN_V} V")
+    for key in PUMP_RUNS:
+        fitted = pump["fits"][key]
+        events = ", ".join(f"{charge * 1e15:+.3f} fC at {error * 1e12:+.2f} ps"
+                           for error, charge in zip(fitted["errors"], fitted["charges"]))
+        report(f"  icp {key[0]}, trim {key[1]}, {key[2]:.2f} V: {events}")
+        slopes = ", ".join(f"{slope * 1e6:.2f} from +-{size * 1e12:.0f} ps" for size, slope in fitted["pairs"].items())
+        report(f"    {fitted['current'] * 1e6:.2f} uA effective ({slopes}), {fitted['zero_charge'] * 1e15:+.3f} fC at zero "
+               f"error, balance {fitted['balance_s'] * 1e12:+.2f} ps at {fitted['vctrl']:.4f} V; edges "
+               f"{runs[key]['ref_edge'] * 1e12:.1f} ps (ref) and {runs[key]['fb_edge'] * 1e12:.1f} ps (fb), 20 to 80 %")
+    report(f"  balance at trim {NO_TRIM}: -q(vctrl) / Icp - {pump['balance_time_s'] * 1e12:.2f} ps, q "
+           + ", ".join(f"{charge * 1e15:+.3f} fC at {vctrl:.4f} V" for vctrl, charge in pump["balance_q"]))
+    for code, check in pump["checks"].items():
+        report(f"  icp {code} at {GAIN_V} V: {check['current'] * 1e6:.2f} uA measured against {check['scaled'] * 1e6:.2f} "
+               f"scaled; balance {check['balance_s'] * 1e12:+.2f} ps measured, {check['model_s'] * 1e12:+.2f} in the "
+               f"model, {check['fixed_charge_s'] * 1e12:+.2f} from a fixed charge alone")
+    report(f"  offset {pump['offset_s'] * 1e12:+.2f} ps (icp {FIT_ICP}, {HOLD_V} V), trim step "
+           f"{pump['trim_step_s'] * 1e12:+.3f} ps, overlap {overlap * 1e12:.1f} ps")
