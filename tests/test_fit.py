@@ -38,6 +38,14 @@ def test_written_parameters_read_back(tmp_path):
     assert params["sel_early_s"] == pytest.approx(55e-12)
 
 
+def test_balance_from_a_parameter_file_follows_vctrl_code_and_trim(tmp_path):
+    params = fit.read_params(fit.write_params(str(tmp_path / "params.txt"), known_params()))
+    # icp 3 is 110 uA and icp 1 70 uA in known_params
+    assert fit.balance_s(params, 0.475, 3, 64) == pytest.approx(-3.0e-15 / 110e-6 - 18e-12)
+    assert fit.balance_s(params, 0.30, 1, 64) == pytest.approx(-3.5e-15 / 70e-6 - 18e-12)
+    assert fit.balance_s(params, 0.90, 3, 74) == pytest.approx(-1.5e-15 / 110e-6 - 18e-12 + 15e-12)
+
+
 def test_case_file_reads_with_defaults():
     params = fit.read_params(os.path.join(CASES, "fit_params_ok.txt"))
     assert params["corner"] == "slow"

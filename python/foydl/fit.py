@@ -185,6 +185,12 @@ def read_params(path):
     return params
 
 
+def balance_s(params, vctrl, icp, trim):
+    """Error of zero net charge that a parameter file gives at vctrl, icp code and trim, as the model takes it."""
+    return (-interpolate(params["balance_q"], vctrl) / params["icp"][icp] - params["balance_time_s"]
+            + params["trim_step_s"] * (trim - NO_TRIM))
+
+
 # Ring
 
 def ring_period(time, value, periods=RING_PERIODS, since=0.0):
