@@ -20,12 +20,12 @@ RING_PERIODS = 3
 RETRY_FROM_V = (0.575, 0.45)
 RETRY_SETTLE = 4e-9
 
-# Pump deck: one run for each (icp, trim, vctrl). Two settling events at zero error come first, then
-# the measured events one reference period apart: at -ERROR_S, +ERROR_S, -SMALL_ERROR_S and
-# +SMALL_ERROR_S in the balance runs at FIT_ICP and trim 64, at -ERROR_S and +ERROR_S in the others. The bias line is still recovering from the inputs' rise at the first event, which reads
-# about 1.3 fC high at tt. The balance is fitted as a charge at FIT_ICP at each of BALANCE_V; the
-# other icp codes scale from their static currents by the gain found at GAIN_V, and CHECK_ICPS are
-# measured both ways.
+# Pump deck: one run for each (icp, trim, vctrl). Two settling events at zero error come first,
+# because the bias line is still recovering from the inputs' rise at the first event, which reads
+# about 1.3 fC high at tt. The measured events follow one reference period apart: at -ERROR_S,
+# +ERROR_S, -SMALL_ERROR_S and +SMALL_ERROR_S in the balance runs at FIT_ICP and trim 64, at
+# -ERROR_S and +ERROR_S in the others. The other icp codes scale from their static currents by the
+# gain found at GAIN_V, and CHECK_ICPS are measured both ways.
 HOLD_V = 0.575
 BALANCE_V = (0.40, 0.55, 0.70)
 GAIN_V = 0.55
@@ -57,6 +57,7 @@ WIRE_F = 20e-15
 EDGE_SEARCH = 100e-12
 WINDOW = (-0.9e-9, REF_PERIOD - 0.9e-9)
 SET_OHMS = 10e6
+PUMP_COLUMNS = ("v(vctrl)", "v(up)", "v(dn)", "ref_cml", "fb_cml")
 # 20 ps against 10 ps read 1.5 % more current and moved the balance by 0.7 ps (tt), in 58 % of the time.
 PUMP_TMAX = 20e-12
 # Pump deck set-ups in the order tried: integration method, whether the reference starts on, reltol
@@ -86,7 +87,7 @@ class PumpRunStopped(FitError):
 # Parameter file
 
 def write_params(path, params, notes=()):
-    """Write the parameter file: corner, ring table, icp table, balance charges, then the scalars that are present."""
+    """Write the parameter file: corner, ring and icp tables, balance charges, then the scalars that are present."""
     lines = [f"# {note}" for note in notes]
     lines.append(f"corner {params['corner']}")
     for band in sorted(params["ring"]):
@@ -320,7 +321,7 @@ def source_lead(source):
 
 
 def pump_sources(vdd33, swing=0.3, reference_on=False, key=None):
-    """Reference, ring and select pairs for the events of run key: the ring's last edge comes error after the reference.
+    """Reference, ring and select pairs for the events of run key; the ring's last edge comes error after the reference.
 
     Every input starts at 0 V unless reference_on, which starts both legs of the
     reference pair at REFERENCE_START_V so that its cell conducts.
@@ -374,9 +375,6 @@ def run_name(icp, trim, vctrl):
     return f"{icp}_{trim}_{vctrl:.2f}"
 
 
-PUMP_COLUMNS = ("v(vctrl)", "v(up)", "v(dn)", "ref_cml", "fb_cml")
-
-
 def pump_runs(vdd, runs=PUMP_RUNS):
     lines = []
     for icp, trim, vctrl in runs:
@@ -394,7 +392,8 @@ def pump_runs(vdd, runs=PUMP_RUNS):
 def pump_deck(header, netlist, vdd, vdd33, method="trap", reference_on=False, runs=PUMP_RUNS, reltol=RELTOL):
     return fill(open(os.path.join(ROOT, "benches", "model_pump.sp")).read(), {
         "HEADER": header, "NETLIST": netlist, "STDCELLS": STDCELLS, "PARENTS": parents(("pfd_in",)),
-        "METHOD": method, "RELTOL": f"{reltol:g}", "CML_SOURCES": pump_sources(vdd33, reference_on=reference_on, key=runs[0]),
+        "METHOD": method, "RELTOL": f"{reltol:g}",
+        "CML_SOURCES": pump_sources(vdd33, reference_on=reference_on, key=runs[0]),
         "CODE_SOURCES": code_sources(), "VCTRL": f"{runs[0][2]:g}",
         "REF_OHMS": f"{REF_SOURCE[0]:g}", "REF_LOAD": f"{REF_SOURCE[1]:g}",
         "FB_OHMS": f"{FB_SOURCE[0]:g}", "FB_LOAD": f"{FB_SOURCE[1]:g}", "WIRE": f"{WIRE_F:g}",
@@ -519,7 +518,7 @@ def rise_time(time, wave, edge, swing=0.3):
 
 
 def read_pump_run(folder, icp, trim, vctrl, level):
-    """One pump run's table: {time, current, errors, ref_edge, fb_edge} and {error: overlap}.
+    """One pump run's table as {time, vctrl, vset, events, errors, ref_edge, fb_edge}, and {error: overlap}.
 
     errors are the measured events' errors read from the pairs, the ring's zero
     crossing less the reference's, and the edges are mean 20 to 80 % times.
@@ -743,8 +742,8 @@ def measure_and_fit(folder, corner, report=print):
     # parameter file
     params = {"corner": corner, "ring": ring, "icp": pump["icp"], "balance_q": pump["balance_q"], "cap_f": dc["cap_f"],
               "leak_a": dc["leak_a"], "preset_lo_v": dc["preset_lo_v"], "preset_hi_v": dc["preset_hi_v"],
-              "offset_s": pump["offset_s"], "balance_time_s": pump["balance_time_s"], "trim_step_s": pump["trim_step_s"],
-              "overlap_s": overlap}
+              "offset_s": pump["offset_s"], "balance_time_s": pump["balance_time_s"],
+              "trim_step_s": pump["trim_step_s"], "overlap_s": overlap}
     path = write_params(os.path.join(folder, PARAMS_NAME), params, notes=(
         f"fitted at corner {corner}",
         "ring from benches/model_ring.sp, cap_f leak_a preset from benches/model_filter.sp,",
@@ -776,14 +775,16 @@ def report_pump(pump, static, runs, setup, overlap, report=print):
                            for error, charge in zip(fitted["errors"], fitted["charges"]))
         report(f"  icp {key[0]}, trim {key[1]}, {key[2]:.2f} V: {events}")
         slopes = ", ".join(f"{slope * 1e6:.2f} from +-{size * 1e12:.0f} ps" for size, slope in fitted["pairs"].items())
-        report(f"    {fitted['current'] * 1e6:.2f} uA effective ({slopes}), {fitted['zero_charge'] * 1e15:+.3f} fC at zero "
-               f"error, balance {fitted['balance_s'] * 1e12:+.2f} ps at {fitted['vctrl']:.4f} V; edges "
-               f"{runs[key]['ref_edge'] * 1e12:.1f} ps (ref) and {runs[key]['fb_edge'] * 1e12:.1f} ps (fb), 20 to 80 %")
+        report(f"    {fitted['current'] * 1e6:.2f} uA effective ({slopes}), "
+               f"{fitted['zero_charge'] * 1e15:+.3f} fC at zero error, balance {fitted['balance_s'] * 1e12:+.2f} ps "
+               f"at {fitted['vctrl']:.4f} V; edges {runs[key]['ref_edge'] * 1e12:.1f} ps (ref) and "
+               f"{runs[key]['fb_edge'] * 1e12:.1f} ps (fb), 20 to 80 %")
     report(f"  balance at trim {NO_TRIM}: -q(vctrl) / Icp - {pump['balance_time_s'] * 1e12:.2f} ps, q "
            + ", ".join(f"{charge * 1e15:+.3f} fC at {vctrl:.4f} V" for vctrl, charge in pump["balance_q"]))
     for code, check in pump["checks"].items():
-        report(f"  icp {code} at {GAIN_V} V: {check['current'] * 1e6:.2f} uA measured against {check['scaled'] * 1e6:.2f} "
-               f"scaled; balance {check['balance_s'] * 1e12:+.2f} ps measured, {check['model_s'] * 1e12:+.2f} in the "
-               f"model, {check['fixed_charge_s'] * 1e12:+.2f} from a fixed charge alone")
+        report(f"  icp {code} at {GAIN_V} V: {check['current'] * 1e6:.2f} uA measured against "
+               f"{check['scaled'] * 1e6:.2f} scaled; balance {check['balance_s'] * 1e12:+.2f} ps measured, "
+               f"{check['model_s'] * 1e12:+.2f} in the model, {check['fixed_charge_s'] * 1e12:+.2f} from a fixed "
+               "charge alone")
     report(f"  offset {pump['offset_s'] * 1e12:+.2f} ps (icp {FIT_ICP}, {HOLD_V} V), trim step "
            f"{pump['trim_step_s'] * 1e12:+.3f} ps, overlap {overlap * 1e12:.1f} ps")
