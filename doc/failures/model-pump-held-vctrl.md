@@ -27,7 +27,15 @@ The balance is not one charge. It moves strongly with vctrl at every corner, and
 | slow | -28.2 ps at 0.448 V, -59.8 at 0.601, -131.0 at 0.763 | -76.6 / -80.3 / -94.0 ps | -37.0 / -42.5 / -33.2 ps |
 | fast | -18.9 ps at 0.410 V, -31.5 at 0.567, -55.4 at 0.729 | -37.5 / -38.0 / -49.6 ps | -25.2 / -25.8 / -17.2 ps |
 
-A charge plus a fixed time fits both codes within 0.4 to 5.5 ps. The ring's cell lags the reference's by 18 to 22 ps, which fits its slower input edge, and the rest is a charge that grows with vctrl: about 16 fC/V at tt, as G2 found, and up to 48 fC/V at slow above 0.6 V. The model now takes the balance as -q(vctrl) / Icp - t, with q at three vctrl points and t from codes 1 and 7.
+A charge plus a fixed time fits both codes within 0.4 to 5.5 ps. Scratch runs of the same deck at the outer vctrl points show where it still holds (icp code, mean vctrl, balance measured / model / fixed charge alone):
+
+| Corner | icp 1 near 0.40 V | icp 1 near 0.71 to 0.74 V | icp 7 near 0.40 V | icp 7 near 0.72 to 0.75 V |
+|---|---|---|---|---|
+| tt | -14.4 / -17.5 / -29.0 ps | -76.3 / -82.7 / -94.2 ps | -16.6 / -18.0 / -10.0 ps | -40.1 / -40.9 / -32.8 ps |
+| slow | -27.4 / -32.4 / -46.1 ps | -146.9 / -185.2 / -198.9 ps | -21.9 / -25.3 / -16.0 ps | -75.0 / -80.3 / -71.0 ps |
+| fast | -16.9 / -18.9 / -30.6 ps | -74.2 / -74.4 / -86.1 ps | -18.2 / -19.0 / -10.4 ps | -38.7 / -38.5 / -29.9 ps |
+
+The model is within 6 ps everywhere except at slow above 0.7 V with icp 1, where the charge no longer follows 1/Icp (38 ps off). The slow corner locks near 0.455 V. The effective current itself falls by 8 to 11 % at 0.40 V against 0.55 V, which the model's one current a code leaves out. The ring's cell lags the reference's by 18 to 22 ps, which fits its slower input edge, and the rest is a charge that grows with vctrl: about 16 fC/V at tt, as G2 found, and up to 48 fC/V at slow above 0.6 V. The model now takes the balance as -q(vctrl) / Icp - t, with q at three vctrl points and t from codes 1 and 7.
 
 vctrl drifts by the charge at zero error during a run (up to 10 mV an event at slow and 0.70 V), so each figure is placed at the mean vctrl of its events, and each event's charge is taken back to that vctrl before the fit. The points therefore sit at 0.40 to 0.45, 0.56 to 0.60 and 0.73 to 0.76 V.
 
@@ -50,3 +58,4 @@ The weaker pump and the balance's slope, which takes back part of the loop's gai
 | the four decks at tt | copies of the fit's pump deck, one run each (model_pump_3_64), 2026-12-21 from 17:11, schematic; scratch decks, not kept |
 | bandwidth with the old icp choice | model bench, tt 17:21 to 17:24, slow and fast 17:25 to 17:33, schematic |
 | balances, checks, currents and the bandwidth table | model bench, tt, slow and fast, 2026-12-21 from 17:37, schematic |
+| icp codes 1 and 7 at the outer vctrl points | the bench's pump deck run alone (model_pump_1_64 and model_pump_7_64 at 0.40 and 0.70 V set), 2026-12-21 from 17:50, schematic, fitted against the bench's parameter files; scratch runs, not kept |
