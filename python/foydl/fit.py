@@ -233,15 +233,17 @@ def read_ring(folder, bands=BANDS, points=VCTRL_POINTS):
     return check_ring(table)
 
 
-def measure_ring(folder, header, netlist, vdd, report=print, bands=BANDS, points=VCTRL_POINTS):
+def measure_ring(folder, header, netlist, vdd, report=print, bands=BANDS, points=VCTRL_POINTS, estimate=None,
+                 name="model_ring"):
     """Run the ring deck; a point whose run failed is run again on its own, from RETRY_FROM_V.
 
     The operating point fails now and then in the multiplexer, a few points a run
     at the fast corner. A second run finds its operating point at another vctrl,
-    ramps vctrl to the point and lets the ring settle first.
+    ramps vctrl to the point and lets the ring settle first. estimate, a period at
+    least as long as the first point's, sets the first run's step and length.
     """
-    simulate(folder, "model_ring", ring_deck(header, netlist, vdd, bands, points), tolerate=True)
-    table, last = {}, None
+    simulate(folder, name, ring_deck(header, netlist, vdd, bands, points, estimate=estimate), tolerate=True)
+    table, last = {}, estimate
     for band in bands:
         for point in points:
             try:
@@ -252,16 +254,16 @@ def measure_ring(folder, header, netlist, vdd, report=print, bands=BANDS, points
                 report(f"ring run band {band} at {point} V failed ({error})")
             starts = [start for start in RETRY_FROM_V if abs(start - float(point)) > 0.01]
             for start in starts:
-                name = f"model_ring_{band}_{point}_from_{start}"
+                retry = f"{name}_{band}_{point}_from_{start}"
                 deck = ring_deck(header, netlist, vdd, bands=(band,), points=(point,), ramp_from=start, estimate=last)
-                simulate(folder, name, deck, tolerate=True)
+                simulate(folder, retry, deck, tolerate=True)
                 try:
                     last = point_period(folder, band, point, since=RETRY_SETTLE)
                     table.setdefault(band, []).append((float(point), last))
                     report(f"ring run band {band} at {point} V from {start} V: passed")
                     break
                 except (FitError, measure.MeasureError) as error:
-                    report(f"ring run band {band} at {point} V from {start} V failed ({error}), see {name}.log")
+                    report(f"ring run band {band} at {point} V from {start} V failed ({error}), see {retry}.log")
             else:
                 raise FitError(f"band {band} at {point} V: no run of the ring gave a period")
     return check_ring(table)

@@ -528,12 +528,9 @@ def choose_band(setup, target, report=print):
 
     def period(band):
         if band not in periods:
-            deck = fit.ring_deck(setup.header, setup.cells, setup.vdd, bands=(band,), points=(CENTRE,))
-            fit.simulate(setup.folder, f"band_{band}", deck, tolerate=True)
-            try:
-                periods[band] = fit.point_period(setup.folder, band, CENTRE)
-            except (fit.FitError, measure.MeasureError) as error:
-                raise BenchError(f"band search: band {band} at {CENTRE} V gave no period ({error})") from error
+            table = fit.measure_ring(setup.folder, setup.header, setup.cells, setup.vdd, report, bands=(band,),
+                                     points=(CENTRE,), estimate=2 * target, name=f"band_{band}")
+            periods[band] = table[band][0][1]
             report(f"band search: band {band} at {CENTRE} V runs at {periods[band] * 1e12:.2f} ps")
         return periods[band]
 
