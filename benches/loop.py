@@ -24,6 +24,7 @@ CHARGE_AT = RAMP + 0.3e-9
 SEGMENT_START = 12e-9
 SEGMENT = REF_PERIOD + RING_PERIOD + 0.1e-9
 RELEASE_SETTLE = 1e-9
+FINE_BEFORE = 2.2e-9
 # vctrl's motion between events is fitted from 2.5 to 4.8 ns after each reference edge
 BETWEEN_EVENTS = (2.5e-9, 4.8e-9)
 EXTRA = ["v(xdut.vctrl)", "i(vdd)", "i(vdd33)", "v(xload.tail)", "v(skipped)", "v(xdut.xcp.match)"]
@@ -46,7 +47,9 @@ def captured_run(setup, codes, params, lock, hbts, gates):
 
     names = ["ref", "fb", "ring", "sel", "out"]
     held = params["preset_lo_v"] + code / 63 * (params["preset_hi_v"] - params["preset_lo_v"])
-    slow = tl.slow_node_op(setup, codes, held)
+    slow = tl.slow_node_table(setup, codes)
+    times["held"] = held
+    times["fine"] = tl.pump_start(capture_at) - FINE_BEFORE
     fields = tl.base_fields(setup, dict(codes, preset=code), held, stop, "cycles.txt", names, EXTRA, ramp=RAMP)
     fields.update({
         "REF_SPEC": tl.reference(tl.REF_FIRST, stop, capture_edge + FIRST_MEASURED + STEP_AFTER, STEP),
@@ -75,7 +78,7 @@ def captured_run(setup, codes, params, lock, hbts, gates):
     return dict(judged, own=measure.own_edge_errors(ref[FIRST_MEASURED:FIRST_MEASURED + STEP_AFTER + COMPARED],
                                                      judged["fb"], RING_PERIOD / 2),
                 skipped_v=skipped, start_v=measure.sample(time, vctrl, [pump_on])[0], code=code, steer=steer,
-                match=measure.sample(time, table["v(xdut.xcp.match)"], [pump_on, time[-1]]), slow=slow,
+                match=measure.sample(time, table["v(xdut.xcp.match)"], [pump_on, time[-1]]),
                 excursions=measure.cycle_excursions(time, vctrl, measured),
                 slopes=measure.slope_between(time, vctrl, measured[:-1], *BETWEEN_EVENTS),
                 free_periods=measure.periods(free), ratings=tl.read_ratings(log, hbts, gates))
@@ -92,7 +95,8 @@ def steer_lines(cycles, params, band):
     notes = [("preset_code_held", cycles["code"]),
              ("ring_period_ps", f"{steer['a_period'] * 1e12:.3f} at {steer['a_vctrl']:.5f} V"),
              ("free_period_drift_ps", f"{drift:.3f} from the first half of the segment to the second"),
-             ("kick_ua", f"{steer['kick_current'] * 1e6:.3f} from {steer['v_release']:.5f} V")]
+             ("kick_ua", f"{steer['kick_current'] * 1e6:.3f} from {steer['v_release']:.5f} V, then "
+                         f"{steer['fine_current'] * 1e6:.3f} from {steer['v_fine']:.5f} V")]
     return shown, notes
 
 
@@ -117,7 +121,7 @@ def main():
         ("vctrl_slope_mv_per_ns", f"{slope * 1e3 / 1e9:.4f}"),
         ("vctrl_current_na", f"{slope * params['cap_f'] * 1e9:.1f}")], [
         ("pump_match_v", f"{cycles['match'][0]:.4f} at the pump start, {cycles['match'][1]:.4f} at the end, "
-                         f"{cycles['slow']['match']:.4f} at the pump's own operating point"),
+                         f"{cycles['steer']['match_lock']:.4f} at the pump's own operating point"),
         ("vctrl_excursions_mv", " ".join(f"{value * 1e3:.3f}" for value in cycles["excursions"]))] + notes)
     tl.show_ratings([cycles["ratings"]], "captured transistor run", RAMP)
 

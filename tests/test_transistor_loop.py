@@ -140,7 +140,7 @@ def test_lock_vctrl_needs_the_band():
 # The lock vctrl is the one that lock_vctrl gives for the case's band 4 and this period.
 STEER_LOG = "\n".join(f"steer {name} {value}" for name, value in (
     ("a_period", "3.15902E-10"), ("a_vctrl", "0.295303"), ("a_lock", "0.330370"), ("v_release", "0.301187"),
-    ("kick_current", "2.17948E-05")))
+    ("kick_current", "2.17948E-05"), ("match_lock", "0.7412"), ("v_fine", "0.329"), ("fine_current", "9.6E-07")))
 STEER_PARAMS = os.path.join(os.path.dirname(__file__), "cases", "model_params_tt.txt")
 LOCK = {"vctrl": 0.52, "error": 6.0e-12}
 
@@ -179,12 +179,15 @@ def test_a_missing_repeated_or_garbled_steer_value_fails(log):
 def test_the_steering_script_reads_its_point_and_kicks():
     from foydl import fit
     params = fit.read_params(STEER_PARAMS)
-    times = {"charge": 2.3e-9, "a_start": 6e-9, "a_end": 11.4e-9, "release": 11.5e-9, "kick_on": 12.5e-9}
-    slow = {"match": 0.7285, "dump": 0.6281}
+    times = {"charge": 2.3e-9, "a_start": 6e-9, "a_end": 11.4e-9, "release": 11.5e-9, "kick_on": 12.5e-9,
+             "fine": 36e-9, "held": 0.575}
+    slow = {"match": [(0.35, 0.70), (0.80, 0.79)], "dump": [(0.35, 0.36), (0.80, 0.81)]}
     script = tl.steered_tran(80e-9, params["ring"][4], tl.target_period(params, LOCK), params, times, slow)
     lines = script.splitlines()
     assert lines[:2] == ["stop when time > 2.3e-09", "tran 2e-12 8e-08 0 2e-12 uic"]
-    assert "let match_current = (0.728500 - match_before) * 1.01e-12 / 1e-09" in lines
+    assert "let match_current = (0.745000 - match_before) * 1.01e-12 / 1e-09" in lines
+    assert "let match_current = (match_lock - match_before) * 1.01e-12 / 1e-09" in lines
+    assert "meas tran v_fine find v(xdut.vctrl) at=3.595e-08" in lines
     assert lines.index("alter ikick_dump dc = $&dump_current") < lines.index("alter ikick_dump dc = 0")
     assert "stop when time > 1.14e-08" in lines
     assert "meas tran a_first when fbd=0 rise=1 td=6e-09" in lines
@@ -208,3 +211,8 @@ PAUSED = "436: condition met: stop  when time > 4.1e-08\ndoAnalyses: pause reque
 ])
 def test_only_the_runs_own_pauses_may_interrupt_it(log, finished):
     assert tl.run_finished(log) == finished
+
+
+@pytest.mark.parametrize("x, y", [(0.1, 0.55), (0.5, 0.65), (0.9, 0.75)])
+def test_interpolate_inside_and_beyond(x, y):
+    assert tl.interpolate([(0.3, 0.6), (0.7, 0.7)], x) == pytest.approx(y)

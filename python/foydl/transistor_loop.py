@@ -285,6 +285,7 @@ def ring_period(time, table, start, stop, label):
 # longer than the run, so the bench charges its slow nodes to their operating
 # point after the supplies are up, as it does vctrl before capture.
 SLOW_NODES = {"match": 1.01e-12, "dump": 1.01e-12}
+SLOW_POINTS = (0.35, 0.50, 0.65, 0.80)
 
 
 def slow_node_op(setup, codes, vctrl):
@@ -295,7 +296,7 @@ def slow_node_op(setup, codes, vctrl):
               "ICP_BITS": bits(codes["icp"], 3), "TRIM_BITS": bits(codes["trim"], 7)}
     for name, value in fields.items():
         text = text.replace(f"@{name}@", value)
-    log = simulate(setup.folder, "loop_op", text)
+    log = simulate(setup.folder, f"loop_op_{vctrl:.3f}", text)
     found = {}
     for name, value in re.findall(r"^op (\w+) (\S+)\s*$", log, re.M):
         try:
@@ -308,12 +309,33 @@ def slow_node_op(setup, codes, vctrl):
     return found
 
 
+def slow_node_table(setup, codes):
+    """{node: [(vctrl, operating point)]} over SLOW_POINTS."""
+    table = {name: [] for name in SLOW_NODES}
+    for vctrl in SLOW_POINTS:
+        found = slow_node_op(setup, codes, vctrl)
+        for name in SLOW_NODES:
+            table[name].append((vctrl, found[name]))
+    return table
+
+
+def interpolate(points, x):
+    """Straight-line interpolation of sorted (x, y) points, extrapolated at both ends."""
+    pairs = list(zip(points, points[1:]))
+    (x0, y0), (x1, y1) = next((pair for pair in pairs if x <= pair[1][0]), pairs[-1])
+    return y0 + (x - x0) * (y1 - y0) / (x1 - x0)
+
+
 def charge_lines(moment, targets):
-    """nutmeg lines that charge each slow node to its target over KICK_LENGTH from moment."""
+    """nutmeg lines that charge each slow node toward its target over KICK_LENGTH from moment.
+
+    A target is a number, or a vector of the run's own named in a string.
+    """
     lines = []
     for name, target in targets.items():
+        level = target if isinstance(target, str) else f"{target:.6f}"
         lines += [f"meas tran {name}_before find v(xdut.xcp.{name}) at={moment - 0.01e-9:.6g}",
-                  f"let {name}_current = ({target:.6f} - {name}_before) * {SLOW_NODES[name]:.4g} / {KICK_LENGTH:.6g}",
+                  f"let {name}_current = ({level} - {name}_before) * {SLOW_NODES[name]:.4g} / {KICK_LENGTH:.6g}",
                   f"alter ikick_{name} dc = $&{name}_current"]
     return lines
 
@@ -449,29 +471,42 @@ def pause(moment):
     return ["delete all", f"stop when time > {moment:.6g}", "resume"]
 
 
-STEERED = ("a_period", "a_vctrl", "a_lock", "v_release", "kick_current")
+STEERED = ("a_period", "a_vctrl", "a_lock", "v_release", "kick_current", "match_lock", "v_fine", "fine_current")
 
 
 def steered_tran(stop, ring, target, params, times, slow):
     """The transient of the captured run with its free-running point and the step to lock.
 
     The preset DAC holds the model's code through power-up while the ring runs
-    free, and the pump's slow nodes are charged to their operating point. Its period over one segment, with the fitted curve scaled to it, gives
-    the lock vctrl. The DAC then lets go, and once its release has settled a
-    bench charge moves vctrl the rest of the way.
+    free, and the pump's slow nodes are charged to their operating point there.
+    The ring's period over one segment, with the fitted curve scaled to it,
+    gives the lock vctrl. The DAC then lets go, and once its release has
+    settled a bench charge moves vctrl there and the pump's slow nodes to their
+    operating point at the lock vctrl. A second, smaller charge just before the
+    pump starts takes out what vctrl has drifted since.
     """
+    held = {name: interpolate(points, times["held"]) for name, points in slow.items()}
     lines = [f"stop when time > {times['charge']:.6g}",
              f"tran {TIME_STEP:.6g} {stop:.6g} 0 {TIME_STEP:.6g} uic"]
-    lines += charge_lines(times["charge"], slow)
+    lines += charge_lines(times["charge"], held)
     lines += pause(times["charge"] + KICK_LENGTH)
     lines += [f"alter ikick_{name} dc = 0" for name in slow]
     lines += pause(times["a_end"])
     lines += segment_lines("a", times["a_start"]) + steer_lock_lines("a", ring, target)
+    for name, points in slow.items():
+        lines += piecewise(f"{name}_lock", "a_lock", points)
     lines += pause(times["kick_on"])
     lines += [f"meas tran v_release find v(xdut.vctrl) at={times['kick_on'] - 0.05e-9:.6g}",
               f"let kick_current = (a_lock - v_release) * {params['cap_f']:.9g} / {KICK_LENGTH:.6g}",
               "alter ikick dc = $&kick_current"]
+    lines += charge_lines(times["kick_on"], {name: f"{name}_lock" for name in slow})
     lines += pause(times["kick_on"] + KICK_LENGTH)
+    lines += ["alter ikick dc = 0"] + [f"alter ikick_{name} dc = 0" for name in slow]
+    lines += pause(times["fine"])
+    lines += [f"meas tran v_fine find v(xdut.vctrl) at={times['fine'] - 0.05e-9:.6g}",
+              f"let fine_current = (a_lock - v_fine) * {params['cap_f']:.9g} / {KICK_LENGTH:.6g}",
+              "alter ikick dc = $&fine_current"]
+    lines += pause(times["fine"] + KICK_LENGTH)
     lines += ["alter ikick dc = 0", "delete all", "resume"]
     lines += [f"echo \"steer {name} $&{name}\"" for name in STEERED]
     return "\n".join(lines)
