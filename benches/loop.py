@@ -145,13 +145,14 @@ def main():
     except measure.MeasureError as error:
         notes.append(("step_error_pct", f"not measured, {error}"))
     try:
-        k_transistor, alpha = measure.step_gain(transistor)
         k_model, alpha_model = measure.step_gain(model)
-        figures += [("k_transistor", f"{k_transistor:.4f}"), ("k_model", f"{k_model:.4f}"),
-                    ("k_ratio", f"{k_transistor / k_model:.3f}"), ("alpha", f"{alpha:.4f}"),
-                    ("alpha_model", f"{alpha_model:.4f}")]
-        figures.append(("bandwidth_transistor_mhz",
-                        f"{measure.bandwidth_from_gain(k_transistor, 1 / REF_PERIOD) / 1e6:.3f}"))
+        figures += [("k_model", f"{k_model:.4f}"), ("alpha_model", f"{alpha_model:.4f}")]
+        k_transistor, alpha = measure.step_gain(transistor)
+        figures.append(("alpha", f"{alpha:.4f}"))
+        notes.append(("k_transistor_fitted", f"{k_transistor:.4f}"))
+        bandwidth = measure.bandwidth_from_gain(k_transistor, 1 / REF_PERIOD)
+        figures += [("k_transistor", f"{k_transistor:.4f}"), ("k_ratio", f"{k_transistor / k_model:.3f}"),
+                    ("bandwidth_transistor_mhz", f"{bandwidth / 1e6:.3f}")]
     except measure.MeasureError as error:
         notes.append(("k_transistor", f"not measured, {error}"))
     tl.show(f"captured transistor run and the model, {STEP * 1e12:g} ps reference step", figures, notes)

@@ -87,3 +87,28 @@ A copy of attempt 5's bench at tt that measures from the sixteenth reference edg
 | tt | 1 | 6.4 | 7.4 | 21.0 | 3675 (the fit was already made) |
 
 Every lock check passes, and the static phase error and the jitter are inside their limits at tt. The model's answer to the step is 21.0 % off, because the transistors answer its first cycle with +8.2 ps against the model's +4.0 ps. The bench in CI still measures from the tenth edge: this run ended after the CI run of the commit that carries this record had started, and the slow and fast corners were not run this way.
+
+## Attempt 7
+
+The bench now fits only what it uses and runs ten reference cycles on transistors after a short start, instead of 161 ns ("Loop bench runs"). The deck powers up with 2 ns ramps, the ring runs free at the model's vctrl from 12 ns for 16 cycles, and vctrl is charged to the vctrl at which the free ring puts its 16th edge at the model's predicted error. The detector skips the first edge after capture, the second is the settling event, and the four measured cycles follow. The pump fit uses edges like the deck's and a balance that follows vctrl ("model bench: pump fitted with vctrl held and fast detector edges"), and the model's ring follows the ring's law. The fan-out buffers were not yet in.
+
+### First runs
+
+Development runs on 2026-12-21 from 17:58 (machine clock), schematic, with the pump's slow nodes charged once after power-up. The fast corner's run was lost when a second run of the same bench emptied the folder.
+
+| Figure | tt | slow |
+|---|---|---|
+| band, icp, trim | 4, 4, 80 | 0, 6, 85 |
+| model lock vctrl, model error | 0.641 V, -1.5 ps | 0.700 V, +4.2 ps |
+| deck_over_fit | 0.962 | 0.936 |
+| vctrl for lock from the free-running point | 0.517 V | 0.451 V |
+| own errors, settling event and measured cycles | -6.8; +21.1, +11.9, +15.6, +12.8 ps | +28.8, +27.4, +31.2, +32.6 ps |
+| locked, spe_ps, dj_pp_ps | 0, 19.2, 19.9 | 0, 39.8, 45.0 |
+| transistors' answer to the 20 ps step | -25.0, +7.3, -4.3, +0.3, -3.3 ps | -94.7, then no ring edge near the reference |
+| model's answer | -20.0, +5.8, +5.1, +3.6, +2.4 ps | -20.0, +4.8, +4.9, +3.8, +2.9 ps |
+| vctrl_excursion_mv, vctrl_current_na | 7.0, 69.9 | 602 (lost lock after the step) |
+| vce_max_v, thin_gate_max_v | 1.300, 1.350 | 1.249, 1.270 |
+| power_mw | 142.6 | 134.5 |
+| cpu_s, fit and model included | 1354 | 1328 |
+
+At tt the deck settles with its own edge about 13 ps late, at a vctrl 4.5 mV under the one the bench aimed for, where the model puts the balance at -1.5 ps. The errors alternate by about 4 ps from cycle to cycle, which the delay line's memory gives (alpha read from the step 0.40, K not measured because the errors before the step were still moving). vctrl also drifted by 3.8 mV between the charge and the pump's start: the pump's replica node (match) rose from 0.60 to 0.77 V over 15 ns after vctrl moved, and vctrl fell with it while the pump was off. At slow the free-running point put the lock 250 mV under the model's vctrl, the ring's own edge sat about 30 ps late, and the loop lost the ring after the step.
