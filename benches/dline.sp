@@ -1,12 +1,14 @@
-dline ring: 16 bands at both ends of the vctrl window
+dline ring: 16 bands at both ends of the vctrl window, and the line's memory
+.include $ROOT/cells/pfd_in.spice
+.include $ROOT/benches/ring_loads.inc
 
 * rshunt gives each band capacitor's bottom plate a DC path, and the raised gmin
 * and the nodesets keep the first Newton steps clear of NaN in the HBT thermal
 * nodes. Without them the operating point fails at the slow corner.
-.options method=trap rshunt=1e10 gmin=1e-10 abstol=1e-11 noinit
-.nodeset v(vbn)=1.1 v(vctrl)=0.35 v(itail)=1.2 v(xdl.vgate)=2.0 v(xvtoi.sum)=1.8 v(xvtoi.shifted)=1.6
+.options method=trap rshunt=1e10 gmin=1e-10 abstol=1e-11 noinit klu
+.include $ROOT/benches/ring_nodesets.inc
 
-* supplies, one source a cell for power
+* supplies, one source a block for power
 Vsup33 vdd33 0 {vdd33}
 Vsup12 vdd 0 {vdd}
 Vsupmux vdd33_mux 0 {vdd33}
@@ -14,10 +16,6 @@ Vsupdl vdd33_dl 0 {vdd33}
 Vsupdl12 vdd_dl 0 {vdd}
 Vsupvtoi vdd33_vtoi 0 {vdd33}
 Vsupvtoi12 vdd_vtoi 0 {vdd}
-
-* bias stand-in, one unit
-Rbias vdd33 vbn 22.7k
-XMbias vbn vbn 0 0 sg13_hv_nmos w=10u l=1u ng=2
 
 * controls
 Vctrlsrc vctrl_src 0 0.35
@@ -28,80 +26,16 @@ Vband1 band1 0 0
 Vband2 band2 0 0
 Vband3 band3 0 0
 
-* ring, closed with one crossed pair
-Xmux ref_p ref_n fb_n fb_p sel_p sel_n mux_p mux_n vbn vdd33_mux 0 mux
-Xdl mux_p mux_n fb_p fb_n tap2_p tap2_n itail band0 band1 band2 band3 vbn vdd33_dl vdd_dl 0 dline
-Xvtoi vctrl itail_vtoi en vbn vdd33_vtoi vdd_vtoi 0 vtoi
-* zero-volt source, reads itail
-Vitail itail_vtoi itail 0
-XCmux_p mux_p 0 cap_cmim w=2.5u l=2.5u
-XCmux_n mux_n 0 cap_cmim w=2.5u l=2.5u
+* reference and select held low until the memory runs
+Vrefin_p refin_p_src 0 pwl(0 {vdd33-0.3} 1 {vdd33-0.3})
+Vrefin_n refin_n_src 0 pwl(0 {vdd33} 1 {vdd33})
+Vselin_p selin_p_src 0 pwl(0 {vdd33-0.3} 1 {vdd33-0.3})
+Vselin_n selin_n_src 0 pwl(0 {vdd33} 1 {vdd33})
 
-* start-up kick
-Ikick 0 fb_p pulse(0 0.5m 20p 10p 10p 50p 1)
-
-* reference stand-in on A, a CML stage at 200 MHz
-Vrefin_p refin_p_src 0 pulse({vdd33-0.3} {vdd33} 0.3n 50p 50p 2.45n 5n)
-Vrefin_n refin_n_src 0 pulse({vdd33} {vdd33-0.3} 0.3n 50p 50p 2.45n 5n)
-Rrefin_p refin_p_src refin_p 50
-Rrefin_n refin_n_src refin_n 50
-XQref1 ref_n refin_p ref_tail 0 npn13G2 Nx=2
-XQref2 ref_p refin_n ref_tail 0 npn13G2 Nx=2
-XMref_tail ref_tail vbn 0 0 sg13_hv_nmos w=120u l=1u ng=24
-XRref_p vdd33 ref_p 0 rppd w=2u l=1.67u b=0
-XRref_n vdd33 ref_n 0 rppd w=2u l=1.67u b=0
-XCref_p ref_p 0 cap_cmim w=3.6u l=3.6u
-XCref_n ref_n 0 cap_cmim w=3.6u l=3.6u
-
-* select stand-in, held low
-Vselin_p selin_p_src 0 {vdd33-0.3}
-Vselin_n selin_n_src 0 {vdd33}
-Rselin_p selin_p_src selin_p 50
-Rselin_n selin_n_src selin_n 50
-XQsel1 sel_n selin_p sel_tail 0 npn13G2 Nx=1
-XQsel2 sel_p selin_n sel_tail 0 npn13G2 Nx=1
-XMsel_tail sel_tail vbn 0 0 sg13_hv_nmos w=40u l=1u ng=8
-XRsel_p vdd33 sel_p 0 rppd w=1u l=2.65u b=0
-XRsel_n vdd33 sel_n 0 rppd w=1u l=2.65u b=0
-
-* fb wire
-XCfb_p fb_p 0 cap_cmim w=3.6u l=3.6u
-XCfb_n fb_n 0 cap_cmim w=3.6u l=3.6u
-
-* fb load: counter clock followers
-XQcnt_fp vdd33 fb_p cnt_f_p 0 npn13G2 Nx=1
-XQcnt_fn vdd33 fb_n cnt_f_n 0 npn13G2 Nx=1
-XMcnt_fp cnt_f_p vbn 0 0 sg13_hv_nmos w=30u l=1u ng=6
-XMcnt_fn cnt_f_n vbn 0 0 sg13_hv_nmos w=30u l=1u ng=6
-
-* fb load: pfd_in and sample_ff data pairs
-XQpfd_1 pfd_c_n fb_p pfd_tail 0 npn13G2 Nx=1
-XQpfd_2 pfd_c_p fb_n pfd_tail 0 npn13G2 Nx=1
-XMpfd_tail pfd_tail vbn 0 0 sg13_hv_nmos w=40u l=1u ng=8
-XRpfd_p vdd33 pfd_c_p 0 rppd w=1u l=2.65u b=0
-XRpfd_n vdd33 pfd_c_n 0 rppd w=1u l=2.65u b=0
-XQsmp_1 smp_c_n fb_p smp_tail 0 npn13G2 Nx=1
-XQsmp_2 smp_c_p fb_n smp_tail 0 npn13G2 Nx=1
-XMsmp_tail smp_tail vbn 0 0 sg13_hv_nmos w=40u l=1u ng=8
-XRsmp_p vdd33 smp_c_p 0 rppd w=1u l=2.65u b=0
-XRsmp_n vdd33 smp_c_n 0 rppd w=1u l=2.65u b=0
-
-* fb load: driver input pair
-XQdrv_1 drv_c_n fb_p drv_tail 0 npn13G2 Nx=4
-XQdrv_2 drv_c_p fb_n drv_tail 0 npn13G2 Nx=4
-XMdrv_tail drv_tail vbn 0 0 sg13_hv_nmos w=300u l=1u ng=60
-XRdrv_p vdd33 drv_c_p 0 rppd w=4u l=1.28u b=0
-XRdrv_n vdd33 drv_c_n 0 rppd w=4u l=1.28u b=0
-
-* tap2 wire and the select flop clock followers
-XCtap_p tap2_p 0 cap_cmim w=3.6u l=3.6u
-XCtap_n tap2_n 0 cap_cmim w=3.6u l=3.6u
-XQselck_fp vdd33 tap2_p selck_f_p 0 npn13G2 Nx=1
-XQselck_fn vdd33 tap2_n selck_f_n 0 npn13G2 Nx=1
-XMselck_fp selck_f_p vbn 0 0 sg13_hv_nmos w=30u l=1u ng=6
-XMselck_fn selck_f_n vbn 0 0 sg13_hv_nmos w=30u l=1u ng=6
+.csparam vdd33_param = {vdd33}
 
 .control
+define larger(a, b) (a + b + abs(a - b)) / 2
 op
 set vdd_v = "$&v(vdd)"
 set vdd33_v = "$&v(vdd33)"
@@ -109,7 +43,6 @@ echo "band,vctrl_v,freq_ghz" > bands.csv
 set failures = 0
 set vce_max = 0
 set nearest = 1
-set fastest = 8
 set near_band = nan
 set near_vctrl = nan
 set near_freq = nan
@@ -123,15 +56,14 @@ set near_vtoi = nan
 set near_vtoi12 = nan
 set itail_low = nan
 set itail_high = nan
+set memory_band = -1
+set memory_centre = 1
+set memory_vctrl = 0.575
+* the first run's period, the fastest band at the top of the window
+set estimate = 250e-12
 
 foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  foreach vctrl 0.35 0.80
-    if $vctrl < 0.5
-      set window = low
-    else
-      set window = high
-    end
-
+  foreach vctrl 0.80 0.35
     * band code and vctrl
     let bits = $band
     let bit0 = bits - 2 * floor(bits / 2)
@@ -149,31 +81,50 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     alter vband2 = $&gate2
     alter vband3 = $&gate3
     alter vctrlsrc = $vctrl
-    * 200 steps a cycle of the fastest ring so far, bands run from fast to slow
-    let step = 1 / ($fastest * 1e9 * 200)
-    tran $&step 4.5n 0 $&step
 
-    * frequency over three periods after start-up
+    * Run length from the period estimate: the ring grows from the kick within
+    * 0.3 ns, then three periods are measured after a fourth. 100 steps a period,
+    * because at 50 and 70 transients stopped now and then with a time step too small.
+    * Bands run from fast to slow, and vctrl from high to low, so the last period
+    * with a quarter added bounds the next one.
+    let period = $estimate * 1.25
+    let step = period / 100
+    let settle = 0.3e-9 + 1.5 * period
+    let stop = settle + 4.2 * period
+    set settle = "$&settle"
+    set stop = "$&stop"
+    tran $&step $&stop 0 $&step
+
     * Each result is preset to a failing value, because a failed meas keeps the
     * value of an earlier run.
     let fbd = v(fb_p) - v(fb_n)
     let ta = -1
     let tb = -1
     let swing = 0
-    meas tran ta when fbd=0 td=1.2n rise=1
-    meas tran tb when fbd=0 td=1.2n rise=4
-    meas tran swing pp fbd from=1.2n to=4.5n
+    meas tran ta when fbd=0 td=$settle rise=1
+    meas tran tb when fbd=0 td=$settle rise=4
+    meas tran swing pp fbd from=$settle to=$stop
     set ok = 0
     if ta > 0 and tb > ta and swing > 0.3
       set ok = 1
     end
     if $ok > 0
       let freq = 3 / (tb - ta) / 1e9
-      echo "freq_{$window}_band$band = $&freq"
+      let measured = (tb - ta) / 3
+      set estimate = "$&measured"
+      echo "freq_band{$band}_{$vctrl} = $&freq"
       echo "$band,$vctrl,$&freq" >> bands.csv
       if $vctrl > 0.5
-        let next = freq * 1.05
-        set fastest = "$&next"
+        set freq_top = "$&freq"
+      else
+        * the band whose span holds 3.2 GHz nearest its centre takes the memory run
+        let centre = abs(($freq_top + freq) / 2 - 3.2)
+        if $freq_top >= 3.2 and freq <= 3.2 and centre < $memory_centre
+          set memory_centre = "$&centre"
+          set memory_band = $band
+          let point = 0.35 + 0.45 * (3.2 - freq) / ($freq_top - freq)
+          set memory_vctrl = "$&point"
+        end
       end
     else
       let count = $failures + 1
@@ -183,26 +134,25 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     end
 
     * multiplexer and stage delays on one ring edge
-    let muxin = v(fb_n) - v(fb_p)
-    let muxout = v(mux_p) - v(mux_n)
+    let ringd = v(ring_p) - v(ring_n)
     let tin = -1
     let tout = -1
     let tfb = -1
-    meas tran tin when muxin=0 td=2.5n rise=1
-    meas tran tout when muxout=0 td=$&tin rise=1
-    meas tran tfb when fbd=0 td=$&tout rise=1
+    meas tran tin when fbd=0 td=$settle rise=1
+    meas tran tout when ringd=0 td=$&tin rise=1
+    meas tran tfb when fbd=0 td=$&tout fall=1
     let delay_mux = (tout - tin) * 1e12
     let delay_stage = (tfb - tout) / 4 * 1e12
 
     * supplies, itail and swing
-    meas tran idl avg i(vsupdl) from=1.2n to=4.5n
-    meas tran imux avg i(vsupmux) from=1.2n to=4.5n
-    meas tran ivtoi avg i(vsupvtoi) from=1.2n to=4.5n
-    meas tran idl12 avg i(vsupdl12) from=1.2n to=4.5n
-    meas tran ivtoi12 avg i(vsupvtoi12) from=1.2n to=4.5n
-    meas tran iitail avg i(vitail) from=1.2n to=4.5n
-    meas tran swstage pp v(xdl.n1p) from=1.2n to=4.5n
-    meas tran swmux pp v(mux_p) from=1.2n to=4.5n
+    meas tran idl avg i(vsupdl) from=$settle to=$stop
+    meas tran imux avg i(vsupmux) from=$settle to=$stop
+    meas tran ivtoi avg i(vsupvtoi) from=$settle to=$stop
+    meas tran idl12 avg i(vsupdl12) from=$settle to=$stop
+    meas tran ivtoi12 avg i(vsupvtoi12) from=$settle to=$stop
+    meas tran iitail avg i(vitail) from=$settle to=$stop
+    meas tran swstage pp v(xdl.n1p) from=$settle to=$stop
+    meas tran swmux pp v(ring_p) from=$settle to=$stop
     let power_dline = -idl * $vdd33_v * 1e3
     let power_mux = -imux * $vdd33_v * 1e3
     let power_vtoi = -ivtoi * $vdd33_v * 1e3
@@ -235,8 +185,8 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
       end
     end
 
-    * largest HBT Vce
-    let vces = vector(31)
+    * largest HBT Vce on the ring, the fan-out buffers and the driver
+    let vces = vector(22)
     let vces[0] = vecmax(v(xdl.n1n) - v(xdl.tail1))
     let vces[1] = vecmax(v(xdl.n1p) - v(xdl.tail1))
     let vces[2] = vecmax(v(tap2_n) - v(xdl.tail2))
@@ -250,24 +200,15 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     let vces[10] = vecmax(v(vdd33_mux) - v(xmux.fsel_n))
     let vces[11] = vecmax(v(xmux.emit_a) - v(xmux.tail))
     let vces[12] = vecmax(v(xmux.emit_b) - v(xmux.tail))
-    let vces[13] = vecmax(v(mux_n) - v(xmux.emit_a))
-    let vces[14] = vecmax(v(mux_p) - v(xmux.emit_a))
-    let vces[15] = vecmax(v(mux_n) - v(xmux.emit_b))
-    let vces[16] = vecmax(v(mux_p) - v(xmux.emit_b))
-    let vces[17] = vecmax(v(vdd33) - v(cnt_f_p))
-    let vces[18] = vecmax(v(vdd33) - v(cnt_f_n))
-    let vces[19] = vecmax(v(pfd_c_n) - v(pfd_tail))
-    let vces[20] = vecmax(v(pfd_c_p) - v(pfd_tail))
-    let vces[21] = vecmax(v(smp_c_n) - v(smp_tail))
-    let vces[22] = vecmax(v(smp_c_p) - v(smp_tail))
-    let vces[23] = vecmax(v(drv_c_n) - v(drv_tail))
-    let vces[24] = vecmax(v(drv_c_p) - v(drv_tail))
-    let vces[25] = vecmax(v(vdd33) - v(selck_f_p))
-    let vces[26] = vecmax(v(vdd33) - v(selck_f_n))
-    let vces[27] = vecmax(v(ref_n) - v(ref_tail))
-    let vces[28] = vecmax(v(ref_p) - v(ref_tail))
-    let vces[29] = vecmax(v(sel_n) - v(sel_tail))
-    let vces[30] = vecmax(v(sel_p) - v(sel_tail))
+    let vces[13] = vecmax(v(ring_n) - v(xmux.emit_a))
+    let vces[14] = vecmax(v(ring_p) - v(xmux.emit_a))
+    let vces[15] = vecmax(v(ring_n) - v(xmux.emit_b))
+    let vces[16] = vecmax(v(ring_p) - v(xmux.emit_b))
+    let vces[17] = vecmax(larger(v(clk_n), v(clk_p)) - v(xfan.clk_tail))
+    let vces[18] = vecmax(larger(v(tapb_n), v(tapb_p)) - v(xfan.tap_tail))
+    let vces[19] = vecmax(larger(v(fbd_n), v(fbd_p)) - v(xfan.fbd_tail))
+    let vces[20] = vecmax(larger(v(refd_n), v(refd_p)) - v(xfan.refd_tail))
+    let vces[21] = vecmax(larger(v(clk_out_n), v(clk_out_p)) - v(xdrv.tail))
     let vce = vecmax(vces)
     if vce > $vce_max
       set vce_max = "$&vce"
@@ -275,61 +216,101 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   end
 end
 
-* A path: select high, one reference edge through the multiplexer
-let select_high = $vdd33_v
-let select_low = $vdd33_v - 0.3
-alter vselin_p = $&select_high
-alter vselin_n = $&select_low
-tran 1p 1.5n 0 1p
-let refd = v(ref_p) - v(ref_n)
-let muxout = v(mux_p) - v(mux_n)
-let tin = -1
-let tout = -1
-meas tran tin when refd=0 rise=1
-meas tran tout when muxout=0 td=$&tin rise=1
-if tin > 0 and tout > tin
-  let delay_a = (tout - tin) * 1e12
-  echo "mux_a_delay_ps = $&delay_a"
-else
+* Memory: the ring in the band that holds 3.2 GHz, at the vctrl that the two end
+* points interpolate for it. A first run finds the ring's free edges and the
+* converter's delay, a second swaps reference edges in through the A path, each
+* two ring cycles after the last and up to 10 ps early or late, so the low
+* phase before each injected edge differs. The post script fits the delay from
+* the multiplexer output to the line's output against that low phase.
+if $memory_band < 0
   let count = $failures + 1
   set failures = "$&count"
-  echo "ERROR: no reference edge at the multiplexer output with select high"
-end
-let vces = vector(31)
-let vces[0] = vecmax(v(xdl.n1n) - v(xdl.tail1))
-let vces[1] = vecmax(v(xdl.n1p) - v(xdl.tail1))
-let vces[2] = vecmax(v(tap2_n) - v(xdl.tail2))
-let vces[3] = vecmax(v(tap2_p) - v(xdl.tail2))
-let vces[4] = vecmax(v(xdl.n3n) - v(xdl.tail3))
-let vces[5] = vecmax(v(xdl.n3p) - v(xdl.tail3))
-let vces[6] = vecmax(v(fb_n) - v(xdl.tail4))
-let vces[7] = vecmax(v(fb_p) - v(xdl.tail4))
-let vces[8] = vecmax(v(xdl.rep) - v(xdl.tailrep))
-let vces[9] = vecmax(v(vdd33_mux) - v(xmux.fsel_p))
-let vces[10] = vecmax(v(vdd33_mux) - v(xmux.fsel_n))
-let vces[11] = vecmax(v(xmux.emit_a) - v(xmux.tail))
-let vces[12] = vecmax(v(xmux.emit_b) - v(xmux.tail))
-let vces[13] = vecmax(v(mux_n) - v(xmux.emit_a))
-let vces[14] = vecmax(v(mux_p) - v(xmux.emit_a))
-let vces[15] = vecmax(v(mux_n) - v(xmux.emit_b))
-let vces[16] = vecmax(v(mux_p) - v(xmux.emit_b))
-let vces[17] = vecmax(v(vdd33) - v(cnt_f_p))
-let vces[18] = vecmax(v(vdd33) - v(cnt_f_n))
-let vces[19] = vecmax(v(pfd_c_n) - v(pfd_tail))
-let vces[20] = vecmax(v(pfd_c_p) - v(pfd_tail))
-let vces[21] = vecmax(v(smp_c_n) - v(smp_tail))
-let vces[22] = vecmax(v(smp_c_p) - v(smp_tail))
-let vces[23] = vecmax(v(drv_c_n) - v(drv_tail))
-let vces[24] = vecmax(v(drv_c_p) - v(drv_tail))
-let vces[25] = vecmax(v(vdd33) - v(selck_f_p))
-let vces[26] = vecmax(v(vdd33) - v(selck_f_n))
-let vces[27] = vecmax(v(ref_n) - v(ref_tail))
-let vces[28] = vecmax(v(ref_p) - v(ref_tail))
-let vces[29] = vecmax(v(sel_n) - v(sel_tail))
-let vces[30] = vecmax(v(sel_p) - v(sel_tail))
-let vce = vecmax(vces)
-if vce > $vce_max
-  set vce_max = "$&vce"
+  echo "ERROR: no band holds 3.2 GHz, so the memory was not measured"
+else
+  let bits = $memory_band
+  let gate0 = (bits - 2 * floor(bits / 2)) * $vdd_v
+  let bits = floor(bits / 2)
+  let gate1 = (bits - 2 * floor(bits / 2)) * $vdd_v
+  let bits = floor(bits / 2)
+  let gate2 = (bits - 2 * floor(bits / 2)) * $vdd_v
+  let gate3 = floor(bits / 2) * $vdd_v
+  alter vband0 = $&gate0
+  alter vband1 = $&gate1
+  alter vband2 = $&gate2
+  alter vband3 = $&gate3
+  alter vctrlsrc = $memory_vctrl
+  echo "memory_band = $memory_band"
+  echo "memory_vctrl_v = $memory_vctrl"
+
+  * free edges; a reference pulse at 0.3 ns with select low times the reference
+  let low = $vdd33_v - 0.3
+  let high = $vdd33_v
+  set low = "$&low"
+  set high = "$&high"
+  alter @vrefin_p[pwl] = [ 0 $low 0.3n $low 0.35n $high 0.9n $high 0.95n $low ]
+  alter @vrefin_n[pwl] = [ 0 $high 0.3n $high 0.35n $low 0.9n $low 0.95n $high ]
+  tran 2p 2.6n 0 2p
+  let ringd = v(ring_p) - v(ring_n)
+  let refd = v(ref_p) - v(ref_n)
+  let tr = -1
+  let t0 = -1
+  let t3 = -1
+  meas tran tr when refd=0 rise=1
+  meas tran t0 when ringd=0 td=0.7n rise=1
+  meas tran t3 when ringd=0 td=0.7n rise=4
+  if tr < 0 or t0 < 0 or t3 < t0
+    let count = $failures + 1
+    set failures = "$&count"
+    echo "ERROR: the memory's free run gave no edges"
+  else
+    * Targets are times at the multiplexer output. The reference's delay is taken
+    * from the source's mid-point, and the A path adds about 10 ps after ref.
+    let ring_period = (t3 - t0) / 3
+    let converter = tr - 0.325e-9
+    set refwave_p = ( 0 $low 0.3n $low 0.35n $high 0.9n $high 0.95n $low )
+    set refwave_n = ( 0 $high 0.3n $high 0.35n $low 0.9n $low 0.95n $high )
+    set selwave_p = ( 0 $low )
+    set selwave_n = ( 0 $high )
+    let offsets = 0 * vector(5)
+    let offsets[1] = 10e-12
+    let offsets[2] = -10e-12
+    let offsets[3] = 5e-12
+    let offsets[4] = -5e-12
+    let target = t3 + 2 * ring_period
+    let index = 0
+    while index < 5
+      let target = target + offsets[index]
+      let rise = target - 10e-12 - converter - 25e-12
+      let risen = rise + 50e-12
+      let fall = target + ring_period
+      let fallen = fall + 50e-12
+      let open = target - 70e-12
+      let opened = open + 30e-12
+      let shut = target + 50e-12
+      let closed = shut + 30e-12
+      set refwave_p = ( $refwave_p "$&rise" $low "$&risen" $high "$&fall" $high "$&fallen" $low )
+      set refwave_n = ( $refwave_n "$&rise" $high "$&risen" $low "$&fall" $low "$&fallen" $high )
+      set selwave_p = ( $selwave_p "$&open" $low "$&opened" $high "$&shut" $high "$&closed" $low )
+      set selwave_n = ( $selwave_n "$&open" $high "$&opened" $low "$&shut" $low "$&closed" $high )
+      let target = target + 2 * ring_period
+      let index = index + 1
+    end
+    alter @vrefin_p[pwl] = [ $refwave_p ]
+    alter @vrefin_n[pwl] = [ $refwave_n ]
+    alter @vselin_p[pwl] = [ $selwave_p ]
+    alter @vselin_n[pwl] = [ $selwave_n ]
+    let stop = target
+    let ring_ps = ring_period * 1e12
+    echo "memory_ring_period_ps = $&ring_ps"
+    tran 1.5p $&stop 0 1.5p
+    let muxd = v(ring_p) - v(ring_n)
+    let lined = v(fb_n) - v(fb_p)
+    let seld = v(sel_p) - v(sel_n)
+    set wr_singlescale
+    set wr_vecnames
+    option numdgt=9
+    wrdata memory.txt muxd lined seld
+  end
 end
 
 * figures

@@ -1,11 +1,11 @@
 #!/usr/bin/env python3
-"""Band figures of the delay-line bench from the bands.csv that its deck writes."""
+"""Band figures and the memory of the delay-line bench from the tables that its deck writes."""
 
 import os
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "python"))
-from foydl import cpu, measure  # noqa: E402
+from foydl import cpu, fit, measure  # noqa: E402
 
 TARGET_GHZ = 3.2
 
@@ -22,6 +22,10 @@ def main():
     print(f"lock_band = {figures['lock_band']}")
     print(f"kt_ps_per_v = {abs(figures['kt_ps_per_v']):.2f}")
     print(f"lock_vctrl_v = {figures['lock_vctrl_v']:.4f}")
+    alpha, points = fit.read_memory(os.path.join(folder, "memory.txt"))
+    for low, delay in points:
+        print(f"memory point: low phase {low * 1e12:.2f} ps, delay {delay * 1e12:.2f} ps")
+    print(f"alpha = {alpha:.4f}")
     with open(os.path.join(folder, "run.log"), errors="replace") as handle:
         print(f"cpu_s = {cpu.ngspice_seconds(handle.read(), 'run.log'):.1f}")
 
@@ -29,6 +33,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (measure.MeasureError, cpu.CpuError, OSError) as error:
+    except (measure.MeasureError, fit.FitError, cpu.CpuError, OSError) as error:
         print(f"dline post failed: {error}", file=sys.stderr)
         sys.exit(1)

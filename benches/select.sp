@@ -45,17 +45,20 @@ Xmux ref_p ref_n fb_p fb_n sel_p sel_n ring_p ring_n vbn vdd33 0 mux
 Xdl ring_p ring_n fb_n fb_p tap2_n tap2_p itail band0 band1 band2 band3 vbn vdd33 vdd 0 dline
 Xv2i vctrl itail en vbn vdd33 vdd 0 vtoi
 
+* fan-out buffers as in the top cell
+Xfan fb_p fb_n tap2_p tap2_n ref_p ref_n clk_p clk_n tapb_p tapb_n fbd_p fbd_n refd_p refd_n vbn vdd33 0 fanout
+
 * count and select
-Xcnt fb_p fb_n nsel0 nsel1 load tc_p tc_n vbn vdd33_cnt vdd 0 counter
-Xsel tc_p tc_n tap2_p tap2_n ref_p ref_n inj_en capture sel_p sel_n skipped vbn vdd33_sel vdd_sel 0 select_ff
+Xcnt clk_p clk_n nsel0 nsel1 load tc_p tc_n vbn vdd33_cnt vdd 0 counter
+Xsel tc_p tc_n tapb_p tapb_n ref_p ref_n inj_en capture sel_p sel_n skipped vbn vdd33_sel vdd_sel 0 select_ff
 Xcount tc_p tc_n fcount_clk vbn vdd33 vdd 0 cml2cmos
 
-* the other loads on fb and ref: detector cells, sampling flop, driver
+* the other loads behind the buffers: detector cells, sampling flop, driver
 Xtie open_p open_n vbn vdd33 0 cml_tie
-Xinr ref_p ref_n open_p open_n ref_pfd vbn vdd33 vdd 0 pfd_in
-Xinf fb_p fb_n sel_p sel_n fb_pfd vbn vdd33 vdd 0 pfd_in
-Xsmp ref_p ref_n fb_p fb_n early vbn vdd33 vdd 0 sample_ff
-Xdrv fb_n fb_p clk_out_p clk_out_n vbn vdd33 0 driver
+Xinr refd_p refd_n open_p open_n ref_pfd vbn vdd33 vdd 0 pfd_in
+Xinf fbd_p fbd_n sel_p sel_n fb_pfd vbn vdd33 vdd 0 pfd_in
+Xsmp refd_p refd_n fbd_p fbd_n early vbn vdd33 vdd 0 sample_ff
+Xdrv clk_n clk_p clk_out_p clk_out_n vbn vdd33 0 driver
 Xser clk_out_p clk_out_n vbn vdd33 0 serializer_load
 
 * logic and detector inputs on the 1.2 V outputs
@@ -70,6 +73,14 @@ cw_fb_p fb_p 0 20f
 cw_fb_n fb_n 0 20f
 cw_tap2_p tap2_p 0 20f
 cw_tap2_n tap2_n 0 20f
+cw_fanclk_p clk_p 0 20f
+cw_fanclk_n clk_n 0 20f
+cw_tapb_p tapb_p 0 10f
+cw_tapb_n tapb_n 0 10f
+cw_fbd_p fbd_p 0 15f
+cw_fbd_n fbd_n 0 15f
+cw_refd_p refd_p 0 15f
+cw_refd_n refd_n 0 15f
 cw_ring_p ring_p 0 10f
 cw_ring_n ring_n 0 10f
 cw_sel_p sel_p 0 10f
@@ -105,16 +116,25 @@ set fails = 0
 
 * 3.2 GHz band at each corner, told apart by the vdd33 of the corner
 if vdd33_param < 3.2
-  set corner_band = 0
+  set corner_band = 1
 else
   if vdd33_param > 3.4
-    set corner_band = 8
-    alter vband3 dc = $vdd_value
+    set corner_band = 10
   else
-    set corner_band = 4
-    alter vband2 dc = $vdd_value
+    set corner_band = 5
   end
 end
+let bits = $corner_band
+let gate0 = (bits - 2 * floor(bits / 2)) * $vdd_value
+let bits = floor(bits / 2)
+let gate1 = (bits - 2 * floor(bits / 2)) * $vdd_value
+let bits = floor(bits / 2)
+let gate2 = (bits - 2 * floor(bits / 2)) * $vdd_value
+let gate3 = floor(bits / 2) * $vdd_value
+alter vband0 dc = $&gate0
+alter vband1 dc = $&gate1
+alter vband2 dc = $&gate2
+alter vband3 dc = $&gate3
 echo "band = $corner_band"
 
 * free-running ring, injection off and the counter held

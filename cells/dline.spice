@@ -14,8 +14,6 @@ XRn1p vdd33 n1p vss rppd w=2u l=5.95u b=0               ; 800 ohm, above 0.3 V /
 XMloadn1p n1p vgate vdd33 vdd33 sg13_hv_pmos w=24u l=0.45u ng=4  ; triode, about 1.8 mS at Vsg 1.5 V
 XRn1n vdd33 n1n vss rppd w=2u l=5.95u b=0
 XMloadn1n n1n vgate vdd33 vdd33 sg13_hv_pmos w=24u l=0.45u ng=4
-XCfixn1p n1p vss cap_cmim w=5.1u l=5.1u                      ; 40 fF, matches the tap2 and out loads outside
-XCfixn1n n1n vss cap_cmim w=5.1u l=5.1u
 
 * stage 2
 XQ2a tap2_n n1p tail2 vss npn13G2 Nx=1
@@ -34,8 +32,6 @@ XRn3p vdd33 n3p vss rppd w=2u l=5.95u b=0
 XMloadn3p n3p vgate vdd33 vdd33 sg13_hv_pmos w=24u l=0.45u ng=4
 XRn3n vdd33 n3n vss rppd w=2u l=5.95u b=0
 XMloadn3n n3n vgate vdd33 vdd33 sg13_hv_pmos w=24u l=0.45u ng=4
-XCfixn3p n3p vss cap_cmim w=5.1u l=5.1u
-XCfixn3n n3n vss cap_cmim w=5.1u l=5.1u
 
 * stage 4
 XQ4a out_n n3p tail4 vss npn13G2 Nx=1
@@ -45,6 +41,17 @@ XRout_p vdd33 out_p vss rppd w=2u l=5.95u b=0
 XMloadout_p out_p vgate vdd33 vdd33 sg13_hv_pmos w=24u l=0.45u ng=4
 XRout_n vdd33 out_n vss rppd w=2u l=5.95u b=0
 XMloadout_n out_n vgate vdd33 vdd33 sg13_hv_pmos w=24u l=0.45u ng=4
+
+* fixed floor after the tap
+* With the fan-out buffers the nodes carry about ten band units of their own, so
+* band 0 stepped by 9.8 % against a 12 % span. 40 fF on each stage 3 and stage 4
+* output keeps every step at least 3 % inside its neighbour's span and lowers
+* the bottom band at fast. It sits after tap2 so tap2 leads fb by about 10 ps
+* more, which pays for the tap buffer's delay in the select window.
+XCfixn3p n3p vss cap_cmim w=5.1u l=5.1u          ; 40 fF
+XCfixn3n n3n vss cap_cmim w=5.1u l=5.1u
+XCfixout_p out_p vss cap_cmim w=5.1u l=5.1u
+XCfixout_n out_n vss cap_cmim w=5.1u l=5.1u
 
 * band bank, binary weighted on every output
 XCn1p0 n1p n1p_0 cap_cmim w=2.52u l=2.52u  ; unit, about 9.9 fF

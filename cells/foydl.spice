@@ -20,18 +20,23 @@ Xmux ref_p ref_n fb_p fb_n sel_p sel_n ring_p ring_n vbn vdd33 vss mux
 Xdl ring_p ring_n fb_n fb_p tap2_n tap2_p itail band0 band1 band2 band3 vbn vdd33 vdd vss dline
 Xv2i vctrl itail vdd vbn vdd33 vdd vss vtoi
 
+* fan-out buffers
+* Only the buffers' input pairs load the ring. The detector cells and the sampling
+* flop see fb and the reference through two equal buffers, so their delays cancel.
+Xfan fb_p fb_n tap2_p tap2_n ref_p ref_n clk_p clk_n tapb_p tapb_n fbd_p fbd_n refd_p refd_n vbn vdd33 vss fanout
+
 * count and select
-Xcnt fb_p fb_n nsel0 nsel1 load tc_p tc_n vbn vdd33 vdd vss counter
-Xsel tc_p tc_n tap2_p tap2_n ref_p ref_n inj_en capture sel_p sel_n skipped vbn vdd33 vdd vss select_ff
-Xsmp ref_p ref_n fb_p fb_n early vbn vdd33 vdd vss sample_ff
+Xcnt clk_p clk_n nsel0 nsel1 load tc_p tc_n vbn vdd33 vdd vss counter
+Xsel tc_p tc_n tapb_p tapb_n ref_p ref_n inj_en capture sel_p sel_n skipped vbn vdd33 vdd vss select_ff
+Xsmp refd_p refd_n fbd_p fbd_n early vbn vdd33 vdd vss sample_ff
 
 * terminal count to the logic's frequency counter
 Xtc2c tc_p tc_n fcount_clk vbn vdd33 vdd vss cml2cmos
 
-* detector inputs: two equal cells at the multiplexer inputs
+* detector inputs: two equal cells behind the detector buffers
 Xtie open_p open_n vbn vdd33 vss cml_tie
-Xinr ref_p ref_n open_p open_n ref_pfd vbn vdd33 vdd vss pfd_in
-Xinf fb_p fb_n sel_p sel_n fb_pfd vbn vdd33 vdd vss pfd_in
+Xinr refd_p refd_n open_p open_n ref_pfd vbn vdd33 vdd vss pfd_in
+Xinf fbd_p fbd_n sel_p sel_n fb_pfd vbn vdd33 vdd vss pfd_in
 
 * detector, pump and filter
 * A skipped injection holds the detector in reset for a reference cycle, so the
@@ -41,7 +46,7 @@ Xcp up dn icp0 icp1 icp2 trim0 trim1 trim2 trim3 trim4 trim5 trim6 pump_en pump 
 Xflt vctrl pump preset0 preset1 preset2 preset3 preset4 preset5 preset_en iso vdd vss cfilt
 
 * output
-Xdrv fb_n fb_p clk_out_p clk_out_n vbn vdd33 vss driver
+Xdrv clk_n clk_p clk_out_p clk_out_n vbn vdd33 vss driver
 
 * wire estimates
 Cw_ref_p ref_p vss 20f
@@ -50,6 +55,14 @@ Cw_fb_p fb_p vss 20f
 Cw_fb_n fb_n vss 20f
 Cw_tap2_p tap2_p vss 20f
 Cw_tap2_n tap2_n vss 20f
+Cw_fanclk_p clk_p vss 20f
+Cw_fanclk_n clk_n vss 20f
+Cw_tapb_p tapb_p vss 10f
+Cw_tapb_n tapb_n vss 10f
+Cw_fbd_p fbd_p vss 15f
+Cw_fbd_n fbd_n vss 15f
+Cw_refd_p refd_p vss 15f
+Cw_refd_n refd_n vss 15f
 Cw_ring_p ring_p vss 10f
 Cw_ring_n ring_n vss 10f
 Cw_sel_p sel_p vss 10f

@@ -274,8 +274,11 @@ tt, slow and fast on the final cells.
      - fb and tap2 carry the whole fan-out, and the band bench used a
        resistor-fed diode.
      - high
-     - Fan-out buffers and a band bench with the real bias (release 0.3).
-     - Not yet covered. Listed in ``signoff/pending``.
+     - The ``fanout`` cell buffers fb for the counter and the driver, and
+       tap2 for the select flop. The band bench runs the ring with the bias
+       cell, the buffers and the devices behind them.
+     - dline bench ``band_low_ghz``, ``band_high_ghz``,
+       ``band_overlap_pct`` at tt, slow and fast (passes).
    * - F8
      - = S3.
      - high
@@ -350,6 +353,16 @@ Review of the revised plan
      - Severity
      - Fix
      - Covered by
+   * - P1
+     - A buffer on fb alone delays the ring's detector input by about one
+       stage, so the ring locks that much early, and a tap2 buffer eats the
+       select window's rise margin.
+     - high
+     - The detector cells and the sampling flop take fb and ref_cml through
+       two equal buffers. The delay line's 40 fF floor sits after tap2, so
+       tap2 leads fb by about 10 ps more and pays for the tap buffer.
+     - Select bench window margins at tt, slow and fast. The static phase
+       error is not yet covered: the loop bench has not run with the buffers.
    * - P2
      - A 0.25 ns overlap cannot be built from kit flip-flops.
      - medium
@@ -369,3 +382,38 @@ Review of the revised plan
        nearest lock, the second there gives the lock vctrl, and a bench
        charge on vctrl at the DAC's release adds the rest.
      - Loop run in the two-run form, ``step_error_pct``.
+
+Review of release 0.2
+---------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - 
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G3
+     - The fit's ring deck loaded fb with always-biased pairs, so the whole
+       deck's ring ran 1.7 to 7.0 % faster than the fit's at the same vctrl.
+     - high
+     - The ring's nodes now see only the fan-out buffers' input pairs. The
+       band bench and the fit's ring deck carry the same ring, bias cell,
+       buffers and the devices behind them (``benches/ring_loads.inc``).
+     - The fit's ring deck and the band bench agree within 0.1 % at tt
+       (band 5, 0.80 V). The comparison with the whole deck is not yet
+       covered: the loop bench has not run with the buffers.
+   * - G11
+     - The delay line keeps a share of each cycle's error: an edge's delay
+       grows with the low phase before it.
+     - high
+     - The dline bench and ``fit.measure_memory`` measure alpha, the slope of
+       that delay against the low phase, from reference edges swapped in up
+       to 10 ps early and late. The model's ring carries it as the
+       ``alpha`` parameter. Not reduced: with four RC stages in the half
+       period each stage keeps about 2^-4 of its last swing, whatever the
+       band.
+     - dline bench ``alpha`` at tt, slow and fast. The model bench does not
+       fit alpha yet.

@@ -25,6 +25,7 @@ package foydl_model_pkg;
   real   mux_delay_s;
   real   counter_delay_s;
   real   skip_pulse_s;
+  real   alpha;
   bit    loaded;
 
   // seconds to simulation time units (ns)
@@ -67,6 +68,7 @@ package foydl_model_pkg;
     mux_delay_s      = 0.0;
     counter_delay_s  = 0.0;
     skip_pulse_s     = 4.5e-9;
+    alpha            = 0.0;
 
     while (!$feof(fd)) begin
       line = "";
@@ -143,6 +145,8 @@ package foydl_model_pkg;
           counter_delay_s = first;
         end else if (key == "skip_pulse_s") begin
           skip_pulse_s = first;
+        end else if (key == "alpha") begin
+          alpha = first;
         end else begin
           $fatal(1, "model parameters: unknown key '%s'", key);
         end

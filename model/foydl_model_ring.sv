@@ -13,15 +13,29 @@ module foydl_model_ring (
 
   import foydl_model_pkg::*;
 
+  realtime last_edge;
+  real     departure;
+
   initial begin
-    fb     = 1'b0;
-    period = 0.0;
+    fb        = 1'b0;
+    period    = 0.0;
+    last_edge = 0.0;
   end
 
+  // Memory of the line: an edge that follows a longer level at the multiplexer
+  // output comes out later, by alpha times the difference from a half period.
+  // The difference is limited to a tenth of a period, because a level held much
+  // longer (capture, a start) lets the stages settle.
   always @(mux_out or negedge standby) begin
     if (loaded && !standby) begin
       period = period_at(band, vctrl);
-      fb <= #(ns(0.5 * period)) !mux_out;
+      departure = last_edge == 0.0 ? 0.0 : ($realtime - last_edge) * 1.0e-9 - 0.5 * period;
+      if (departure > 0.1 * period)
+        departure = 0.1 * period;
+      else if (departure < -0.1 * period)
+        departure = -0.1 * period;
+      last_edge = $realtime;
+      fb <= #(ns(0.5 * period + alpha * departure)) !mux_out;
     end
   end
 

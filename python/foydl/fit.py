@@ -14,10 +14,15 @@ PARAMS_NAME = "model_params.txt"
 # ring deck
 BANDS = tuple(range(16))
 VCTRL_POINTS = ("0.80", "0.575", "0.35")
-RING_STEPS = 40
+# at 40 steps a period the ring's loads stopped transients with a time step too small
+RING_STEPS = 100
 RING_PERIODS = 3
 RETRY_FROM_V = (0.575, 0.45)
 RETRY_SETTLE = 4e-9
+RING_PARENTS = ("pfd_in",)
+RING_LOADS = os.path.join(ROOT, "benches", "ring_loads.inc")
+RING_NODESETS = os.path.join(ROOT, "benches", "ring_nodesets.inc")
+MEMORY_NAME = "model_memory"
 
 # Pump deck: one run for each (icp, trim). Two settling events at zero error come first, then the
 # measured events at -ERROR_S and +ERROR_S, one reference period apart. The bias line is still
@@ -55,9 +60,9 @@ AC_HZ = 1e6
 
 # parameter file
 SCALARS = ("cap_f", "leak_a", "preset_lo_v", "preset_hi_v", "offset_s", "trim_step_s", "overlap_s",
-           "sampler_offset_s", "sel_early_s", "sel_late_s", "mux_delay_s", "counter_delay_s")
+           "sampler_offset_s", "sel_early_s", "sel_late_s", "mux_delay_s", "counter_delay_s", "alpha")
 DEFAULTS = {"leak_a": 0.0, "sampler_offset_s": 0.0, "sel_early_s": 55e-12, "sel_late_s": 100e-12,
-            "mux_delay_s": 0.0, "counter_delay_s": 0.0}
+            "mux_delay_s": 0.0, "counter_delay_s": 0.0, "alpha": 0.0}
 
 
 class FitError(Exception):
@@ -245,7 +250,8 @@ def ring_deck(header, netlist, vdd, bands=BANDS, points=VCTRL_POINTS, ramp_from=
     else:
         source = "Vctrlramp vctrl_src vctrl_base 0"
     return fill(open(os.path.join(ROOT, "benches", "model_ring.sp")).read(), {
-        "HEADER": header, "NETLIST": netlist, "VDD": f"{vdd:g}", "RAMP": source,
+        "HEADER": header, "NETLIST": netlist, "STDCELLS": STDCELLS, "PARENTS": parents(RING_PARENTS),
+        "RING": RING_LOADS, "NODESETS": RING_NODESETS, "VDD": f"{vdd:g}", "RAMP": source,
         "ESTIMATE": f"{estimate or 180e-12:.4g}", "SPAN": f"{1.2 * estimate if estimate else 330e-12:.4g}",
         "SETTLE": f"{RETRY_SETTLE if ramp else 0:g}",
         "BANDS": " ".join(str(band) for band in bands),
@@ -580,3 +586,75 @@ def measure_and_fit(folder, corner, report=print):
     report(f"  cap {dc['cap_f'] * 1e15:.1f} fF, leakage {dc['leak_a'] * 1e12:+.2f} pA, "
            f"preset {dc['preset_lo_v']:.4f} to {dc['preset_hi_v']:.4f} V")
     return path
+
+
+# Memory of the delay line
+
+MEMORY_POINTS = 3
+MEMORY_SPREAD_S = 5e-12
+
+
+def memory_points(time, mux, line, select):
+    """(low phase, delay) of every rising multiplexer edge taken while select is high.
+
+    The low phase runs from the multiplexer output's last falling crossing, and the
+    delay to the first rising crossing of line, the delay line's output in phase with
+    the multiplexer output.
+    """
+    rises = measure.crossings(time, mux, 0.0)
+    falls = measure.crossings(time, mux, 0.0, rising=False)
+    arrivals = measure.crossings(time, line, 0.0)
+    points = []
+    for edge in rises:
+        if measure.sample(time, select, [edge])[0] <= 0:
+            continue
+        before = [fall for fall in falls if fall < edge]
+        after = [arrival for arrival in arrivals if arrival > edge]
+        if not before or not after:
+            raise FitError(f"injected edge at {edge * 1e9:.4f} ns has no low phase before it or no line edge after it")
+        points.append((edge - before[-1], after[0] - edge))
+    return points
+
+
+def memory_alpha(points):
+    """Least-squares slope of delay against low phase; needs MEMORY_POINTS edges spread over MEMORY_SPREAD_S."""
+    if len(points) < MEMORY_POINTS:
+        raise FitError(f"{len(points)} injected edges, need {MEMORY_POINTS}")
+    lows = [low for low, _ in points]
+    if max(lows) - min(lows) < MEMORY_SPREAD_S:
+        raise FitError(f"low phases spread over {(max(lows) - min(lows)) * 1e12:.2f} ps, need "
+                       f"{MEMORY_SPREAD_S * 1e12:.0f} ps")
+    mean_low = sum(lows) / len(lows)
+    mean_delay = sum(delay for _, delay in points) / len(points)
+    spread = sum((low - mean_low) ** 2 for low in lows)
+    return sum((low - mean_low) * (delay - mean_delay) for low, delay in points) / spread
+
+
+def memory_deck(header, netlist, vdd, vdd33, band, vctrl):
+    levels = {f"BAND{bit}": f"{vdd if band >> bit & 1 else 0:g}" for bit in range(4)}
+    return fill(open(os.path.join(ROOT, "benches", "model_memory.sp")).read(), {
+        "HEADER": header, "NETLIST": netlist, "STDCELLS": STDCELLS, "PARENTS": parents(RING_PARENTS),
+        "RING": RING_LOADS, "NODESETS": RING_NODESETS, "VDD33": f"{vdd33:g}", "VCTRL": f"{vctrl:.4f}", **levels,
+    })
+
+
+def measure_memory(folder, header, netlist, vdd, vdd33, band, vctrl):
+    """alpha of the delay line at one band and vctrl, from the memory deck run in folder."""
+    if not 0 <= band <= 15:
+        raise FitError(f"band {band} is not in 0..15")
+    simulate(folder, MEMORY_NAME, memory_deck(header, netlist, vdd, vdd33, band, vctrl))
+    alpha, _ = read_memory(os.path.join(folder, "memory.txt"))
+    return alpha
+
+
+def read_memory(path):
+    """alpha and the points from a memory table written by wrdata (muxd, lined, seld)."""
+    try:
+        time, columns = measure.read_wrdata(path, ["muxd", "lined", "seld"])
+    except measure.MeasureError as error:
+        raise FitError(str(error)) from error
+    try:
+        points = memory_points(time, columns["muxd"], columns["lined"], columns["seld"])
+    except measure.MeasureError as error:
+        raise FitError(f"{path}: {error}") from error
+    return memory_alpha(points), points

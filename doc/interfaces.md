@@ -43,6 +43,7 @@ Ports are in this order. Band, code and select bits are listed least significant
 | cfilt | vctrl pump preset0 preset1 preset2 preset3 preset4 preset5 preset_en iso vdd vss |
 | bias | standby vbn vdd33 vdd vss |
 | driver | in_p in_n out_p out_n vbn vdd33 vss |
+| fanout | fb_p fb_n tap2_p tap2_n ref_p ref_n clk_p clk_n tapb_p tapb_n fbd_p fbd_n refd_p refd_n vbn vdd33 vss |
 | serializer_load | in_p in_n vbn vdd33 vss |
 | div4 | in out rst_n vdd vss |
 | foydl (analog top) | ref_in clk_out_p clk_out_n clk50 early skipped fcount_clk rst_n band0 band1 band2 band3 nsel0 nsel1 icp0 icp1 icp2 trim0 trim1 trim2 trim3 trim4 trim5 trim6 preset0 preset1 preset2 preset3 preset4 preset5 preset_en iso inj_en capture load pump_en standby vdd33 vdd vss |
@@ -56,6 +57,8 @@ cml_latch is transparent while ck_p is above ck_n. Its ck inputs are at follower
 |---|---|
 | fb | the multiplexer's B input; the top cell crosses the delay line's outputs onto it, so a rising fb edge is the ring edge that the reference replaces |
 | tap2 | the delay line's stage-2 output, crossed like fb, so its edges lead the same fb edges by two stage delays |
+| clk, tapb | fb and tap2 through the fan-out buffers: clk clocks the counter and drives the driver, tapb clocks the select flop |
+| fbd, refd | fb and ref_cml through two equal fan-out buffers, into the detector input cells and the sampling flop |
 | itail | current that vtoi sources into the delay line's mirror diode; it rises with vctrl |
 | tc | one ring cycle high in every N, from the counter |
 | sel | high for the half-cycle window around the N-th ring edge; the multiplexer then passes A (the reference) |
@@ -72,7 +75,7 @@ cml_latch is transparent while ck_p is above ck_n. Its ck inputs are at follower
 
 ## Loads between blocks
 
-Each net that leaves a block carries an estimated wire capacitance in the top cell: 20 fF on each side of fb_cml, tap2 and ref_cml, 10 fF on each side of every other CML net, 5 fF on each CMOS net. fb_cml is loaded by the multiplexer's B input, the counter's clock input, one pfd_in, sample_ff and the driver. The top cell puts 5 fF on each new CMOS net (skipped, fcount_clk, load, capture).
+Each net that leaves a block carries an estimated wire capacitance in the top cell: 20 fF on each side of fb_cml, tap2 and ref_cml, 10 fF on each side of every other CML net, 5 fF on each CMOS net. fb_cml carries only the multiplexer's B input and the input pairs of two fan-out buffers, and tap2 the next stage and one buffer. clk carries 20 fF a side, tapb 10 fF, and fbd and refd 15 fF each. The top cell puts 5 fF on each new CMOS net (skipped, fcount_clk, load, capture).
 
 ## Logic, registers and port timing
 
