@@ -32,8 +32,6 @@ Vrefin_n refin_n_src 0 pwl(0 {vdd33} 1 {vdd33})
 Vselin_p selin_p_src 0 pwl(0 {vdd33-0.3} 1 {vdd33-0.3})
 Vselin_n selin_n_src 0 pwl(0 {vdd33} 1 {vdd33})
 
-.csparam vdd33_param = {vdd33}
-
 .control
 define larger(a, b) (a + b + abs(a - b)) / 2
 op
@@ -218,7 +216,7 @@ end
 
 * Memory: the ring in the band that holds 3.2 GHz, at the vctrl that the two end
 * points interpolate for it. A first run finds the ring's free edges and the
-* converter's delay, a second swaps reference edges in through the A path, each
+* reference's delay, a second swaps reference edges in through the A path, each
 * two ring cycles after the last and up to 10 ps early or late, so the low
 * phase before each injected edge differs. The post script fits the delay from
 * the multiplexer output to the line's output against that low phase.
@@ -266,7 +264,7 @@ else
     * Targets are times at the multiplexer output. The reference's delay is taken
     * from the source's mid-point, and the A path adds about 10 ps after ref.
     let ring_period = (t3 - t0) / 3
-    let converter = tr - 0.325e-9
+    let reference_delay = tr - 0.325e-9
     set refwave_p = ( 0 $low 0.3n $low 0.35n $high 0.9n $high 0.95n $low )
     set refwave_n = ( 0 $high 0.3n $high 0.35n $low 0.9n $low 0.95n $high )
     set selwave_p = ( 0 $low )
@@ -280,7 +278,7 @@ else
     let index = 0
     while index < 5
       let target = target + offsets[index]
-      let rise = target - 10e-12 - converter - 25e-12
+      let rise = target - 10e-12 - reference_delay - 25e-12
       let risen = rise + 50e-12
       let fall = target + ring_period
       let fallen = fall + 50e-12

@@ -63,7 +63,7 @@ else
   * Targets are times at the multiplexer output. The reference's delay is taken
   * from the source's mid-point, and the A path adds about 10 ps after ref.
   let ring_period = (t3 - t0) / 3
-  let converter = tr - 0.325e-9
+  let reference_delay = tr - 0.325e-9
   set refwave_p = ( 0 $low 0.3n $low 0.35n $high 0.9n $high 0.95n $low )
   set refwave_n = ( 0 $high 0.3n $high 0.35n $low 0.9n $low 0.95n $high )
   set selwave_p = ( 0 $low )
@@ -77,7 +77,7 @@ else
   let index = 0
   while index < 5
     let target = target + offsets[index]
-    let rise = target - 10e-12 - converter - 25e-12
+    let rise = target - 10e-12 - reference_delay - 25e-12
     let risen = rise + 50e-12
     let fall = target + ring_period
     let fallen = fall + 50e-12

@@ -402,8 +402,8 @@ Review of release 0.2
      - The ring's nodes now see only the fan-out buffers' input pairs. The
        band bench and the fit's ring deck carry the same ring, bias cell,
        buffers and the devices behind them (``benches/ring_loads.inc``).
-     - The fit's ring deck and the band bench agree within 0.1 % at tt
-       (band 5, 0.80 V). The comparison with the whole deck is not yet
+     - The fit's ring deck and the band bench agree within 0.04 % at tt
+       (bands 0 and 5 at both window ends). The comparison with the whole deck is not yet
        covered: the loop bench has not run with the buffers.
    * - G11
      - The delay line keeps a share of each cycle's error: an edge's delay
