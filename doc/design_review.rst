@@ -274,10 +274,11 @@ tt, slow and fast on the final cells.
      - fb and tap2 carry the whole fan-out, and the band bench used a
        resistor-fed diode.
      - high
-     - Fan-out buffers and a band bench with the real bias, built with
-       release 0.2's repairs (G3).
-     - As G3, loop bench ``deck_over_fit`` within 0.5 % at every corner (not
-       yet run).
+     - The ``fanout`` cell buffers fb for the counter and the driver, and
+       tap2 for the select flop. The band bench runs the ring with the bias
+       cell, the buffers and the devices behind them.
+     - dline bench ``band_low_ghz``, ``band_high_ghz``,
+       ``band_overlap_pct`` at tt, slow and fast (passes).
    * - F8
      - = S3.
      - high
@@ -353,15 +354,15 @@ Review of the revised plan
      - Fix
      - Covered by
    * - P1
-     - An fb buffer that feeds the ring's detector cell and the sampling flop,
-       while ref_cml reaches its own cell directly, delays the ring side by
-       about one stage, so the ring's edge locks about 30 ps early. A tap2
-       buffer also delays sel and eats the slow rise margin.
+     - A buffer on fb alone delays the ring's detector input by about one
+       stage, so the ring locks that much early, and a tap2 buffer eats the
+       select window's rise margin.
      - high
-     - The detector cells and the sampling flop take fb and ref_cml each
-       through an equal buffer with equal loads, and tap2 is re-centred.
-       Built with release 0.2's repairs (G3).
-     - As G3, the loop bench with the buffers built (not yet run).
+     - The detector cells and the sampling flop take fb and ref_cml through
+       two equal buffers. The delay line's 40 fF floor sits after tap2, so
+       tap2 leads fb by about 10 ps more and pays for the tap buffer.
+     - Select bench window margins at tt, slow and fast. The static phase
+       error is not yet covered: the loop bench has not run with the buffers.
    * - P2
      - A 0.25 ns overlap cannot be built from kit flip-flops.
      - medium
@@ -434,18 +435,15 @@ run" is planned with its repair and has no result yet.
        pump repair and the detector bench's balance span at icp codes 1, 3
        and 7 are not yet covered and are listed in ``signoff/pending``.
    * - G3
-     - The fit's ring deck loads fb with always-biased pairs and a 3 mA
-       driver pair, unlike the deck's cells, so the whole deck's ring runs
-       3.9 % (tt), 7.0 % (slow) and 1.7 % (fast) faster than the fit's at
-       the same vctrl. The model's bands and Kt are off by as much. The
-       biased pairs' diffusion capacitance is the likely cause, not yet
-       proven.
+     - The fit's ring deck loaded fb with always-biased pairs, so the whole
+       deck's ring ran 1.7 to 7.0 % faster than the fit's at the same vctrl.
      - high
-     - Fan-out buffers on fb and tap2 and equal buffers on both detector
-       inputs, so the ring sees a fixed load. The band bench and the fit's
-       ring deck use the bias cell and the real cells behind the buffers.
-     - Loop bench prints ``deck_over_fit``, which must lie within 0.5 % at
-       every corner (not yet run).
+     - The ring's nodes now see only the fan-out buffers' input pairs. The
+       band bench and the fit's ring deck carry the same ring, bias cell,
+       buffers and the devices behind them (``benches/ring_loads.inc``).
+     - The fit's ring deck and the band bench agree within 0.04 % at tt
+       (bands 0 and 5 at both window ends). The comparison with the whole deck is not yet
+       covered: the loop bench has not run with the buffers.
    * - G4
      - The loop bench took the model bench's fit from a shared store keyed by
        a hash of listed files. Which bench fitted depended on which started
@@ -522,18 +520,17 @@ run" is planned with its repair and has no result yet.
        and under 10 nA are not yet covered and are listed in
        ``signoff/pending``.
    * - G11
-     - The injection leaves part of the error in the line. An edge's delay
-       grows about 0.25 ps for each ps that the multiplexer's output spent
-       longer low at tt (0.18 at fast), so a fifth to a quarter of each
-       cycle's error survives into the next. The +7.86 ps after the step is
-       this memory (+5.1 ps) plus the loop's correction (+3.2 ps), and the
-       model has no memory.
+     - The delay line keeps a share of each cycle's error: an edge's delay
+       grows with the low phase before it.
      - high
-     - Measure the memory (alpha) on the dline bench and carry it in the
-       model. The top band keeps its stages' time constants well under the
-       half period.
-     - dline bench prints ``alpha`` at every corner, and the loop bench
-       prints alpha read from the step (not yet run).
+     - The dline bench and ``fit.measure_memory`` measure alpha, the slope of
+       that delay against the low phase, from reference edges swapped in up
+       to 10 ps early and late. The model's ring carries it as the
+       ``alpha`` parameter. Not reduced: with four RC stages in the half
+       period each stage keeps about 2^-4 of its last swing, whatever the
+       band.
+     - dline bench ``alpha`` at tt, slow and fast. The model bench does not
+       fit alpha yet.
 
 Review of the plan for release 0.2's repairs
 --------------------------------------------

@@ -29,6 +29,7 @@ package foydl_model_pkg;
   real   mux_delay_s;
   real   counter_delay_s;
   real   skip_pulse_s;
+  real   alpha;
   bit    loaded;
 
   // seconds to simulation time units (ns)
@@ -76,6 +77,7 @@ package foydl_model_pkg;
     mux_delay_s      = 0.0;
     counter_delay_s  = 0.0;
     skip_pulse_s     = 4.5e-9;
+    alpha            = 0.0;
 
     while (!$feof(fd)) begin
       line = "";
@@ -169,6 +171,8 @@ package foydl_model_pkg;
           counter_delay_s = first;
         end else if (key == "skip_pulse_s") begin
           skip_pulse_s = first;
+        end else if (key == "alpha") begin
+          alpha = first;
         end else begin
           $fatal(1, "model parameters: unknown key '%s'", key);
         end
