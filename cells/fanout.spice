@@ -12,12 +12,12 @@ XMclk_tail clk_tail vbn vss vss sg13_hv_nmos w=80u l=1u ng=16   $ 8 units
 
 * tap buffer to the select flop's two follower pairs
 * Its delay moves sel late against fb, so it is kept short: about 30 fF a side
-* behind 500 ohm.
-XRtap_p vdd33 tapb_p vss rppd w=1u l=1.7u b=0                  $ 500 ohm, 0.3 V at 6 units
-XRtap_n vdd33 tapb_n vss rppd w=1u l=1.7u b=0
+* behind 380 ohm.
+XRtap_p vdd33 tapb_p vss rppd w=2u l=2.7u b=0                  $ 380 ohm, 0.3 V at 8 units
+XRtap_n vdd33 tapb_n vss rppd w=2u l=2.7u b=0
 XQtap_a tapb_n tap2_p tap_tail vss npn13G2 Nx=1
 XQtap_b tapb_p tap2_n tap_tail vss npn13G2 Nx=1
-XMtap_tail tap_tail vbn vss vss sg13_hv_nmos w=60u l=1u ng=12   $ 6 units
+XMtap_tail tap_tail vbn vss vss sg13_hv_nmos w=80u l=1u ng=16   $ 8 units
 
 * detector buffers, one for fb and an exact copy for the reference
 * Each drives a pfd_in data pair and one input of the sampling flop, about 40 fF
