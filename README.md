@@ -35,9 +35,9 @@ Every figure below comes from the schematic (transistor cells with estimated wir
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
-| lowest band | at most 2.4 GHz | 1.804 | 1.322 | 2.344 | dline with the fan-out buffers, schematic, development runs of 2026-12-21 (see below) |
-| highest band | at least 3.2 GHz | 4.986 | 3.708 | 6.337 | dline with the fan-out buffers, schematic, development runs of 2026-12-21 |
-| least band overlap | at least 3 % | 4.81 | 3.45 | 6.08 | dline with the fan-out buffers, schematic, development runs of 2026-12-21 |
+| lowest band | at most 2.4 GHz | 1.804 | 1.322 | 2.343 | dline with the fan-out buffers, schematic, development runs of 2026-12-21 (see below) |
+| highest band | at least 3.2 GHz | 4.979 | 3.702 | 6.327 | dline with the fan-out buffers, schematic, development runs of 2026-12-21 |
+| least band overlap | at least 3 % | 4.82 | 3.46 | 6.09 | dline with the fan-out buffers, schematic, development runs of 2026-12-21 |
 | lock at 2.4 GHz, N = 12 | 1 | 1 | 1 | 1 | model, fitted at the corner |
 | lock at 2.8 GHz, N = 14 | 1 | 1 | 1 | 1 | model, fitted at the corner |
 | closed-loop bandwidth at N = 12, 14, 16 | 8 to 15 MHz | 8.70, 10.53, 8.54 | 9.41, 9.08, 8.38 | 11.51, 9.43, 10.04 | model, fitted at the corner |
@@ -77,10 +77,10 @@ Block benches, schematic, run by `make bench BENCH=... CORNER=...` (signoff runs
 | counter | largest Vce, V | 1.218 | 1.209 | 1.218 |
 | select | capture: ring edge after the reference, ps | 6.7 | 8.5 | 5.4 |
 | select | first injection, window margins with the tap buffer, ps | 57.4 / 68.3 | 50.6 / 62.0 | 62.9 / 61.7 |
-| dline | memory alpha, ps of delay per ps of longer low phase | 0.385 | 0.354 | 0.412 |
-| dline | CPU time, s (aim 240) | 160 to 182 | 303 | 180 |
+| dline | memory alpha, ps of delay per ps of longer low phase | 0.384 | 0.353 | 0.411 |
+| dline | CPU time, s (aim 240) | 160 to 182 | 303 to 352 | 180 to 209 |
 
-The fan-out buffers (cells/fanout.spice) take the loads off the ring: fb drives only the multiplexer's B input and two buffer pairs, one for the counter and the driver and one for the detector cells and the sampling flop, whose reference side has an equal buffer, and tap2 drives one buffer for the select flop. The band bench and the model bench's ring deck share the ring of benches/ring_loads.inc, with the bias cell, the buffers and the devices behind them ([no operating point with the cells behind the fan-out buffers](doc/failures/dline-bench-cells-op.md)). The dline figures are from `signoff sim signoff/foydl.toml dline` started at 18:30 (slow and fast) and 18:35 (tt) on 2026-12-21, machine clock, schematic. The model bench's ring deck (`fit.measure_ring`, scratch run at tt with the dline run's netlist) agrees with the band bench within 0.04 % in bands 0 and 5 at both window ends. The top band reaches 3.708 GHz at slow, just over the 3.7 GHz that the band plan keeps for extraction. The same bench measures alpha, the delay line's memory, by swapping reference edges in up to 10 ps early and late. It stays near 0.38 at tt in bands 4 to 6 over the window (0.387 at band 4 and 0.37 V, 0.380 at band 6 and 0.78 V, through `fit.measure_memory`), because four single-pole stages in a half period each keep about a sixteenth of their last swing, so it was not reduced. The select margins are from `signoff sim signoff/foydl.toml select` started at 18:46, schematic (on the commit before the buffers the same bench gave 59.1 / 69.2 at tt); its skip case sees no skipped injection, as in its run of the commit before the buffers (see signoff/pending).
+The fan-out buffers (cells/fanout.spice) take the loads off the ring: fb drives only the multiplexer's B input and two buffer pairs, one for the counter and the driver and one for the detector cells and the sampling flop, whose reference side has an equal buffer, and tap2 drives one buffer for the select flop. The band bench and the model bench's ring deck share the ring of benches/ring_loads.inc, with the bias cell, the buffers and the devices behind them ([no operating point with the cells behind the fan-out buffers](doc/failures/dline-bench-cells-op.md)). The dline figures are from `signoff sim signoff/foydl.toml dline --corner tt,slow,fast` started at 19:01 on 2026-12-21, machine clock, schematic. Its CPU time moves with the machine's load, and the ranges include the runs started at 18:30 and 18:35. The model bench's ring deck (`fit.measure_ring`, scratch run at tt with the dline run's netlist) agrees with the band bench within 0.04 % in bands 0 and 5 at both window ends. The top band reaches 3.702 GHz at slow, just over the 3.7 GHz that the band plan keeps for extraction. The same bench measures alpha, the delay line's memory, by swapping reference edges in up to 10 ps early and late. It stays near 0.38 at tt in bands 4 to 6 over the window (0.387 at band 4 and 0.37 V, 0.380 at band 6 and 0.78 V, through `fit.measure_memory`), because four single-pole stages in a half period each keep about a sixteenth of their last swing, so it was not reduced. The select margins are from `signoff sim signoff/foydl.toml select` started at 18:46, schematic (on the commit before the buffers the same bench gave 59.1 / 69.2 at tt); its skip case sees no skipped injection, as in its run of the commit before the buffers (see signoff/pending).
 
 The detector row is from the run of the final cells at icp code 3 and vctrl 0.55 V. The translator figures are from the run of the final cml2cmos (also at tt -40 C: spread 1.13 ps over 70 ps to 2.5 ns, under 0.9 ps from 100 ps). The counter figures are from their designer's runs before the last cml2cmos change. The failure notes in doc/failures give the history of each block, and the design review with its covering runs, passing or failing, is in [doc/design_review.rst](doc/design_review.rst).
 
