@@ -47,7 +47,8 @@ def main():
     bandwidths = {}
     for ratio, codes in chosen.items():
         bandwidths[ratio] = model_run.bandwidth(params, ratio, codes["band"], codes["icp"], codes["trim"])
-        print(f"N = {ratio}: loop gain g {bandwidths[ratio]['loop_gain_g']:.4f} at band {codes['band']}, "
+        print(f"N = {ratio}: loop gain K {bandwidths[ratio]['loop_gain_g']:.4f} and memory alpha "
+              f"{bandwidths[ratio]['alpha']:.4f} at band {codes['band']}, "
               f"icp {codes['icp']}, trim {codes['trim']}")
 
     for ratio, name in RATIOS.items():

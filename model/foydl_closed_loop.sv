@@ -105,6 +105,17 @@ module foydl_closed_loop;
     return modulus() * slope * foydl_model_pkg::icp_a[icp] / foydl_model_pkg::cap_f;
   endfunction
 
+  // Bandwidth of the slower of the loop's two modes, with the line's memory
+  function automatic real loop_bandwidth_hz();
+    real gain;
+    real middle;
+    real slow;
+    gain   = loop_gain();
+    middle = 1.0 - gain - foydl_model_pkg::alpha;
+    slow   = (middle + $sqrt(middle * middle + 4.0 * foydl_model_pkg::alpha)) / 2.0;
+    return slow > 0.0 && slow < 1.0 ? -$ln(slow) * 200.0e6 / (2.0 * 3.14159265358979) : 0.0;
+  endfunction
+
   // Moves vctrl so that the ring runs a given percentage off its target, as a
   // start that the preset did not reach.
   task automatic offset_start(input real percent);

@@ -60,12 +60,13 @@ module foydl_model (
   );
 
   foydl_model_ring ring (
-    .mux_out(mux_out),
-    .band   (band),
-    .vctrl  (vctrl),
-    .standby(standby),
-    .fb     (fb),
-    .period (period)
+    .mux_out (mux_out),
+    .injected(sel),
+    .band    (band),
+    .vctrl   (vctrl),
+    .standby (standby),
+    .fb      (fb),
+    .period  (period)
   );
 
   foydl_model_counter counter (

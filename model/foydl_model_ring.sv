@@ -4,6 +4,7 @@
 
 module foydl_model_ring (
   input  logic       mux_out,
+  input  logic       injected,
   input  logic [3:0] band,
   input  real        vctrl,
   input  logic       standby,
@@ -22,15 +23,18 @@ module foydl_model_ring (
     last_edge = 0.0;
   end
 
-  // Memory of the line: an edge that follows a longer level at the multiplexer
-  // output comes out later, by alpha times the difference from a half period.
+  // Memory of the line: an injected edge that follows a longer level at the
+  // multiplexer output comes out later, by alpha times the difference from a
+  // half period. The ring's own edges carry it on only through the loop, since
+  // alpha is measured on the injected edge's delay to fb, and applying it to
+  // every edge doubled the alternation of the loop's answer to a step.
   // The difference is limited to a tenth of a period, because a level held much
   // longer (capture, a start) lets the stages settle. A band that the bench did
   // not fit holds the ring still, so nothing can count or lock on it.
   always @(mux_out or negedge standby) begin
     if (loaded && !standby && fitted(band)) begin
       period = period_at(band, vctrl);
-      departure = last_edge == 0.0 ? 0.0 : ($realtime - last_edge) * 1.0e-9 - 0.5 * period;
+      departure = last_edge == 0.0 || !injected ? 0.0 : ($realtime - last_edge) * 1.0e-9 - 0.5 * period;
       if (departure > 0.1 * period)
         departure = 0.1 * period;
       else if (departure < -0.1 * period)

@@ -1,4 +1,4 @@
-// Loop gain and bandwidth from a reference phase step, started in lock
+// Errors after a reference phase step, started in lock, for the loop's gain and bandwidth
 
 `timescale 1ns / 1fs
 
@@ -8,14 +8,9 @@ module tb_bandwidth;
 
   localparam int  SettleCycles = 20;
   localparam int  StepCycles   = 30;
-  localparam int  FitCycles    = 15;
   localparam real StepNs       = 0.020;
-  localparam real ReferenceHz  = 200.0e6;
 
   real rest;
-  real numerator;
-  real denominator;
-  real gain;
   int  first;
 
   initial begin
@@ -37,25 +32,9 @@ module tb_bandwidth;
     for (int k = 0; k < StepCycles; k++)
       $display("error_ps %0d %0.4f", k, 1.0e12 * bench.error_s[first + k]);
 
-    // The step cycle is a jump of the reference, and the charge of each event
-    // reaches the ring a few ring cycles late, which bends the first cycle after
-    // it. The decay is therefore fitted from the second cycle after the step.
-    numerator   = 0.0;
-    denominator = 0.0;
-    for (int k = first + 2; k < first + FitCycles; k++) begin
-      numerator   += (bench.error_s[k + 1] - rest) * (bench.error_s[k] - rest);
-      denominator += (bench.error_s[k] - rest) * (bench.error_s[k] - rest);
-    end
-    if (denominator <= 0.0)
-      $fatal(1, "tb_bandwidth: no decay after the step");
-    gain = 1.0 - numerator / denominator;
-
+    // The delay line's memory makes the answer a sum of two modes, so the gain
+    // and the bandwidth are fitted from these errors by the bench.
     $display("error_rest_ps = %0.4f", 1.0e12 * rest);
-    $display("loop_gain_g = %0.5f", gain);
-    if (gain <= 0.0 || gain >= 1.0)
-      $display("bandwidth_mhz = nan");
-    else
-      $display("bandwidth_mhz = %0.4f", -$ln(1.0 - gain) * ReferenceHz / (2.0 * 3.14159265358979) / 1.0e6);
     $display("skipped_injections = %0d", bench.model.checks.untaken);
     $display("model_violations = %0d", bench.model.checks.violations);
     $finish(0);

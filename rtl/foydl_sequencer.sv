@@ -27,9 +27,9 @@ module foydl_sequencer #(
   parameter logic [71:0] IcpWeight = {9'd215, 9'd191, 9'd166, 9'd158, 9'd132, 9'd104, 9'd78, 9'd51},
   // The end counts see the ring's gain but not the pump's current over the
   // filter capacitance, which is about 1.2 times its tt value at fast. The
-  // target is therefore 0.311 * 8192, which keeps the bandwidth at every corner
-  // and N inside the window with the icp steps as they are.
-  parameter int GainTarget     = 2550
+  // delay line's memory (alpha near 0.38) slows the loop's slower mode, so the
+  // target is 0.40 * 8192, which puts that mode near 9.7 MHz at tt.
+  parameter int GainTarget     = 3277
 ) (
   input  logic       clk,
   input  logic       rst_n,

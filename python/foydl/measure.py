@@ -245,11 +245,19 @@ def step_gain(deviations):
     return (ay * bb - by * ab) / determinant, (aa * by - ab * ay) / determinant
 
 
-def bandwidth_from_gain(gain, reference_hz):
-    """Closed-loop bandwidth of a loop whose error shrinks by 1 - gain each reference cycle."""
-    if not 0 < gain < 1:
-        raise MeasureError(f"gain {gain:.4f} a cycle is outside 0 to 1")
-    return -math.log(1 - gain) * reference_hz / (2 * math.pi)
+def bandwidth_from_gain(gain, reference_hz, memory=0.0):
+    """Closed-loop bandwidth of the loop of step_gain, from the slower of its two modes.
+
+    Without memory the error shrinks by 1 - gain each reference cycle; with it the
+    slower mode is the larger root of z^2 - (1 - gain - memory) z - memory.
+    """
+    if not 0 < gain < 1 or not 0 <= memory < 1:
+        raise MeasureError(f"gain {gain:.4f} and memory {memory:.4f} a cycle are outside 0 to 1")
+    middle = 1 - gain - memory
+    slow = (middle + math.sqrt(middle * middle + 4 * memory)) / 2
+    if not 0 < slow < 1:
+        raise MeasureError(f"the slower mode {slow:.4f} a cycle does not decay")
+    return -math.log(slow) * reference_hz / (2 * math.pi)
 
 
 def cycle_excursions(time, value, edges):

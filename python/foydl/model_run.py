@@ -6,10 +6,14 @@ import os
 import re
 import subprocess
 
+from foydl import measure
+
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 RUNNERS = {"cold_start": "tb_cold_start", "bandwidth": "tb_bandwidth", "step": "tb_step"}
 COLD_START_FIGURES = ("locked", "cold_lock_us", "band", "icp", "trim", "preset", "cal_fail", "vctrl_v")
 BANDWIDTH_FIGURES = ("bandwidth_mhz", "loop_gain_g")
+BANDWIDTH_CYCLES = 30
+REFERENCE_HZ = 200e6
 # counted for a start that never locks, above the specification's 10 us
 NO_LOCK_US = 99.0
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -112,9 +116,21 @@ def cold_start(params, n, start_pct, band=None):
 
 
 def bandwidth(params, n, band, icp, trim):
-    """Closed-loop bandwidth in MHz and loop gain g at fixed codes."""
+    """Closed-loop bandwidth in MHz, loop gain K and memory alpha at fixed codes, from the answer to a step.
+
+    The errors after the step, less the error before it, are fitted to the loop
+    with memory (measure.step_gain), and the bandwidth is that of the slower of
+    its two modes.
+    """
     text = run(RUNNERS["bandwidth"], params, {"n": n, "band": band, "icp": icp, "trim": trim})
-    return figures(text, BANDWIDTH_FIGURES)
+    rest = figures(text, ("error_rest_ps",))["error_rest_ps"]
+    deviations = [error - rest for error in errors(text, BANDWIDTH_CYCLES)]
+    try:
+        gain, memory = measure.step_gain(deviations)
+        found = measure.bandwidth_from_gain(gain, REFERENCE_HZ, memory)
+    except measure.MeasureError as error:
+        raise ModelError(f"{RUNNERS['bandwidth']} at N = {n}, band {band}, icp {icp}: {error}") from error
+    return {"bandwidth_mhz": found / 1e6, "loop_gain_g": gain, "alpha": memory}
 
 
 def step_response(params, n, band, icp, trim, vctrl_v, step_ps, cycles):

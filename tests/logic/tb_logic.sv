@@ -108,8 +108,8 @@ module tb_logic;
       check($sformatf("cold_%0d_no_cal_fail", n), !bench.cal_fail);
       check($sformatf("cold_%0d_acquisition_inside_vctrl_window", n),
             bench.acquire_vctrl_min >= 0.35 && bench.acquire_vctrl_max <= 0.80);
-      check($sformatf("cold_%0d_loop_gain_in_window", n),
-            bench.loop_gain() >= 0.22 && bench.loop_gain() <= 0.36);
+      check($sformatf("cold_%0d_bandwidth_in_window", n),
+            bench.loop_bandwidth_hz() >= 8.0e6 && bench.loop_bandwidth_hz() <= 15.0e6);
       bench.read_register(Status, value);
       check($sformatf("cold_%0d_status_locked_not_busy", n), value[0] && !value[3]);
       wait_lock(1'b0, 100, seen);
