@@ -370,3 +370,15 @@ def test_slope_between_events_needs_samples():
         measure.slope_between(time, [0.0] * 6, [3e-9], 2.5e-9, 4.8e-9)
     with pytest.raises(measure.MeasureError):
         measure.slope_between(time, [0.0] * 6, [0.0], 3e-9, 2e-9)
+
+
+def test_bandwidth_with_memory_follows_the_slower_mode():
+    plain = measure.bandwidth_from_gain(0.40, 200e6)
+    slowed = measure.bandwidth_from_gain(0.40, 200e6, 0.38)
+    assert plain == pytest.approx(16.26e6, rel=1e-3)
+    assert slowed == pytest.approx(9.76e6, rel=2e-3)
+    # the slower mode decays at the larger root of z^2 - (1 - K - alpha) z - alpha
+    root = math.exp(-2 * math.pi * slowed / 200e6)
+    assert root * root - (1 - 0.40 - 0.38) * root - 0.38 == pytest.approx(0.0, abs=1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.bandwidth_from_gain(0.4, 200e6, 1.2)

@@ -139,7 +139,7 @@ def test_lock_vctrl_needs_the_band():
 
 # The lock vctrl is the one that lock_vctrl gives for the case's band 4 and this period.
 STEER_LOG = "\n".join(f"steer {name} {value}" for name, value in (
-    ("a_period", "3.15902E-10"), ("a_vctrl", "0.295303"), ("a_lock", "0.330370"), ("v_release", "0.301187"),
+    ("a_period", "3.15902E-10"), ("a_vctrl", "0.295303"), ("a_lock", "0.328720"), ("v_release", "0.301187"),
     ("kick_current", "2.17948E-05"), ("match_lock", "0.7412"), ("v_fine", "0.329"), ("fine_current", "9.6E-07")))
 STEER_PARAMS = os.path.join(os.path.dirname(__file__), "cases", "model_params_tt.txt")
 LOCK = {"vctrl": 0.52, "error": 6.0e-12}
@@ -153,11 +153,11 @@ def test_a_steered_run_agrees_with_the_bench():
     tl.check_steer(steer, params, 4, tl.target_period(params, LOCK))
 
 
-@pytest.mark.parametrize("value", ["0.3300", "0.3308"])
+@pytest.mark.parametrize("value", ["0.3283", "0.3291"])
 def test_a_steered_run_that_disagrees_fails(value):
     from foydl import fit
     params = fit.read_params(STEER_PARAMS)
-    steer = tl.read_steer(STEER_LOG.replace("steer a_lock 0.330370", f"steer a_lock {value}"))
+    steer = tl.read_steer(STEER_LOG.replace("steer a_lock 0.328720", f"steer a_lock {value}"))
     with pytest.raises(tl.BenchError):
         tl.check_steer(steer, params, 4, tl.target_period(params, LOCK))
 
@@ -168,7 +168,7 @@ def test_the_target_carries_the_error_and_the_memory():
     assert tl.target_period({"alpha": 0.0}, {"vctrl": 0.5, "error": -6e-12}) * 16 == pytest.approx(5e-9 - 6e-12)
 
 
-@pytest.mark.parametrize("log", [STEER_LOG.replace("steer a_lock 0.330370\n", ""),
+@pytest.mark.parametrize("log", [STEER_LOG.replace("steer a_lock 0.328720\n", ""),
                                  STEER_LOG + "\nsteer a_lock 0.4",
                                  STEER_LOG.replace("0.295303", "nan?x")])
 def test_a_missing_repeated_or_garbled_steer_value_fails(log):
