@@ -112,3 +112,25 @@ Development runs on 2026-12-21 from 17:58 (machine clock), schematic, with the p
 | cpu_s, fit and model included | 1354 | 1328 |
 
 At tt the deck settles with its own edge about 13 ps late, at a vctrl 4.5 mV under the one the bench aimed for, where the model puts the balance at -1.5 ps. The errors alternate by about 4 ps from cycle to cycle, which the delay line's memory gives (alpha read from the step 0.40, K not measured because the errors before the step were still moving). vctrl also drifted by 3.8 mV between the charge and the pump's start: the pump's replica node (match) rose from 0.60 to 0.77 V over 15 ns after vctrl moved, and vctrl fell with it while the pump was off. At slow the free-running point put the lock 250 mV under the model's vctrl, the ring's own edge sat about 30 ps late, and the loop lost the ring after the step.
+
+### Runs with the fan-out buffers
+
+Development runs on 2026-12-21 from 19:11 (machine clock), schematic, with the fan-out buffers, the fitted memory and the pump's slow nodes charged again at the lock vctrl, and vctrl trimmed once more 2.2 ns before the pump starts. The model in these runs still applied the memory to every ring edge, and the logic's gain target was still 0.311 ("model: the delay line's memory breaks the single-pole bandwidth").
+
+| Figure | tt | slow |
+|---|---|---|
+| band, icp, trim | 5, 3, 77 | 1, 7, 74 |
+| deck_over_fit | 0.969 | 0.940 |
+| vctrl for lock, start offset at the pump's start | 0.470 V, -0.8 mV | 0.344 V, -1.4 mV |
+| own errors in the measured cycles | +14.4, +2.8, +10.0, +7.0 ps | +18.5, +6.0, +11.8, +11.2 ps |
+| locked, spe_ps, dj_pp_ps | 0, 13.5, 15.6 | 0, 19.4, 19.5 (vctrl_window fails at 0.336 V) |
+| transistors' answer to the step | -22.3, +11.5, -3.9, +3.6, -0.9 ps | -22.6, +13.6, -91.2, then lost |
+| k_transistor, alpha read from the step | 0.07, 0.44 | not measured |
+| step_error_pct | 42.1 | not measured |
+| vctrl_excursion_mv, vctrl_current_na | 6.5, 44 | 17.2, -58 |
+| power_mw, vce_max_v, thin_gate_max_v | 151.8, 1.229, 1.329 | 143.3, 1.199, 1.260 |
+| cpu_s | 1519 | 1563 |
+
+The buffers did not bring the fit's ring to the whole deck's: the deck still runs 3.1 % (tt) and 6.0 % (slow) faster at the same band and vctrl. At slow the band that the fit picks therefore needs 0.34 V on the deck, under the lock flag's window. The second charge holds the start within 1.4 mV of the aimed vctrl, but the deck settles 9 to 15 ps from the model's predicted error, and the memory keeps the errors alternating by 4 to 12 ps from cycle to cycle, so no corner is in lock in its four measured cycles. The transistor loop's gain read from the step (0.07 at tt) comes from errors that had not settled before the step and is not a measurement of the loop's gain.
+
+Result: lock_typical, lock_3g2, spe_loop, dj and model_agreement stay unmet after attempt 7. The causes left are the model's balance against the deck's (about 9 ps at tt), the whole deck's ring against the fit's (3 to 6 %), and the memory, which makes the loop's answer alternate and settle slowly, so that ten cycles from a start a few ps off are not in lock. The next steps are the pump repair (design review G2, G10) and a delay line with less memory (G11).
