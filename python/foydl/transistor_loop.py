@@ -296,17 +296,7 @@ def slow_node_op(setup, codes, vctrl):
               "ICP_BITS": bits(codes["icp"], 3), "TRIM_BITS": bits(codes["trim"], 7)}
     for name, value in fields.items():
         text = text.replace(f"@{name}@", value)
-    log = simulate(setup.folder, f"loop_op_{vctrl:.3f}", text)
-    found = {}
-    for name, value in re.findall(r"^op (\w+) (\S+)\s*$", log, re.M):
-        try:
-            found[name] = float(value)
-        except ValueError as error:
-            raise BenchError(f"loop_op: {name} is not a number: {value}") from error
-    missing = [name for name in SLOW_NODES if name not in found]
-    if missing:
-        raise BenchError(f"loop_op printed no {', '.join(missing)}")
-    return found
+    return read_echoes(simulate(setup.folder, f"loop_op_{vctrl:.3f}", text), "op", SLOW_NODES, "loop_op")
 
 
 def slow_node_table(setup, codes):
@@ -514,17 +504,22 @@ def steered_tran(stop, ring, target, params, times, slow):
 
 def read_steer(log):
     """What the steered run measured and chose, from its echo lines; every value must be there, once."""
+    return read_echoes(log, "steer", STEERED, "the steered run")
+
+
+def read_echoes(log, tag, names, run):
+    """{name: value} from a run's 'tag name value' lines; each of names once, as a number."""
     found = {}
-    for name, value in re.findall(r"^steer (\w+) (\S+)\s*$", log, re.M):
+    for name, value in re.findall(rf"^{tag} (\w+) (\S+)\s*$", log, re.M):
         if name in found:
-            raise BenchError(f"steer value {name} printed twice")
+            raise BenchError(f"{run}: {tag} value {name} printed twice")
         try:
             found[name] = float(value)
         except ValueError as error:
-            raise BenchError(f"steer value {name} is not a number: {value}") from error
-    missing = [name for name in STEERED if name not in found]
+            raise BenchError(f"{run}: {tag} value {name} is not a number: {value}") from error
+    missing = [name for name in names if name not in found]
     if missing:
-        raise BenchError(f"the steered run printed no {', '.join(missing)}")
+        raise BenchError(f"{run} printed no {', '.join(missing)}")
     return found
 
 
