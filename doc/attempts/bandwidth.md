@@ -41,3 +41,15 @@ With the weights recomputed ({54, 83, 111, 140, 168, 196, 225, 254} for codes 0 
 | fast | 11.51 (icp 1) | 9.43 (icp 1) | 10.04 (icp 1) |
 
 The sequencer now uses those weights and a target of 2080 (g = 0.254 from the end counts). The margin at the low end is 0.4 MHz at slow, N = 16, and the corner spread of the pump's current over the capacitance still takes most of the window, so the change planned in attempt 1 remains worth making.
+
+## Attempt 3
+
+The pump is now fitted on a free vctrl with the deck's edges, which lowered the effective current by 7 to 13 %, and the model carries the delay line's memory, fitted at each corner on the memory deck ("model: the delay line's memory breaks the single-pole bandwidth"). With memory the answer to a step has two modes, and the bandwidth is now that of the slower one, fitted with the gain and the memory from the errors after the step. The icp weights follow the free-vctrl fit at tt, and the gain target was raised to 3277 (0.40 from the end counts) so that the slower mode sits near 10 MHz at tt. Model bench, development runs of 2026-12-21 from 19:24 (machine clock), schematic fits:
+
+| Corner | N = 12 | N = 14 | N = 16 | K, alpha at N = 16 |
+|---|---|---|---|---|
+| tt | 10.57 (icp 5) | 12.02 (icp 6) | 9.84 (icp 5) | 0.387, 0.335 |
+| slow | 7.91 (icp 7) | 8.19 (icp 7) | 8.49 (icp 7) | 0.326, 0.302 |
+| fast | 9.51 (icp 3) | 11.22 (icp 4) | 12.78 (icp 5) | 0.509, 0.361 |
+
+The slow corner runs out of pump current: the logic picks icp code 7 at every N, and N = 12 reads 7.9 MHz, under the limit. The row stays unmet at slow. A pump that reaches further (the geometric icp DAC of the design review's G1) or a delay line with less memory (G11) would bring it back.
