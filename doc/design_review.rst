@@ -391,8 +391,8 @@ The pump was simulated at tt with vctrl held from 0.45 to 0.70 V, the ring
 deck was stepped in vctrl at tt, the loop's error sequences were read cycle
 by cycle, and CI was repeated on a clean clone with an empty HOME. Every
 figure is from the schematic, and the loop figures are from the CI run of
-d48b28a unless the row names another run. A covering run marked "not yet
-run" is planned with its repair and has no result yet.
+d48b28a unless the row names another run. The covering runs of the repairs are the development runs of
+2026-12-21 named in the rows.
 
 .. list-table::
    :header-rows: 1
@@ -417,9 +417,12 @@ run" is planned with its repair and has no result yet.
        plus a charge over the tail current, fitted per band. The icp DAC
        becomes geometric with steps of at most 1.25.
      - Loop bench prints ``k_transistor``, ``k_model`` and the bandwidth
-       from ``k_transistor``, which must agree within 20 % and lie inside 8
-       to 15 MHz (not yet run). The geometric DAC is not yet covered and is
-       listed in ``signoff/pending``.
+       from ``k_transistor`` (fails: in the development runs of 2026-12-21
+       the errors before the step had not settled, and the fitted K was
+       0.07 at tt and outside 0 to 1 at slow and fast). Model bench fits the
+       ring's law at three points a band (passes, worst residual 0.2 ps).
+       The geometric DAC is not yet covered and is listed in
+       ``signoff/pending``.
    * - G2
      - The pump's charge at zero error moves 4.2 fC from vctrl 0.45 to
        0.70 V (tt, icp code 2, about 40 ps). The dump buffer and the replica
@@ -431,7 +434,9 @@ run" is planned with its repair and has no result yet.
      - The model's pump balance is a function of vctrl and icp code. The
        pump loses the resistor from r_mid to dump, its amplifiers hold
        within 1 mV of vctrl, and its switches are sized to the current.
-     - Model bench fits the balance at three vctrl points (not yet run). The
+     - Model bench fits the balance at three vctrl points (runs at every
+       corner; the tt lock it predicts is still about 9 ps from the deck's,
+       listed in ``signoff/pending``). The
        pump repair and the detector bench's balance span at icp codes 1, 3
        and 7 are not yet covered and are listed in ``signoff/pending``.
    * - G3
@@ -442,8 +447,9 @@ run" is planned with its repair and has no result yet.
        band bench and the fit's ring deck carry the same ring, bias cell,
        buffers and the devices behind them (``benches/ring_loads.inc``).
      - The fit's ring deck and the band bench agree within 0.04 % at tt
-       (bands 0 and 5 at both window ends). The comparison with the whole deck is not yet
-       covered: the loop bench has not run with the buffers.
+       (bands 0 and 5 at both window ends). Loop bench ``deck_over_fit``
+       0.969, 0.940 and 0.990 at tt, slow and fast (fails against 0.5 %,
+       listed in ``signoff/pending``).
    * - G4
      - The loop bench took the model bench's fit from a shared store keyed by
        a hash of listed files. Which bench fitted depended on which started
@@ -466,8 +472,9 @@ run" is planned with its repair and has no result yet.
        table (H4).
      - Loop bench transistor run of ten reference cycles from lock: capture,
        one settling event, four measured cycles and five after the phase
-       step (not yet run). CI prints each bench's CPU minutes and their sum
-       against the budget table (not yet run).
+       step (runs; no corner in lock, and 25 to 29 CPU minutes a corner
+       against an aim of 18, both in ``signoff/pending``). CI prints each
+       bench's CPU minutes and their sum against the budget table.
    * - G6
      - Thin gates pass their 1.32 V rating every cycle. The PFD's kit nand2
        output reaches 1.333 V at tt and 1.390 V at fast, and other kit
@@ -516,7 +523,8 @@ run" is planned with its repair and has no result yet.
        lost gain. The pump's excursion and its current between events are
        to be made small in a later pump repair.
      - Loop bench prints vctrl's largest excursion inside a reference cycle
-       and its slope between events (not yet run). The aims of under 1 mV
+       and its slope between events (runs: 6.5, 17.2 and 8.9 mV, 44, -58 and
+       137 nA at tt, slow and fast). The aims of under 1 mV
        and under 10 nA are not yet covered and are listed in
        ``signoff/pending``.
    * - G11
@@ -529,8 +537,9 @@ run" is planned with its repair and has no result yet.
        ``alpha`` parameter. Not reduced: with four RC stages in the half
        period each stage keeps about 2^-4 of its last swing, whatever the
        band.
-     - dline bench ``alpha`` at tt, slow and fast. The model bench does not
-       fit alpha yet.
+     - dline bench ``alpha`` at tt, slow and fast (0.384, 0.353, 0.411).
+       The model bench fits it on the memory deck and the model applies it
+       to injected edges. The loop bench reads 0.44 at tt from the step.
 
 Review of the plan for release 0.2's repairs
 --------------------------------------------
@@ -557,7 +566,8 @@ the plan was changed.
      - medium
      - The logic's gain measurement stays as it is. The loop bench compares
        the transistors' K with the model's (G1).
-     - As G1, loop bench ``k_transistor`` against ``k_model`` (not yet run).
+     - As G1, loop bench ``k_transistor`` against ``k_model`` (fails, as
+       G1).
    * - H2
      - The icp legs (50 uA fixed plus 27, 54 and 108 uA) step by 1.54 and
        1.35 at the low codes, where the fast corner calibrates. The plan's
@@ -587,7 +597,8 @@ the plan was changed.
        145 minutes on two cores.
      - medium
      - The plan's budget table, 165 CPU minutes with every release built.
-     - CI prints each bench's CPU minutes and their sum (not yet run).
+     - CI prints each bench's CPU minutes and their sum (runs; the loop and
+       model benches are over their aims, listed in ``signoff/pending``).
    * - H5
      - The reference detector acts after about 50 ns, while a stop with dn
        set pumps vctrl at 0.29 V a ns, so vctrl is at a rail first. A single

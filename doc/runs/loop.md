@@ -52,3 +52,7 @@ At slow the loop settles within two events and stays there. At tt it moves towar
 ## Results
 
 The CI run's figures are in the README's results table.
+
+## Runs started at the model's lock
+
+The development runs of this bench, with and without the fan-out buffers, are recorded as attempt 7 in "Transistor loop: lock, static phase error, jitter and agreement with the model". The CI run's figures are in the README's results table.

@@ -25,3 +25,7 @@
 At tt the whole closed transistor loop locks from a start 31.6 mV above its lock vctrl and holds lock over the last 8 of 28 reference cycles, with a static phase error of 6.8 ps and 7.3 ps peak to peak of period deviation, both inside the specification's 8 and 12 ps. The ring's own edge settles 5.7 ps after the reference. The fit before the settled-event change put the balance of trim 78 at -1.7 ps, and the settled-event fit puts it at +4.2 ps, which is nearer what the run shows. This run started its pump half a cycle after the captured edge and used the separate open-loop run, both since changed in the loop bench. The thin-gate figure is over 1.32 V (listed as ref_rx_thin_gate).
 
 The slow and fast runs used the loop_full bench of commit adf6259: the settled-event fit, the pump and the DAC's release half a cycle after the first edge that follows the capture, and the separate open-loop run. At slow the loop locks and holds, with the ring's own edge 8.8 ps after the reference, so spe_ps (9.9 ps) misses the 8 ps limit and dj_pp_ps (10.7 ps) meets 12 ps. At fast the loop settles just as steadily, but with the ring's own edge 36 ps before the reference, so it fails the lock flag's 20 ps condition. The fit put the balance of trim 77 at fast at -1.1 ps (offset -23.3 ps, step 1.71 ps), so the transistor detector and pump at fast balance about 35 ps away from the fitted pump deck's figure. The cause is not found. Both runs took over 100 CPU minutes.
+
+## Runs with the loop bench's own fit
+
+The whole closed run now takes its band, codes and lock point from the loop bench's own fit of one band (the settling run with manual band). One run at tt was started on 2026-12-21 at 18:06 (machine clock), on the cells before the fan-out buffers, and was stopped at 19:54 after 100 CPU minutes in its closed transient, before its end, because the buffers and the model's memory had changed the deck and the model since it started. Its open-loop points gave 303.53 ps at 0.6136 V and 299.84 ps at 0.6525 V (Kt 95.1 ps/V) and a lock vctrl of 0.521 V. The whole closed run has not been repeated on the present cells at any corner.
