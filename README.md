@@ -2,7 +2,7 @@
 
 foydl is a multiplying delay-locked loop (MDLL) clock IP on IHP SG13G2. It multiplies a clean 200 MHz reference by 12, 14 or 16 and gives the 2.4, 2.8 or 3.2 GHz half-rate clock of a 6.4 Gb/s serial-link transmitter. An HBT CML multiplexer closes a four-stage HBT CML delay line into a ring. For N - 1 cycles the ring runs on its own, and for the N-th edge a select pulse swaps in the reference edge, which clears the phase error that the ring has gathered. A tri-state detector and charge pump compare that reference edge with the ring's own N-th edge and integrate the difference on one capacitor, which sets the delay line's tail current through a V-to-I converter.
 
-Release 0.2 adds the logic (band search, icp from the measured gain, vctrl preset, capture, offset trim, lock detection and the register block, clocked by clk50), the real-number block model around it, the model bench that fits the model to block simulations at each corner, and the loop bench in the specification's two-run form. The pump and the detector's input cells were rebuilt after the review of release 0.1. The model's rows are met at every corner, and the whole closed transistor loop locks at tt with a static phase error of 6.8 ps. The release is not complete: the loop bench's captured transistor run is in lock at slow only, and its static phase error is over the limit at slow and fast (see Results). The layout follows in release 0.3.
+Release 0.2 adds the logic (band search, icp from the measured gain, vctrl preset, capture, offset trim, lock detection and the register block, clocked by clk50), the real-number block model around it, the model bench that fits the model to block simulations at each corner, and the loop bench in the specification's two-run form. Its first repairs are in: fan-out buffers take the loads off the ring, each bench fits what it uses in its own folder, the model's ring follows the ring's law and carries the delay line's memory, the pump is fitted on a free vctrl with the deck's edges and a balance that follows vctrl, and the loop bench runs ten transistor cycles from the model's lock point in about a third of the earlier CPU time. The release is not complete. The transistor loop is not in lock in its ten cycles at any corner, its static phase error and jitter are over their limits at tt and slow, the model's answer to a step misses the transistors' by more than 20 %, and the bandwidth misses 8 MHz at slow for N = 12 (see Results). The pump's repair, the reference detector and the layout follow.
 
 ## Block diagram
 
@@ -27,40 +27,43 @@ Release 0.2 adds the logic (band search, icp from the measured gain, vctrl prese
                locked, cal_fail out
 ```
 
-The blocks, their ports and the levels between them are in [doc/interfaces.md](doc/interfaces.md). Each block is one hand-written SPICE subcircuit in `cells/`.
+Four CML buffers (cell `fanout`) sit between the ring and its loads: one on fb for the counter and the driver, one on tap2 for the select flop, and two equal ones on fb and ref_cml for the detector cells and the sampling flop. The blocks, their ports and the levels between them are in [doc/interfaces.md](doc/interfaces.md). Each block is one hand-written SPICE subcircuit in `cells/`.
 
 ## Results
 
-Every figure below comes from the schematic (transistor cells with estimated wire loads) or from the block model fitted to schematic runs at the same corner, through `signoff`. Nothing is from an extracted layout. The figures are those of a full `.ci/run`, on a clean clone (a copy of shared/ beside it, an empty HOME, CI=true), of commit a35febb, except where another run is named. It ended SIGNOFF OPEN (12 of 26 spec rows met, every failure on the pending list) with 182 tests passed and exit 0. The commit after it changes only documents and the reason text of pending rows. The loop bench's figures were first read from development runs of the same code on 2026-12-21 ([Loop bench runs](doc/runs/loop.md), Measured window and time step), and the CI run repeats them. Rows that are not met, and every part not built yet, are in `signoff/pending` with their reasons.
+Every figure below comes from the schematic (transistor cells with estimated wire loads) or from the block model fitted to schematic runs at the same corner, through `signoff`. Nothing is from an extracted layout. The figures are those of a full `.ci/run` on a clean clone (a copy of shared/ beside it, an empty HOME, CI=true) of commit 94f6322, started at 19:54 on 2026-12-21 (machine clock), except where another run is named. Its spec group ended OPEN (11 of 26 items passed, every failure on the pending list) with 230 tests passed; the verdict, the faults and the wall time are in the closing paragraph of this section. The commits after it change only documents and the reason text of pending rows. Rows that are not met, and every part not built yet, are in `signoff/pending` with their reasons.
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
-| lowest band | at most 2.4 GHz | 1.804 | 1.322 | 2.343 | dline with the fan-out buffers, schematic, development runs of 2026-12-21 (see below) |
-| highest band | at least 3.2 GHz | 4.979 | 3.702 | 6.327 | dline with the fan-out buffers, schematic, development runs of 2026-12-21 |
-| least band overlap | at least 3 % | 4.82 | 3.46 | 6.09 | dline with the fan-out buffers, schematic, development runs of 2026-12-21 |
+| lowest band | at most 2.4 GHz | 1.804 | 1.322 | 2.343 | dline, with the fan-out buffers |
+| highest band | at least 3.2 GHz | 4.979 | 3.702 | 6.327 | dline |
+| least band overlap | at least 3 % | 4.82 | 3.46 | 6.09 | dline |
 | lock at 2.4 GHz, N = 12 | 1 | 1 | 1 | 1 | model, fitted at the corner |
 | lock at 2.8 GHz, N = 14 | 1 | 1 | 1 | 1 | model, fitted at the corner |
-| closed-loop bandwidth at N = 12, 14, 16 | 8 to 15 MHz | 8.70, 10.53, 8.54 | 9.41, 9.08, 8.38 | 11.51, 9.43, 10.04 | model, fitted at the corner |
-| cold-start lock, worst of N and a 2 % start either side | at most 10 us | 7.99 | 7.99 | 7.99 | model with the logic, fitted at the corner |
-| lock on transistors at 3.2 GHz | 1 | 0 (not met) | 1 | 0 (not met) | loop, captured transistor run, schematic |
-| static phase error | at most 8 ps | 5.0, not in lock | 10.7 (not met) | 34.4 (not met) | loop, captured transistor run, schematic |
-| deterministic jitter, peak to peak | at most 12 ps | 6.3, not in lock | 11.3 | 37.7 (not met) | loop, captured transistor run, schematic |
-| power, both supplies | at most 160 mW at tt | 142.4 | (134.2) | (161.6) | loop, captured transistor run, schematic |
-| largest HBT Vce, whole run with 10 ns supply ramps | at most 1.4 V | 1.294 | 1.244 | 1.355 | loop, captured transistor run, schematic |
-| model against transistors after a 20 ps step | at most 20 % | 19.1 | 20.3 (not met) | 34.7 (not met) | loop, captured transistor run and model |
+| closed-loop bandwidth at N = 12, 14, 16 | 8 to 15 MHz | 10.57, 12.02, 9.84 | 7.91 (not met), 8.19, 8.49 | 9.51, 11.22, 12.78 | model, slower mode with the memory |
+| cold-start lock, worst of N and a 2 % start either side | at most 10 us | 7.99 | 8.01 | 7.99 | model with the logic |
+| lock on transistors at 3.2 GHz | 1 | 0 (not met) | 0 (not met) | 0 (not met) | loop, ten transistor cycles |
+| static phase error | at most 8 ps | 15.3 (not met) | 17.0 (not met) | 4.4 | loop, ten transistor cycles |
+| deterministic jitter, peak to peak | at most 12 ps | 16.1 (not met) | 17.3 (not met) | 5.2 | loop, ten transistor cycles |
+| power, both supplies | at most 160 mW at tt | 152.1 | (143.4) | (172.4) | loop, ten transistor cycles |
+| largest HBT Vce, whole run with 2 ns supply ramps | at most 1.4 V | 1.229 | 1.199 | 1.253 | loop, ten transistor cycles |
+| model against transistors after a 20 ps step | at most 20 % | 53.9 (not met) | not measured, ring lost after the step | 52.1 (not met) | loop and model |
 | logic bench failures | 0 | 0 | | | logic, RTL and model (test parameters) |
 | calibration failure flagged | 1 | 1 | | | logic |
 | outputs unknown after reset | 0 | 0 | | | logic, Icarus |
-| largest thin-gate voltage, whole run | (1.32 V) | 1.333 (a kit nand2 in the PFD) | 1.280 | 1.390 | loop, captured transistor run, schematic |
-| select window margins, before and after | (plan about 55 ps) | 57.7 / 95.6 | 45.9 / 89.1 | 61.1 / 94.7 | loop, captured transistor run, schematic |
-| codes from the model's calibration, N = 16 (band, icp, trim) | | 4, 2, 76 | 0, 3, 76 | 9, 1, 77 | loop, settling run on the model |
-| lock vctrl found by the steered open-loop points, V | | 0.5206 | 0.4560 | 0.6181 | loop, captured transistor run |
+| largest thin-gate voltage, whole run | (1.32 V) | 1.328 (a kit nand2 in the PFD) | 1.259 | 1.395 | loop |
+| select window margins, before and after | (plan about 55 ps) | 41.0 / 73.4 | 40.7 / 80.4 | 52.4 / 80.1 | loop |
+| deck_over_fit, the whole deck's ring period over the fit's | (within 0.5 %) | 0.969 | 0.940 | 0.990 | loop, free-running point |
+| memory alpha | | 0.384 (dline), 0.47 (step) | 0.353 (dline), not read | 0.411 (dline), 0.42 (step) | dline; loop from the step |
+| k_model, the model's gain per event at the loop's codes | | 0.364 | 0.238 | 0.487 | loop, model |
+| vctrl's largest excursion in a cycle, current between events | (1 mV, 10 nA) | 9.1 mV, 77 nA | 16.0 mV, -59 nA | 8.9 mV, 142 nA | loop |
+| codes of the model's calibration, N = 16 (band, icp, trim) | | 5, 5, 75 | 1, 7, 74 | 10, 4, 81 | loop, settling run on the model with manual band |
 
-The whole closed transistor loop, run from preset codes with a phase error and 28 reference cycles long, locks at tt with a static phase error of 6.79 ps and 7.34 ps of deterministic jitter (`make loop-full CORNER=tt`, development run started at 03:30 on 2026-12-21, machine clock, with the earlier reference receiver, a 1.5 ps step, the earlier pump fit from its first detector event and a separate open-loop run; [Whole closed transistor loop](doc/runs/loop_full.md)). The same run at slow, with the settled-event fit, locks with 9.87 ps (over the 8 ps limit) and 10.71 ps, and at fast it settles with the ring's own edge 36 ps early and reads locked = 0.
+The loop bench fits only the band it locks in (five vctrl points and the ring's law) with the pump, filter and memory decks, runs the model's calibration with that band set by hand, and then one whole-deck run of about 87 ns: 2 ns supply ramps, a free-running point that sets vctrl for the model's predicted error, capture, a skipped edge, one settling event, four measured cycles, a 20 ps reference step and five compared cycles ([Loop bench runs](doc/runs/loop.md)). No corner is in lock in its four measured cycles. The deck settles 9 to 15 ps away from the error that the model predicts, the whole deck's ring runs 1 to 6 % faster than the fit's, which at slow puts the lock vctrl (0.346 V) under the lock flag's window, and the delay line's memory makes the errors alternate by several ps from cycle to cycle. The loop bench prints k_transistor only when the gain fitted to its answer lies inside 0 to 1, and in this run the errors before the step had not settled, so its fitted gains (-0.16 at tt, 0.014 at fast) are not a measurement of the loop. These are the findings of attempt 7 in [Transistor loop: lock, static phase error, jitter and agreement with the model](doc/attempts/loop.md), and the repairs that follow are the pump's (its balance over vctrl and the current into vctrl) and a delay line with less memory.
 
-In the loop bench's captured run the steered open-loop points start vctrl within 1.3 mV (tt), 0.1 mV (slow) and 5.6 mV (fast) of the ring's edge on the reference. The loop then runs eight detector events before the four measured cycles. At slow it settles within two and is in lock with the ring's own edge 9.3 ps late. At tt it still drifts toward its own balance by about 0.3 ps a cycle, which fails the lock flag's halves check, and at fast it runs toward an edge about 36 ps early. A development run at tt that measures from the sixteenth edge instead of the tenth passed every lock check, with 6.4 ps of static phase error and 7.4 ps of jitter (attempt 6); CI does not run it yet. The static error at slow and fast comes from the model's fit, which measures the detector's balance at 0.575 V and icp code 3, away from where the deck locks ([model: detector balance fitted away from the loop's vctrl](doc/failures/fit-pump-vctrl.md)). How the bench works, and the runs behind each change, are in [Loop bench runs](doc/runs/loop.md), and the attempts at the loop's rows in [Transistor loop: lock, static phase error, jitter and agreement with the model](doc/attempts/loop.md). In the CI run of commit a35febb the loop bench took 52, 59 and 71 CPU minutes at tt, slow and fast (the tt run took the model bench's fit at slow and fast it made its own), the model bench 8, 0.1 and 0.2, dline 8, 7 and 11, the logic bench under 1, and the pump mirror fault's model runs 21. In all CI took 239 CPU minutes and 81 minutes of wall time, over the 200 CPU minutes that it may use. CI prints every bench run's CPU minutes.
+The model now carries the delay line's memory, and its bandwidth is that of the slower of the loop's two modes ([model: the delay line's memory breaks the single-pole bandwidth](doc/failures/model-memory-bandwidth.md)). The logic's gain target was raised for it, and the bandwidth is met at tt and fast, while at slow the logic picks the largest icp code and N = 12 reads 7.9 MHz ([attempts at the bandwidth](doc/attempts/bandwidth.md), attempt 3).
 
-The bandwidth row took two attempts ([attempts at the bandwidth](doc/attempts/bandwidth.md)): the pump fit read its first, unsettled detector event, and the logic's icp weights and gain target were set again from the fit of settled events.
+CPU minutes of the CI run, as .ci/run prints them: loop 24.9, 25.5 and 28.4 at tt, slow and fast (its own fit and model runs about 4 to 5 minutes of each), model 6.6, 15.2 and 8.3, dline 2.9, 6.2 and 3.8, logic under 1, and the faults as listed below. The loop bench is over its aim of 18 minutes a corner, the model bench over 5 and dline over 4 at slow, all three listed in `signoff/pending`.
 
 Block benches, schematic, run by `make bench BENCH=... CORNER=...` (signoff runs only the benches that a row names, so CI does not run these):
 
@@ -84,7 +87,7 @@ The fan-out buffers (cells/fanout.spice) take the loads off the ring: fb drives 
 
 The detector row is from the run of the final cells at icp code 3 and vctrl 0.55 V. The translator figures are from the run of the final cml2cmos (also at tt -40 C: spread 1.13 ps over 70 ps to 2.5 ns, under 0.9 ps from 100 ps). The counter figures are from their designer's runs before the last cml2cmos change. The failure notes in doc/failures give the history of each block, and the design review with its covering runs, passing or failing, is in [doc/design_review.rst](doc/design_review.rst).
 
-Plots: the bands at each corner (doc/plots/tuning_curves.png, dline, schematic) and vctrl over the whole closed transistor run at tt named above (doc/plots/lock_transient.png, loop_full, schematic). `make plots` redraws them, and a plot of the loop bench's captured run, from the newest runs of dline, loop_full and loop under build/signoff.
+Plots: the bands of the model's ring at each corner, the ring's law with the measured points (doc/plots/tuning_curves.png, model bench development runs of 2026-12-21 from 19:24, schematic fits), and vctrl over the whole closed transistor run of release 0.2 at tt (doc/plots/lock_transient.png, loop_full, schematic; not rerun on the present cells). `make plots` redraws them from the newest runs of model, loop_full and loop under build/signoff, with a plot of the loop bench's ten cycles.
 
 ## Tools
 
