@@ -31,7 +31,7 @@ Four CML buffers (cell `fanout`) sit between the ring and its loads: one on fb f
 
 ## Results
 
-Every figure below comes from the schematic (transistor cells with estimated wire loads) or from the block model fitted to schematic runs at the same corner, through `signoff`. Nothing is from an extracted layout. The figures are those of a full `.ci/run` on a clean clone (a copy of shared/ beside it, an empty HOME, CI=true) of commit 94f6322, started at 19:54 on 2026-12-21 (machine clock), except where another run is named. Its spec group ended OPEN (11 of 26 items passed, every failure on the pending list) with 230 tests passed; the verdict, the faults and the wall time are in the closing paragraph of this section. The commits after it change only documents and the reason text of pending rows. Rows that are not met, and every part not built yet, are in `signoff/pending` with their reasons.
+Every figure below comes from the schematic (transistor cells with estimated wire loads) or from the block model fitted to schematic runs at the same corner, through `signoff`. Nothing is from an extracted layout. The figures are those of two full `.ci/run` runs on clean clones (a copy of shared/ beside each, an empty HOME, CI=true) on 2026-12-21 (machine clock): commit 94f6322 from 19:54 and commit cfc0fe7 from 20:39, whose only change is a pending row, gave the same figures to the printed digit. The second ended SIGNOFF OPEN (spec 11 of 26 items passed, faults 1 of 2, every failure on the pending list) with 230 tests passed, exit 0 and 1640 s of wall time. The first ended SIGNOFF FAIL, because signoff counts the pump mirror fault as catching nothing while the bandwidth row already fails at slow, and that fault is now on the pending list. The commits after cfc0fe7 change only documents and the reason text of pending rows. Rows that are not met, and every part not built yet, are in `signoff/pending` with their reasons.
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
@@ -63,7 +63,7 @@ The loop bench fits only the band it locks in (five vctrl points and the ring's 
 
 The model now carries the delay line's memory, and its bandwidth is that of the slower of the loop's two modes ([model: the delay line's memory breaks the single-pole bandwidth](doc/failures/model-memory-bandwidth.md)). The logic's gain target was raised for it, and the bandwidth is met at tt and fast, while at slow the logic picks the largest icp code and N = 12 reads 7.9 MHz ([attempts at the bandwidth](doc/attempts/bandwidth.md), attempt 3).
 
-CPU minutes of the CI run, as .ci/run prints them: loop 24.9, 25.5 and 28.4 at tt, slow and fast (its own fit and model runs about 4 to 5 minutes of each), model 6.6, 15.2 and 8.3, dline 2.9, 6.2 and 3.8, logic under 1, and the faults as listed below. The loop bench is over its aim of 18 minutes a corner, the model bench over 5 and dline over 4 at slow, all three listed in `signoff/pending`.
+CPU minutes, as .ci/run prints them, in the second CI run (the first, on a machine busy with development runs, in parentheses): loop 16.4, 16.2 and 17.4 at tt, slow and fast (24.9, 25.5, 28.4), its own fit and model runs about a fifth of each, model 5.2, 11.0 and 5.4 (6.6, 15.2, 8.3), dline 2.3, 4.8 and 3.1 (2.9, 6.2, 3.8), logic 0.4, and the faults' runs 4.1, 9.4 and 4.8 for the pump mirror fault's model benches and 0.3 for the logic fault, 101.0 CPU minutes in all (152.5). The loop bench is inside its aim of 18 minutes a corner only on an unloaded machine, and the model bench (5) and dline at slow (4) are over theirs, all listed in `signoff/pending`.
 
 Block benches, schematic, run by `make bench BENCH=... CORNER=...` (signoff runs only the benches that a row names, so CI does not run these):
 
