@@ -472,9 +472,10 @@ d48b28a unless the row names another run. The covering runs of the repairs are t
        table (H4).
      - Loop bench transistor run of ten reference cycles from lock: capture,
        one settling event, four measured cycles and five after the phase
-       step (runs; no corner in lock, and 25 to 29 CPU minutes a corner
-       against an aim of 18, both in ``signoff/pending``). CI prints each
-       bench's CPU minutes and their sum against the budget table.
+       step (runs; no corner in lock, in ``signoff/pending``). 16 to 17 CPU
+       minutes a corner in the CI run of cfc0fe7 and 25 to 28 on a busy
+       machine, against an aim of 18. CI prints each bench's CPU minutes and
+       their sum (101 CPU minutes in all in that run).
    * - G6
      - Thin gates pass their 1.32 V rating every cycle. The PFD's kit nand2
        output reaches 1.333 V at tt and 1.390 V at fast, and other kit

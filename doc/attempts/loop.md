@@ -134,3 +134,18 @@ Development runs on 2026-12-21 from 19:11 (machine clock), schematic, with the f
 The buffers did not bring the fit's ring to the whole deck's: the deck still runs 3.1 % (tt) and 6.0 % (slow) faster at the same band and vctrl. At slow the band that the fit picks therefore needs 0.34 V on the deck, under the lock flag's window. The second charge holds the start within 1.4 mV of the aimed vctrl, but the deck settles 9 to 15 ps from the model's predicted error, and the memory keeps the errors alternating by 4 to 12 ps from cycle to cycle, so no corner is in lock in its four measured cycles. The transistor loop's gain read from the step (0.07 at tt) comes from errors that had not settled before the step and is not a measurement of the loop's gain.
 
 Result: lock_typical, lock_3g2, spe_loop, dj and model_agreement stay unmet after attempt 7. The causes left are the model's balance against the deck's (about 9 ps at tt), the whole deck's ring against the fit's (3 to 6 %), and the memory, which makes the loop's answer alternate and settle slowly, so that ten cycles from a start a few ps off are not in lock. The next steps are the pump repair (design review G2, G10) and a delay line with less memory (G11).
+
+### CI runs
+
+The CI runs of commits 94f6322 and cfc0fe7 (2026-12-21 from 19:54 and 20:39, clean clones, schematic) carry the model with the memory on injected edges and the raised gain target, and gave the same figures:
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| band, icp, trim | 5, 5, 75 | 1, 7, 74 | 10, 4, 81 |
+| own errors in the measured cycles | +19.4, +3.8, +10.2, +5.4 ps | +16.0, +4.9, +10.1, +9.0 ps | +10.8, -3.1, +1.1, -1.7 ps |
+| locked, spe_ps, dj_pp_ps | 0, 15.3, 16.1 | 0, 17.0, 17.3 | 0, 4.4, 5.2 |
+| step_error_pct | 53.9 | not measured, ring lost after the step | 52.1 |
+| deck_over_fit | 0.969 | 0.940 | 0.990 |
+| cpu_s (cfc0fe7) | 984 | 972 | 1044 |
+
+At fast the static phase error and the jitter are inside their limits, but the errors still alternate and the loop is not in lock in four cycles.
