@@ -146,6 +146,6 @@ The CI runs of commits 94f6322 and cfc0fe7 (2026-12-21 from 19:54 and 20:39, cle
 | locked, spe_ps, dj_pp_ps | 0, 15.3, 16.1 | 0, 17.0, 17.3 | 0, 4.4, 5.2 |
 | step_error_pct | 53.9 | not measured, ring lost after the step | 52.1 |
 | deck_over_fit | 0.969 | 0.940 | 0.990 |
-| cpu_s (cfc0fe7) | 984 | 972 | 1044 |
+| cpu_s (cfc0fe7) | 985 | 975 | 1044 |
 
 At fast the static phase error and the jitter are inside their limits, but the errors still alternate and the loop is not in lock in four cycles.
