@@ -63,7 +63,7 @@ The loop bench fits only the band it locks in (five vctrl points and the ring's 
 
 The model now carries the delay line's memory, and its bandwidth is that of the slower of the loop's two modes ([model: the delay line's memory breaks the single-pole bandwidth](doc/failures/model-memory-bandwidth.md)). The logic's gain target was raised for it, and the bandwidth is met at tt and fast, while at slow the logic picks the largest icp code and N = 12 reads 7.9 MHz ([attempts at the bandwidth](doc/attempts/bandwidth.md), attempt 3).
 
-CPU minutes, as .ci/run prints them, in the second CI run (the first, on a machine busy with development runs, in parentheses): loop 16.4, 16.2 and 17.4 at tt, slow and fast (24.9, 25.5, 28.4), its own fit and model runs about a fifth of each, model 5.2, 11.0 and 5.4 (6.6, 15.2, 8.3), dline 2.3, 4.8 and 3.1 (2.9, 6.2, 3.8), logic 0.4, and the faults' runs 4.1, 9.4 and 4.8 for the pump mirror fault's model benches and 0.3 for the logic fault, 101.0 CPU minutes in all (152.5). The loop bench is inside its aim of 18 minutes a corner only on an unloaded machine, and the model bench (5) and dline at slow (4) are over theirs, all listed in `signoff/pending`.
+CPU minutes, as .ci/run prints them, in the second CI run (the first, on a machine busy with development runs, in parentheses): loop 16.4, 16.2 and 17.4 at tt, slow and fast (24.9, 25.5, 28.4), its own fit and model runs about a fifth of each, model 5.2, 11.0 and 5.4 (6.6, 15.2, 8.3), dline 2.3, 4.8 and 3.1 (2.9, 6.2, 3.8), logic 0.4, and the faults' runs 4.1, 9.4 and 4.8 for the pump mirror fault's model benches and 0.3 for the logic fault, 101.0 CPU minutes in all (152.5). The loop bench is inside its aim of 18 minutes a corner in the CI run, with 0.6 minutes to spare at fast, and over it on a busy machine. The model bench (aim 5) and dline at slow (aim 4) are over theirs and listed in `signoff/pending`.
 
 Block benches, schematic, run by `make bench BENCH=... CORNER=...` (signoff runs only the benches that a row names, so CI does not run these):
 
