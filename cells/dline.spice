@@ -119,6 +119,47 @@ XSout_n2 out_n_2 band2 vss vss sg13_lv_nmos w=8u l=0.13u ng=2
 XCout_n3 out_n out_n_3 cap_cmim w=5.04u l=10.08u
 XSout_n3 out_n_3 band3 vss vss sg13_lv_nmos w=16u l=0.13u ng=4
 
+* plate bleeds
+* An open switch leaves its capacitor's bottom plate floating. A supply ramp lifts
+* it to 2.6 to 2.9 V, where the switch's drain junction is smaller, and only
+* leakage brings it down, over microseconds: the ring ran 3 % fast after a
+* power-up against its own operating point. Each plate bleeds to vss through
+* rhigh sized with its capacitor, so every plate settles with about 2.6 ns
+* after a ramp, while at 3.2 GHz the bleed is over ten times the impedance of
+* the plate's junction, so an open bit still adds little.
+XRbn1p0 n1p_0 vss vss rhigh w=0.5u l=68u b=0   ; 200 k, unit
+XRbn1p1 n1p_1 vss vss rhigh w=0.5u l=34u b=0   ; 100 k, 2 units
+XRbn1p2 n1p_2 vss vss rhigh w=0.5u l=17u b=0   ; 50 k, 4 units
+XRbn1p3 n1p_3 vss vss rhigh w=0.5u l=8.5u b=0   ; 25 k, 8 units
+XRbn1n0 n1n_0 vss vss rhigh w=0.5u l=68u b=0
+XRbn1n1 n1n_1 vss vss rhigh w=0.5u l=34u b=0
+XRbn1n2 n1n_2 vss vss rhigh w=0.5u l=17u b=0
+XRbn1n3 n1n_3 vss vss rhigh w=0.5u l=8.5u b=0
+XRbtap2_p0 tap2_p_0 vss vss rhigh w=0.5u l=68u b=0
+XRbtap2_p1 tap2_p_1 vss vss rhigh w=0.5u l=34u b=0
+XRbtap2_p2 tap2_p_2 vss vss rhigh w=0.5u l=17u b=0
+XRbtap2_p3 tap2_p_3 vss vss rhigh w=0.5u l=8.5u b=0
+XRbtap2_n0 tap2_n_0 vss vss rhigh w=0.5u l=68u b=0
+XRbtap2_n1 tap2_n_1 vss vss rhigh w=0.5u l=34u b=0
+XRbtap2_n2 tap2_n_2 vss vss rhigh w=0.5u l=17u b=0
+XRbtap2_n3 tap2_n_3 vss vss rhigh w=0.5u l=8.5u b=0
+XRbn3p0 n3p_0 vss vss rhigh w=0.5u l=68u b=0
+XRbn3p1 n3p_1 vss vss rhigh w=0.5u l=34u b=0
+XRbn3p2 n3p_2 vss vss rhigh w=0.5u l=17u b=0
+XRbn3p3 n3p_3 vss vss rhigh w=0.5u l=8.5u b=0
+XRbn3n0 n3n_0 vss vss rhigh w=0.5u l=68u b=0
+XRbn3n1 n3n_1 vss vss rhigh w=0.5u l=34u b=0
+XRbn3n2 n3n_2 vss vss rhigh w=0.5u l=17u b=0
+XRbn3n3 n3n_3 vss vss rhigh w=0.5u l=8.5u b=0
+XRbout_p0 out_p_0 vss vss rhigh w=0.5u l=68u b=0
+XRbout_p1 out_p_1 vss vss rhigh w=0.5u l=34u b=0
+XRbout_p2 out_p_2 vss vss rhigh w=0.5u l=17u b=0
+XRbout_p3 out_p_3 vss vss rhigh w=0.5u l=8.5u b=0
+XRbout_n0 out_n_0 vss vss rhigh w=0.5u l=68u b=0
+XRbout_n1 out_n_1 vss vss rhigh w=0.5u l=34u b=0
+XRbout_n2 out_n_2 vss vss rhigh w=0.5u l=17u b=0
+XRbout_n3 out_n_3 vss vss rhigh w=0.5u l=8.5u b=0
+
 * swing replica, a quarter of one stage
 XQrep rep vdd33 tailrep vss npn13G2 Nx=1                       ; on side of a stage, base at the high level
 XMtailrep tailrep itail vss vss sg13_hv_nmos w=7u l=0.7u ng=2     ; 1 x itail
