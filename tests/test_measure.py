@@ -382,3 +382,48 @@ def test_bandwidth_with_memory_follows_the_slower_mode():
     assert root * root - (1 - 0.40 - 0.38) * root - 0.38 == pytest.approx(0.0, abs=1e-9)
     with pytest.raises(measure.MeasureError):
         measure.bandwidth_from_gain(0.4, 200e6, 1.2)
+
+
+def settling(gain, memory, balance, step, step_index, first=30.0, second=-10.0, count=10):
+    a, b = 1 - gain - memory, memory
+    errors = [first, second]
+    for k in range(1, count - 1):
+        driven = step * ((k == step_index) - (k + 1 == step_index))
+        errors.append(a * errors[k] + b * errors[k - 1] + gain * balance + driven)
+    return errors
+
+
+@pytest.mark.parametrize("gain, memory, balance, step, step_index", [
+    (0.35, 0.4, 5.0, 20.0, 5), (0.15, 0.0, -8.0, 20.0, 4), (0.6, 0.1, 0.0, -20.0, 6)])
+def test_sequence_gain_recovers_a_start_that_has_not_settled(gain, memory, balance, step, step_index):
+    errors = settling(gain, memory, balance, step, step_index)
+    assert measure.sequence_gain(errors, step_index, step) == pytest.approx((gain, memory, balance), abs=1e-9)
+
+
+def test_sequence_gain_reads_the_step_with_its_sign():
+    # the same run read with the step the other way must not give the same loop
+    errors = settling(0.35, 0.4, 5.0, 20.0, 5)
+    assert measure.sequence_gain(errors, 5, -20.0) != pytest.approx((0.35, 0.4, 5.0), abs=0.05)
+
+
+def test_step_deviations_take_off_the_start():
+    errors = settling(0.35, 0.4, 5.0, 20.0, 5)
+    expected = stepped(0.35, 0.4, first=-20.0, count=5)
+    assert measure.step_deviations(errors, 5, 0.35, 0.4, 5.0) == pytest.approx(expected, abs=1e-9)
+
+
+@pytest.mark.parametrize("errors, step_index, step", [
+    ([1.0, 2.0, 3.0, 4.0, 5.0], 2, 20.0),
+    ([30.0, -10.0, 11.0, 0.5, 6.0, -16.0, 20.0, 0.2], 1, 20.0),
+    ([30.0, -10.0, 11.0, 0.5, 6.0, -16.0, 20.0, 0.2], 7, 20.0),
+    ([30.0, -10.0, 11.0, 0.5, 6.0, -16.0, 20.0, 0.2], 4, 0.0),
+    ([30.0, -10.0, math.nan, 0.5, 6.0, -16.0, 20.0, 0.2], 4, 20.0),
+    ([0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0], 4, 20.0)])
+def test_sequence_gain_refuses_what_cannot_be_fitted(errors, step_index, step):
+    with pytest.raises(measure.MeasureError):
+        measure.sequence_gain(errors, step_index, step)
+
+
+def test_step_deviations_need_two_errors_before_the_step():
+    with pytest.raises(measure.MeasureError):
+        measure.step_deviations([1.0, 2.0, 3.0], 1, 0.3, 0.1, 0.0)

@@ -86,18 +86,6 @@ def test_ring_period_uses_whole_reference_cycles():
         tl.ring_period(time, table, 1e-9, 3e-9, "test")
 
 
-@pytest.mark.parametrize("step", [7.1e-3, -7.1e-3])
-def test_dac_codes_follow_the_measured_step(step):
-    # the open-loop run held codes 30 and 34 (or 26) and read vctrl at each
-    found = {"codes": (30, 34 if step > 0 else 26), "volts_per_code": abs(step),
-             "points": [(312e-12, 0.530), (316e-12, 0.530 + 4 * step)]}
-    assert tl.dac_volts(found, 32) == pytest.approx(0.530 + 2 * abs(step))
-    assert tl.dac_code(found, 0.530 + 2.4 * abs(step)) == 32
-    assert tl.dac_code(found, 0.530 + 2.6 * abs(step)) == 33
-    assert tl.dac_code(found, 5.0) == 63
-    assert tl.dac_code(found, -5.0) == 0
-
-
 @pytest.mark.parametrize("order", [(1.25, 1.31), (1.31, 1.25)])
 def test_shown_ratings_are_the_worst_of_both_runs(order, capsys):
     first = ((order[0], "xq1"), (order[1] - 0.1, "g1"))

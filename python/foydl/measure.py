@@ -245,6 +245,70 @@ def step_gain(deviations):
     return (ay * bb - by * ab) / determinant, (aa * by - ab * ay) / determinant
 
 
+def sequence_gain(errors, step_index, step):
+    """Loop gain K, memory alpha and balance from a run of own-edge errors with a reference step.
+
+    errors are the ring's own edge less the reference edge, one a cycle, the
+    reference moved later by step from errors[step_index] on. The loop of
+    step_gain, about a balance c, gives
+
+        e[k + 1] = (1 - K - alpha) e[k] + alpha e[k - 1] + K c - step (at k + 1 = step_index)
+                                                            + step (at k = step_index)
+
+    so a start that has not settled adds information, not error. The three
+    coefficients follow by least squares over every cycle from the third on.
+    """
+    count = len(errors)
+    if any(math.isnan(value) or math.isinf(value) for value in errors):
+        raise MeasureError("an error of the sequence is not a number")
+    if not 2 <= step_index <= count - 2 or count < 6:
+        raise MeasureError(f"{count} errors with the step at {step_index}: need two before it, "
+                           "two after it and six in all")
+    if step == 0:
+        raise MeasureError("a step of zero")
+    rows = []
+    for k in range(1, count - 1):
+        driven = step * ((k == step_index) - (k + 1 == step_index))
+        rows.append(((errors[k], errors[k - 1], 1.0), errors[k + 1] - driven))
+    solution = least_squares(rows)
+    if solution is None:
+        raise MeasureError("the errors cannot separate gain, memory and balance")
+    a, b, g = solution
+    gain = 1 - a - b
+    if abs(gain) < 1e-9:
+        raise MeasureError("the errors show no gain")
+    return gain, b, g / gain
+
+
+def least_squares(rows):
+    """Solution of the normal equations of [(x, y)], or None when they are singular."""
+    size = len(rows[0][0])
+    matrix = [[sum(x[i] * x[j] for x, _ in rows) for j in range(size)] + [sum(x[i] * y for x, y in rows)]
+              for i in range(size)]
+    scale = max(abs(value) for row in matrix for value in row[:size]) or 1.0
+    for column in range(size):
+        pivot = max(range(column, size), key=lambda row: abs(matrix[row][column]))
+        if abs(matrix[pivot][column]) <= 1e-12 * scale:
+            return None
+        matrix[column], matrix[pivot] = matrix[pivot], matrix[column]
+        for row in range(size):
+            if row != column:
+                factor = matrix[row][column] / matrix[column][column]
+                matrix[row] = [value - factor * lead for value, lead in zip(matrix[row], matrix[column])]
+    return [matrix[row][size] / matrix[row][row] for row in range(size)]
+
+
+def step_deviations(errors, step_index, gain, memory, balance):
+    """Errors from the step on, less what the loop of sequence_gain would have done with no step."""
+    if not 2 <= step_index < len(errors):
+        raise MeasureError(f"the step at {step_index} has no two errors before it in {len(errors)}")
+    a, b = 1 - gain - memory, memory
+    history = list(errors[:step_index])
+    for _ in range(step_index, len(errors)):
+        history.append(a * history[-1] + b * history[-2] + gain * balance)
+    return [measured - unstepped for measured, unstepped in zip(errors[step_index:], history[step_index:])]
+
+
 def bandwidth_from_gain(gain, reference_hz, memory=0.0):
     """Closed-loop bandwidth of the loop of step_gain, from the slower of its two modes.
 

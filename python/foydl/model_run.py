@@ -133,16 +133,18 @@ def bandwidth(params, n, band, icp, trim):
     return {"bandwidth_mhz": found / 1e6, "loop_gain_g": gain, "alpha": memory}
 
 
-def step_response(params, n, band, icp, trim, vctrl_v, step_ps, cycles):
-    """Phase error in ps at each of cycles reference cycles after a reference step of step_ps, from lock."""
-    return step_run(params, n, band, icp, trim, vctrl_v, step_ps, cycles)["errors"]
+def step_response(params, n, band, icp, trim, vctrl_v, step_ps, cycles, step_cycle=0):
+    """Phase error in ps at each reference cycle from capture, the reference stepped by step_ps from step_cycle on."""
+    return step_run(params, n, band, icp, trim, vctrl_v, step_ps, cycles, step_cycle)["errors"]
 
 
-def step_run(params, n, band, icp, trim, vctrl_v, step_ps, cycles):
+def step_run(params, n, band, icp, trim, vctrl_v, step_ps, cycles, step_cycle=0):
     """The errors of step_response and vctrl at the end of the run."""
+    if not 0 <= step_cycle <= cycles:
+        raise ModelError(f"a step at cycle {step_cycle} of {cycles}")
     text = run(RUNNERS["step"], params, {"n": n, "band": band, "icp": icp, "trim": trim,
                                          "vctrl_v": f"{vctrl_v:.6g}", "step_ps": f"{step_ps:.6g}",
-                                         "cycles": cycles})
+                                         "cycles": cycles, "step_cycle": step_cycle})
     return {"errors": errors(text, cycles), "vctrl_end_v": figures(text, ("vctrl_end_v",))["vctrl_end_v"]}
 
 

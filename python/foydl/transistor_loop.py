@@ -14,7 +14,7 @@ RATIO = 16
 NSEL = 2
 REF_PERIOD = 5e-9
 RING_PERIOD = REF_PERIOD / RATIO
-RAMP = 10e-9
+RAMP = 2e-9
 EDGE = 100e-12
 TIME_STEP = 2.0e-12
 PARENTS = ["counter", "select_ff", "sample_ff", "pfd_in", "foydl"]
@@ -26,17 +26,9 @@ BANDS = 16
 CENTRE = "0.575"
 LOOP_POINTS = ("0.35", "0.4625", "0.575", "0.6875", "0.80")
 LOCK_CYCLES = 40
-# The dump buffer's wake lifts vctrl under the preset DAC by about 13 mV until
-# 34 ns (tt), so the open-loop points start after it. The pump's replica loop
-# (match) settles near 58 ns at tt, so the first capture waits for it, because an
-# earlier pump start adds up charge to every event.
-T_READY = 36e-9
 REF_FIRST = 0.5e-9
-PRESET_SPAN_V = 0.03
 LOGIC_DELAY = 0.6e-9
-FIRST_CAPTURE = 55e-9
 KICK_LENGTH = 1e-9
-DAC_SETTLE = 8e-9
 
 SIGNALS = {
     "ref": ("xdut.ref_p", "xdut.ref_n"), "fb": ("xdut.fb_p", "xdut.fb_n"),
@@ -157,7 +149,7 @@ def levels(initial, changes=()):
         return f"dc {volts[initial]}"
     points, level = [f"0 {volts[initial]}"], initial
     for moment, new in changes:
-        points.append(f"{moment:.6g} {volts[level]} {moment + EDGE:.6g} {volts[new]}")
+        points.append(f"{moment:.10g} {volts[level]} {moment + EDGE:.10g} {volts[new]}")
         level = new
     return f"pwl({' '.join(points)})"
 
@@ -169,23 +161,15 @@ def reference(first, stop, step_from=None, step=0.0):
         shift = step if step_from is not None and index >= step_from else 0.0
         rise = first + index * REF_PERIOD + shift
         fall = rise + REF_PERIOD / 2
-        points.append(f"{rise:.6g} 0 {rise + EDGE:.6g} {{vdd}} {fall:.6g} {{vdd}} {fall + EDGE:.6g} 0")
+        points.append(f"{rise:.10g} 0 {rise + EDGE:.10g} {{vdd}} {fall:.10g} {{vdd}} {fall + EDGE:.10g} 0")
         index += 1
         moment = first + index * REF_PERIOD
     return f"pwl({' '.join(points)})"
 
 
-def preset_sources(first, second=None, switch=None):
-    """Preset code bits, holding one code or switching from one to another."""
-    lines = []
-    for bit in range(6):
-        low = "{vdd}" if first >> bit & 1 else "0"
-        if second is None:
-            lines.append(f"Vp{bit} p{bit} 0 dc {low}")
-        else:
-            high = "{vdd}" if second >> bit & 1 else "0"
-            lines.append(f"Vp{bit} p{bit} 0 pwl(0 {low} {switch:.6g} {low} {switch + EDGE:.6g} {high})")
-    return "\n".join(lines)
+def preset_sources(code):
+    """Preset code bits holding one code."""
+    return "\n".join(f"Vp{bit} p{bit} 0 dc {'{vdd}' if code >> bit & 1 else '0'}" for bit in range(6))
 
 
 def capture_sequence(capture_at, running=None):
@@ -378,53 +362,6 @@ def show(run, figures, notes=()):
         print(f"{name} = {value}")
 
 
-def open_loop(setup, codes, params, lock, hbts, gates):
-    """Ring period against vctrl on the whole deck at the chosen band, injection and pump off.
-
-    The preset DAC holds vctrl at the code nearest the model's answer, then at a
-    code about 30 mV away, so the ring runs at two steady points. They give the
-    transistor ring's vctrl for 3.2 GHz and its Kt there.
-    """
-    target = target_period(params, lock)
-    model_v = lock["vctrl"]
-    first_code = preset_code(params, model_v)
-    span = round(PRESET_SPAN_V / (params["preset_hi_v"] - params["preset_lo_v"]) * 63)
-    second_code = first_code + span if first_code + span <= 63 else first_code - span
-
-    segment = REF_PERIOD + RING_PERIOD
-    first_start = T_READY
-    switch = first_start + segment + 0.1e-9
-    second_start = switch + DAC_SETTLE
-    stop = second_start + segment + 0.2e-9
-    fields = base_fields(setup, codes, model_v, stop, "open.txt", ["fb"], ["v(xdut.vctrl)"])
-    fields.update({
-        "REF_SPEC": reference(REF_FIRST, stop),
-        "PRESET_SOURCES": preset_sources(first_code, second_code, switch),
-        "PRESET_PWL": levels(1),
-        "LOAD_PWL": levels(1, [(T_READY - 2e-9, 0)]),
-        "INJECT_PWL": levels(0), "CAPTURE_PWL": levels(0), "PUMP_PWL": levels(0),
-        "RATINGS": rating_lines(hbts, gates),
-    })
-    fields["SAVES"] += " " + rating_saves(hbts, gates)
-    log = simulate(setup.folder, "open", deck(fields))
-
-    time, table = read(setup.folder, "open.txt", ["fb"], ["v(xdut.vctrl)"])
-    period_first, vctrl_first = ring_period(time, table, first_start, first_start + segment, "open")
-    period_second, vctrl_second = ring_period(time, table, second_start, second_start + segment, "open")
-    kt = (period_second - period_first) / (vctrl_second - vctrl_first)
-    if not kt < 0:
-        raise BenchError(f"open: the ring does not speed up with vctrl (Kt {kt * 1e12:.1f} ps/V)")
-    lock_v, ratio = lock_vctrl(params["ring"], codes["band"], target,
-                               [(period_first, vctrl_first), (period_second, vctrl_second)])
-    return {
-        "target": target, "kt": kt, "model_v": model_v, "lock_v": lock_v, "ratio": ratio,
-        "codes": (first_code, second_code),
-        "volts_per_code": (vctrl_second - vctrl_first) / (second_code - first_code),
-        "points": [(period_first, vctrl_first), (period_second, vctrl_second)],
-        "ratings": read_ratings(log, hbts, gates),
-    }
-
-
 # Open-loop points steered inside one transistor run
 
 def piecewise(out, x, points):
@@ -487,19 +424,97 @@ def steered_tran(stop, ring, target, params, times, slow):
         lines += piecewise(f"{name}_lock", "a_lock", points)
     lines += pause(times["kick_on"])
     lines += [f"meas tran v_release find v(xdut.vctrl) at={times['kick_on'] - 0.05e-9:.6g}",
-              f"let kick_current = (a_lock - v_release) * {params['cap_f']:.9g} / {KICK_LENGTH:.6g}",
+              f"let a_aim = a_lock + {times.get('offset', 0.0):.6f}",
+              f"let kick_current = (a_aim - v_release) * {params['cap_f']:.9g} / {KICK_LENGTH:.6g}",
               "alter ikick dc = $&kick_current"]
     lines += charge_lines(times["kick_on"], {name: f"{name}_lock" for name in slow})
     lines += pause(times["kick_on"] + KICK_LENGTH)
     lines += ["alter ikick dc = 0"] + [f"alter ikick_{name} dc = 0" for name in slow]
     lines += pause(times["fine"])
     lines += [f"meas tran v_fine find v(xdut.vctrl) at={times['fine'] - 0.05e-9:.6g}",
-              f"let fine_current = (a_lock - v_fine) * {params['cap_f']:.9g} / {KICK_LENGTH:.6g}",
+              f"let fine_current = (a_aim - v_fine) * {params['cap_f']:.9g} / {KICK_LENGTH:.6g}",
               "alter ikick dc = $&fine_current"]
     lines += pause(times["fine"] + KICK_LENGTH)
     lines += ["alter ikick dc = 0", "delete all", "resume"]
     lines += [f"echo \"steer {name} $&{name}\"" for name in STEERED]
     return "\n".join(lines)
+
+
+# The captured run
+
+# The HBTs warm up with a 4.9 ns thermal time constant after the supplies come
+# up, and the band plates' bleeds settle with about 2.6 ns, so the free-running
+# period is taken from 12 ns.
+CHARGE_AT = RAMP + 0.3e-9
+SEGMENT_START = 12e-9
+SEGMENT = REF_PERIOD + RING_PERIOD + 0.1e-9
+RELEASE_SETTLE = 1e-9
+FINE_BEFORE = 2.2e-9
+CAPTURED = ["ref", "fb", "ring", "sel", "out"]
+CAPTURED_EXTRA = ["v(xdut.vctrl)", "i(vdd)", "i(vdd33)", "v(xload.tail)", "v(skipped)", "v(xdut.xcp.match)"]
+
+
+def captured_run(setup, codes, params, lock, hbts, gates, after, step_from=None, step=0.0, offset=0.0,
+                 name="cycles"):
+    """One run of the whole deck: a free-running point that sets vctrl, then after captured reference cycles.
+
+    The counter runs while the ring is free, as it does in lock, and load holds
+    it cleared again until capture. vctrl is moved to offset from the lock
+    value that the free-running point gives. The reference is stepped by step
+    from its edge step_from after the captured one on.
+    """
+    target = target_period(params, lock)
+    code = preset_code(params, lock["vctrl"])
+    times = {"charge": CHARGE_AT, "a_start": SEGMENT_START, "a_end": SEGMENT_START + SEGMENT, "offset": offset}
+    times["release"] = times["a_end"] + 0.1e-9
+    times["kick_on"] = times["release"] + RELEASE_SETTLE
+    capture_edge, capture_at = first_capture(times["a_end"] + 2 * REF_PERIOD - LOGIC_DELAY + 0.2e-9)
+    stop = capture_at + after * REF_PERIOD + 1e-9
+    times["held"] = params["preset_lo_v"] + code / 63 * (params["preset_hi_v"] - params["preset_lo_v"])
+    times["fine"] = pump_start(capture_at) - FINE_BEFORE
+    slow = slow_node_table(setup, codes)
+
+    fields = base_fields(setup, dict(codes, preset=code), times["held"], stop, f"{name}.txt", CAPTURED,
+                         CAPTURED_EXTRA)
+    stepped = None if step_from is None else capture_edge + step_from
+    fields.update({
+        "REF_SPEC": reference(REF_FIRST, stop, stepped, step),
+        "PRESET_PWL": levels(1, [(times["release"], 0)]),
+        **capture_sequence(capture_at, running=(times["a_start"] - 2e-9, times["a_end"] + 0.1e-9)),
+        "TRAN": steered_tran(stop, params["ring"][codes["band"]], target, params, times, slow),
+        "RATINGS": rating_lines(hbts, gates),
+    })
+    fields["SAVES"] += " " + rating_saves(hbts, gates)
+    log = simulate(setup.folder, name, deck(fields))
+    steer = read_steer(log)
+    check_steer(steer, params, codes["band"], target)
+
+    time, table = read(setup.folder, f"{name}.txt", CAPTURED, CAPTURED_EXTRA)
+    if time[-1] < stop - 1e-12:
+        raise BenchError(f"{name}: the table ends at {time[-1] * 1e9:.3f} ns, before {stop * 1e9:.3f} ns")
+    ref = rising(time, table, "ref", capture_at - 0.5e-9)
+    if len(ref) < after + 1:
+        raise BenchError(f"{name}: {len(ref)} reference edges from capture, {after + 1} wanted")
+    free = [edge for edge in rising(time, table, "fb") if times["a_start"] <= edge <= times["a_end"]]
+    return {"time": time, "table": table, "ref": ref, "steer": steer, "code": code, "target": target,
+            "pump_on": pump_start(capture_at), "free_periods": measure.periods(free),
+            "ratings": read_ratings(log, hbts, gates)}
+
+
+def steer_lines(run, params, band):
+    """Figures of the free-running point of a captured run."""
+    steer = run["steer"]
+    free = run["free_periods"]
+    half = len(free) // 2
+    drift = (sum(free[half:]) / (len(free) - half) - sum(free[:half]) / half) * 1e12 if half else float("nan")
+    shown = [("vctrl_lock_v", f"{steer['a_lock']:.5f}"),
+             ("deck_over_fit", f"{steer['a_period'] / model_period(params['ring'], band, steer['a_vctrl']):.5f}")]
+    notes = [("preset_code_held", run["code"]),
+             ("ring_period_ps", f"{steer['a_period'] * 1e12:.3f} at {steer['a_vctrl']:.5f} V"),
+             ("free_period_drift_ps", f"{drift:.3f} from the first half of the segment to the second"),
+             ("kick_ua", f"{steer['kick_current'] * 1e6:.3f} from {steer['v_release']:.5f} V, then "
+                         f"{steer['fine_current'] * 1e6:.3f} from {steer['v_fine']:.5f} V")]
+    return shown, notes
 
 
 def read_steer(log):
@@ -528,18 +543,6 @@ def check_steer(steer, params, band, target):
     ours, _ = lock_vctrl(params["ring"], band, target, [(steer["a_period"], steer["a_vctrl"])])
     if abs(ours - steer["a_lock"]) > 0.1e-3:
         raise BenchError(f"the run put the lock at {steer['a_lock']:.5f} V, the bench at {ours:.5f} V")
-
-
-def dac_volts(found, code):
-    """vctrl that the preset DAC holds at a code, from the open-loop run's two codes."""
-    first_code, _ = found["codes"]
-    return found["points"][0][1] + (code - first_code) * found["volts_per_code"]
-
-
-def dac_code(found, vctrl):
-    """The DAC code that holds vctrl nearest the value asked for."""
-    first_code, _ = found["codes"]
-    return min(63, max(0, first_code + round((vctrl - found["points"][0][1]) / found["volts_per_code"])))
 
 
 def preset_code(params, vctrl):
@@ -615,29 +618,6 @@ def target_period(params, lock):
     """
     return (REF_PERIOD + (1 + params.get("alpha", 0.0)) * lock["error"]) / RATIO
 
-
-def settle_and_open_loop(setup, hbts, gates):
-    """The fit, the model's settling run and the open-loop transistor run, with their figures printed.
-
-    Returns the codes the model's calibration found, the fitted parameters, their
-    file and what the open-loop run found.
-    """
-    codes, params, params_path, lock = settle(setup)
-    found = open_loop(setup, codes, params, lock, hbts, gates)
-    (period_first, vctrl_first), (period_second, vctrl_second) = found["points"]
-    show("open-loop transistor run at the model's band", [
-        ("kt_ps_per_v", f"{found['kt'] * 1e12:.2f}"),
-        ("model_vctrl_v", f"{found['model_v']:.4f}"),
-        ("vctrl_lock_v", f"{found['lock_v']:.4f}"),
-        ("deck_over_fit", f"{found['ratio']:.4f}"),
-        ("preset_mv_per_code", f"{found['volts_per_code'] * 1e3:.3f}")], [
-        ("preset_codes_held", f"{found['codes'][0]} {found['codes'][1]}"),
-        ("ring_period_ps", f"{period_first * 1e12:.3f} at {vctrl_first:.4f} V, "
-                           f"{period_second * 1e12:.3f} at {vctrl_second:.4f} V")])
-    return codes, params, params_path, found
-
-
-# Figures of a run
 
 def judge_cycles(setup, time, table, measured):
     """Lock figures, select window margins, power and the load's tail over the reference edges measured."""
