@@ -105,14 +105,20 @@ module foydl_closed_loop;
     return modulus() * slope * foydl_model_pkg::icp_a[icp] / foydl_model_pkg::cap_f;
   endfunction
 
-  // Bandwidth of the slower of the loop's two modes, with the line's memory
+  // Bandwidth of the slower of the loop's two modes, with the line's memory.
+  // The ring's lag defers a share of each correction to the next cycle, which
+  // acts against the memory.
   function automatic real loop_bandwidth_hz();
     real gain;
+    real memory;
     real middle;
+    real root;
     real slow;
     gain   = loop_gain();
-    middle = 1.0 - gain - foydl_model_pkg::alpha;
-    slow   = (middle + $sqrt(middle * middle + 4.0 * foydl_model_pkg::alpha)) / 2.0;
+    memory = foydl_model_pkg::alpha - foydl_model_pkg::deferred_share(5.0e-9) * gain;
+    middle = 1.0 - gain - memory;
+    root   = middle * middle + 4.0 * memory;
+    slow   = root >= 0.0 ? (middle + $sqrt(root)) / 2.0 : $sqrt(-memory);
     return slow > 0.0 && slow < 1.0 ? -$ln(slow) * 200.0e6 / (2.0 * 3.14159265358979) : 0.0;
   endfunction
 

@@ -30,11 +30,18 @@ package foydl_model_pkg;
   real   counter_delay_s;
   real   skip_pulse_s;
   real   alpha;
+  real   lag_s;
   bit    loaded;
 
   // seconds to simulation time units (ns)
   function automatic real ns(input real seconds);
     return seconds * 1.0e9;
+  endfunction
+
+  // Share of a vctrl step that the ring's period takes after the first
+  // reference cycle, for a first-order lag of lag_s
+  function automatic real deferred_share(input real cycle_s);
+    return lag_s > 0.0 ? lag_s / cycle_s * (1.0 - $exp(-cycle_s / lag_s)) : 0.0;
   endfunction
 
   function automatic void require(input bit found, input string key, input string file_name);
@@ -78,6 +85,7 @@ package foydl_model_pkg;
     counter_delay_s  = 0.0;
     skip_pulse_s     = 4.5e-9;
     alpha            = 0.0;
+    lag_s            = 0.0;
 
     while (!$feof(fd)) begin
       line = "";
@@ -173,6 +181,10 @@ package foydl_model_pkg;
           skip_pulse_s = first;
         end else if (key == "alpha") begin
           alpha = first;
+        end else if (key == "lag_s") begin
+          if (first < 0.0)
+            $fatal(1, "model parameters: negative lag_s in '%s'", line);
+          lag_s = first;
         end else begin
           $fatal(1, "model parameters: unknown key '%s'", key);
         end

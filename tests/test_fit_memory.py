@@ -1,3 +1,4 @@
+import math
 import os
 import sys
 
@@ -112,3 +113,43 @@ def test_alpha_is_an_optional_parameter(tmp_path):
     path = tmp_path / "params.txt"
     path.write_text(text)
     assert fit.read_params(str(path))["alpha"] == pytest.approx(0.21)
+
+
+def lagged_edges(tau, f_old=3.2e9, f_new=3.25e9, step_at=1.2e-9, stop=20e-9, dt=0.1e-12):
+    """Rising edges of a ring whose frequency follows a step at step_at through a first-order lag."""
+    edges, phase, moment = [], 0.25, 0.0
+    while moment < stop:
+        frequency = f_old if moment < step_at else f_new + (f_old - f_new) * math.exp(-(moment - step_at) / tau)
+        after = phase + frequency * dt
+        if math.floor(after) > math.floor(phase):
+            edges.append(moment + (math.floor(after) - phase) / frequency)
+        phase, moment = after, moment + dt
+    return edges
+
+
+@pytest.mark.parametrize("tau, f_new", [(1e-9, 3.25e9), (2.2e-9, 3.15e9)])
+def test_lag_of_a_first_order_ring(tau, f_new):
+    edges = lagged_edges(tau, f_new=f_new)
+    deferred = fit.lag_deferred(edges, 1.2e-9, 5e-9, 1.2e-9 + 8 * tau)
+    assert deferred == pytest.approx(tau / 5e-9 * (1 - math.exp(-5e-9 / tau)), abs=2e-3)
+    assert fit.lag_time(deferred, 5e-9) == pytest.approx(tau, rel=0.02)
+
+
+def test_lag_time_inverts_the_share():
+    for tau in (0.3e-9, 2e-9, 9e-9):
+        share = tau / 5e-9 * (1 - math.exp(-5e-9 / tau))
+        assert fit.lag_time(share, 5e-9) == pytest.approx(tau, rel=1e-6)
+    for share in (0.0, 1.0, -0.1):
+        with pytest.raises(fit.FitError):
+            fit.lag_time(share, 5e-9)
+
+
+def test_lag_needs_a_step_and_edges_on_both_sides():
+    steady = [0.1e-9 + index * 312.5e-12 for index in range(40)]
+    with pytest.raises(fit.FitError):
+        fit.lag_deferred(steady, 1.2e-9, 5e-9, 7e-9)
+    edges = lagged_edges(1e-9)
+    with pytest.raises(fit.FitError):
+        fit.lag_deferred(edges[:4], 1.2e-9, 5e-9, 7e-9)
+    with pytest.raises(fit.FitError):
+        fit.lag_deferred([edge for edge in edges if edge < 5e-9], 1.2e-9, 5e-9, 4e-9)

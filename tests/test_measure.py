@@ -340,6 +340,25 @@ def test_bandwidth_from_gain():
             measure.bandwidth_from_gain(gain, 200e6)
 
 
+def test_bandwidth_from_gain_with_memory():
+    # K 0.4 and memory 0.3: roots of z^2 - 0.3 z - 0.3 are 0.7179 and -0.4179
+    assert measure.bandwidth_from_gain(0.4, 200e6, 0.3) == pytest.approx(-math.log(0.71789) * 200e6 / (2 * math.pi),
+                                                                       rel=1e-4)
+    assert measure.bandwidth_from_gain(0.4, 200e6, 0.3) < measure.bandwidth_from_gain(0.4, 200e6)
+
+
+def test_bandwidth_from_gain_with_a_lag_past_the_memory():
+    # K 0.5 and memory -0.2: z^2 - 0.7 z + 0.2 has a complex pair of size sqrt(0.2)
+    assert measure.bandwidth_from_gain(0.5, 200e6, -0.2) == pytest.approx(-math.log(math.sqrt(0.2)) * 200e6
+                                                                        / (2 * math.pi), rel=1e-9)
+    # and memory -0.05: z^2 - 0.55 z + 0.05 has real roots 0.43508 and 0.11492
+    assert measure.bandwidth_from_gain(0.5, 200e6, -0.05) == pytest.approx(-math.log(0.43508) * 200e6
+                                                                         / (2 * math.pi), rel=1e-4)
+    for memory in (-1.0, 1.0):
+        with pytest.raises(measure.MeasureError):
+            measure.bandwidth_from_gain(0.5, 200e6, memory)
+
+
 def test_cycle_excursions_in_each_cycle():
     time = [index * 0.1e-9 for index in range(101)]
     value = [0.5 + (2e-3 if 12 <= index <= 14 else 0.0) + (-5e-3 if index == 73 else 0.0) for index in range(101)]

@@ -25,6 +25,7 @@ RING_PARENTS = ("pfd_in",)
 RING_LOADS = os.path.join(ROOT, "benches", "ring_loads.inc")
 RING_NODESETS = os.path.join(ROOT, "benches", "ring_nodesets.inc")
 MEMORY_NAME = "model_memory"
+LAG_NAME = "model_lag"
 
 # Pump deck: one run for each (icp, trim, vctrl). Two settling events at zero error come first,
 # because the bias line is still recovering from the inputs' rise at the first event, which reads
@@ -77,9 +78,10 @@ AC_HZ = 1e6
 # parameter file
 MIN_BALANCE_POINTS = 3
 SCALARS = ("cap_f", "leak_a", "preset_lo_v", "preset_hi_v", "offset_s", "balance_time_s", "trim_step_s",
-           "overlap_s", "sampler_offset_s", "sel_early_s", "sel_late_s", "mux_delay_s", "counter_delay_s", "alpha")
+           "overlap_s", "sampler_offset_s", "sel_early_s", "sel_late_s", "mux_delay_s", "counter_delay_s", "alpha",
+           "lag_s")
 DEFAULTS = {"leak_a": 0.0, "balance_time_s": 0.0, "sampler_offset_s": 0.0, "sel_early_s": 55e-12,
-            "sel_late_s": 100e-12, "mux_delay_s": 0.0, "counter_delay_s": 0.0, "alpha": 0.0}
+            "sel_late_s": 100e-12, "mux_delay_s": 0.0, "counter_delay_s": 0.0, "alpha": 0.0, "lag_s": 0.0}
 
 
 class FitError(Exception):
@@ -808,6 +810,7 @@ def measure_and_fit(folder, corner, report=print, bands=BANDS, points=VCTRL_POIN
     memory_band = min(laws, key=lambda band: abs(laws[band][0] + laws[band][1] / current_at(itail, MEMORY_VCTRL)
                                                  - TARGET_PERIOD))
     alpha = measure_memory(folder, header, netlist, vdd, vdd33, memory_band, MEMORY_VCTRL)
+    deferred, lag = measure_lag(folder, header, netlist, memory_band, MEMORY_VCTRL)
 
     dc = read_filter_log(simulate(folder, "model_filter", filter_deck(header, netlist, vdd)))
 
@@ -819,11 +822,12 @@ def measure_and_fit(folder, corner, report=print, bands=BANDS, points=VCTRL_POIN
     params = {"corner": corner, "ring": ring, "icp": pump["icp"], "balance_q": pump["balance_q"], "cap_f": dc["cap_f"],
               "leak_a": dc["leak_a"], "preset_lo_v": dc["preset_lo_v"], "preset_hi_v": dc["preset_hi_v"],
               "offset_s": pump["offset_s"], "balance_time_s": pump["balance_time_s"],
-              "trim_step_s": pump["trim_step_s"], "overlap_s": overlap, "alpha": alpha}
+              "trim_step_s": pump["trim_step_s"], "overlap_s": overlap, "alpha": alpha,
+              "lag_s": lag}
     path = write_params(os.path.join(folder, PARAMS_NAME), params, notes=(
         f"fitted at corner {corner}",
         "ring from the law fitted to benches/model_ring.sp and benches/model_itail.sp,",
-        "alpha from benches/model_memory.sp,",
+        "alpha from benches/model_memory.sp, lag_s from benches/model_lag.sp,",
         "cap_f leak_a preset from benches/model_filter.sp,",
         "icp from the static currents of benches/model_filter.sp and the detector gain of benches/model_pump.sp,",
         f"balance_q balance_time_s offset_s trim_step_s overlap_s from benches/model_pump.sp ({setup})"))
@@ -838,6 +842,8 @@ def measure_and_fit(folder, corner, report=print, bands=BANDS, points=VCTRL_POIN
                + f"  law {delay * 1e12:.2f} ps + {charge * 1e15:.2f} fC / I_tail, worst residual {worst * 1e12:.2f} ps")
     report("  I_tail " + "  ".join(f"{v:.2f} V {i * 1e6:.1f} uA" for v, i in itail))
     report(f"fit from benches/model_memory.sp (band {memory_band} at {MEMORY_VCTRL} V, schematic): alpha {alpha:.4f}")
+    report(f"fit from benches/model_lag.sp (band {memory_band}, {MEMORY_VCTRL} V stepped by {LAG_STEP_V * 1e3:g} mV, "
+           f"schematic): {deferred:.3f} of the step's phase after the first reference cycle, lag {lag * 1e9:.3f} ns")
     report_pump(pump, dc["static"], runs, setup, overlap, report)
     report(f"fit from benches/model_filter.sp (vctrl held at {HOLD_V} V, schematic):")
     report(f"  cap {dc['cap_f'] * 1e15:.1f} fF, leakage {dc['leak_a'] * 1e12:+.2f} pA, "
@@ -915,6 +921,82 @@ def memory_alpha(points):
     mean_delay = sum(delay for _, delay in points) / len(points)
     spread = sum((low - mean_low) ** 2 for low in lows)
     return sum((low - mean_low) * (delay - mean_delay) for low, delay in points) / spread
+
+
+# The ring's lag behind vctrl: a step at LAG_STEP_AT, read over one reference
+# cycle, with the new period taken once the answer has settled
+LAG_STEP_V = 0.02
+LAG_STEP_AT = 1.2e-9
+LAG_SETTLED = 5.5e-9
+LAG_STOP = 8.5e-9
+REFERENCE_CYCLE = 5e-9
+
+
+def measure_lag(folder, header, netlist, band, vctrl):
+    """Deferred share and first-order lag of the ring's period after a vctrl step, from the lag deck run in folder."""
+    gates = {f"BAND{bit}": "{vdd}" if band >> bit & 1 else "0" for bit in range(4)}
+    deck = fill(open(os.path.join(ROOT, "benches", "model_lag.sp")).read(), {
+        "HEADER": header, "NETLIST": netlist, "STDCELLS": STDCELLS, "PARENTS": parents(RING_PARENTS),
+        "RING": RING_LOADS, "NODESETS": RING_NODESETS, "STEP_V": f"{LAG_STEP_V:g}", "VCTRL": f"{vctrl:.4f}",
+        "VCTRL_STEPPED": f"{vctrl + LAG_STEP_V:.4f}", "STEP_AT": f"{LAG_STEP_AT:.6g}",
+        "STEP_END": f"{LAG_STEP_AT + 20e-12:.6g}", "TIME_STEP": "3p",
+        "STOP": f"{LAG_STEP_AT + LAG_STOP:.6g}", **gates})
+    simulate(folder, LAG_NAME, deck)
+    try:
+        time, columns = measure.read_wrdata(os.path.join(folder, "lag.txt"), ["fbd"])
+    except measure.MeasureError as error:
+        raise FitError(f"lag deck: {error}") from error
+    edges = measure.crossings(time, columns["fbd"], 0.0)
+    deferred = lag_deferred(edges, LAG_STEP_AT, REFERENCE_CYCLE, LAG_STEP_AT + LAG_SETTLED)
+    return deferred, lag_time(deferred, REFERENCE_CYCLE)
+
+
+def lag_deferred(edges, step_at, cycle, settled):
+    """Share of a vctrl step's effect on the ring's phase that comes after the first cycle of length cycle.
+
+    edges are the ring's rising crossings. The period before the step comes from
+    the edges before step_at, the period after it from the edges after settled.
+    A ring that changed its period at once would gain cycle / P_new - cycle / P_old
+    periods of phase in the cycle after the step, and the share of that it has not
+    gained by then is returned.
+    """
+    before = [edge for edge in edges if edge < step_at]
+    after = [edge for edge in edges if edge >= settled]
+    if len(before) < 3 or len(after) < 3:
+        raise FitError(f"{len(before)} ring edges before the vctrl step and {len(after)} after it settled, "
+                       "need 3 of each")
+    if not edges[-1] >= step_at + cycle:
+        raise FitError("the ring's edges end before the first cycle after the vctrl step")
+    period_old = (before[-1] - before[1]) / (len(before) - 2)
+    period_new = (after[-1] - after[0]) / (len(after) - 1)
+    gain = cycle / period_new - cycle / period_old
+    if abs(gain) < 1e-3:
+        raise FitError("the vctrl step moved the ring's period by too little to read its lag")
+
+    def phase(moment):
+        for index, (first, second) in enumerate(zip(edges, edges[1:])):
+            if first <= moment <= second:
+                return index + (moment - first) / (second - first)
+        raise FitError(f"no ring edges around {moment * 1e9:.3f} ns")
+
+    gained = phase(step_at + cycle) - phase(step_at) - cycle / period_old
+    return 1 - gained / gain
+
+
+def lag_time(deferred, cycle):
+    """Time constant of a first-order lag that defers that share of a step past one cycle.
+
+    The deferred share of a first-order lag is (tau / cycle) (1 - exp(-cycle / tau)),
+    which rises from 0 to 1 with tau, so tau follows by bisection.
+    """
+    if not 0 < deferred < 1:
+        raise FitError(f"a deferred share of {deferred:.4f} has no first-order lag")
+    low, high = 1e-15, 1e3 * cycle
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        share = middle / cycle * (1 - math.exp(-cycle / middle))
+        low, high = (middle, high) if share < deferred else (low, middle)
+    return math.sqrt(low * high)
 
 
 def memory_deck(header, netlist, vdd, vdd33, band, vctrl):

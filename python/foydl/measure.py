@@ -313,12 +313,15 @@ def bandwidth_from_gain(gain, reference_hz, memory=0.0):
     """Closed-loop bandwidth of the loop of step_gain, from the slower of its two modes.
 
     Without memory the error shrinks by 1 - gain each reference cycle; with it the
-    slower mode is the larger root of z^2 - (1 - gain - memory) z - memory.
+    slower mode is the larger root of z^2 - (1 - gain - memory) z - memory. A
+    negative memory (a ring that lags its control by more than the line's memory)
+    can make the roots a complex pair, whose size is sqrt(-memory).
     """
-    if not 0 < gain < 1 or not 0 <= memory < 1:
-        raise MeasureError(f"gain {gain:.4f} and memory {memory:.4f} a cycle are outside 0 to 1")
+    if not 0 < gain < 1 or not -1 < memory < 1:
+        raise MeasureError(f"gain {gain:.4f} and memory {memory:.4f} a cycle are outside 0 to 1 and -1 to 1")
     middle = 1 - gain - memory
-    slow = (middle + math.sqrt(middle * middle + 4 * memory)) / 2
+    root = middle * middle + 4 * memory
+    slow = (middle + math.sqrt(root)) / 2 if root >= 0 else math.sqrt(-memory)
     if not 0 < slow < 1:
         raise MeasureError(f"the slower mode {slow:.4f} a cycle does not decay")
     return -math.log(slow) * reference_hz / (2 * math.pi)
