@@ -6,8 +6,8 @@ Model memory: the delay line's memory on the ring of the band bench, at one band
 @PARENTS@
 .include @RING@
 
-* rshunt, KLU and the nodesets as in the band bench
-.options method=trap rshunt=1e10 gmin=1e-10 abstol=1e-11 noinit
+* rshunt, KLU, the nodesets and source stepping as in the ring deck
+.options method=trap rshunt=1e10 gmin=1e-10 abstol=1e-11 noinit klu gminsteps=0
 .include @NODESETS@
 
 * supplies

@@ -1,4 +1,4 @@
-model ring: the band bench's ring with its bias, fan-out buffers and loads, over every band and vctrl point
+model ring: the band bench's ring with its bias, fan-out buffers and loads, over every band and its vctrl points
 * The fields between at-signs are filled in by python/foydl/fit.py.
 .include @HEADER@
 .include @NETLIST@
@@ -6,8 +6,10 @@ model ring: the band bench's ring with its bias, fan-out buffers and loads, over
 @PARENTS@
 .include @RING@
 
-* rshunt, KLU and the nodesets as in the band bench
-.options method=trap rshunt=1e10 gmin=1e-10 abstol=1e-11 noinit
+* rshunt, KLU and the nodesets as in the band bench. At the slow corner Newton fails from
+* any start and dynamic gmin stepping fails before true gmin stepping converges, about 6 CPU s
+* a run; gminsteps=0 goes from Newton straight to source stepping, about 2 s.
+.options method=trap rshunt=1e10 gmin=1e-10 abstol=1e-11 noinit klu gminsteps=0
 .include @NODESETS@
 
 * supplies
@@ -61,7 +63,9 @@ foreach band @BANDS@
   let gate2 = (bits - 2 * floor(bits / 2)) * $vdd_v
   let gate3 = floor(bits / 2) * $vdd_v
   set gates = ( "$&gate0" "$&gate1" "$&gate2" "$&gate3" )
-  foreach vctrl @VCTRLS@
+  set points = ( @POINTS@ )
+@CHECKS@
+  foreach vctrl $points
     * A failed run leaves no table, so that no earlier plot can be written in its
     * place, and after one the circuit is reset, so that the next operating point
     * does not start from its solution. A reset also undoes every alter.

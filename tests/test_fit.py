@@ -404,11 +404,81 @@ def test_ring_law_reports_the_worst_residual():
     assert 0.5e-12 < worst < 1.5e-12
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_ring_law_from_the_window_ends_alone(order):
+    points = [(vctrl, 80e-12 + 38e-15 / fit.current_at(ITAIL, vctrl)) for vctrl in (0.35, 0.80)][::order]
+    delay, charge, worst = fit.ring_law(points, ITAIL)
+    assert delay == pytest.approx(80e-12, rel=1e-6)
+    assert charge == pytest.approx(38e-15, rel=1e-6)
+    assert worst < 1e-18
+
+
 def test_ring_law_fails_on_too_few_or_rising_points():
-    with pytest.raises(fit.FitError):
-        fit.ring_law([(0.35, 330e-12), (0.80, 290e-12)], ITAIL)
+    with pytest.raises(fit.FitError, match="need 2"):
+        fit.ring_law([(0.35, 330e-12)], ITAIL)
+    with pytest.raises(fit.FitError, match="does not fall"):
+        fit.ring_law([(0.35, 290e-12), (0.80, 330e-12)], ITAIL)
     with pytest.raises(fit.FitError):
         fit.ring_law([(0.35, 290e-12), (0.575, 310e-12), (0.80, 330e-12)], ITAIL)
+
+
+def law_table(centre_error, band=5):
+    """A band on the law 80 ps + 38 fC / I_tail at the ends, its centre centre_error off the law."""
+    rows = [(vctrl, 80e-12 + 38e-15 / fit.current_at(ITAIL, vctrl)) for vctrl in (0.35, 0.575, 0.80)]
+    rows[1] = (0.575, rows[1][1] + centre_error)
+    return {band: rows}
+
+
+@pytest.mark.parametrize("error", [0.3e-12, -0.3e-12])
+def test_law_left_out_point_gives_its_residual(error):
+    table = law_table(error)
+    laws = {band: fit.ring_law(rows, ITAIL) for band, rows in fit.fitted_rows(table, ("0.80", "0.35")).items()}
+    assert laws[5][0] == pytest.approx(80e-12, rel=1e-6)
+    residuals = fit.check_laws(laws, table, ITAIL, ("0.80", "0.35"))
+    assert list(residuals) == [5]
+    assert residuals[5][0][0] == 0.575
+    # the law runs below a centre that sits above it
+    assert residuals[5][0][1] == pytest.approx(-error, abs=1e-16)
+
+
+@pytest.mark.parametrize("error", [0.6e-12, -0.6e-12])
+def test_law_that_misses_its_centre_fails(error):
+    table = law_table(error, band=10)
+    laws = {band: fit.ring_law(rows, ITAIL) for band, rows in fit.fitted_rows(table, ("0.80", "0.35")).items()}
+    with pytest.raises(fit.FitError, match="band 10.*0.575 V"):
+        fit.check_laws(laws, table, ITAIL, ("0.80", "0.35"))
+
+
+def test_law_fitted_to_every_point_leaves_none_out():
+    table = law_table(2e-12)
+    laws = {band: fit.ring_law(rows, ITAIL) for band, rows in fit.fitted_rows(table, ("0.80", "0.575", "0.35")).items()}
+    assert fit.check_laws(laws, table, ITAIL, ("0.80", "0.575", "0.35")) == {}
+    assert 1e-12 < laws[5][2] < 2e-12
+
+
+def test_check_bands_take_the_centre_in_the_points_order():
+    assert fit.band_points(0, ("0.80", "0.35"), (0, 15)) == ("0.80", "0.575", "0.35")
+    assert fit.band_points(15, ("0.35", "0.80"), (0, 15)) == ("0.35", "0.575", "0.80")
+    assert fit.band_points(7, ("0.80", "0.35"), (0, 15)) == ("0.80", "0.35")
+    assert fit.band_points(0, ("0.35", "0.575", "0.80"), (0,)) == ("0.35", "0.575", "0.80")
+
+
+def test_ring_deck_lists_the_centre_on_check_bands_only():
+    deck = fit.ring_deck("h.spice", "n.spice", 1.2, bands=(3, 4, 5), checks=(0, 5))
+    assert 'set points = ( "0.80" "0.35" )' in deck
+    assert 'if $band = 5\n    set points = ( "0.80" "0.575" "0.35" )' in deck
+    assert "if $band = 0" not in deck and "if $band = 3" not in deck
+    assert "@" not in deck.split(".control")[1]
+
+
+def test_ring_table_needs_the_centre_of_a_check_band(tmp_path):
+    for point, period in zip(("0.80", "0.35"), (280e-12, 320e-12)):
+        time, value = ring_wave(period, 30e-12, 3e-9, step=1e-12)
+        with open(tmp_path / f"ring_5_{point}.txt", "w") as handle:
+            handle.write("time fbd\n" + "".join(f"{t:.6e} {v:.6e}\n" for t, v in zip(time, value)))
+    assert len(fit.read_ring(str(tmp_path), bands=(5,))[5]) == 2
+    with pytest.raises(FitError, match="band 5 at 0.575 V"):
+        fit.read_ring(str(tmp_path), bands=(5,), checks=(5,))
 
 
 def test_tail_current_outside_its_sweep_fails():

@@ -39,7 +39,8 @@ def tuning_curves():
             color = f"C{band % 10}"
             axes.plot([v for v, _ in points], [1e-9 / p for _, p in points], style, color=color,
                       label=corner if band == 0 else None)
-            measured = [(float(point), fit.point_period(folder, band, point)) for point in fit.VCTRL_POINTS]
+            measured = [(float(point), fit.point_period(folder, band, point))
+                        for point in fit.band_points(band, fit.VCTRL_POINTS, fit.LAW_CHECK_BANDS)]
             axes.plot([v for v, _ in measured], [1e-9 / p for _, p in measured], ".", color=color)
     if not found:
         raise SystemExit("no model run found; run make bench BENCH=model CORNER=tt (slow, fast) first")

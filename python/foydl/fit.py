@@ -12,9 +12,14 @@ STDCELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "l
                         "spice", "sg13g2_stdcell.spice")
 PARAMS_NAME = "model_params.txt"
 
-# ring deck
+# Ring deck: every band at the window's ends, and the outer bands at the centre too, where the
+# law fitted to the ends is checked. At slow that law missed the centre by under 0.05 ps at
+# bands 7 and 8 and by 0.28 and 0.30 ps at bands 0 and 15, so the outer bands are checked.
 BANDS = tuple(range(16))
-VCTRL_POINTS = ("0.80", "0.575", "0.35")
+VCTRL_POINTS = ("0.80", "0.35")
+CENTRE_POINT = "0.575"
+LAW_CHECK_BANDS = (0, 15)
+LAW_RESIDUAL_S = 0.5e-12
 # at 40 steps a period the ring's loads stopped transients with a time step too small
 RING_STEPS = 100
 RING_PERIODS = 3
@@ -226,11 +231,19 @@ def check_ring(table):
     return table
 
 
-def read_ring(folder, bands=BANDS, points=VCTRL_POINTS):
+def band_points(band, points=VCTRL_POINTS, checks=()):
+    """vctrl points of one band's runs: points, with CENTRE_POINT added in their order on a check band."""
+    if band not in checks or on_points(float(CENTRE_POINT), points):
+        return tuple(points)
+    descending = len(points) < 2 or float(points[0]) > float(points[-1])
+    return tuple(sorted(tuple(points) + (CENTRE_POINT,), key=float, reverse=descending))
+
+
+def read_ring(folder, bands=BANDS, points=VCTRL_POINTS, checks=()):
     """{band: [(vctrl, period)]} from the ring deck's tables."""
     table = {}
     for band in bands:
-        for point in points:
+        for point in band_points(band, points, checks):
             try:
                 table.setdefault(band, []).append((float(point), point_period(folder, band, point)))
             except (FitError, measure.MeasureError) as error:
@@ -239,7 +252,7 @@ def read_ring(folder, bands=BANDS, points=VCTRL_POINTS):
 
 
 def measure_ring(folder, header, netlist, vdd, report=print, bands=BANDS, points=VCTRL_POINTS, estimate=None,
-                 name="model_ring"):
+                 name="model_ring", checks=()):
     """Run the ring deck; a point whose run failed is run again on its own, from RETRY_FROM_V.
 
     The operating point fails now and then in the multiplexer, a few points a run
@@ -247,10 +260,11 @@ def measure_ring(folder, header, netlist, vdd, report=print, bands=BANDS, points
     ramps vctrl to the point and lets the ring settle first. estimate, a period at
     least as long as the first point's, sets the first run's step and length.
     """
-    simulate(folder, name, ring_deck(header, netlist, vdd, bands, points, estimate=estimate), tolerate=True)
+    simulate(folder, name, ring_deck(header, netlist, vdd, bands, points, estimate=estimate, checks=checks),
+             tolerate=True)
     table, last = {}, estimate
     for band in bands:
-        for point in points:
+        for point in band_points(band, points, checks):
             try:
                 last = point_period(folder, band, point)
                 table.setdefault(band, []).append((float(point), last))
@@ -278,8 +292,9 @@ def parents(names):
     return "\n".join(f".include {os.path.join(ROOT, 'cells', name + '.spice')}" for name in names)
 
 
-def ring_deck(header, netlist, vdd, bands=BANDS, points=VCTRL_POINTS, ramp_from=None, estimate=None):
-    """The ring deck. estimate, a period near the first run's, sets that run's step and length."""
+def ring_deck(header, netlist, vdd, bands=BANDS, points=VCTRL_POINTS, ramp_from=None, estimate=None, checks=()):
+    """The ring deck. estimate, a period near the first run's, sets that run's step and length, and
+    the bands in checks run at CENTRE_POINT too."""
     ramp = ramp_from is not None
     if ramp:
         if len(points) != 1:
@@ -293,9 +308,16 @@ def ring_deck(header, netlist, vdd, bands=BANDS, points=VCTRL_POINTS, ramp_from=
         "RING": RING_LOADS, "NODESETS": RING_NODESETS, "VDD": f"{vdd:g}", "RAMP": source,
         "ESTIMATE": f"{estimate or 180e-12:.4g}", "SPAN": f"{1.2 * estimate if estimate else 330e-12:.4g}",
         "SETTLE": f"{RETRY_SETTLE if ramp else 0:g}",
-        "BANDS": " ".join(str(band) for band in bands),
-        "VCTRLS": " ".join(points), "STEPS": RING_STEPS, "PERIODS": RING_PERIODS,
+        "BANDS": " ".join(str(band) for band in bands), "POINTS": point_list(points),
+        "CHECKS": "\n".join(f"  if $band = {band}\n    set points = ( {point_list(band_points(band, points, checks))} )\n"
+                            "  end" for band in bands if band in checks),
+        "STEPS": RING_STEPS, "PERIODS": RING_PERIODS,
     })
+
+
+def point_list(points):
+    """Quoted words for an ngspice list, which would otherwise turn 0.80 into 0.8."""
+    return " ".join(f'"{point}"' for point in points)
 
 
 
@@ -321,10 +343,11 @@ def measure_itail(folder, header, netlist):
 def ring_law(points, itail):
     """Fixed delay and charge of a band, period = delay + charge / I_tail(vctrl), by least squares.
 
-    Returns (delay, charge, worst residual) from the band's measured (vctrl, period) points.
+    Returns (delay, charge, worst residual) from the band's measured (vctrl, period)
+    points; two points give the law exactly, and a residual of zero.
     """
-    if len(points) < 3:
-        raise FitError(f"{len(points)} ring points cannot check the ring's law, need 3")
+    if len(points) < 2:
+        raise FitError(f"{len(points)} ring points cannot give the ring's law, need 2")
     xs = [1.0 / current_at(itail, vctrl) for vctrl, _ in points]
     ys = [period for _, period in points]
     mean_x, mean_y = sum(xs) / len(xs), sum(ys) / len(ys)
@@ -347,6 +370,36 @@ def current_at(itail, vctrl):
         if vctrl <= v_high + 1e-9:
             return i_low + (vctrl - v_low) * (i_high - i_low) / (v_high - v_low)
     return itail[-1][1]
+
+
+def law_residual(law, itail, vctrl, period):
+    """Period that the law (delay, charge, ...) gives at vctrl less the one measured there."""
+    return law[0] + law[1] / current_at(itail, vctrl) - period
+
+
+def on_points(vctrl, points):
+    return any(abs(vctrl - float(point)) < 1e-9 for point in points)
+
+
+def fitted_rows(table, points):
+    """The rows of each band that its law is fitted to, those at points."""
+    return {band: [row for row in rows if on_points(row[0], points)] for band, rows in table.items()}
+
+
+def check_laws(laws, table, itail, points):
+    """{band: [(vctrl, residual)]} at the rows of table that are not at points, which the laws left out;
+    one beyond LAW_RESIDUAL_S fails."""
+    residuals = {}
+    for band, rows in table.items():
+        for vctrl, period in rows:
+            if on_points(vctrl, points):
+                continue
+            residual = law_residual(laws[band], itail, vctrl, period)
+            if abs(residual) > LAW_RESIDUAL_S:
+                raise FitError(f"band {band}: the ring's law misses the period at {vctrl:g} V by "
+                               f"{residual * 1e12:+.2f} ps, more than {LAW_RESIDUAL_S * 1e12:g} ps")
+            residuals.setdefault(band, []).append((vctrl, residual))
+    return residuals
 
 
 def law_points(delay, charge, itail):
@@ -791,19 +844,21 @@ def environment(corner):
             float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDD33"]))
 
 
-def measure_and_fit(folder, corner, report=print, bands=BANDS, points=VCTRL_POINTS):
+def measure_and_fit(folder, corner, report=print, bands=BANDS, points=VCTRL_POINTS, checks=LAW_CHECK_BANDS):
     """Run the ring and pump decks at this corner in folder and write the parameter file; returns its path.
 
-    The ring is measured at the bands and vctrl points given, every band at all
-    of the window's points unless a bench needs fewer.
+    The ring is measured at the bands and vctrl points given, and each band's law
+    is fitted to those points. The bands in checks are measured at CENTRE_POINT
+    too, where the law must hold within LAW_RESIDUAL_S.
     """
     header, netlist, vdd, vdd33 = environment(corner)
     spiceinit(folder)
 
     # ring, filter and pump decks
-    measured = measure_ring(folder, header, netlist, vdd, report, bands, points)
+    measured = measure_ring(folder, header, netlist, vdd, report, bands, points, checks=checks)
     itail = measure_itail(folder, header, netlist)
-    laws = {band: ring_law(rows, itail) for band, rows in measured.items()}
+    laws = {band: ring_law(rows, itail) for band, rows in fitted_rows(measured, points).items()}
+    residuals = check_laws(laws, measured, itail, points)
     ring = check_ring({band: law_points(delay, charge, itail) for band, (delay, charge, _) in laws.items()})
     memory_band = min(laws, key=lambda band: abs(laws[band][0] + laws[band][1] / current_at(itail, MEMORY_VCTRL)
                                                  - TARGET_PERIOD))
@@ -834,8 +889,11 @@ def measure_and_fit(folder, corner, report=print, bands=BANDS, points=VCTRL_POIN
            f"tail current of benches/model_itail.sp, period = delay + charge / I_tail:")
     for band in bands:
         delay, charge, worst = laws[band]
+        checked = "".join(f", residual {residual * 1e12:+.2f} ps at {vctrl:.3f} V (left out of the fit)"
+                          for vctrl, residual in residuals.get(band, ()))
+        fitted = f", worst residual {worst * 1e12:.2f} ps" if sum(on_points(v, points) for v, _ in measured[band]) > 2 else ""
         report(f"  band {band:2d}: " + "  ".join(f"{v:.3f} V {p * 1e12:7.2f} ps" for v, p in measured[band])
-               + f"  law {delay * 1e12:.2f} ps + {charge * 1e15:.2f} fC / I_tail, worst residual {worst * 1e12:.2f} ps")
+               + f"  law {delay * 1e12:.2f} ps + {charge * 1e15:.2f} fC / I_tail{fitted}{checked}")
     report("  I_tail " + "  ".join(f"{v:.2f} V {i * 1e6:.1f} uA" for v, i in itail))
     report(f"fit from benches/model_memory.sp (band {memory_band} at {MEMORY_VCTRL} V, schematic): alpha {alpha:.4f}")
     report_pump(pump, dc["static"], runs, setup, overlap, report)
