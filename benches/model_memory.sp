@@ -6,8 +6,8 @@ Model memory: the delay line's memory on the ring of the band bench, at one band
 @PARENTS@
 .include @RING@
 
-* rshunt, KLU, the nodesets and source stepping as in the ring deck
-.options method=trap rshunt=1e10 gmin=1e-10 abstol=1e-11 noinit klu gminsteps=0
+* rshunt, the nodesets and the operating point's options as in the ring deck
+.options method=trap rshunt=1e10 gmin=1e-10 abstol=1e-11 noinit @OP_OPTIONS@
 .include @NODESETS@
 
 * supplies

@@ -6,10 +6,10 @@ model ring: the band bench's ring with its bias, fan-out buffers and loads, over
 @PARENTS@
 .include @RING@
 
-* rshunt, KLU and the nodesets as in the band bench. At the slow corner Newton fails from
-* any start and dynamic gmin stepping fails before true gmin stepping converges, about 6 CPU s
-* a run; gminsteps=0 goes from Newton straight to source stepping, about 2 s.
-.options method=trap rshunt=1e10 gmin=1e-10 abstol=1e-11 noinit klu gminsteps=0
+* rshunt and the nodesets as in the band bench. Where Newton fails from the nodesets (the
+* slow corner), the fit's options send the operating point straight to source stepping,
+* because gmin stepping took three times as long there.
+.options method=trap rshunt=1e10 gmin=1e-10 abstol=1e-11 noinit @OP_OPTIONS@
 .include @NODESETS@
 
 * supplies

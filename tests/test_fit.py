@@ -492,3 +492,61 @@ def test_law_points_fall_with_vctrl():
     assert len(points) == 12
     assert points[0][1] == pytest.approx(80e-12 + 38e-15 / 140e-6)
     assert all(later[1] < earlier[1] for earlier, later in zip(points, points[1:]))
+
+
+# operating point of the ring decks
+
+CONVERGED_LOG = "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\nNo. of Data Rows : 1\nring probe done\n"
+
+
+@pytest.mark.parametrize("log, failed", [
+    (CONVERGED_LOG, False),
+    ("Note: Transient op started\nNote: Transient op finished successfully\nring probe done\n", True),
+    ("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\nring probe done\n", True),
+    ("Note: Starting source stepping\nNote: Source stepping completed\nring probe done\n", True),
+])
+def test_probe_log_tells_whether_newton_converged(log, failed):
+    assert fit.newton_failed(log) is failed
+
+
+@pytest.mark.parametrize("log", ["", "Note: Transient op started\n", "ring probe\n"])
+def test_probe_log_without_its_end_fails(log):
+    with pytest.raises(FitError, match="did not finish"):
+        fit.newton_failed(log)
+
+
+def test_probe_deck_runs_one_operating_point_on_newton_alone():
+    deck = fit.probe_deck("h.spice", "n.spice", 1.2)
+    control = deck.split(".control")[1]
+    assert "optran 1 0 0 1p 1p 0" in control
+    assert control.count("\nop\n") == 1 and "tran " not in control.replace("optran", "")
+    assert fit.PROBE_DONE in control
+    assert ".options method=trap rshunt=1e10 gmin=1e-10 abstol=1e-11 noinit \n" in deck
+
+
+@pytest.mark.parametrize("log, options", [
+    (CONVERGED_LOG, fit.NEWTON_OPTIONS),
+    ("Note: Starting dynamic gmin stepping\nring probe done\n", fit.SOURCE_OPTIONS),
+])
+def test_options_come_from_one_probe_a_folder(monkeypatch, tmp_path, log, options):
+    names = []
+
+    def simulate(folder, name, text, tolerate=False):
+        names.append((folder, name))
+        return log
+
+    monkeypatch.setattr(fit, "simulate", simulate)
+    monkeypatch.setattr(fit, "_op_options", {})
+    said = []
+    for _ in range(2):
+        assert fit.op_options(str(tmp_path), "h.spice", "n.spice", 1.2, report=said.append) == options
+    assert names == [(str(tmp_path), fit.PROBE_NAME)] and len(said) == 1
+    assert fit.op_options(str(tmp_path / "other"), "h.spice", "n.spice", 1.2, report=said.append) == options
+    assert len(names) == 2
+
+
+def test_ring_and_memory_decks_take_the_options():
+    ring = fit.ring_deck("h.spice", "n.spice", 1.2, options=fit.SOURCE_OPTIONS)
+    memory = fit.memory_deck("h.spice", "n.spice", 1.2, 3.3, 5, 0.575, options=fit.SOURCE_OPTIONS)
+    for deck in (ring, memory):
+        assert ".options method=trap rshunt=1e10 gmin=1e-10 abstol=1e-11 noinit noopiter gminsteps=0\n" in deck

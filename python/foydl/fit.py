@@ -24,6 +24,13 @@ LAW_RESIDUAL_S = 0.5e-12
 RING_STEPS = 100
 RING_PERIODS = 3
 RETRY_FROM_V = (0.575, 0.45)
+# Operating point of the ring and memory decks. At the slow corner Newton fails in every run from
+# any start, even the exact solution, and gmin stepping then took 6.3 CPU s a run against 2.0 s
+# for source stepping alone. A probe of one operating point on Newton alone picks the options.
+NEWTON_OPTIONS = ""
+SOURCE_OPTIONS = "noopiter gminsteps=0"
+PROBE_NAME = "model_ring_probe"
+PROBE_DONE = "ring probe done"
 RETRY_SETTLE = 4e-9
 ITAIL_SWEEP = (0.30, 0.85, 0.05)
 RING_PARENTS = ("pfd_in",)
@@ -251,6 +258,37 @@ def read_ring(folder, bands=BANDS, points=VCTRL_POINTS, checks=()):
     return check_ring(table)
 
 
+def newton_failed(log):
+    """Whether the probe's operating point needed more than Newton from the nodesets."""
+    if PROBE_DONE not in log:
+        raise FitError(f"the ring probe did not finish, see {PROBE_NAME}.log")
+    return bool(re.search(r"transient op started|gmin stepping|source stepping", log, re.I))
+
+
+def probe_deck(header, netlist, vdd):
+    """The ring deck's circuit at band 0 and its default vctrl, with one operating point on Newton alone.
+
+    Gmin and source stepping are off, and the transient fallback runs for 1 ps
+    only, so that a failed Newton costs little; the probe keeps no result.
+    """
+    deck = ring_deck(header, netlist, vdd, bands=(0,), points=(CENTRE_POINT,))
+    return deck[:deck.index(".control")] + "\n".join((
+        ".control", "optran 1 0 0 1p 1p 0", "op", f'echo "{PROBE_DONE}"', "quit", ".endc", ".end", ""))
+
+
+_op_options = {}
+
+
+def op_options(folder, header, netlist, vdd, report=print):
+    """Operating-point options of the ring and memory decks in folder, from one probe a folder and corner."""
+    key = (os.path.abspath(folder), header, netlist)
+    if key not in _op_options:
+        failed = newton_failed(simulate(folder, PROBE_NAME, probe_deck(header, netlist, vdd), tolerate=True))
+        _op_options[key] = SOURCE_OPTIONS if failed else NEWTON_OPTIONS
+        report(f"ring probe: Newton {'failed, so source stepping alone' if failed else 'converged'}")
+    return _op_options[key]
+
+
 def measure_ring(folder, header, netlist, vdd, report=print, bands=BANDS, points=VCTRL_POINTS, estimate=None,
                  name="model_ring", checks=()):
     """Run the ring deck; a point whose run failed is run again on its own, from RETRY_FROM_V.
@@ -260,8 +298,9 @@ def measure_ring(folder, header, netlist, vdd, report=print, bands=BANDS, points
     ramps vctrl to the point and lets the ring settle first. estimate, a period at
     least as long as the first point's, sets the first run's step and length.
     """
-    simulate(folder, name, ring_deck(header, netlist, vdd, bands, points, estimate=estimate, checks=checks),
-             tolerate=True)
+    options = op_options(folder, header, netlist, vdd, report)
+    simulate(folder, name, ring_deck(header, netlist, vdd, bands, points, estimate=estimate, checks=checks,
+                                     options=options), tolerate=True)
     table, last = {}, estimate
     for band in bands:
         for point in band_points(band, points, checks):
@@ -274,7 +313,8 @@ def measure_ring(folder, header, netlist, vdd, report=print, bands=BANDS, points
             starts = [start for start in RETRY_FROM_V if abs(start - float(point)) > 0.01]
             for start in starts:
                 retry = f"{name}_{band}_{point}_from_{start}"
-                deck = ring_deck(header, netlist, vdd, bands=(band,), points=(point,), ramp_from=start, estimate=last)
+                deck = ring_deck(header, netlist, vdd, bands=(band,), points=(point,), ramp_from=start, estimate=last,
+                                 options=options)
                 simulate(folder, retry, deck, tolerate=True)
                 try:
                     last = point_period(folder, band, point, since=RETRY_SETTLE)
@@ -292,9 +332,10 @@ def parents(names):
     return "\n".join(f".include {os.path.join(ROOT, 'cells', name + '.spice')}" for name in names)
 
 
-def ring_deck(header, netlist, vdd, bands=BANDS, points=VCTRL_POINTS, ramp_from=None, estimate=None, checks=()):
-    """The ring deck. estimate, a period near the first run's, sets that run's step and length, and
-    the bands in checks run at CENTRE_POINT too."""
+def ring_deck(header, netlist, vdd, bands=BANDS, points=VCTRL_POINTS, ramp_from=None, estimate=None, checks=(),
+              options=NEWTON_OPTIONS):
+    """The ring deck. estimate, a period near the first run's, sets that run's step and length, the
+    bands in checks run at CENTRE_POINT too, and options are its operating point's."""
     ramp = ramp_from is not None
     if ramp:
         if len(points) != 1:
@@ -305,7 +346,7 @@ def ring_deck(header, netlist, vdd, bands=BANDS, points=VCTRL_POINTS, ramp_from=
         source = "Vctrlramp vctrl_src vctrl_base 0"
     return fill(open(os.path.join(ROOT, "benches", "model_ring.sp")).read(), {
         "HEADER": header, "NETLIST": netlist, "STDCELLS": STDCELLS, "PARENTS": parents(RING_PARENTS),
-        "RING": RING_LOADS, "NODESETS": RING_NODESETS, "VDD": f"{vdd:g}", "RAMP": source,
+        "RING": RING_LOADS, "NODESETS": RING_NODESETS, "OP_OPTIONS": options, "VDD": f"{vdd:g}", "RAMP": source,
         "ESTIMATE": f"{estimate or 180e-12:.4g}", "SPAN": f"{1.2 * estimate if estimate else 330e-12:.4g}",
         "SETTLE": f"{RETRY_SETTLE if ramp else 0:g}",
         "BANDS": " ".join(str(band) for band in bands), "POINTS": point_list(points),
@@ -975,11 +1016,12 @@ def memory_alpha(points):
     return sum((low - mean_low) * (delay - mean_delay) for low, delay in points) / spread
 
 
-def memory_deck(header, netlist, vdd, vdd33, band, vctrl):
+def memory_deck(header, netlist, vdd, vdd33, band, vctrl, options=NEWTON_OPTIONS):
     levels = {f"BAND{bit}": f"{vdd if band >> bit & 1 else 0:g}" for bit in range(4)}
     return fill(open(os.path.join(ROOT, "benches", "model_memory.sp")).read(), {
         "HEADER": header, "NETLIST": netlist, "STDCELLS": STDCELLS, "PARENTS": parents(RING_PARENTS),
-        "RING": RING_LOADS, "NODESETS": RING_NODESETS, "VDD33": f"{vdd33:g}", "VCTRL": f"{vctrl:.4f}", **levels,
+        "RING": RING_LOADS, "NODESETS": RING_NODESETS, "OP_OPTIONS": options, "VDD33": f"{vdd33:g}",
+        "VCTRL": f"{vctrl:.4f}", **levels,
     })
 
 
@@ -987,7 +1029,8 @@ def measure_memory(folder, header, netlist, vdd, vdd33, band, vctrl):
     """alpha of the delay line at one band and vctrl, from the memory deck run in folder."""
     if not 0 <= band <= 15:
         raise FitError(f"band {band} is not in 0..15")
-    simulate(folder, MEMORY_NAME, memory_deck(header, netlist, vdd, vdd33, band, vctrl))
+    options = op_options(folder, header, netlist, vdd)
+    simulate(folder, MEMORY_NAME, memory_deck(header, netlist, vdd, vdd33, band, vctrl, options))
     alpha, _ = read_memory(os.path.join(folder, "memory.txt"))
     return alpha
 
