@@ -420,7 +420,9 @@ d48b28a unless the row names another run. The covering runs of the repairs are t
        from ``k_transistor`` (fails: in the development runs of 2026-12-21
        the errors before the step had not settled, and the fitted K was
        0.07 at tt and outside 0 to 1 at slow and fast). Model bench fits the
-       ring's law at three points a band (passes, worst residual 0.2 ps).
+       ring's law to each band's window ends and checks it at the window's
+       centre on bands 0 and 15, where it must hold within 0.5 ps (passes,
+       residuals 0.10 to 0.30 ps over tt, slow and fast).
        The geometric DAC is not yet covered and is listed in
        ``signoff/pending``.
    * - G2

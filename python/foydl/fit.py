@@ -24,6 +24,13 @@ LAW_RESIDUAL_S = 0.5e-12
 RING_STEPS = 100
 RING_PERIODS = 3
 RETRY_FROM_V = (0.575, 0.45)
+RETRY_SETTLE = 4e-9
+ITAIL_SWEEP = (0.30, 0.85, 0.05)
+RING_PARENTS = ("pfd_in",)
+RING_LOADS = os.path.join(ROOT, "benches", "ring_loads.inc")
+RING_NODESETS = os.path.join(ROOT, "benches", "ring_nodesets.inc")
+MEMORY_NAME = "model_memory"
+
 # Operating point of the ring and memory decks. At the slow corner Newton fails in every run from
 # any start, even the exact solution, and gmin stepping then took 6.3 CPU s a run against 2.0 s
 # for source stepping alone. A probe of one operating point on Newton alone picks the options.
@@ -31,12 +38,6 @@ NEWTON_OPTIONS = ""
 SOURCE_OPTIONS = "noopiter gminsteps=0"
 PROBE_NAME = "model_ring_probe"
 PROBE_DONE = "ring probe done"
-RETRY_SETTLE = 4e-9
-ITAIL_SWEEP = (0.30, 0.85, 0.05)
-RING_PARENTS = ("pfd_in",)
-RING_LOADS = os.path.join(ROOT, "benches", "ring_loads.inc")
-RING_NODESETS = os.path.join(ROOT, "benches", "ring_nodesets.inc")
-MEMORY_NAME = "model_memory"
 
 # Pump deck: one run for each (icp, trim, vctrl). Two settling events at zero error come first,
 # because the bias line is still recovering from the inputs' rise at the first event, which reads
