@@ -7,7 +7,7 @@ Model lag: the ring's period after a vctrl step, on the ring of the band bench a
 .include @RING@
 
 * rshunt, KLU and the nodesets as in the band bench
-.options method=trap rshunt=1e10 gmin=1e-10 abstol=1e-11 noinit
+.options method=trap rshunt=1e10 gmin=1e-10 abstol=1e-11 noinit @OP_OPTIONS@
 .include @NODESETS@
 
 * supplies

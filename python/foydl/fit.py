@@ -12,9 +12,14 @@ STDCELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "l
                         "spice", "sg13g2_stdcell.spice")
 PARAMS_NAME = "model_params.txt"
 
-# ring deck
+# Ring deck: every band at the window's ends, and the outer bands at the centre too, where the
+# law fitted to the ends is checked. At slow that law missed the centre by under 0.05 ps at
+# bands 7 and 8 and by 0.28 and 0.30 ps at bands 0 and 15, so the outer bands are checked.
 BANDS = tuple(range(16))
-VCTRL_POINTS = ("0.80", "0.575", "0.35")
+VCTRL_POINTS = ("0.80", "0.35")
+CENTRE_POINT = "0.575"
+LAW_CHECK_BANDS = (0, 15)
+LAW_RESIDUAL_S = 0.5e-12
 # at 40 steps a period the ring's loads stopped transients with a time step too small
 RING_STEPS = 100
 RING_PERIODS = 3
@@ -26,6 +31,14 @@ RING_LOADS = os.path.join(ROOT, "benches", "ring_loads.inc")
 RING_NODESETS = os.path.join(ROOT, "benches", "ring_nodesets.inc")
 MEMORY_NAME = "model_memory"
 LAG_NAME = "model_lag"
+
+# Operating point of the ring and memory decks. At the slow corner Newton fails in every run from
+# any start, even the exact solution, and gmin stepping then took 6.3 CPU s a run against 2.0 s
+# for source stepping alone. A probe of one operating point on Newton alone picks the options.
+NEWTON_OPTIONS = ""
+SOURCE_OPTIONS = "noopiter gminsteps=0"
+PROBE_NAME = "model_ring_probe"
+PROBE_DONE = "ring probe done"
 
 # Pump deck: one run for each (icp, trim, vctrl). Two settling events at zero error come first,
 # because the bias line is still recovering from the inputs' rise at the first event, which reads
@@ -228,11 +241,19 @@ def check_ring(table):
     return table
 
 
-def read_ring(folder, bands=BANDS, points=VCTRL_POINTS):
+def band_points(band, points=VCTRL_POINTS, checks=()):
+    """vctrl points of one band's runs: points, with CENTRE_POINT added in their order on a check band."""
+    if band not in checks or on_points(float(CENTRE_POINT), points):
+        return tuple(points)
+    descending = len(points) < 2 or float(points[0]) > float(points[-1])
+    return tuple(sorted(tuple(points) + (CENTRE_POINT,), key=float, reverse=descending))
+
+
+def read_ring(folder, bands=BANDS, points=VCTRL_POINTS, checks=()):
     """{band: [(vctrl, period)]} from the ring deck's tables."""
     table = {}
     for band in bands:
-        for point in points:
+        for point in band_points(band, points, checks):
             try:
                 table.setdefault(band, []).append((float(point), point_period(folder, band, point)))
             except (FitError, measure.MeasureError) as error:
@@ -240,8 +261,39 @@ def read_ring(folder, bands=BANDS, points=VCTRL_POINTS):
     return check_ring(table)
 
 
+def newton_failed(log):
+    """Whether the probe's operating point needed more than Newton from the nodesets."""
+    if PROBE_DONE not in log:
+        raise FitError(f"the ring probe did not finish, see {PROBE_NAME}.log")
+    return bool(re.search(r"transient op started|gmin stepping|source stepping", log, re.I))
+
+
+def probe_deck(header, netlist, vdd):
+    """The ring deck's circuit at band 0 and its default vctrl, with one operating point on Newton alone.
+
+    Gmin and source stepping are off, and the transient fallback runs for 1 ps
+    only, so that a failed Newton costs little; the probe keeps no result.
+    """
+    deck = ring_deck(header, netlist, vdd, bands=(0,), points=(CENTRE_POINT,))
+    return deck[:deck.index(".control")] + "\n".join((
+        ".control", "optran 1 0 0 1p 1p 0", "op", f'echo "{PROBE_DONE}"', "quit", ".endc", ".end", ""))
+
+
+_op_options = {}
+
+
+def op_options(folder, header, netlist, vdd, report=print):
+    """Operating-point options of the ring and memory decks in folder, from one probe a folder and corner."""
+    key = (os.path.abspath(folder), header, netlist)
+    if key not in _op_options:
+        failed = newton_failed(simulate(folder, PROBE_NAME, probe_deck(header, netlist, vdd), tolerate=True))
+        _op_options[key] = SOURCE_OPTIONS if failed else NEWTON_OPTIONS
+        report(f"ring probe: Newton {'failed, so source stepping alone' if failed else 'converged'}")
+    return _op_options[key]
+
+
 def measure_ring(folder, header, netlist, vdd, report=print, bands=BANDS, points=VCTRL_POINTS, estimate=None,
-                 name="model_ring"):
+                 name="model_ring", checks=()):
     """Run the ring deck; a point whose run failed is run again on its own, from RETRY_FROM_V.
 
     The operating point fails now and then in the multiplexer, a few points a run
@@ -249,10 +301,12 @@ def measure_ring(folder, header, netlist, vdd, report=print, bands=BANDS, points
     ramps vctrl to the point and lets the ring settle first. estimate, a period at
     least as long as the first point's, sets the first run's step and length.
     """
-    simulate(folder, name, ring_deck(header, netlist, vdd, bands, points, estimate=estimate), tolerate=True)
+    options = op_options(folder, header, netlist, vdd, report)
+    simulate(folder, name, ring_deck(header, netlist, vdd, bands, points, estimate=estimate, checks=checks,
+                                     options=options), tolerate=True)
     table, last = {}, estimate
     for band in bands:
-        for point in points:
+        for point in band_points(band, points, checks):
             try:
                 last = point_period(folder, band, point)
                 table.setdefault(band, []).append((float(point), last))
@@ -262,7 +316,8 @@ def measure_ring(folder, header, netlist, vdd, report=print, bands=BANDS, points
             starts = [start for start in RETRY_FROM_V if abs(start - float(point)) > 0.01]
             for start in starts:
                 retry = f"{name}_{band}_{point}_from_{start}"
-                deck = ring_deck(header, netlist, vdd, bands=(band,), points=(point,), ramp_from=start, estimate=last)
+                deck = ring_deck(header, netlist, vdd, bands=(band,), points=(point,), ramp_from=start, estimate=last,
+                                 options=options)
                 simulate(folder, retry, deck, tolerate=True)
                 try:
                     last = point_period(folder, band, point, since=RETRY_SETTLE)
@@ -280,8 +335,10 @@ def parents(names):
     return "\n".join(f".include {os.path.join(ROOT, 'cells', name + '.spice')}" for name in names)
 
 
-def ring_deck(header, netlist, vdd, bands=BANDS, points=VCTRL_POINTS, ramp_from=None, estimate=None):
-    """The ring deck. estimate, a period near the first run's, sets that run's step and length."""
+def ring_deck(header, netlist, vdd, bands=BANDS, points=VCTRL_POINTS, ramp_from=None, estimate=None, checks=(),
+              options=NEWTON_OPTIONS):
+    """The ring deck. estimate, a period near the first run's, sets that run's step and length, the
+    bands in checks run at CENTRE_POINT too, and options are its operating point's."""
     ramp = ramp_from is not None
     if ramp:
         if len(points) != 1:
@@ -292,12 +349,19 @@ def ring_deck(header, netlist, vdd, bands=BANDS, points=VCTRL_POINTS, ramp_from=
         source = "Vctrlramp vctrl_src vctrl_base 0"
     return fill(open(os.path.join(ROOT, "benches", "model_ring.sp")).read(), {
         "HEADER": header, "NETLIST": netlist, "STDCELLS": STDCELLS, "PARENTS": parents(RING_PARENTS),
-        "RING": RING_LOADS, "NODESETS": RING_NODESETS, "VDD": f"{vdd:g}", "RAMP": source,
+        "RING": RING_LOADS, "NODESETS": RING_NODESETS, "OP_OPTIONS": options, "VDD": f"{vdd:g}", "RAMP": source,
         "ESTIMATE": f"{estimate or 180e-12:.4g}", "SPAN": f"{1.2 * estimate if estimate else 330e-12:.4g}",
         "SETTLE": f"{RETRY_SETTLE if ramp else 0:g}",
-        "BANDS": " ".join(str(band) for band in bands),
-        "VCTRLS": " ".join(points), "STEPS": RING_STEPS, "PERIODS": RING_PERIODS,
+        "BANDS": " ".join(str(band) for band in bands), "POINTS": point_list(points),
+        "CHECKS": "\n".join(f"  if $band = {band}\n    set points = ( {point_list(band_points(band, points, checks))} )\n"
+                            "  end" for band in bands if band in checks),
+        "STEPS": RING_STEPS, "PERIODS": RING_PERIODS,
     })
+
+
+def point_list(points):
+    """Quoted words for an ngspice list, which would otherwise turn 0.80 into 0.8."""
+    return " ".join(f'"{point}"' for point in points)
 
 
 
@@ -323,10 +387,11 @@ def measure_itail(folder, header, netlist):
 def ring_law(points, itail):
     """Fixed delay and charge of a band, period = delay + charge / I_tail(vctrl), by least squares.
 
-    Returns (delay, charge, worst residual) from the band's measured (vctrl, period) points.
+    Returns (delay, charge, worst residual) from the band's measured (vctrl, period)
+    points; two points give the law exactly, and a residual of zero.
     """
-    if len(points) < 3:
-        raise FitError(f"{len(points)} ring points cannot check the ring's law, need 3")
+    if len(points) < 2:
+        raise FitError(f"{len(points)} ring points cannot give the ring's law, need 2")
     xs = [1.0 / current_at(itail, vctrl) for vctrl, _ in points]
     ys = [period for _, period in points]
     mean_x, mean_y = sum(xs) / len(xs), sum(ys) / len(ys)
@@ -349,6 +414,36 @@ def current_at(itail, vctrl):
         if vctrl <= v_high + 1e-9:
             return i_low + (vctrl - v_low) * (i_high - i_low) / (v_high - v_low)
     return itail[-1][1]
+
+
+def law_residual(law, itail, vctrl, period):
+    """Period that the law (delay, charge, ...) gives at vctrl less the one measured there."""
+    return law[0] + law[1] / current_at(itail, vctrl) - period
+
+
+def on_points(vctrl, points):
+    return any(abs(vctrl - float(point)) < 1e-9 for point in points)
+
+
+def fitted_rows(table, points):
+    """The rows of each band that its law is fitted to, those at points."""
+    return {band: [row for row in rows if on_points(row[0], points)] for band, rows in table.items()}
+
+
+def check_laws(laws, table, itail, points):
+    """{band: [(vctrl, residual)]} at the rows of table that are not at points, which the laws left out;
+    one beyond LAW_RESIDUAL_S fails."""
+    residuals = {}
+    for band, rows in table.items():
+        for vctrl, period in rows:
+            if on_points(vctrl, points):
+                continue
+            residual = law_residual(laws[band], itail, vctrl, period)
+            if abs(residual) > LAW_RESIDUAL_S:
+                raise FitError(f"band {band}: the ring's law misses the period at {vctrl:g} V by "
+                               f"{residual * 1e12:+.2f} ps, more than {LAW_RESIDUAL_S * 1e12:g} ps")
+            residuals.setdefault(band, []).append((vctrl, residual))
+    return residuals
 
 
 def law_points(delay, charge, itail):
@@ -793,24 +888,26 @@ def environment(corner):
             float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDD33"]))
 
 
-def measure_and_fit(folder, corner, report=print, bands=BANDS, points=VCTRL_POINTS):
+def measure_and_fit(folder, corner, report=print, bands=BANDS, points=VCTRL_POINTS, checks=LAW_CHECK_BANDS):
     """Run the ring and pump decks at this corner in folder and write the parameter file; returns its path.
 
-    The ring is measured at the bands and vctrl points given, every band at all
-    of the window's points unless a bench needs fewer.
+    The ring is measured at the bands and vctrl points given, and each band's law
+    is fitted to those points. The bands in checks are measured at CENTRE_POINT
+    too, where the law must hold within LAW_RESIDUAL_S.
     """
     header, netlist, vdd, vdd33 = environment(corner)
     spiceinit(folder)
 
     # ring, filter and pump decks
-    measured = measure_ring(folder, header, netlist, vdd, report, bands, points)
+    measured = measure_ring(folder, header, netlist, vdd, report, bands, points, checks=checks)
     itail = measure_itail(folder, header, netlist)
-    laws = {band: ring_law(rows, itail) for band, rows in measured.items()}
+    laws = {band: ring_law(rows, itail) for band, rows in fitted_rows(measured, points).items()}
+    residuals = check_laws(laws, measured, itail, points)
     ring = check_ring({band: law_points(delay, charge, itail) for band, (delay, charge, _) in laws.items()})
     memory_band = min(laws, key=lambda band: abs(laws[band][0] + laws[band][1] / current_at(itail, MEMORY_VCTRL)
                                                  - TARGET_PERIOD))
     alpha = measure_memory(folder, header, netlist, vdd, vdd33, memory_band, MEMORY_VCTRL)
-    deferred, lag = measure_lag(folder, header, netlist, memory_band, MEMORY_VCTRL)
+    deferred, lag = measure_lag(folder, header, netlist, vdd, memory_band, MEMORY_VCTRL)
 
     dc = read_filter_log(simulate(folder, "model_filter", filter_deck(header, netlist, vdd)))
 
@@ -838,8 +935,11 @@ def measure_and_fit(folder, corner, report=print, bands=BANDS, points=VCTRL_POIN
            f"tail current of benches/model_itail.sp, period = delay + charge / I_tail:")
     for band in bands:
         delay, charge, worst = laws[band]
+        checked = "".join(f", residual {residual * 1e12:+.2f} ps at {vctrl:.3f} V (left out of the fit)"
+                          for vctrl, residual in residuals.get(band, ()))
+        fitted = f", worst residual {worst * 1e12:.2f} ps" if sum(on_points(v, points) for v, _ in measured[band]) > 2 else ""
         report(f"  band {band:2d}: " + "  ".join(f"{v:.3f} V {p * 1e12:7.2f} ps" for v, p in measured[band])
-               + f"  law {delay * 1e12:.2f} ps + {charge * 1e15:.2f} fC / I_tail, worst residual {worst * 1e12:.2f} ps")
+               + f"  law {delay * 1e12:.2f} ps + {charge * 1e15:.2f} fC / I_tail{fitted}{checked}")
     report("  I_tail " + "  ".join(f"{v:.2f} V {i * 1e6:.1f} uA" for v, i in itail))
     report(f"fit from benches/model_memory.sp (band {memory_band} at {MEMORY_VCTRL} V, schematic): alpha {alpha:.4f}")
     report(f"fit from benches/model_lag.sp (band {memory_band}, {MEMORY_VCTRL} V stepped by {LAG_STEP_V * 1e3:g} mV, "
@@ -932,12 +1032,13 @@ LAG_STOP = 8.5e-9
 REFERENCE_CYCLE = 5e-9
 
 
-def measure_lag(folder, header, netlist, band, vctrl):
+def measure_lag(folder, header, netlist, vdd, band, vctrl):
     """Deferred share and first-order lag of the ring's period after a vctrl step, from the lag deck run in folder."""
     gates = {f"BAND{bit}": "{vdd}" if band >> bit & 1 else "0" for bit in range(4)}
     deck = fill(open(os.path.join(ROOT, "benches", "model_lag.sp")).read(), {
         "HEADER": header, "NETLIST": netlist, "STDCELLS": STDCELLS, "PARENTS": parents(RING_PARENTS),
-        "RING": RING_LOADS, "NODESETS": RING_NODESETS, "STEP_V": f"{LAG_STEP_V:g}", "VCTRL": f"{vctrl:.4f}",
+        "RING": RING_LOADS, "NODESETS": RING_NODESETS, "OP_OPTIONS": op_options(folder, header, netlist, vdd),
+        "STEP_V": f"{LAG_STEP_V:g}", "VCTRL": f"{vctrl:.4f}",
         "VCTRL_STEPPED": f"{vctrl + LAG_STEP_V:.4f}", "STEP_AT": f"{LAG_STEP_AT:.6g}",
         "STEP_END": f"{LAG_STEP_AT + 20e-12:.6g}", "TIME_STEP": "3p",
         "STOP": f"{LAG_STEP_AT + LAG_STOP:.6g}", **gates})
@@ -999,11 +1100,12 @@ def lag_time(deferred, cycle):
     return math.sqrt(low * high)
 
 
-def memory_deck(header, netlist, vdd, vdd33, band, vctrl):
+def memory_deck(header, netlist, vdd, vdd33, band, vctrl, options=NEWTON_OPTIONS):
     levels = {f"BAND{bit}": f"{vdd if band >> bit & 1 else 0:g}" for bit in range(4)}
     return fill(open(os.path.join(ROOT, "benches", "model_memory.sp")).read(), {
         "HEADER": header, "NETLIST": netlist, "STDCELLS": STDCELLS, "PARENTS": parents(RING_PARENTS),
-        "RING": RING_LOADS, "NODESETS": RING_NODESETS, "VDD33": f"{vdd33:g}", "VCTRL": f"{vctrl:.4f}", **levels,
+        "RING": RING_LOADS, "NODESETS": RING_NODESETS, "OP_OPTIONS": options, "VDD33": f"{vdd33:g}",
+        "VCTRL": f"{vctrl:.4f}", **levels,
     })
 
 
@@ -1011,7 +1113,8 @@ def measure_memory(folder, header, netlist, vdd, vdd33, band, vctrl):
     """alpha of the delay line at one band and vctrl, from the memory deck run in folder."""
     if not 0 <= band <= 15:
         raise FitError(f"band {band} is not in 0..15")
-    simulate(folder, MEMORY_NAME, memory_deck(header, netlist, vdd, vdd33, band, vctrl))
+    options = op_options(folder, header, netlist, vdd)
+    simulate(folder, MEMORY_NAME, memory_deck(header, netlist, vdd, vdd33, band, vctrl, options))
     alpha, _ = read_memory(os.path.join(folder, "memory.txt"))
     return alpha
 
