@@ -26,6 +26,7 @@ RUNS = [
     ("cal_fail", ["+params=" + os.path.join(CASES, "model_params_no_band.txt")]),
 ]
 DEFAULT_PARAMS = "+params=" + os.path.join(CASES, "model_params_tt.txt")
+PENDING = os.path.join(ROOT, "signoff", "pending")
 
 CHECK = re.compile(r"^check (\S+) (pass|FAIL)\b")
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
@@ -54,9 +55,9 @@ def run(command):
 
 
 def parse_case(text, name):
-    """Failed check names and figures of one case; the run must end with its summary."""
+    """Failed and passed check names and figures of one case; the run must end with its summary."""
     failed = []
-    passed = 0
+    passed = []
     figures = {}
     summary = None
     done = False
@@ -64,10 +65,7 @@ def parse_case(text, name):
         line = line.strip()
         match = CHECK.match(line)
         if match:
-            if match.group(2) == "FAIL":
-                failed.append(match.group(1))
-            else:
-                passed += 1
+            (failed if match.group(2) == "FAIL" else passed).append(match.group(1))
             continue
         if line == f"case {name} done":
             done = True
@@ -88,9 +86,32 @@ def parse_case(text, name):
         raise BenchError(f"case {name}: the run ended without its summary")
     if summary != len(failed):
         raise BenchError(f"case {name}: summary says {summary} failures, {len(failed)} checks failed")
-    if passed + len(failed) == 0:
+    if not passed and not failed:
         raise BenchError(f"case {name}: no checks ran")
-    return failed, figures
+    return failed, passed, figures
+
+
+def pending_keys(path=PENDING):
+    """Keys of the pending list: the first word of every line that is not blank or a comment."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise BenchError(f"cannot read the pending list: {error}") from error
+    return {line.split()[0] for line in lines if line.strip() and not line.lstrip().startswith("#")}
+
+
+def count_failures(failed, passed, listed):
+    """Failures, listed misses and stale listings over every check of the bench.
+
+    A failed check whose name is a key of the pending list is a listed miss and
+    does not count. A listed check that passes everywhere counts as a failure,
+    so the list holds exactly what still fails.
+    """
+    misses = sorted({check for check in failed if check in listed})
+    unlisted = [check for check in failed if check not in listed]
+    stale = sorted({check for check in passed if check in listed} - set(failed))
+    return unlisted, misses, stale
 
 
 def parse_reset(text):
@@ -121,7 +142,7 @@ def main():
     run(["iverilog", "-g2012", "-o", closed_loop] + model + rtl + [os.path.join("tests", "logic", "tb_logic.sv")])
     run(["iverilog", "-g2012", "-o", reset] + rtl + [os.path.join("tests", "logic", "tb_reset.sv")])
 
-    failures = 0
+    failed_all, passed_all = [], []
     cal_fail_flagged = 0
     cold_lock = []
     for name, arguments in RUNS:
@@ -131,10 +152,11 @@ def main():
         with open(os.path.join(work, f"{name}{''.join(arguments[:2]).replace('+', '_').replace('/', '_')}.log"),
                   "w") as handle:
             handle.write(text)
-        failed, figures = parse_case(text, name)
+        failed, passed, figures = parse_case(text, name)
         for check in failed:
             print(f"failed check: {check} ({' '.join(arguments)})")
-        failures += len(failed)
+        failed_all += failed
+        passed_all += passed
         if name == "cal_fail":
             if "cal_fail_flagged" not in figures:
                 raise BenchError("case cal_fail: no cal_fail_flagged printed")
@@ -144,7 +166,13 @@ def main():
 
     unknown = parse_reset(run(["vvp", "-n", reset]))
 
-    print(f"failures = {failures}")
+    unlisted, misses, stale = count_failures(failed_all, passed_all, pending_keys())
+    for check in misses:
+        print(f"listed miss: {check} (in signoff/pending)")
+    for check in stale:
+        print(f"listed in signoff/pending but passes: {check}")
+    print(f"failures = {len(unlisted) + len(stale)}")
+    print(f"listed_misses = {len(misses)}")
     print(f"cal_fail_flagged = {cal_fail_flagged}")
     print(f"reset_unknown_outputs = {unknown}")
     if cold_lock:
