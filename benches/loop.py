@@ -63,10 +63,11 @@ def main():
         ("vctrl_excursions_mv", " ".join(f"{value * 1e3:.3f}" for value in cycles["excursions"]))] + notes)
     tl.show_ratings([cycles["ratings"]], "captured transistor run")
 
-    # The transistors' errors from the settling event on give the loop's gain,
-    # memory and balance, and the unsettled start is taken off by that loop. The
-    # model runs the same cycles from capture at its own lock, and a run with no
-    # step is taken off its answer, so only the answers to the step are compared.
+    # The transistors' errors from the settling event on give the loop's balance,
+    # and the loop fitted to them takes the start that has not settled off the
+    # answer to the step. The model runs the same cycles from capture at its own
+    # lock, and a run with no step is taken off its answer. Both answers are
+    # then read for gain and memory alike.
     own = [error * 1e12 for error in cycles["own"]]
     step_index = 1 + STEP_AFTER
     step_cycle = FIRST_MEASURED + STEP_AFTER
@@ -86,17 +87,19 @@ def main():
     except measure.MeasureError as error:
         notes.append(("k_model", f"not measured, {error}"))
     try:
-        k_transistor, alpha, balance = measure.sequence_gain(own, step_index, STEP * 1e12)
-        transistor = measure.step_deviations(own, step_index, k_transistor, alpha, balance)
+        gain, memory, balance = measure.sequence_gain(own, step_index, STEP * 1e12)
+        transistor = measure.step_deviations(own, step_index, gain, memory, balance)
         notes += [("step_transistor_ps", " ".join(f"{error:.2f}" for error in transistor)),
-                  ("k_transistor_fitted", f"{k_transistor:.4f} with memory {alpha:.4f} and balance "
-                                          f"{balance:.2f} ps")]
-        figures += [("alpha", f"{alpha:.4f}"), ("balance_transistor_ps", f"{balance:.2f}"),
+                  ("sequence_fit", f"gain {gain:.4f}, memory {memory:.4f} and balance {balance:.2f} ps over "
+                                   f"the {len(own)} cycles from the settling event")]
+        figures += [("balance_transistor_ps", f"{balance:.2f}"),
                     ("step_error_pct", f"{measure.step_difference(transistor, model, STEP * 1e12):.1f}")]
-        bandwidth = measure.bandwidth_from_gain(k_transistor, 1 / REF_PERIOD, alpha)
-        figures += [("k_transistor", f"{k_transistor:.4f}"), ("bandwidth_transistor_mhz", f"{bandwidth / 1e6:.3f}")]
+        k_transistor, alpha = measure.step_gain(transistor)
+        figures += [("k_transistor", f"{k_transistor:.4f}"), ("alpha", f"{alpha:.4f}")]
         if "k_model" in dict(figures):
             figures.append(("k_ratio", f"{k_transistor / k_model:.3f}"))
+        bandwidth = measure.bandwidth_from_gain(k_transistor, 1 / REF_PERIOD, alpha)
+        figures.append(("bandwidth_transistor_mhz", f"{bandwidth / 1e6:.3f}"))
     except measure.MeasureError as error:
         notes.append(("k_transistor", f"not measured, {error}"))
     tl.show(f"captured transistor run and the model, {STEP * 1e12:g} ps reference step", figures, notes)
