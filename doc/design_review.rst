@@ -297,15 +297,17 @@ tt, slow and fast on the final cells.
      - Thin gates saw 2.1 to 2.5 V in cml2cmos at power-up and in standby,
        and band-switch drains 2.6 to 2.9 V.
      - high
-     - cml2cmos's divider goes to vss with no switch. The band plates are
-       release 0.3.
+     - cml2cmos's divider goes to vss with no switch. Each band plate bleeds
+       to vss through rhigh sized with its capacitor.
      - Translator bench ``thin_gate_max_v``: 1.21 V tt, 1.15 V slow, 1.27 V
        fast (passes). The loop run prints ``thin_gate_max_v`` over the whole
        run. It found the reference receiver's trigger node at 1.38 to 1.41 V,
        and the receiver was rebuilt (refpath ``thin_gate_max_v`` 1.243 V tt,
        1.184 V slow, 1.300 V fast). The loop run's largest is now on kit
-       cells' outputs in the PFD (1.333 V at tt, over 1.32 V). That and the
-       band plates are listed in ``signoff/pending``.
+       cells' outputs in the PFD (1.333 V at tt, over 1.32 V). The band
+       plates rise to about 1.4 V during a 2 ns ramp and settle in about
+       1.3 ns (scratch ring deck at tt); no bench prints their largest yet.
+       Both are listed in ``signoff/pending``.
    * - F11
      - The Vce row left out the first 12 ns of the run.
      - medium
@@ -417,9 +419,12 @@ d48b28a unless the row names another run. The covering runs of the repairs are t
        plus a charge over the tail current, fitted per band. The icp DAC
        becomes geometric with steps of at most 1.25.
      - Loop bench prints ``k_transistor``, ``k_model`` and the bandwidth
-       from ``k_transistor`` (fails: in the development runs of 2026-12-21
-       the errors before the step had not settled, and the fitted K was
-       0.07 at tt and outside 0 to 1 at slow and fast). Model bench fits the
+       from ``k_transistor``, read from the answer to the step once the
+       loop fitted to the ten cycles has taken off the unsettled start
+       (passes for the gain: 0.433, 0.343 and 0.499 against the model's
+       0.412, 0.314 and 0.441 at tt, slow and fast in the development runs of 2026-12-21 from 22:48; fails
+       for the bandwidth at fast, 15.4 MHz, listed in ``signoff/pending``).
+       Model bench fits the
        ring's law to each band's window ends and checks it at the window's
        centre on bands 0 and 15, where it must hold within 0.5 ps (passes,
        residuals 0.10 to 0.30 ps over tt, slow and fast).
@@ -449,9 +454,10 @@ d48b28a unless the row names another run. The covering runs of the repairs are t
        band bench and the fit's ring deck carry the same ring, bias cell,
        buffers and the devices behind them (``benches/ring_loads.inc``).
      - The fit's ring deck and the band bench agree within 0.04 % at tt
-       (bands 0 and 5 at both window ends). Loop bench ``deck_over_fit``
-       0.969, 0.940 and 0.990 at tt, slow and fast (fails against 0.5 %,
-       listed in ``signoff/pending``).
+       (bands 0 and 5 at both window ends). The rest of the difference was
+       the open band plates, which floated up with the supply ramp; they now
+       bleed to vss (F10). Loop bench ``deck_over_fit`` 1.0019, 0.9987 and
+       1.0038 at tt, slow and fast in the development runs of 2026-12-21 from 22:48 (passes).
    * - G4
      - The loop bench took the model bench's fit from a shared store keyed by
        a hash of listed files. Which bench fitted depended on which started
@@ -475,9 +481,11 @@ d48b28a unless the row names another run. The covering runs of the repairs are t
      - Loop bench transistor run of ten reference cycles from lock: capture,
        one settling event, four measured cycles and five after the phase
        step (runs; no corner in lock, in ``signoff/pending``). 16 to 17 CPU
-       minutes a corner in the CI run of cfc0fe7 and 25 to 28 on a busy
-       machine, against an aim of 18. CI prints each bench's CPU minutes and
-       their sum (101 CPU minutes in all in that run).
+       minutes a corner in the CI run of cfc0fe7, and 17.5 to 20.9 in the
+       development runs of 2026-12-21 from 22:48 on a loaded machine, against an aim of 18. The
+       model bench takes 4.0 to 5.35 CPU minutes a corner in the same runs
+       (aim 5, over at slow, listed). CI prints each bench's CPU minutes
+       and their sum.
    * - G6
      - Thin gates pass their 1.32 V rating every cycle. The PFD's kit nand2
        output reaches 1.333 V at tt and 1.390 V at fast, and other kit
@@ -526,10 +534,13 @@ d48b28a unless the row names another run. The covering runs of the repairs are t
        lost gain. The pump's excursion and its current between events are
        to be made small in a later pump repair.
      - Loop bench prints vctrl's largest excursion inside a reference cycle
-       and its slope between events (runs: 6.5, 17.2 and 8.9 mV, 44, -58 and
-       137 nA at tt, slow and fast). The aims of under 1 mV
-       and under 10 nA are not yet covered and are listed in
-       ``signoff/pending``.
+       and its slope between events (runs: 7.0, 10.8 and 8.8 mV, 97, 44 and
+       146 nA at tt, slow and fast in the development runs of 2026-12-21 from 22:48). The aims of under
+       1 mV and under 10 nA are not yet covered and are listed in
+       ``signoff/pending``. The gain itself now agrees: ``k_transistor``
+       is 1.05 to 1.13 times ``k_model`` (G1). The loss read from release
+       0.2's waveforms came with a deck that ran 3 % fast and a start that
+       had not settled.
    * - G11
      - The delay line keeps a share of each cycle's error: an edge's delay
        grows with the low phase before it.
@@ -540,9 +551,12 @@ d48b28a unless the row names another run. The covering runs of the repairs are t
        ``alpha`` parameter. Not reduced: with four RC stages in the half
        period each stage keeps about 2^-4 of its last swing, whatever the
        band.
-     - dline bench ``alpha`` at tt, slow and fast (0.384, 0.353, 0.411).
+     - dline bench ``alpha`` at tt, slow and fast (0.382, 0.346, 0.410).
        The model bench fits it on the memory deck and the model applies it
-       to injected edges. The loop bench reads 0.44 at tt from the step.
+       to injected edges. The ring also follows vctrl about 2.2 ns late,
+       which acts against the memory in the loop, so the answer to the step
+       reads 0.16 to 0.19 on the transistors and 0.19 to 0.21 in the model,
+       which now carries that lag too (loop bench, development runs of 2026-12-21 from 22:48).
 
 Review of the plan for release 0.2's repairs
 --------------------------------------------
@@ -569,8 +583,8 @@ the plan was changed.
      - medium
      - The logic's gain measurement stays as it is. The loop bench compares
        the transistors' K with the model's (G1).
-     - As G1, loop bench ``k_transistor`` against ``k_model`` (fails, as
-       G1).
+     - As G1, loop bench ``k_transistor`` against ``k_model`` (passes,
+       within 5 to 13 %).
    * - H2
      - The icp legs (50 uA fixed plus 27, 54 and 108 uA) step by 1.54 and
        1.35 at the low codes, where the fast corner calibrates. The plan's
@@ -579,8 +593,10 @@ the plan was changed.
      - medium
      - The target is the specification's window, a bandwidth of 8 to 15 MHz
        from the measured K. The icp DAC becomes geometric (G1).
-     - Loop bench bandwidth from ``k_transistor`` inside 8 to 15 MHz (not
-       yet run). The geometric DAC is not yet covered, as in G1.
+     - Loop bench bandwidth from ``k_transistor`` inside 8 to 15 MHz (fails
+       at fast, 15.4 MHz, where the logic chose icp code 5; 13.5 and
+       10.2 MHz at tt and slow). The geometric DAC is not yet covered, as in
+       G1. Both are listed in ``signoff/pending``.
    * - H3
      - The first form of the ten cycles from lock held 4 + 4 + 5 = 13
        cycles. It put the reference on the ring's edge although the deck
@@ -591,8 +607,10 @@ the plan was changed.
      - The run starts from the deck's operating point in the capture state,
        with vctrl at the lock value for the predicted static error, and runs
        1 + 4 + 5 cycles after a skipped first edge.
-     - As G5, loop bench transistor run of ten reference cycles (not yet
-       run).
+     - As G5, loop bench transistor run of ten reference cycles (runs; a
+       skipped edge was added after capture, so the run is 1 + 1 + 4 + 5
+       cycles, and no corner is in lock in its four measured cycles, listed
+       in ``signoff/pending``).
    * - H4
      - With the plan's own aims the benches of release 1.0 sum to about 290
        CPU minutes (pfdcp alone 20 samples at 3 corners and 2 minutes each)

@@ -53,3 +53,15 @@ The pump is now fitted on a free vctrl with the deck's edges, which lowered the 
 | fast | 9.51 (icp 3) | 11.22 (icp 4) | 12.78 (icp 5) | 0.509, 0.361 |
 
 The slow corner runs out of pump current: the logic picks icp code 7 at every N, and N = 12 reads 7.9 MHz, under the limit. The row stays unmet at slow. A pump that reaches further (the geometric icp DAC of the design review's G1) or a delay line with less memory (G11) would bring it back.
+
+## Attempt 4
+
+The model's ring now follows vctrl through the lag that the model bench fits on a ring deck of its own (about 2.1 to 2.5 ns, a share of 0.38 to 0.43 of each correction coming a cycle late), and the loop bench shows that the model with it predicts the transistors' answer to a step within 4 to 5 % at every corner ("model: the ring follows vctrl at once, the deck's about 2 ns later"). The lag acts against the memory, so the slower of the loop's two modes is faster. The delay line's plate bleeds changed the bands a little, and the model bench's ring is now fitted at the window's ends. Model bench, development run of commit 4336120, 2026-12-21 from 22:48 (machine clock), schematic fits:
+
+| Corner | N = 12 | N = 14 | N = 16 | K, alpha at N = 16 |
+|---|---|---|---|---|
+| tt | 10.99 (icp 5) | 13.06 (icp 6) | 12.44 (icp 6) | 0.415, 0.191 |
+| slow | 9.23 (icp 7) | 8.80 (icp 7) | 8.88 (icp 7) | 0.308, 0.200 |
+| fast | 9.88 (icp 3) | 11.36 (icp 4) | 10.67 (icp 4) | 0.380, 0.238 |
+
+Every corner and N is inside 8 to 15 MHz. The slow corner still uses the largest icp code, with 0.8 MHz to spare at N = 14, so the geometric DAC remains worth making. The loop bench's bandwidth from the transistors' own gain and memory is 13.5, 10.2 and 15.4 MHz at tt, slow and fast (N = 16), over the window at fast, where the logic chose icp code 5 at the loop bench's own fit.

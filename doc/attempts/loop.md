@@ -149,3 +149,31 @@ The CI runs of commits 94f6322 and cfc0fe7 (2026-12-21 from 19:54 and 20:39, cle
 | cpu_s (cfc0fe7) | 985 | 975 | 1044 |
 
 At fast the static phase error and the jitter are inside their limits, but the errors still alternate and the loop is not in lock in four cycles.
+
+### Runs with the band plate bleeds and the ring's lag
+
+The whole deck's ring ran faster than the fit's because the open band capacitors' bottom plates floated: the supply ramp lifted them to 2.8 to 2.9 V, while the fit's ring deck starts from its operating point with them near 0.1 V ("dline: floating band plates made the whole deck's ring 3 % fast"). Each plate now bleeds to vss. The model's ring also follows vctrl through a fitted lag of about 2.2 ns, which the V-to-I and the swing replica give ("model: the ring follows vctrl at once, the deck's about 2 ns later"). The loop bench reads the transistors' balance from the ten cycles with the loop's recursion, takes the start that has not settled off the answer to the step, and steps the model at the same cycle after capture.
+
+Development runs on 2026-12-21 from 22:48 (machine clock), commit 4336120, schematic, three corners at once on a machine with the model bench and two whole closed runs beside them. The k_transistor, alpha and bandwidth figures are read from the answer to the step as the bench of commit cb6b03c prints them; the run itself printed the gain of the whole sequence (0.457, 0.386 and 0.544).
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| band, icp, trim | 5, 6, 74 | 1, 7, 72 | 10, 5, 80 |
+| deck_over_fit | 1.0019 | 0.9987 | 1.0038 |
+| own errors, settling event, then the measured cycles | -20.0; +8.5, -1.2, +0.4, -2.1 ps | -6.2; +14.7, +4.0, +3.8, +1.0 ps | -25.7; +3.4, -5.0, -3.8, -5.1 ps |
+| locked (failing checks) | 0 (steady, halves, vctrl_still) | 0 (same) | 0 (same) |
+| spe_ps, dj_pp_ps | 4.96, 4.34 | 12.18, 10.32 | 1.20, 4.94 |
+| transistors' answer to the 20 ps step | -20.7, +12.3, +1.6, +2.8, +0.5 ps | -21.0, +11.1, +1.6, +3.4, +1.0 ps | -20.3, +13.8, +0.5, +2.6, +0.6 ps |
+| model's answer | -20.0, +12.2, +1.2, +3.2, +1.3 ps | -20.0, +10.4, +1.3, +3.0, +1.7 ps | -20.0, +13.3, +0.8, +3.6, +1.2 ps |
+| step_error_pct | 4.1 | 4.8 | 5.0 |
+| k_transistor, k_model, ratio | 0.433, 0.412, 1.05 | 0.343, 0.314, 1.09 | 0.499, 0.441, 1.13 |
+| alpha read from the step, transistors and model | 0.164, 0.193 | 0.185, 0.198 | 0.185, 0.210 |
+| bandwidth from k_transistor | 13.5 MHz | 10.2 MHz | 15.4 MHz |
+| balance fitted to the ten cycles, model's predicted error | -3.4, -1.2 ps | -3.0, -1.8 ps | -5.5, -0.5 ps |
+| vctrl_excursion_mv, vctrl_current_na | 7.0, 97 | 10.8, 44 | 8.8, 146 |
+| power_mw, vce_max_v, thin_gate_max_v | 152.5, 1.228, 1.333 | 144.0, 1.201, 1.277 | 172.7, 1.255, 1.394 |
+| cpu_s | 1056 | 1048 | 1254 |
+
+The model now predicts the transistors' answer to the step within 4 to 5 % at every corner, and the transistors' gain within 5 to 13 %. The whole deck runs within 0.4 % of the fit. The loop is still not in lock in the ten cycles: the first measured cycle carries the capture's transient, which the delay line's saturated memory makes 34 to 60 ps long in the first cycle, and vctrl still drifts between events (the pump's current of design review G10). The whole closed runs, which give the loop 20 cycles before they measure, lock at tt and slow (doc/runs/loop_full.md).
+
+Result: lock_typical, lock_3g2 and spe_loop (slow) stay unmet after attempt 7. dj is met at every corner, and model_agreement is met at every corner. The causes left are the capture's transient in a ten-cycle run and the pump's current between events; the repairs that follow are the pump's (G2, G10) and less memory in the delay line (G11).

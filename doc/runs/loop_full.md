@@ -1,8 +1,32 @@
 # Whole closed transistor loop
 
-`benches/loop_full.py` is release 0.1's loop run carried over to the release 0.2 cells. It takes a corner's band, icp and trim codes from the model's calibration, as the loop bench does, finds the vctrl for 3.2 GHz in the same open-loop transistor run, and then runs the whole transistor deck closed from a cold power-up. The preset DAC holds vctrl through power-up at the code nearest 15 mV above the lock value, the ring is captured on a reference edge as the logic would do it, and the pump starts half a reference cycle later. The run settles for 20 reference cycles and is judged on the last 8 with the same lock rules as the loop bench. It takes over 30 CPU minutes a corner, so no row names it and CI does not run it. It runs as `make loop-full CORNER=tt` (slow, fast).
+`benches/loop_full.py` runs the whole transistor deck closed for 28 reference cycles after capture and judges the last 8 with the loop bench's lock rules. It uses the loop bench's own fit of one band, the model's settling run with that band set by hand, and the loop bench's captured run (`transistor_loop.captured_run`): 2 ns supply ramps, the preset DAC holding the model's vctrl while the ring runs free, a free-running point from 12 ns that gives the lock vctrl, and a bench charge that moves vctrl 15 mV above it before capture, so the ring starts fast. It takes about 30 CPU minutes a corner, so no row names it and CI does not run it. It runs as `make loop-full CORNER=tt` (slow, fast).
 
-## Runs
+## Runs on the present cells
+
+`signoff sim signoff/foydl.toml loop_full --corner tt` from 22:10 on commit be93515, and `--corner slow,fast` from 22:42 on the same commit with the model's ring lag of commit d497f79 in the working tree, on 2026-12-21 (machine clock), schematic, with the plate bleeds in. The model gives the run only its codes and lock point.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| band, icp, trim | 5, 6, 74 | 1, 7, 72 | 10, 5, 80 |
+| deck_over_fit | 1.0019 | 0.9987 | 1.0038 |
+| start_offset_mv at the pump's start | 12.4 | 11.9 | 12.3 |
+| own errors, first five cycles after capture | +41.9, -43.9, -7.9, -6.0, -4.0 ps | +34.4, -27.0, +0.6, -2.6, +0.5 ps | +57.2, -71.0, -4.1, -5.3, -5.4 ps |
+| own errors, last 8 cycles | -4.36 to -4.41 ps | -3.58 to -3.64 ps | -6.16 to -6.19 ps |
+| locked | 1 | 1 | 1 |
+| spe_ps, dj_pp_ps | 2.14, 2.94 | 0.86, 1.56 | 5.71, 6.40 |
+| vctrl_v | 0.5419 | 0.5031 | 0.6226 |
+| sel margins, ps | 57.0 / 95.5 | 52.2 / 98.6 | 60.9 / 92.9 |
+| power_mw | 152.54 | 144.06 | 172.71 |
+| vce_max_v, thin_gate_max_v | 1.226, 1.333 | 1.200, 1.261 | 1.254, 1.394 |
+| cpu_s | 1761 | 1944 | 2213 |
+
+The whole closed transistor loop locks at every corner from a start 12 mV above its lock vctrl, and holds every lock condition over its last 8 cycles, with the static phase error and the jitter inside the specification's 8 and 12 ps. After capture the first cycle ends 34 to 57 ps late, because the ring waited 2.5 ns at the multiplexer and the delay line's memory is saturated after so long a level, and the errors settle within 1 ps of their end value by the third to fifth cycle. The ring's own edge settles 3.6 to 6.2 ps before the reference, where the model put it at -0.5 to -1.8 ps. The thin-gate figure at tt and fast is over 1.32 V (listed as thin_gate_overshoot), and the power at fast is over 160 mW, which the specification holds at tt only.
+
+## Runs of release 0.2
+
+The bench of release 0.2 was release 0.1's loop run carried over to the release 0.2 cells. It takes a corner's band, icp and trim codes from the model's calibration, as the loop bench does, finds the vctrl for 3.2 GHz in the same open-loop transistor run, and then runs the whole transistor deck closed from a cold power-up. The preset DAC holds vctrl through power-up at the code nearest 15 mV above the lock value, the ring is captured on a reference edge as the logic would do it, and the pump starts half a reference cycle later. The run settles for 20 reference cycles and is judged on the last 8 with the same lock rules as the loop bench. It takes over 30 CPU minutes a corner, so no row names it and CI does not run it. It ran as `make loop-full CORNER=tt` (slow, fast).
+
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
@@ -26,6 +50,6 @@ At tt the whole closed transistor loop locks from a start 31.6 mV above its lock
 
 The slow and fast runs used the loop_full bench of commit adf6259: the settled-event fit, the pump and the DAC's release half a cycle after the first edge that follows the capture, and the separate open-loop run. At slow the loop locks and holds, with the ring's own edge 8.8 ps after the reference, so spe_ps (9.9 ps) misses the 8 ps limit and dj_pp_ps (10.7 ps) meets 12 ps. At fast the loop settles just as steadily, but with the ring's own edge 36 ps before the reference, so it fails the lock flag's 20 ps condition. The fit put the balance of trim 77 at fast at -1.1 ps (offset -23.3 ps, step 1.71 ps), so the transistor detector and pump at fast balance about 35 ps away from the fitted pump deck's figure. The cause is not found. Both runs took over 100 CPU minutes.
 
-## Runs with the loop bench's own fit
+## Run with the first own fit
 
-The whole closed run now takes its band, codes and lock point from the loop bench's own fit of one band (the settling run with manual band). One run at tt was started on 2026-12-21 at 18:06 (machine clock), on the cells before the fan-out buffers, and was stopped at 19:54 after 100 CPU minutes in its closed transient, before its end, because the buffers and the model's memory had changed the deck and the model since it started. Its open-loop points gave 303.53 ps at 0.6136 V and 299.84 ps at 0.6525 V (Kt 95.1 ps/V) and a lock vctrl of 0.521 V. The whole closed run has not been repeated on the present cells at any corner.
+One run at tt took its band, codes and lock point from the loop bench's own fit of one band, with the earlier separate open-loop run. It was started on 2026-12-21 at 18:06 (machine clock), on the cells before the fan-out buffers, and was stopped at 19:54 after 100 CPU minutes in its closed transient, before its end, because the buffers and the model's memory had changed the deck and the model since it started. Its open-loop points gave 303.53 ps at 0.6136 V and 299.84 ps at 0.6525 V (Kt 95.1 ps/V) and a lock vctrl of 0.521 V.
