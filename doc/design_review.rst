@@ -551,7 +551,7 @@ d48b28a unless the row names another run. The covering runs of the repairs are t
        ``alpha`` parameter. Not reduced: with four RC stages in the half
        period each stage keeps about 2^-4 of its last swing, whatever the
        band.
-     - dline bench ``alpha`` at tt, slow and fast (0.382, 0.346, 0.410).
+     - dline bench ``alpha`` at tt, slow and fast (0.382, 0.349, 0.410).
        The model bench fits it on the memory deck and the model applies it
        to injected edges. The ring also follows vctrl about 2.2 ns late,
        which acts against the memory in the loop, so the answer to the step

@@ -154,7 +154,7 @@ At fast the static phase error and the jitter are inside their limits, but the e
 
 The whole deck's ring ran faster than the fit's because the open band capacitors' bottom plates floated: the supply ramp lifted them to 2.8 to 2.9 V, while the fit's ring deck starts from its operating point with them near 0.1 V ("dline: floating band plates made the whole deck's ring 3 % fast"). Each plate now bleeds to vss. The model's ring also follows vctrl through a fitted lag of about 2.2 ns, which the V-to-I and the swing replica give ("model: the ring follows vctrl at once, the deck's about 2 ns later"). The loop bench reads the transistors' balance from the ten cycles with the loop's recursion, takes the start that has not settled off the answer to the step, and steps the model at the same cycle after capture.
 
-Development runs on 2026-12-21 from 22:48 (machine clock), commit 4336120, schematic, three corners at once on a machine with the model bench and two whole closed runs beside them. The k_transistor, alpha and bandwidth figures are read from the answer to the step as the bench of commit cb6b03c prints them; the run itself printed the gain of the whole sequence (0.457, 0.386 and 0.544).
+Development runs on 2026-12-21 from 22:48 (machine clock), commit 4336120, schematic, three corners at once on a machine with the model bench and two whole closed runs beside them. The k_transistor, alpha and bandwidth figures are read from the answer to the step as the bench of commit cb6b03c prints them; that run itself printed the gain of the whole sequence (0.457, 0.386 and 0.544). The CI run of commit 9ba742e from 23:20 on a clean clone gave the same figures, with k_transistor 0.434, 0.342 and 0.499 printed as in the table, and took 1013, 990 and 1132 CPU s.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
