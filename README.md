@@ -100,7 +100,7 @@ The fan-out buffers (cells/fanout.spice) take the loads off the ring: fb drives 
 
 The detector row is from the run of the final cells at icp code 3 and vctrl 0.55 V. The translator figures are from the run of the final cml2cmos (also at tt -40 C: spread 1.13 ps over 70 ps to 2.5 ns, under 0.9 ps from 100 ps). The counter figures are from their designer's runs before the last cml2cmos change. The failure notes in doc/failures give the history of each block, and the design review with its covering runs, passing or failing, is in [doc/design_review.rst](doc/design_review.rst).
 
-Plots: the bands of the model's ring at each corner, the ring's law with the measured points (doc/plots/tuning_curves.png, model bench development runs of 2026-12-21 from 19:24, schematic fits), and vctrl over the whole closed transistor run of release 0.2 at tt (doc/plots/lock_transient.png, loop_full, schematic; not rerun on the present cells). `make plots` redraws them from the newest runs of model, loop_full and loop under build/signoff, with a plot of the loop bench's ten cycles.
+Plots: the bands of the model's ring at each corner and the ring's law with the measured points (doc/plots/tuning_curves.png, from the model bench's development run of commit 4336120 from 22:48, schematic fits), vctrl over the whole closed transistor run at tt (doc/plots/lock_transient.png, loop_full run of commit d7f17ae from 23:57, schematic), and vctrl over the loop bench's ten cycles at tt (doc/plots/phase_step.png, loop bench development run of commit 4336120, schematic). `make plots` redraws them from the newest runs of model, loop_full and loop under build/signoff.
 
 ## Tools
 

@@ -4,7 +4,7 @@
 
 ## Runs on the present cells
 
-`signoff sim signoff/foydl.toml loop_full --corner tt` from 22:10 on commit be93515, and `--corner slow,fast` from 22:42 on the same commit with the model's ring lag of commit d497f79 in the working tree, on 2026-12-21 (machine clock), schematic, with the plate bleeds in. The model gives the run only its codes and lock point.
+`signoff sim signoff/foydl.toml loop_full --corner tt` from 22:10 on commit be93515, and `--corner slow,fast` from 22:42 on the same commit with the model's ring lag of commit d497f79 in the working tree, on 2026-12-21 (machine clock), schematic, with the plate bleeds in. The model gives the run only its codes and lock point. The tt run was repeated from 23:57 on commit d7f17ae, with the ring's lag in the model, and gave the same figures to the printed digit in 1552 CPU s; doc/plots/lock_transient.png is drawn from it.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
