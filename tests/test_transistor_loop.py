@@ -1,4 +1,3 @@
-import math
 import os
 import sys
 
@@ -71,19 +70,6 @@ def test_rating_lines_measure_against_ground_or_the_emitter():
     assert "let rating = vecmax(v(c1) - v(e1))" in lines
     assert "let rating = vecmax(v(c2) - 0)" in lines
     assert "let rating = vecmax(v(g1))" in lines
-
-
-def test_ring_period_uses_whole_reference_cycles():
-    period = 312.5e-12
-    time = [k * 1e-12 for k in range(12000)]
-    table = {"v(xdut.fb_p)": [math.sin(2 * math.pi * t / period) for t in time], "v(xdut.fb_n)": [0.0] * len(time),
-             "v(xdut.vctrl)": [0.5] * len(time)}
-    found, vctrl = tl.ring_period(time, table, 1e-9, 7e-9, "test")
-    assert found == pytest.approx(period, abs=0.01e-12)
-    assert vctrl == pytest.approx(0.5)
-    # fewer edges than one reference cycle's worth
-    with pytest.raises(tl.BenchError):
-        tl.ring_period(time, table, 1e-9, 3e-9, "test")
 
 
 @pytest.mark.parametrize("order", [(1.25, 1.31), (1.31, 1.25)])

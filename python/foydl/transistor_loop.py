@@ -253,18 +253,6 @@ def rising(time, table, name, since=0.0):
     return [edge for edge in measure.crossings(time, differential(table, name), 0.0) if edge >= since]
 
 
-def ring_period(time, table, start, stop, label):
-    """Mean ring period over whole reference cycles' worth of fb edges, and mean vctrl, in [start, stop]."""
-    rises = [edge for edge in rising(time, table, "fb") if start <= edge <= stop]
-    if len(rises) < RATIO + 1:
-        raise BenchError(f"{label}: {len(rises)} ring edges from {start * 1e9:.2f} to {stop * 1e9:.2f} ns")
-    whole = (len(rises) - 1) // RATIO * RATIO
-    rises = rises[:whole + 1]
-    vctrl = [value for moment, value in zip(time, table["v(xdut.vctrl)"]) if rises[0] <= moment <= rises[-1]]
-    return (rises[-1] - rises[0]) / whole, sum(vctrl) / len(vctrl)
-
-
-
 # The pump's replica loop wakes in about 58 ns after a cold power-up (tt), far
 # longer than the run, so the bench charges its slow nodes to their operating
 # point after the supplies are up, as it does vctrl before capture.
