@@ -41,7 +41,7 @@ Four CML buffers (cell `fanout`) sit between the ring and its loads: one on fb f
 
 ## Results
 
-Every figure below comes from the schematic (transistor cells with estimated wire loads) or from the block model fitted to schematic runs at the same corner, through `signoff`. Nothing is from an extracted layout. The figures are those of the full `.ci/run` of commit 15a9227 on a clean clone (a copy of shared/ beside it, an empty HOME, CI=true), started at 00:26 on 2026-12-22 (machine clock). It ended SIGNOFF OPEN (spec 14 of 26 items passed, faults 2 of 2, every failure on the pending list) with 271 tests passed, exit status 0 and 1523 s of wall time. The CI run of commit 9ba742e from 23:20 on 2026-12-21 and the development runs of commit 4336120 from 22:48 gave the same figures to the printed digit. The commit after 15a9227 changes only this page and the reason text of pending rows. Rows that are not met, and every part not built yet, are in `signoff/pending` with their reasons.
+Every figure below comes from the schematic (transistor cells with estimated wire loads) or from the block model fitted to schematic runs at the same corner, through `signoff`. Nothing is from an extracted layout. The figures are those of the full `.ci/run` of commit 7cf234d on a clean clone (a copy of shared/ beside it, an empty HOME, CI=true), started at 01:04 on 2026-12-22 (machine clock). It ended SIGNOFF OPEN (spec 14 of 26 items passed, faults 2 of 2, every failure on the pending list) with 270 tests passed, exit status 0 and 1433 s of wall time. The CI runs of commits 9ba742e (23:20 on 2026-12-21) and 15a9227 (00:26) and the development runs of commit 4336120 (22:48) gave the same figures to the printed digit. The commit after 7cf234d changes only this page and the reason text of pending rows. Rows that are not met, and every part not built yet, are in `signoff/pending` with their reasons.
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
@@ -76,7 +76,7 @@ The loop bench fits only the band it locks in (the ring's law from five vctrl po
 
 With the ring's lag the model's bandwidth is met at every corner and N ([attempts at the bandwidth](doc/attempts/bandwidth.md), attempt 4), and the pump mirror fault is caught at every corner (21 to 56 MHz). The lag also makes acquisition from a start 2 % slow swing vctrl to 0.85 V at N = 14 and 16, over the window's 0.80 V. Those two checks of the logic bench are listed misses in `signoff/pending`, and the pump gate of the design review's R9 is their repair.
 
-CPU minutes, as .ci/run prints them in the run of 15a9227 (that of 9ba742e in parentheses): loop 16.4, 16.2 and 18.8 at tt, slow and fast (16.9, 16.5, 18.9), model 3.9, 5.2 and 4.5 (4.1, 5.4, 4.8), dline 1.9, 4.2 and 2.4 (1.9, 4.4, 2.3), logic 0.3, and the faults' runs 4.9, 6.2 and 5.3 for the pump mirror fault's model benches and 0.4 for the logic fault, 90.5 CPU minutes in all (90.1). The loop bench at fast (aim 18) and the model bench at slow (aim 5) are over their aims and listed in `signoff/pending`.
+CPU minutes, as .ci/run prints them in the run of 7cf234d (that of 15a9227 in parentheses): loop 15.5, 15.4 and 18.2 at tt, slow and fast (16.4, 16.2, 18.8), model 3.9, 5.2 and 4.5 (the same), dline 1.9, 4.1 and 2.2 (1.9, 4.2, 2.4), logic 0.3, and the faults' runs 4.2, 5.2 and 4.8 for the pump mirror fault's model benches and 0.4 for the logic fault, 85.8 CPU minutes in all (90.5), inside the plan's 165. The loop bench at fast (aim 18) and the model bench at slow (aim 5) are over their aims and listed in `signoff/pending`.
 
 Block benches, schematic, run by `make bench BENCH=... CORNER=...` (signoff runs only the benches that a row names, so CI does not run these):
 
