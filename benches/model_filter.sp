@@ -3,7 +3,9 @@ model filter: capacitance and leakage on vctrl, preset DAC end codes, static pum
 .include @HEADER@
 .include @NETLIST@
 
-.options rshunt=1e10 gmin=1e-10 abstol=1e-12
+* Newton failed in every operating point of this deck at every corner, and gmin stepping
+* found each, so noopiter goes straight to it and saves about 40 % of the deck's time.
+.options rshunt=1e10 gmin=1e-10 abstol=1e-12 noopiter
 * guesses for the bias cell, as in the pump deck
 .nodeset v(vbn)=1.05 v(xbias.vref)=0.97 v(xbias.pg)=1.95 v(xbias.x)=1.99 v(xbias.rep)=1.03 v(xbias.src)=0.17
 

@@ -7,8 +7,8 @@ model ring: the band bench's ring with its bias, fan-out buffers and loads, over
 .include @RING@
 
 * rshunt and the nodesets as in the band bench. Where Newton fails from the nodesets (the
-* slow corner), the fit's options send the operating point straight to source stepping,
-* because gmin stepping took three times as long there.
+* slow corner), the fit's options send the operating point straight to source stepping
+* on KLU, because gmin stepping took three times as long there.
 .options method=trap rshunt=1e10 gmin=1e-10 abstol=1e-11 noinit @OP_OPTIONS@
 .include @NODESETS@
 

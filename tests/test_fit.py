@@ -549,4 +549,4 @@ def test_ring_and_memory_decks_take_the_options():
     ring = fit.ring_deck("h.spice", "n.spice", 1.2, options=fit.SOURCE_OPTIONS)
     memory = fit.memory_deck("h.spice", "n.spice", 1.2, 3.3, 5, 0.575, options=fit.SOURCE_OPTIONS)
     for deck in (ring, memory):
-        assert ".options method=trap rshunt=1e10 gmin=1e-10 abstol=1e-11 noinit noopiter gminsteps=0\n" in deck
+        assert ".options method=trap rshunt=1e10 gmin=1e-10 abstol=1e-11 noinit klu noopiter gminsteps=0\n" in deck

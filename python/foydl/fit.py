@@ -32,11 +32,13 @@ RING_NODESETS = os.path.join(ROOT, "benches", "ring_nodesets.inc")
 MEMORY_NAME = "model_memory"
 LAG_NAME = "model_lag"
 
-# Operating point of the ring and memory decks. At the slow corner Newton fails in every run from
-# any start, even the exact solution, and gmin stepping then took 6.3 CPU s a run against 2.0 s
-# for source stepping alone. A probe of one operating point on Newton alone picks the options.
+# Operating point of the ring, memory and lag decks. At the slow corner Newton fails in every run
+# from any start, even the exact solution, and gmin stepping then took 6.3 CPU s a run against
+# 2.0 s for source stepping alone, and 1.4 s on KLU, whose transients are about 14 % shorter there
+# with the same periods to 0.001 ps. A probe of one operating point on Newton alone picks the
+# options. KLU stays off where Newton converges, because at fast Newton failed on KLU.
 NEWTON_OPTIONS = ""
-SOURCE_OPTIONS = "noopiter gminsteps=0"
+SOURCE_OPTIONS = "klu noopiter gminsteps=0"
 PROBE_NAME = "model_ring_probe"
 PROBE_DONE = "ring probe done"
 

@@ -9,3 +9,5 @@ KLU with `gminsteps=0` first looked right: Newton failed in 0.3 s at slow and so
 ## Fix
 
 The decks keep the default solver. Before the ring deck, the fit runs one operating point of the same circuit on Newton alone (gmin and source stepping off, the transient fallback cut to 1 ps), `model_ring_probe` in the bench's folder. Where Newton fails there, the ring, retry and memory decks run with `noopiter gminsteps=0`, so every operating point goes straight to source stepping, about 2 s at slow. Elsewhere they run as before. In the model bench's run of tt, slow and fast on 2026-12-21 the probe sent only slow to source stepping, all 34 ring runs there converged that way, and the ring deck took 173 s at slow, 108 s at tt and 137 s at fast.
+
+Later, with the probe in place, the decks that it sends to source stepping run on KLU too. In single runs at slow on 2026-12-22 (bands 0, 7 and 15, schematic) source stepping took 1.4 s on KLU against 2.2 s, eight ring runs took 39 s against 45 s, and every period agreed within 0.001 ps. The lag deck's lag moved by 0.01 ps. Where Newton converges the decks stay on the default solver.
