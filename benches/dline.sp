@@ -34,9 +34,10 @@ Vselin_n selin_n_src 0 pwl(0 {vdd33} 1 {vdd33})
 
 .control
 define larger(a, b) (a + b + abs(a - b)) / 2
-op
-set vdd_v = "$&v(vdd)"
-set vdd33_v = "$&v(vdd33)"
+let supply = @vsup12[dc]
+set vdd_v = "$&supply"
+let supply = @vsup33[dc]
+set vdd33_v = "$&supply"
 echo "band,vctrl_v,freq_ghz" > bands.csv
 set failures = 0
 set vce_max = 0

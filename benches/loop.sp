@@ -87,6 +87,10 @@ Ikick 0 xdut.vctrl @KICK@
 Ikick_match 0 xdut.xcp.match @KICK_MATCH@
 Ikick_dump 0 xdut.xcp.dump @KICK_DUMP@
 
+* The HBTs warm through their thermal networks for tens of ns after power-up,
+* so these kick each thermal node to the temperature of its own mean power.
+@THERMAL@
+
 * inputs of the logic's synchronisers
 Cclk50 clk50 0 5f
 Cearly early 0 3f

@@ -446,3 +446,42 @@ def test_sequence_gain_refuses_what_cannot_be_fitted(errors, step_index, step):
 def test_step_deviations_need_two_errors_before_the_step():
     with pytest.raises(measure.MeasureError):
         measure.step_deviations([1.0, 2.0, 3.0], 1, 0.3, 0.1, 0.0)
+
+
+def warm(t, settled, tau):
+    return settled * (1 - math.exp(-t / tau))
+
+
+def test_thermal_network_from_a_first_order_rise():
+    rise = warm(3e-9, 11.3, 11.3e-9)
+    rth, tau = measure.thermal_network(11.3, rise, 3e-9, 1e-3)
+    assert rth == pytest.approx(11.3e3, rel=1e-9)
+    assert tau == pytest.approx(11.3e-9, rel=1e-9)
+    for settled, early, power in ((11.3, 11.3, 1e-3), (11.3, 12.0, 1e-3), (11.3, 0.0, 1e-3), (11.3, rise, 0.0)):
+        with pytest.raises(measure.MeasureError):
+            measure.thermal_network(settled, early, 3e-9, power)
+
+
+@pytest.mark.parametrize("start, settled", [(0.0, 9.0), (14.0, 9.0)])
+def test_thermal_deficit_of_a_warming_or_cooling_node(start, settled):
+    # a node relaxing from start to settled with tau 11.3 ns, over the window 3.5 to 8.5 ns
+    tau, first_time, last_time = 11.3e-9, 3.5e-9, 8.5e-9
+    level = lambda t: settled + (start - settled) * math.exp(-t / tau)
+    mean = settled + (start - settled) * tau * (math.exp(-first_time / tau) - math.exp(-last_time / tau)) / 5e-9
+    deficit = measure.thermal_deficit(level(first_time), level(last_time), mean, 5e-9, tau)
+    assert deficit == pytest.approx(settled - level(last_time), rel=1e-9)
+    assert (deficit > 0) == (start < settled)
+    with pytest.raises(measure.MeasureError):
+        measure.thermal_deficit(level(first_time), level(last_time), mean, 0.0, tau)
+
+
+def test_thermal_kick_lands_on_the_settled_temperature():
+    # the deficit after a kick of power p over length: d e^(-L/tau) - p Rth (1 - e^(-L/tau))
+    rth, tau, length, deficit = 11.3e3, 11.3e-9, 0.3e-9, 6.0
+    power = measure.thermal_kick(deficit, rth, tau, length)
+    decay = math.exp(-length / tau)
+    assert deficit * decay - power * rth * (1 - decay) == pytest.approx(0.0, abs=1e-12)
+    assert power == pytest.approx(deficit * tau / (rth * length), rel=0.02)
+    assert measure.thermal_kick(-deficit, rth, tau, length) == pytest.approx(-power)
+    with pytest.raises(measure.MeasureError):
+        measure.thermal_kick(deficit, rth, tau, 0.0)

@@ -38,8 +38,14 @@ def test_mos_gates_are_found_by_cell():
 def test_comments_and_parameters_are_left_out():
     subcircuits, top = parse_case("netlist_comments.spice")
     assert subcircuits["amp"][0] == ["in", "out", "vcc"]
-    assert top == [("x1", ["i", "o", "vdd33"], "amp")]
+    assert top == [("x1", ["i", "o", "vdd33"], "amp", {"gain": "4"})]
     assert dict(netlist.devices(subcircuits, top)) == {"x1.xq1": ["vdd33", "i", "o", "0"]}
+
+
+def test_device_parameters_are_kept_by_path():
+    subcircuits, top = parse_case("netlist_comments.spice")
+    assert netlist.device_parameters(subcircuits, top) == {"x1.xq1": {"nx": "1"}}
+    assert netlist.device_parameters(subcircuits, top, cell="rppd") == {"x1.xr1": {"w": "1u", "l": "4u", "b": "0"}}
 
 
 def test_a_port_count_mismatch_fails():

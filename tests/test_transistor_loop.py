@@ -4,6 +4,7 @@ import sys
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "python"))
+from foydl import measure  # noqa: E402
 from foydl import transistor_loop as tl  # noqa: E402
 
 
@@ -153,10 +154,11 @@ def test_a_missing_repeated_or_garbled_steer_value_fails(log):
 def test_the_steering_script_reads_its_point_and_kicks():
     from foydl import fit
     params = fit.read_params(STEER_PARAMS)
-    times = {"charge": 2.3e-9, "a_start": 6e-9, "a_end": 11.4e-9, "release": 11.5e-9, "kick_on": 12.5e-9,
-             "fine": 36e-9, "held": 0.575}
+    times = {"charge": 2.3e-9, "thermal_from": 3.5e-9, "thermal_to": 5.5e-9, "a_start": 6e-9, "a_end": 11.4e-9,
+             "release": 11.5e-9, "kick_on": 12.5e-9, "fine": 36e-9, "held": 0.575}
     slow = {"match": [(0.35, 0.70), (0.80, 0.79)], "dump": [(0.35, 0.36), (0.80, 0.81)]}
-    script = tl.steered_tran(80e-9, params["ring"][4], tl.target_period(params, LOCK), params, times, slow)
+    thermal = ([("xdut.xq1", 1), ("xdut.xq2", 2)], {1: (11.3e3, 11.3e-9), 2: (6.1e3, 6.1e-9)})
+    script = tl.steered_tran(80e-9, params["ring"][4], tl.target_period(params, LOCK), params, times, slow, thermal)
     lines = script.splitlines()
     assert lines[:2] == ["stop when time > 2.3e-09", "tran 2e-12 8e-08 0 2e-12 uic"]
     assert "let match_current = (0.745000 - match_before) * 1.01e-12 / 1e-09" in lines
@@ -169,6 +171,38 @@ def test_the_steering_script_reads_its_point_and_kicks():
     assert "meas tran v_release find v(xdut.vctrl) at=1.245e-08" in lines
     assert lines.index("alter ikick dc = $&kick_current") < lines.index("alter ikick dc = 0")
     assert "stop when time > 1.35e-08" in lines
+    assert "let thd1 = 3.05 * (thb1 - tha1) + thm1 - thb1" in lines
+    assert "meas tran thm0 avg v(xdut.xq1.t) from=3.5e-09 to=5.5e-09" in lines
+    assert (lines.index("stop when time > 5.5e-09") < lines.index("alter ith0 dc = $&thk0")
+            < lines.index("stop when time > 5.7e-09") < lines.index("alter ith0 dc = 0")
+            < lines.index("meas tran thc0 find v(xdut.xq1.t) at=6e-09") < lines.index("meas tran a_first when fbd=0 rise=1 td=6e-09"))
+
+
+def test_thermal_kick_lines_carry_each_size_own_network():
+    sizes = [("xdut.xa", 1), ("xdut.xb", 4)]
+    lines = tl.thermal_kick_lines(sizes, {1: (11.3e3, 11.3e-9), 4: (3.26e3, 5.2e-9)}, 3.5e-9, 8.5e-9, 0.3e-9)
+    small = next(line for line in lines if line.startswith("let thk0 "))
+    large = next(line for line in lines if line.startswith("let thk1 "))
+    assert float(small.split("* ")[-1]) == pytest.approx(measure.thermal_kick(1.0, 11.3e3, 11.3e-9, 0.3e-9))
+    assert float(large.split("* ")[-1]) == pytest.approx(measure.thermal_kick(1.0, 3.26e3, 5.2e-9, 0.3e-9))
+    assert "let thd1 = 1.04 * (thb1 - tha1) + thm1 - thb1" in lines
+    with pytest.raises(KeyError):
+        tl.thermal_kick_lines([("xdut.xc", 2)], {1: (11.3e3, 11.3e-9)}, 3.5e-9, 8.5e-9, 0.3e-9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_read_thermal_takes_the_largest_magnitude_in_either_order(order):
+    sizes = [("xdut.xa", 1), ("xdut.xb", 1)]
+    log = "\n".join(["thermal_drift xdut.xa 0.012", "thermal_drift xdut.xb -0.031"][::order])
+    assert tl.read_thermal(log, "thermal_drift", sizes) == (-0.031, "xdut.xb")
+
+
+@pytest.mark.parametrize("log", ["thermal_drift xdut.xa 0.012\n",
+                                 "thermal_drift xdut.xa 0.01\nthermal_drift xdut.xb 0.0.2\n",
+                                 "thermal_drift xdut.xa 0.01\nthermal_drift xdut.xb nan\n"])
+def test_read_thermal_needs_every_hbt_as_a_number(log):
+    with pytest.raises(tl.BenchError):
+        tl.read_thermal(log, "thermal_drift", [("xdut.xa", 1), ("xdut.xb", 1)])
 
 
 PAUSED = "436: condition met: stop  when time > 4.1e-08\ndoAnalyses: pause requested\n\ntran simulation interrupted\n"
@@ -190,3 +224,4 @@ def test_only_the_runs_own_pauses_may_interrupt_it(log, finished):
 @pytest.mark.parametrize("x, y", [(0.1, 0.55), (0.5, 0.65), (0.9, 0.75)])
 def test_interpolate_inside_and_beyond(x, y):
     assert tl.interpolate([(0.3, 0.6), (0.7, 0.7)], x) == pytest.approx(y)
+

@@ -357,6 +357,41 @@ def slope_between(time, value, edges, start, stop):
         slopes.append(sum((moment - mean_t) * (level - mean_v) for moment, level in window) / spread)
     return slopes
 
+def thermal_network(settled, early, at, power):
+    """(Rth, tau) of a thermal node from its rise under a constant power.
+
+    settled is the rise at the operating point, early the rise a time at after
+    the power was applied to a cold node.
+    """
+    if not power > 0:
+        raise MeasureError(f"power {power:g} W heats nothing")
+    if not 0 < early < settled:
+        raise MeasureError(f"a rise of {early:g} K at {at * 1e9:g} ns against {settled:g} K settled is no "
+                           "first-order warm-up")
+    return settled / power, -at / math.log(1 - early / settled)
+
+
+def thermal_deficit(first, last, mean, window, tau):
+    """How far a thermal node lies below the temperature that its power holds, at the window's end.
+
+    The node's mean power over the window follows from its own rise, the
+    charge into its capacitance, and the mean temperature, the loss through its
+    resistance; the temperature that power holds is tau times the rise's rate
+    plus the mean.
+    """
+    if not window > 0 or not tau > 0:
+        raise MeasureError(f"window {window:g} s and time constant {tau:g} s must be positive")
+    return tau * (last - first) / window + mean - last
+
+
+def thermal_kick(deficit, rth, tau, length):
+    """Extra power into a thermal node over length that brings it to the temperature its own power holds."""
+    if not rth > 0 or not tau > 0 or not length > 0:
+        raise MeasureError(f"Rth {rth:g}, tau {tau:g} s and a kick of {length:g} s must be positive")
+    decay = math.exp(-length / tau)
+    return deficit * decay / (rth * (1 - decay))
+
+
 def window_margins(ref_edges, fb_edges, sel_rises, sel_falls, since):
     """Worst select window margins after a time, in seconds.
 

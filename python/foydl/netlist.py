@@ -38,8 +38,9 @@ def logical_lines(text):
 def parse(text):
     """Return (subcircuits, top-level instances) of a deck or cell file.
 
-    A subcircuit maps to (ports, instances); an instance is (name, nodes, cell).
-    Only X instances are kept, since the kit's devices are subcircuits too.
+    A subcircuit maps to (ports, instances); an instance is (name, nodes, cell,
+    parameters), with the parameters as {lower-case name: text}. Only X
+    instances are kept, since the kit's devices are subcircuits too.
     """
     subcircuits, top, current = {}, [], None
     for line in logical_lines(text):
@@ -61,7 +62,8 @@ def parse(text):
             plain = [word.lower() for word in words if "=" not in word and word.lower() != "params:"]
             if len(plain) < 2:
                 raise NetlistError(f"instance without a cell: {line}")
-            instance = (plain[0], plain[1:-1], plain[-1])
+            parameters = dict(word.lower().split("=", 1) for word in words if "=" in word)
+            instance = (plain[0], plain[1:-1], plain[-1], parameters)
             (current[2] if current is not None else top).append(instance)
     if current is not None:
         raise NetlistError(f".subckt {current[0]} has no .ends")
@@ -69,7 +71,17 @@ def parse(text):
 
 
 def devices(subcircuits, top, cell="npn13g2", leaves=KIT_DEVICES):
-    """Every instance of cell below the top, as (path, [flat node of each port]).
+    """Every instance of cell below the top, as (path, [flat node of each port])."""
+    return [(path, flat) for path, flat, _ in placed(subcircuits, top, cell, leaves)]
+
+
+def device_parameters(subcircuits, top, cell="npn13g2", leaves=KIT_DEVICES):
+    """{path: {parameter: text}} of every instance of cell below the top."""
+    return {path: parameters for path, _, parameters in placed(subcircuits, top, cell, leaves)}
+
+
+def placed(subcircuits, top, cell, leaves):
+    """(path, flat nodes, parameters) of every instance of cell below the top.
 
     An instance of a cell that is neither defined nor a kit device raises, so a
     misspelt or missing cell cannot hide its devices.
@@ -78,11 +90,11 @@ def devices(subcircuits, top, cell="npn13g2", leaves=KIT_DEVICES):
     cell = cell.lower()
 
     def walk(instances, prefix, mapping):
-        for name, nodes, kind in instances:
+        for name, nodes, kind, parameters in instances:
             flat = ["0" if node in GROUND else mapping.get(node, prefix + node) for node in nodes]
             path = prefix + name
             if kind == cell:
-                found.append((path, flat))
+                found.append((path, flat, parameters))
             elif kind in subcircuits:
                 ports, inner = subcircuits[kind]
                 if len(ports) != len(flat):

@@ -140,6 +140,105 @@ def rating_saves(hbts, gates):
     return " ".join(f"v({node})" for node in sorted(nodes))
 
 
+# Self-heating
+
+# Every HBT warms through its own thermal network after power-up, with a time
+# constant of about 11 ns for the smallest, far longer than the run can wait.
+# The bench measures each size's network, takes each HBT's mean power over one
+# reference cycle once the supplies are up, and kicks its thermal node to the
+# temperature that power holds.
+THERMAL_POWER = 1e-3
+THERMAL_RISE_AT = 3e-9
+
+
+def thermal_sizes(cells):
+    """[(path, Nx)] of every HBT under the deck's top; Nx is the kit's 1 where an instance leaves it out."""
+    subcircuits, instances = hierarchy(cells)
+    found = []
+    for path, parameters in netlist.device_parameters(subcircuits, instances).items():
+        text = parameters.get("nx", "1")
+        try:
+            found.append((path, int(text)))
+        except ValueError as error:
+            raise BenchError(f"{path}: Nx={text} is not a whole number") from error
+    if not found:
+        raise BenchError("no HBT found under the deck's top")
+    return found
+
+
+def thermal_networks(setup, sizes):
+    """{Nx: (Rth, tau)} of every size among the HBTs, each measured unbiased with a fixed power."""
+    kinds = sorted({size for _, size in sizes})
+    devices, at_op, at_rise = [], [], []
+    for size in kinds:
+        devices += [f"Xq{size} 0 0 0 0 npn13G2 Nx={size}", f"Ip{size} 0 xq{size}.t dc {THERMAL_POWER:g}"]
+        at_op += [f"let settled_{size} = v(xq{size}.t)", f"echo \"thermal settled_{size} $&settled_{size}\""]
+        at_rise += [f"meas tran early_{size} find v(xq{size}.t) at={THERMAL_RISE_AT:.6g}",
+                    f"echo \"thermal early_{size} $&early_{size}\""]
+    text = open(os.path.join(ROOT, "benches", "loop_thermal.sp")).read()
+    fields = {"HEADER": setup.header, "DEVICES": "\n".join(devices), "AT_OP": "\n".join(at_op),
+              "RISE_AT": f"{THERMAL_RISE_AT:.6g}", "AT_RISE": "\n".join(at_rise)}
+    for name, value in fields.items():
+        text = text.replace(f"@{name}@", value)
+    names = [f"{kind}_{size}" for size in kinds for kind in ("settled", "early")]
+    found = read_echoes(simulate(setup.folder, "loop_thermal", text), "thermal", names, "the thermal deck")
+    return {size: measure.thermal_network(found[f"settled_{size}"], found[f"early_{size}"], THERMAL_RISE_AT,
+                                          THERMAL_POWER) for size in kinds}
+
+
+def thermal_sources(sizes):
+    return "\n".join(f"Ith{index} 0 {path}.t dc 0" for index, (path, _) in enumerate(sizes))
+
+
+def thermal_saves(sizes):
+    return " ".join(f"v({path}.t)" for path, _ in sizes)
+
+
+def thermal_kick_lines(sizes, networks, start, stop, length):
+    """nutmeg lines that kick every thermal node from stop to the temperature of its mean power from start."""
+    lines = []
+    for index, (path, size) in enumerate(sizes):
+        rth, tau = networks[size]
+        node = f"v({path}.t)"
+        lines += [f"meas tran tha{index} find {node} at={start:.6g}",
+                  f"meas tran thb{index} find {node} at={stop:.6g}",
+                  f"meas tran thm{index} avg {node} from={start:.6g} to={stop:.6g}",
+                  f"let thd{index} = {tau / (stop - start):.9g} * (thb{index} - tha{index}) + thm{index} - thb{index}",
+                  f"let thk{index} = thd{index} * {measure.thermal_kick(1.0, rth, tau, length):.9g}",
+                  f"alter ith{index} dc = $&thk{index}",
+                  f"echo \"thermal_deficit {path} $&thd{index}\""]
+    return lines
+
+
+def thermal_drift_lines(sizes, start, stop):
+    """nutmeg lines that print each thermal node's change from start to stop."""
+    lines = []
+    for index, (path, _) in enumerate(sizes):
+        node = f"v({path}.t)"
+        lines += [f"meas tran thc{index} find {node} at={start:.6g}",
+                  f"meas tran the{index} find {node} at={stop:.6g}",
+                  f"let thr{index} = the{index} - thc{index}",
+                  f"echo \"thermal_drift {path} $&thr{index}\""]
+    return lines
+
+
+def read_thermal(log, tag, sizes):
+    """(largest magnitude, its HBT) of one tagged figure printed for every HBT."""
+    found = {}
+    for path, value in re.findall(rf"^{tag} (\S+) (\S+)\s*$", log, re.M):
+        try:
+            found[path] = float(value)
+        except ValueError as error:
+            raise BenchError(f"{tag} of {path} is not a number: {value}") from error
+        if not math.isfinite(found[path]):
+            raise BenchError(f"{tag} of {path} is {value}")
+    missing = [path for path, _ in sizes if path not in found]
+    if missing:
+        raise BenchError(f"the run printed no {tag} for {len(missing)} HBTs, {missing[0]} the first")
+    path = max(found, key=lambda name: abs(found[name]))
+    return found[path], path
+
+
 # Sources
 
 def levels(initial, changes=()):
@@ -232,7 +331,7 @@ def base_fields(setup, codes, vctrl_ic, stop, waves, names, extra, klu=True, ram
         "BAND": codes["band"], "ICP": codes["icp"], "TRIM": codes["trim"], "NSEL": NSEL,
         "PRESET_SOURCES": preset_sources(codes.get("preset", 0)),
         "IC": f"v(xdut.vctrl)={vctrl_ic:.5f} v(xdut.xflt.xc.1)={vctrl_ic:.5f} v(xdut.ring_p)=0.2",
-        "KICK": "dc 0", "KICK_MATCH": "dc 0", "KICK_DUMP": "dc 0",
+        "KICK": "dc 0", "KICK_MATCH": "dc 0", "KICK_DUMP": "dc 0", "THERMAL": "",
         "SOLVER": "klu" if klu else "",
         "TRAN": f"tran {TIME_STEP:.6g} {stop:.6g} 0 {TIME_STEP:.6g} uic",
         "WAVES": waves, "COLUMNS": saved, "SAVES": saved, "RATINGS": "",
@@ -389,12 +488,13 @@ def pause(moment):
 STEERED = ("a_period", "a_vctrl", "a_lock", "v_release", "kick_current", "match_lock", "v_fine", "fine_current")
 
 
-def steered_tran(stop, ring, target, params, times, slow):
+def steered_tran(stop, ring, target, params, times, slow, thermal):
     """The transient of the captured run with its free-running point and the step to lock.
 
     The preset DAC holds the model's code through power-up while the ring runs
     free, and the pump's slow nodes are charged to their operating point there.
-    The ring's period over one segment, with the fitted curve scaled to it,
+    The HBTs' thermal nodes are then kicked to the temperature of their own
+    power. The ring's period over one segment, with the fitted curve scaled to it,
     gives the lock vctrl. The DAC then lets go, and once its release has
     settled a bench charge moves vctrl there and the pump's slow nodes to their
     operating point at the lock vctrl. A second, smaller charge just before the
@@ -406,7 +506,13 @@ def steered_tran(stop, ring, target, params, times, slow):
     lines += charge_lines(times["charge"], held)
     lines += pause(times["charge"] + KICK_LENGTH)
     lines += [f"alter ikick_{name} dc = 0" for name in slow]
+    sizes, networks = thermal
+    lines += pause(times["thermal_to"])
+    lines += thermal_kick_lines(sizes, networks, times["thermal_from"], times["thermal_to"], THERMAL_KICK)
+    lines += pause(times["thermal_to"] + THERMAL_KICK)
+    lines += [f"alter ith{index} dc = 0" for index in range(len(sizes))]
     lines += pause(times["a_end"])
+    lines += thermal_drift_lines(sizes, times["a_start"], times["a_end"])
     lines += segment_lines("a", times["a_start"]) + steer_lock_lines("a", ring, target)
     for name, points in slow.items():
         lines += piecewise(f"{name}_lock", "a_lock", points)
@@ -430,13 +536,21 @@ def steered_tran(stop, ring, target, params, times, slow):
 
 # The captured run
 
-# The HBTs warm up with a 4.9 ns thermal time constant after the supplies come
-# up, and the band plates' bleeds settle with about 2.6 ns, so the free-running
-# period is taken from 12 ns.
+# The ring's period settles about 8 ns after power-up at tt and 11 ns at slow,
+# while the V-to-I and the swing replica wake, so the free-running period is
+# taken from 12 ns. The HBTs' mean power is taken over the reference cycle
+# before it, with the counter already running, and their thermal nodes are
+# kicked just before the segment.
 CHARGE_AT = RAMP + 0.3e-9
 SEGMENT_START = 12e-9
+THERMAL_KICK = 0.2e-9
+THERMAL_TO = SEGMENT_START - THERMAL_KICK - 0.2e-9
+THERMAL_FROM = THERMAL_TO - REF_PERIOD
+COUNTER_FROM = THERMAL_FROM - 0.2e-9
 SEGMENT = REF_PERIOD + RING_PERIOD + 0.1e-9
 RELEASE_SETTLE = 1e-9
+# the last compared edge reaches the detector 0.36 ns after its source edge
+RUN_TAIL = 0.7e-9
 FINE_BEFORE = 2.2e-9
 CAPTURED = ["ref", "fb", "ring", "sel", "out"]
 CAPTURED_EXTRA = ["v(xdut.vctrl)", "i(vdd)", "i(vdd33)", "v(xload.tail)", "v(skipped)", "v(xdut.xcp.match)"]
@@ -453,14 +567,17 @@ def captured_run(setup, codes, params, lock, hbts, gates, after, step_from=None,
     """
     target = target_period(params, lock)
     code = preset_code(params, lock["vctrl"])
-    times = {"charge": CHARGE_AT, "a_start": SEGMENT_START, "a_end": SEGMENT_START + SEGMENT, "offset": offset}
+    times = {"charge": CHARGE_AT, "thermal_from": THERMAL_FROM, "thermal_to": THERMAL_TO,
+             "a_start": SEGMENT_START, "a_end": SEGMENT_START + SEGMENT, "offset": offset}
     times["release"] = times["a_end"] + 0.1e-9
     times["kick_on"] = times["release"] + RELEASE_SETTLE
     capture_edge, capture_at = first_capture(times["a_end"] + 2 * REF_PERIOD - LOGIC_DELAY + 0.2e-9)
-    stop = capture_at + after * REF_PERIOD + 1e-9
+    stop = capture_at + after * REF_PERIOD + RUN_TAIL
     times["held"] = params["preset_lo_v"] + code / 63 * (params["preset_hi_v"] - params["preset_lo_v"])
     times["fine"] = pump_start(capture_at) - FINE_BEFORE
     slow = slow_node_table(setup, codes)
+    sizes = thermal_sizes(setup.cells)
+    networks = thermal_networks(setup, sizes)
 
     fields = base_fields(setup, dict(codes, preset=code), times["held"], stop, f"{name}.txt", CAPTURED,
                          CAPTURED_EXTRA)
@@ -468,11 +585,12 @@ def captured_run(setup, codes, params, lock, hbts, gates, after, step_from=None,
     fields.update({
         "REF_SPEC": reference(REF_FIRST, stop, stepped, step),
         "PRESET_PWL": levels(1, [(times["release"], 0)]),
-        **capture_sequence(capture_at, running=(times["a_start"] - 2e-9, times["a_end"] + 0.1e-9)),
-        "TRAN": steered_tran(stop, params["ring"][codes["band"]], target, params, times, slow),
+        **capture_sequence(capture_at, running=(COUNTER_FROM, times["a_end"] + 0.1e-9)),
+        "TRAN": steered_tran(stop, params["ring"][codes["band"]], target, params, times, slow, (sizes, networks)),
         "RATINGS": rating_lines(hbts, gates),
+        "THERMAL": thermal_sources(sizes),
     })
-    fields["SAVES"] += " " + rating_saves(hbts, gates)
+    fields["SAVES"] += " " + rating_saves(hbts, gates) + " " + thermal_saves(sizes)
     log = simulate(setup.folder, name, deck(fields))
     steer = read_steer(log)
     check_steer(steer, params, codes["band"], target)
@@ -486,7 +604,9 @@ def captured_run(setup, codes, params, lock, hbts, gates, after, step_from=None,
     free = [edge for edge in rising(time, table, "fb") if times["a_start"] <= edge <= times["a_end"]]
     return {"time": time, "table": table, "ref": ref, "steer": steer, "code": code, "target": target,
             "pump_on": pump_start(capture_at), "free_periods": measure.periods(free),
-            "ratings": read_ratings(log, hbts, gates)}
+            "ratings": read_ratings(log, hbts, gates), "networks": networks,
+            "thermal_deficit": read_thermal(log, "thermal_deficit", sizes),
+            "thermal_drift": read_thermal(log, "thermal_drift", sizes)}
 
 
 def steer_lines(run, params, band):
@@ -500,6 +620,10 @@ def steer_lines(run, params, band):
     notes = [("preset_code_held", run["code"]),
              ("ring_period_ps", f"{steer['a_period'] * 1e12:.3f} at {steer['a_vctrl']:.5f} V"),
              ("free_period_drift_ps", f"{drift:.3f} from the first half of the segment to the second"),
+             ("thermal_networks", ", ".join(f"Nx {size} {rth / 1e3:.2f} K/mW {tau * 1e9:.2f} ns"
+                                            for size, (rth, tau) in sorted(run["networks"].items()))),
+             ("thermal_kick_k", "{:.3f} at {}, the largest".format(*run["thermal_deficit"])),
+             ("thermal_drift_k", "{:.4f} at {} over the segment, the largest".format(*run["thermal_drift"])),
              ("kick_ua", f"{steer['kick_current'] * 1e6:.3f} from {steer['v_release']:.5f} V, then "
                          f"{steer['fine_current'] * 1e6:.3f} from {steer['v_fine']:.5f} V")]
     return shown, notes

@@ -177,3 +177,25 @@ Development runs on 2026-12-21 from 22:48 (machine clock), commit 4336120, schem
 The model now predicts the transistors' answer to the step within 4 to 5 % at every corner, and the transistors' gain within 5 to 13 %. The whole deck runs within 0.4 % of the fit. The loop is still not in lock in the ten cycles: the first measured cycle carries the capture's transient, which the delay line's saturated memory makes 34 to 60 ps long in the first cycle, and vctrl still drifts between events (the pump's current of design review G10). The whole closed runs, which give the loop 20 cycles before they measure, lock at tt and slow (doc/runs/loop_full.md).
 
 Result: lock_typical, lock_3g2 and spe_loop (slow) stay unmet after attempt 7. dj is met at every corner, and model_agreement is met at every corner. The causes left are the capture's transient in a ten-cycle run and the pump's current between events; the repairs that follow are the pump's (G2, G10) and less memory in the delay line (G11).
+
+### Runs with the HBTs' thermal nodes kicked
+
+Most of the deck's HBTs warm through an 11.35 ns thermal network, so in the runs above the delay line held only about 40 % of its final rise when the free-running period was read, and the ring was still slowing through the ten cycles ("loop: the HBTs still warming through the ten cycles"). The captured run now takes each HBT's mean power over the reference cycle before the segment and kicks its thermal node to the temperature that power holds.
+
+Development runs on 2026-12-22 from 03:11 (machine clock), schematic, three corners at once beside three other ngspice runs.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| band, icp, trim | 5, 6, 74 | 1, 7, 72 | 10, 5, 80 |
+| deck_over_fit | 1.0017 | 0.9997 | 1.0033 |
+| difference of the segment's halves, largest thermal change over it | 0.18 ps, 0.33 K | 0.38 ps, 0.27 K | 0.23 ps, 0.39 K |
+| own errors in the measured cycles | +8.6, -1.2, +0.3, -2.1 ps | +13.4, +2.2, +3.8, +0.8 ps | +2.6, -5.0, -4.0, -5.2 ps |
+| locked (failing checks) | 0 (steady, halves, vctrl_still) | 0 (same) | 0 (same) |
+| spe_ps, dj_pp_ps | 4.95, 4.24 | 11.16, 10.15 | 1.50, 5.07 |
+| step_error_pct | 3.5 | 5.8 | 4.5 |
+| k_transistor, k_model, ratio | 0.437, 0.412, 1.06 | 0.321, 0.314, 1.02 | 0.502, 0.441, 1.14 |
+| bandwidth from k_transistor | 13.7 MHz | 9.4 MHz | 15.6 MHz |
+| vctrl_excursion_mv, vctrl_current_na | 7.0, 96 | 10.1, 30 | 8.6, 144 |
+| cpu_s | 1051 | 1000 | 1202 |
+
+The kick takes the thermal drift out of the free-running point and moves slow's first measured cycle from +14.7 to +13.4 ps, but it does not change the picture: the capture's transient and the current into vctrl between events still keep every corner out of lock in the ten cycles, and spe_ps at slow stays over 8 ps.
