@@ -456,8 +456,11 @@ d48b28a unless the row names another run. The covering runs of the repairs are t
      - The fit's ring deck and the band bench agree within 0.04 % at tt
        (bands 0 and 5 at both window ends). The rest of the difference was
        the open band plates, which floated up with the supply ramp; they now
-       bleed to vss (F10). Loop bench ``deck_over_fit`` 1.0019, 0.9987 and
-       1.0038 at tt, slow and fast in the development runs of 2026-12-21 from 22:48 (passes).
+       bleed to vss (F10). The whole deck's HBTs were also still warming
+       when the free-running period was read, so their thermal nodes are
+       now kicked to the temperature of their own power first. Loop bench
+       ``deck_over_fit`` 1.0017, 0.9997 and 1.0033 at tt, slow and fast in
+       the development runs of 2026-12-22 from 03:11 (passes).
    * - G4
      - The loop bench took the model bench's fit from a shared store keyed by
        a hash of listed files. Which bench fitted depended on which started
@@ -480,12 +483,13 @@ d48b28a unless the row names another run. The covering runs of the repairs are t
        table (H4).
      - Loop bench transistor run of ten reference cycles from lock: capture,
        one settling event, four measured cycles and five after the phase
-       step (runs; no corner in lock, in ``signoff/pending``). 16 to 17 CPU
-       minutes a corner in the CI run of cfc0fe7, and 17.5 to 20.9 in the
-       development runs of 2026-12-21 from 22:48 on a loaded machine, against an aim of 18. The
-       model bench takes 4.0 to 5.35 CPU minutes a corner in the same runs
-       (aim 5, over at slow, listed). CI prints each bench's CPU minutes
-       and their sum.
+       step (runs; no corner in lock, in ``signoff/pending``). 15.5, 15.4
+       and 18.2 CPU minutes at tt, slow and fast in the CI run of 7cf234d,
+       against an aim of 18, over at fast after the attempts recorded in
+       "CPU time of the loop bench" (listed). The model bench took 3.9, 5.2
+       and 4.5 in the same run (aim 5), before its decks sent to source
+       stepping moved to KLU. CI prints each bench's CPU minutes and their
+       sum, and the README gives the last CI run's.
    * - G6
      - Thin gates pass their 1.32 V rating every cycle. The PFD's kit nand2
        output reaches 1.333 V at tt and 1.390 V at fast, and other kit

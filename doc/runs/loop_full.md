@@ -4,24 +4,24 @@
 
 ## Runs on the present cells
 
-`signoff sim signoff/foydl.toml loop_full --corner tt` from 22:10 on commit be93515, and `--corner slow,fast` from 22:42 on the same commit with the model's ring lag of commit d497f79 in the working tree, on 2026-12-21 (machine clock), schematic, with the plate bleeds in. The model gives the run only its codes and lock point. The tt run was repeated from 23:57 on commit d7f17ae, with the ring's lag in the model, and gave the same figures to the printed digit in 1552 CPU s; doc/plots/lock_transient.png is drawn from it.
+`signoff sim signoff/foydl.toml loop_full --corner tt,slow,fast` from 03:33 on 2026-12-22 (machine clock) on commit 8180152, schematic, with the plate bleeds in and each HBT's thermal node kicked to the temperature of its own power before the free-running point. The model gives the run only its codes and lock point.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
 | band, icp, trim | 5, 6, 74 | 1, 7, 72 | 10, 5, 80 |
-| deck_over_fit | 1.0019 | 0.9987 | 1.0038 |
+| deck_over_fit | 1.0017 | 0.9997 | 1.0033 |
 | start_offset_mv at the pump's start | 12.4 | 11.9 | 12.3 |
-| own errors, first five cycles after capture | +41.9, -43.9, -7.9, -6.0, -4.0 ps | +34.4, -27.0, +0.6, -2.6, +0.5 ps | +57.2, -71.0, -4.1, -5.3, -5.4 ps |
+| own errors, first five cycles after capture | +43.3, -44.9, -6.2, -5.3, -3.8 ps | +29.6, -27.1, -5.2, -5.5, -1.8 ps | +60.3, -67.4, -2.8, -5.4, -5.2 ps |
 | own errors, last 8 cycles | -4.36 to -4.41 ps | -3.58 to -3.64 ps | -6.16 to -6.19 ps |
 | locked | 1 | 1 | 1 |
 | spe_ps, dj_pp_ps | 2.14, 2.94 | 0.86, 1.56 | 5.71, 6.40 |
 | vctrl_v | 0.5419 | 0.5031 | 0.6226 |
 | sel margins, ps | 57.0 / 95.5 | 52.2 / 98.6 | 60.9 / 92.9 |
 | power_mw | 152.54 | 144.06 | 172.71 |
-| vce_max_v, thin_gate_max_v | 1.226, 1.333 | 1.200, 1.261 | 1.254, 1.394 |
-| cpu_s | 1761 | 1944 | 2213 |
+| vce_max_v, thin_gate_max_v | 1.227, 1.333 | 1.199, 1.261 | 1.255, 1.394 |
+| cpu_s | 2130 | 2101 | 2416 |
 
-The whole closed transistor loop locks at every corner from a start 12 mV above its lock vctrl, and holds every lock condition over its last 8 cycles, with the static phase error and the jitter inside the specification's 8 and 12 ps. After capture the first cycle ends 34 to 57 ps late, because the ring waited 2.5 ns at the multiplexer and the delay line's memory is saturated after so long a level, and the errors settle within 1 ps of their end value by the third to fifth cycle. The ring's own edge settles 3.6 to 6.2 ps before the reference, where the model put it at -0.5 to -1.8 ps. The thin-gate figure at tt and fast is over 1.32 V (listed as thin_gate_overshoot), and the power at fast is over 160 mW, which the specification holds at tt only.
+The whole closed transistor loop locks at every corner from a start 12 mV above its lock vctrl, and holds every lock condition over its last 8 cycles, with the static phase error and the jitter inside the specification's 8 and 12 ps. After capture the first cycle ends 30 to 60 ps late, because the ring waited 2.5 ns at the multiplexer and the delay line's memory is saturated after so long a level, and the errors settle within 1 ps of their end value by the fourth cycle at tt and fast and the tenth at slow. The ring's own edge settles 3.6 to 6.2 ps before the reference, where the model put it at -0.5 to -1.8 ps. The runs before the thermal kick (2026-12-21 from 22:10 and 23:57, commits be93515 and d7f17ae) ended at the same figures to the printed digit. The thin-gate figure at tt and fast is over 1.32 V (listed as thin_gate_overshoot), and the power at fast is over 160 mW, which the specification holds at tt only.
 
 ## Runs of release 0.2
 
