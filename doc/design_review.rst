@@ -460,7 +460,8 @@ d48b28a unless the row names another run. The covering runs of the repairs are t
        when the free-running period was read, so their thermal nodes are
        now kicked to the temperature of their own power first. Loop bench
        ``deck_over_fit`` 1.0017, 0.9997 and 1.0033 at tt, slow and fast in
-       the development runs of 2026-12-22 from 03:11 (passes).
+       the development runs of 2026-12-22 from 03:11 and the CI run of
+       05af5bb (passes).
    * - G4
      - The loop bench took the model bench's fit from a shared store keyed by
        a hash of listed files. Which bench fitted depended on which started
@@ -483,13 +484,14 @@ d48b28a unless the row names another run. The covering runs of the repairs are t
        table (H4).
      - Loop bench transistor run of ten reference cycles from lock: capture,
        one settling event, four measured cycles and five after the phase
-       step (runs; no corner in lock, in ``signoff/pending``). 15.5, 15.4
-       and 18.2 CPU minutes at tt, slow and fast in the CI run of 7cf234d,
-       against an aim of 18, over at fast after the attempts recorded in
-       "CPU time of the loop bench" (listed). The model bench took 3.9, 5.2
-       and 4.5 in the same run (aim 5), before its decks sent to source
-       stepping moved to KLU. CI prints each bench's CPU minutes and their
-       sum, and the README gives the last CI run's.
+       step (runs; no corner in lock, in ``signoff/pending``). 17.8, 17.5
+       and 19.7 CPU minutes at tt, slow and fast in the CI run of 05af5bb
+       (15.5, 15.4 and 18.2 in that of 7cf234d), against an aim of 18, over
+       at fast after the attempts recorded in "CPU time of the benches"
+       (listed). The model bench took 4.1, 4.5 and 5.1 in the same run (aim
+       5) and the dline bench 2.0, 4.3 and 2.4 (aim 4), both listed. CI
+       took 91.1 CPU minutes in all, inside the plan's 165, and prints each
+       bench's CPU minutes and their sum.
    * - G6
      - Thin gates pass their 1.32 V rating every cycle. The PFD's kit nand2
        output reaches 1.333 V at tt and 1.390 V at fast, and other kit

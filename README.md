@@ -41,7 +41,7 @@ Four CML buffers (cell `fanout`) sit between the ring and its loads: one on fb f
 
 ## Results
 
-Every figure below comes from the schematic (transistor cells with estimated wire loads) or from the block model fitted to schematic runs at the same corner, through `signoff`. Nothing is from an extracted layout. The figures are those of the full `.ci/run` of commit 7cf234d on a clean clone (a copy of shared/ beside it, an empty HOME, CI=true), started at 01:04 on 2026-12-22 (machine clock). It ended SIGNOFF OPEN (spec 14 of 26 items passed, faults 2 of 2, every failure on the pending list) with 270 tests passed, exit status 0 and 1433 s of wall time. The CI runs of commits 9ba742e (23:20 on 2026-12-21) and 15a9227 (00:26) and the development runs of commit 4336120 (22:48) gave the same figures to the printed digit. The commit after 7cf234d changes only this page and the reason text of pending rows. Rows that are not met, and every part not built yet, are in `signoff/pending` with their reasons.
+Every figure below comes from the schematic (transistor cells with estimated wire loads) or from the block model fitted to schematic runs at the same corner, through `signoff`. Nothing is from an extracted layout. The figures are those of the full `.ci/run` of commit 05af5bb on a clean clone (a copy of shared/ beside it, an empty HOME, CI=true), started at 04:14 on 2026-12-22 (machine clock). It ended SIGNOFF OPEN (spec 14 of 26 items passed, faults 2 of 2, every failure on the pending list) with 281 tests passed, exit status 0 and 1482 s of wall time. The development runs of the loop bench from 03:11 gave the same figures to the printed digit. The commit after 05af5bb changes only this page, the CPU records and the reason text of pending rows. Rows that are not met, and every part not built yet, are in `signoff/pending` with their reasons.
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
@@ -76,7 +76,7 @@ The loop bench fits only the band it locks in (the ring's law from five vctrl po
 
 With the ring's lag the model's bandwidth is met at every corner and N ([attempts at the bandwidth](doc/attempts/bandwidth.md), attempt 4), and the pump mirror fault is caught at every corner (21 to 56 MHz). The lag also makes acquisition from a start 2 % slow swing vctrl to 0.85 V at N = 14 and 16, over the window's 0.80 V. Those two checks of the logic bench are listed misses in `signoff/pending`, and the pump gate of the design review's R9 is their repair.
 
-CPU minutes, as .ci/run prints them in the run of 7cf234d (that of 15a9227 in parentheses): loop 15.5, 15.4 and 18.2 at tt, slow and fast (16.4, 16.2, 18.8), model 3.9, 5.2 and 4.5 (the same), dline 1.9, 4.1 and 2.2 (1.9, 4.2, 2.4), logic 0.3, and the faults' runs 4.2, 5.2 and 4.8 for the pump mirror fault's model benches and 0.4 for the logic fault, 85.8 CPU minutes in all (90.5), inside the plan's 165. The loop bench at fast (aim 18) and the model bench at slow (aim 5) are over their aims and listed in `signoff/pending`.
+CPU minutes, as .ci/run prints them in the run of 05af5bb (that of 7cf234d in parentheses): loop 17.8, 17.5 and 19.7 at tt, slow and fast (15.5, 15.4, 18.2), model 4.1, 4.5 and 5.1 (3.9, 5.2, 4.5), dline 2.0, 4.3 and 2.4 (1.9, 4.1, 2.2), logic 0.3, and the faults' runs 4.0, 4.3 and 4.6 for the pump mirror fault's model benches and 0.4 for the logic fault, 91.1 CPU minutes in all (85.8), inside the plan's 165. The loop bench at fast (aim 18), the model bench at fast (aim 5) and the dline bench at slow (aim 4) are over their aims, and CPU time on this machine moves by up to 15 % from one run to the next ([CPU time of the benches](doc/attempts/cpu.md)). They are listed in `signoff/pending`.
 
 Block benches, schematic, run by `make bench BENCH=... CORNER=...` (signoff runs only the benches that a row names, so CI does not run these):
 
@@ -95,7 +95,7 @@ Block benches, schematic, run by `make bench BENCH=... CORNER=...` (signoff runs
 | select | first injection, window margins with the tap buffer, ps | 58.7 / 64.3 | 53.0 / 56.3 | 63.7 / 61.2 |
 | select | largest Vce over the run, power-up included, V | 1.223 | 1.202 | 1.239 |
 | dline | memory alpha, ps of delay per ps of longer low phase | 0.382 | 0.349 | 0.410 |
-| dline | CPU time, s (aim 240) | 114 | 261 | 141 |
+| dline | CPU time, s (aim 240) | 120 | 261 | 145 |
 
 The fan-out buffers (cells/fanout.spice) take the loads off the ring: fb drives only the multiplexer's B input and two buffer pairs, one for the counter and the driver and one for the detector cells and the sampling flop, whose reference side has an equal buffer, and tap2 drives one buffer for the select flop. The band bench and the model bench's ring deck share the ring of benches/ring_loads.inc, with the bias cell, the buffers and the devices behind them ([no operating point with the cells behind the fan-out buffers](doc/failures/dline-bench-cells-op.md)). The dline figures are from the CI run above, with the plate bleeds in. The model bench's ring deck (`fit.measure_ring`, scratch run at tt with the dline run's netlist, before the plate bleeds) agreed with the band bench within 0.04 % in bands 0 and 5 at both window ends. The top band reaches 3.741 GHz at slow, just over the 3.7 GHz that the band plan keeps for extraction. The same bench measures alpha, the delay line's memory, by swapping reference edges in up to 10 ps early and late. It stays near 0.38 at tt in bands 4 to 6 over the window (0.387 at band 4 and 0.37 V, 0.380 at band 6 and 0.78 V, through `fit.measure_memory`), because four single-pole stages in a half period each keep about a sixteenth of their last swing, so it was not reduced. The select figures are from `signoff sim signoff/foydl.toml select --corner tt,slow,fast` started at 00:54 on 2026-12-22, on the cells with the plate bleeds, schematic. Its largest Vce is now under 1.4 V at every corner, where a run before the fan-out buffers read 1.79 V at tt and 2.07 V at fast in its first 200 ps; which change brought it down was not examined. Its skip case still sees no skipped injection, because after its vctrl step the reference comes 192, 139 and 250 ps before the window (see signoff/pending).
 
