@@ -490,8 +490,9 @@ d48b28a unless the row names another run. The covering runs of the repairs are t
        at fast after the attempts recorded in "CPU time of the benches"
        (listed). The model bench took 4.1, 4.5 and 5.1 in the same run (aim
        5) and the dline bench 2.0, 4.3 and 2.4 (aim 4), both listed. CI
-       took 91.1 CPU minutes in all, inside the plan's 165, and prints each
-       bench's CPU minutes and their sum.
+       took 91.1 CPU minutes in all, and 102.2 in the run of 4c31d10 with
+       the same benches, inside the plan's 165, and prints each bench's CPU
+       minutes and their sum.
    * - G6
      - Thin gates pass their 1.32 V rating every cycle. The PFD's kit nand2
        output reaches 1.333 V at tt and 1.390 V at fast, and other kit

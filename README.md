@@ -41,7 +41,7 @@ Four CML buffers (cell `fanout`) sit between the ring and its loads: one on fb f
 
 ## Results
 
-Every figure below comes from the schematic (transistor cells with estimated wire loads) or from the block model fitted to schematic runs at the same corner, through `signoff`. Nothing is from an extracted layout. The figures are those of the full `.ci/run` of commit 05af5bb on a clean clone (a copy of shared/ beside it, an empty HOME, CI=true), started at 04:14 on 2026-12-22 (machine clock). It ended SIGNOFF OPEN (spec 14 of 26 items passed, faults 2 of 2, every failure on the pending list) with 281 tests passed, exit status 0 and 1482 s of wall time. The development runs of the loop bench from 03:11 gave the same figures to the printed digit. The commit after 05af5bb changes only this page, the CPU records and the reason text of pending rows. Rows that are not met, and every part not built yet, are in `signoff/pending` with their reasons.
+Every figure below comes from the schematic (transistor cells with estimated wire loads) or from the block model fitted to schematic runs at the same corner, through `signoff`. Nothing is from an extracted layout. The figures are those of the full `.ci/run` of commit 05af5bb on a clean clone (a copy of shared/ beside it, an empty HOME, CI=true), started at 04:14 on 2026-12-22 (machine clock). It ended SIGNOFF OPEN (spec 14 of 26 items passed, faults 2 of 2, every failure on the pending list) with 281 tests passed, exit status 0 and 1482 s of wall time. The development runs of the loop bench from 03:11 gave the same figures to the printed digit. The commits after 05af5bb change only this page, the CPU records, the design review's text and the reason text of pending rows; the CI run of 4c31d10 (04:45, exit status 0, 281 tests, 1660 s of wall time) gave the same figures. Rows that are not met, and every part not built yet, are in `signoff/pending` with their reasons.
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
@@ -76,7 +76,7 @@ The loop bench fits only the band it locks in (the ring's law from five vctrl po
 
 With the ring's lag the model's bandwidth is met at every corner and N ([attempts at the bandwidth](doc/attempts/bandwidth.md), attempt 4), and the pump mirror fault is caught at every corner (21 to 56 MHz). The lag also makes acquisition from a start 2 % slow swing vctrl to 0.85 V at N = 14 and 16, over the window's 0.80 V. Those two checks of the logic bench are listed misses in `signoff/pending`, and the pump gate of the design review's R9 is their repair.
 
-CPU minutes, as .ci/run prints them in the run of 05af5bb (that of 7cf234d in parentheses): loop 17.8, 17.5 and 19.7 at tt, slow and fast (15.5, 15.4, 18.2), model 4.1, 4.5 and 5.1 (3.9, 5.2, 4.5), dline 2.0, 4.3 and 2.4 (1.9, 4.1, 2.2), logic 0.3, and the faults' runs 4.0, 4.3 and 4.6 for the pump mirror fault's model benches and 0.4 for the logic fault, 91.1 CPU minutes in all (85.8), inside the plan's 165. The loop bench at fast (aim 18), the model bench at fast (aim 5) and the dline bench at slow (aim 4) are over their aims, and CPU time on this machine moves by up to 15 % from one run to the next ([CPU time of the benches](doc/attempts/cpu.md)). They are listed in `signoff/pending`.
+CPU minutes, as .ci/run prints them in the run of 05af5bb (in parentheses, the run of 4c31d10 from 04:45 on 2026-12-22, whose benches are the same and which gave the same figures to the printed digit): loop 17.8, 17.5 and 19.7 at tt, slow and fast (18.9, 18.2, 21.6), model 4.1, 4.5 and 5.1 (4.9, 5.8, 6.1), dline 2.0, 4.3 and 2.4 (2.0, 4.9, 2.8), logic 0.3 (0.4), and the faults' runs 4.0, 4.3 and 4.6 for the pump mirror fault's model benches (5.1, 5.5, 5.6) and 0.4 for the logic fault (0.5), 91.1 CPU minutes in all (102.2), inside the plan's 165 and under 200. The loop bench (aim 18), the model bench (aim 5) and the dline bench at slow (aim 4) are over their aims, and CPU time on this machine moves by up to 15 % from one run to the next ([CPU time of the benches](doc/attempts/cpu.md)). They are listed in `signoff/pending`.
 
 Block benches, schematic, run by `make bench BENCH=... CORNER=...` (signoff runs only the benches that a row names, so CI does not run these):
 

@@ -1,6 +1,6 @@
 # CPU time of the benches (loop_cpu, model_bench_cpu, dline_cpu)
 
-The plan gives the loop bench 18 CPU minutes a corner, the model bench 5 and the dline bench 4 ("Verification and CPU time"). CPU time on this machine is not steady. In the CI runs of commits 7cf234d and 05af5bb (2026-12-22 from 01:04 and 04:14, clean clones) the dline bench took 1.9, 4.1 and 2.2 and then 2.0, 4.3 and 2.4 minutes at tt, slow and fast, although the later deck has one operating point fewer, and the loop bench 15.5, 15.4 and 18.2 and then 17.8, 17.5 and 19.7 with a run 0.3 ns shorter and the thermal kick added, which adds a 3 ns deck of three HBTs and one set of measurements. So a figure within about 15 % of its aim can land on either side of it from one run to the next.
+The plan gives the loop bench 18 CPU minutes a corner, the model bench 5 and the dline bench 4 ("Verification and CPU time"). CPU time on this machine is not steady. In the CI runs of commits 7cf234d and 05af5bb (2026-12-22 from 01:04 and 04:14, clean clones) the dline bench took 1.9, 4.1 and 2.2 and then 2.0, 4.3 and 2.4 minutes at tt, slow and fast, although the later deck has one operating point fewer, and the loop bench 15.5, 15.4 and 18.2 and then 17.8, 17.5 and 19.7 with a run 0.3 ns shorter and the thermal kick added, which adds a 3 ns deck of three HBTs and one set of measurements. The CI run of commit 4c31d10 (from 04:45), whose benches are those of 05af5bb and gave the same figures to the printed digit, then took 18.9, 18.2 and 21.6 minutes for the loop bench, 4.9, 5.8 and 6.1 for the model bench and 2.0, 4.9 and 2.8 for the dline bench, 102.2 in all against 91.1. So a figure within about 15 % of its aim can land on either side of it from one run to the next.
 
 ## Loop bench
 
@@ -24,7 +24,7 @@ The reference took the phase that puts its captured edge right after the capture
 
 The model bench's filter deck now skips the Newton step that always failed, which saves about 4 s of the fit at every corner. The development runs were made with six or seven ngspice runs sharing the machine, where CPU time reads 5 to 15 % above that of a quieter machine, so the figure that counts is the CI run's in the README.
 
-Result: after these attempts the loop bench still needs 18 to 20 minutes at fast (18.2 and 19.7 in the two CI runs above). Most of what is left is the transistor run's 30.5 ns before capture, which the ring's wake, the thermal kick, the free-running segment and the capture sequence fill.
+Result: after these attempts the loop bench still needs 18 to 22 minutes at fast (18.2, 19.7 and 21.6 in the three CI runs above). Most of what is left is the transistor run's 30.5 ns before capture, which the ring's wake, the thermal kick, the free-running segment and the capture sequence fill.
 
 ## Model bench
 
@@ -36,7 +36,7 @@ The ring was measured at the window's two ends with a centre check on bands 0 an
 
 The decks sent to source stepping at slow run on KLU, and the filter deck skips the Newton step that failed at every corner. Ring runs sized from the period expected, which cut a quarter of their transient time, moved the ring's periods by up to 0.08 % and were not kept, because at fast, N = 16, the logic then chose icp 5 instead of 4 and the cold lock took 10.8 us. The CI run of 05af5bb took 4.1, 4.5 and 5.1 minutes, and the pump mirror fault's reruns 4.0, 4.3 and 4.6.
 
-Result: slow came under the aim, and fast was over it in the last CI run, inside the machine's spread. The fit's decks (six pump decks, memory, lag, filter and the ring) take nearly all of it.
+Result: slow came under the aim in the run of 05af5bb and fast was over it, and in the run of 4c31d10 both were over it with the same decks, inside the machine's spread. The fit's decks (six pump decks, memory, lag, filter and the ring) take nearly all of it.
 
 ## Dline bench
 
@@ -48,4 +48,4 @@ Each of the 32 band runs needs its own operating point, and at slow every one fa
 
 Skipping the Newton step (noopiter) saved 3 % at slow but made the transients of tt and fast stop with a time step too small (scratch runs, 2026-12-22 from 02:36), so it was not kept. The deck now reads its supplies from the sources instead of an operating point of its own, one of 35.
 
-Result: slow stays at 4.1 to 4.3 minutes against 4. A ring that runs on from band to band without a new operating point would remove most of the cost, but it moves the band figures by about 0.2 % toward the thermal steady state, so it is left for a decision on which figure the bands should give.
+Result: slow stays at 4.1 to 4.9 minutes against 4. A ring that runs on from band to band without a new operating point would remove most of the cost, but it moves the band figures by about 0.2 % toward the thermal steady state, so it is left for a decision on which figure the bands should give.
