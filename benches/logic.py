@@ -22,6 +22,10 @@ RUNS = [
     ("relock", []),
     ("half_cycle", []),
     ("standby", []),
+    ("ref_stop", ["+level=0"]),
+    ("ref_stop", ["+level=1"]),
+    ("ref_stop", ["+level=0", "+drift_pct=3"]),
+    ("nsel_lock", []),
     ("registers", []),
     ("cal_fail", ["+params=" + os.path.join(CASES, "model_params_no_band.txt")]),
 ]

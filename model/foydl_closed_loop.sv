@@ -6,6 +6,7 @@ module foydl_closed_loop;
 
   logic       ref_in;
   logic       rst_n;
+  logic       ref_ok;
   logic       clk_out;
   logic       clk50;
   logic       early;

@@ -5,6 +5,7 @@
 module foydl_model (
   input  logic       ref_in,
   input  logic       rst_n,
+  output logic       ref_ok,
   output logic       clk_out,
   output logic       clk50,
   output logic       early,
@@ -50,6 +51,11 @@ module foydl_model (
     .ref_in(ref_in),
     .rst_n (rst_n),
     .clk50 (clk50)
+  );
+
+  foydl_model_ref_det ref_det (
+    .ref_in(ref_in),
+    .ref_ok(ref_ok)
   );
 
   foydl_model_mux mux (

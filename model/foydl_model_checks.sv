@@ -6,7 +6,8 @@ module foydl_model_checks #(
   parameter real VctrlLow      = 0.40,
   parameter real VctrlHigh     = 0.75,
   parameter real MinMarginNs   = 0.010,
-  parameter int  ReportLimit   = 5
+  parameter int  ReportLimit   = 5,
+  parameter real ReferenceGapNs = 6.0
 ) (
   input logic       locked,
   input logic       ref_in,
@@ -31,6 +32,8 @@ module foydl_model_checks #(
   int  modulus;
   logic guarded;
   logic skip_since_lock = 1'b0;
+  logic stop_since_lock = 1'b0;
+  real  last_reference = 0.0;
   logic cycle_guarded = 1'b0;
   real worst_margin_before = 1.0e9;
   real worst_margin_after  = 1.0e9;
@@ -40,9 +43,22 @@ module foydl_model_checks #(
   // A skip is the logic's to report; the guard waits until lock is declared again.
   always @(posedge skipped)
     skip_since_lock = 1'b1;
-  always @(posedge locked)
+  always @(posedge locked) begin
     skip_since_lock = 1'b0;
-  assign guarded = locked && !skip_since_lock;
+    stop_since_lock = 1'b0;
+  end
+
+  // A reference that stops is ref_det's to report, about 50 ns later, and the
+  // logic bench times that report; the guard waits until lock is declared again.
+  always @(posedge ref_in)
+    last_reference = $realtime;
+  always begin
+    #1;
+    if ($realtime - last_reference > ReferenceGapNs)
+      stop_since_lock = 1'b1;
+  end
+
+  assign guarded = locked && !skip_since_lock && !stop_since_lock;
 
   task automatic report(input string message);
     violations++;

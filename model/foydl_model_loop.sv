@@ -10,6 +10,7 @@ module foydl_model_loop;
 
   logic       ref_in;
   logic       rst_n;
+  logic       ref_ok;
   logic       clk_out;
   logic       clk50;
   logic       early;

@@ -1,4 +1,4 @@
-// 200 MHz reference for the model benches, with phase steps and a one-off late edge
+// 200 MHz reference for the model benches, with phase steps, a one-off late edge and stops
 
 `timescale 1ns / 1fs
 
@@ -13,6 +13,8 @@ module foydl_model_reference #(
   real late_once_ns;
   real last_rise;
   int  cycle;
+  bit  stopped;
+  bit  stop_level;
 
   initial begin
     ref_in       = 1'b0;
@@ -20,6 +22,8 @@ module foydl_model_reference #(
     late_once_ns = 0.0;
     cycle        = 0;
     last_rise    = 0.0;
+    stopped      = 1'b0;
+    stop_level   = 1'b0;
     #(StartNs);
     forever begin
       real rise;
@@ -27,6 +31,18 @@ module foydl_model_reference #(
       late_once_ns = 0.0;
       if (rise > $realtime)
         #(rise - $realtime);
+
+      // A stop holds the level it was given from the next rising edge on; the
+      // cycle count runs on, so the reference resumes in its old phase.
+      if (stopped) begin
+        if (stop_level && !ref_in)
+          last_rise = $realtime;
+        ref_in = stop_level;
+        #(PeriodNs);
+        cycle++;
+        continue;
+      end
+
       ref_in    = 1'b1;
       last_rise = $realtime;
       #(StartNs + PeriodNs * (cycle + 0.5) + phase_ns - $realtime);

@@ -1,7 +1,8 @@
 // Select flop: the sel window around the ring's N-th edge, capture mode and the skip flag.
 // The window opens sel_early_s before the N-th fb edge (one ring period after tc
 // rises) and closes sel_late_s after it. It opens only while the reference is low,
-// and an injection whose reference edge does not fall inside it raises skipped.
+// and an injection whose reference edge does not fall inside it raises skipped,
+// unless no reference edge has come since the last such window.
 
 `timescale 1ns / 1fs
 
@@ -29,12 +30,14 @@ module foydl_model_select (
 
   logic window_armed;
   logic capture_window;
+  logic edge_since_skip;
 
   initial begin
     sel            = 1'b0;
     skipped        = 1'b0;
     window_armed   = 1'b0;
     capture_window = 1'b0;
+    edge_since_skip = 1'b1;
     taken          = 1'b0;
     injections     = 0;
     open_time      = 0.0;
@@ -74,14 +77,21 @@ module foydl_model_select (
         #(ns(sel_late_s));
         sel        = 1'b0;
         close_time = $realtime;
-        if (!taken)
+        // select_ff's skip latch needs the reference edge itself, so a
+        // reference that has stopped raises no more skips and leaves dn set.
+        if (!taken && edge_since_skip)
           flag_skip();
+        if (!taken)
+          edge_since_skip = 1'b0;
       end else begin
         close_time = $realtime;
       end
       injections++;
     end
   end
+
+  always @(posedge ref_in)
+    edge_since_skip = 1'b1;
 
   always @(posedge ref_in) begin
     if (sel && !capture_window) begin

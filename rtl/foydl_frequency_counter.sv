@@ -14,6 +14,7 @@ module foydl_frequency_counter #(
   input  logic       start,
   input  logic       long_window,
   output logic       done,
+  output logic       idle,
   output logic [8:0] value
 );
 
@@ -104,5 +105,7 @@ module foydl_frequency_counter #(
       endcase
     end
   end
+
+  assign idle = phase == IDLE;
 
 endmodule

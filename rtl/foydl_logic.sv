@@ -1,5 +1,6 @@
 // foydl control logic: sequencer, frequency counter and registers, clocked by clk50.
 // early, skipped and fcount_clk arrive asynchronously and are synchronised here.
+// ref_ok comes from the reference detector, which works while clk50 is stopped.
 
 module foydl_logic (
   input  logic       clk50,
@@ -7,6 +8,7 @@ module foydl_logic (
   input  logic       early,
   input  logic       skipped,
   input  logic       fcount_clk,
+  input  logic       ref_ok,
   input  logic [3:0] reg_addr,
   input  logic [7:0] reg_wdata,
   input  logic       reg_write,
@@ -31,6 +33,14 @@ module foydl_logic (
   logic       early_sync;
   logic       skip_seen;
 
+  logic       reference_lost;
+  logic       reference_lost_sync;
+  logic       reference_clear;
+  logic       locked_loop;
+  logic       inj_en_loop;
+  logic       pump_en_loop;
+  logic [1:0] nsel_setting;
+
   logic       enable;
   logic       standby_request;
   logic       manual_band;
@@ -45,6 +55,7 @@ module foydl_logic (
   logic       count_start;
   logic       count_long;
   logic       count_done;
+  logic       count_idle;
   logic [8:0] count_value;
 
   logic [2:0] icp_auto;
@@ -66,6 +77,29 @@ module foydl_logic (
     .out  (early_sync)
   );
 
+  // A stopped reference stops clk50 too, so ref_det sets this flag
+  // asynchronously and it turns the pump and injection off and clears locked
+  // at once. The sequencer clears it after it has turned the loop off itself.
+  // Its reset is synchronous, because the flop takes one asynchronous load,
+  // and ref_det holds ref_ok low from power-up to the first reference edge.
+  always_ff @(posedge clk50 or negedge ref_ok) begin
+    if (!ref_ok)
+      reference_lost <= 1'b1;
+    else if (!rst_sync_n || reference_clear)
+      reference_lost <= 1'b0;
+  end
+
+  foydl_sync reference_sync (
+    .clk  (clk50),
+    .rst_n(rst_sync_n),
+    .in   (reference_lost),
+    .out  (reference_lost_sync)
+  );
+
+  assign locked  = locked_loop && !reference_lost;
+  assign inj_en  = inj_en_loop && !reference_lost;
+  assign pump_en = pump_en_loop && !reference_lost;
+
   foydl_pulse_catch skip_catch (
     .clk  (clk50),
     .rst_n(rst_sync_n),
@@ -81,6 +115,7 @@ module foydl_logic (
     .start      (count_start),
     .long_window(count_long),
     .done       (count_done),
+    .idle       (count_idle),
     .value      (count_value)
   );
 
@@ -96,9 +131,12 @@ module foydl_logic (
     .restart        (restart),
     .early          (early_sync),
     .skip           (skip_seen),
+    .reference_lost (reference_lost_sync),
+    .reference_clear(reference_clear),
     .count_start    (count_start),
     .count_long     (count_long),
     .count_done     (count_done),
+    .count_idle     (count_idle),
     .count_value    (count_value),
     .band           (band),
     .icp_auto       (icp_auto),
@@ -106,12 +144,12 @@ module foydl_logic (
     .preset         (preset),
     .preset_en      (preset_en),
     .iso            (iso),
-    .inj_en         (inj_en),
+    .inj_en         (inj_en_loop),
     .capture        (capture),
     .load           (load),
-    .pump_en        (pump_en),
+    .pump_en        (pump_en_loop),
     .standby        (standby),
-    .locked         (locked),
+    .locked         (locked_loop),
     .lock_lost      (lock_lost),
     .cal_fail       (cal_fail),
     .busy           (busy)
@@ -126,7 +164,7 @@ module foydl_logic (
     .read_data   (reg_rdata),
     .enable      (enable),
     .standby     (standby_request),
-    .nsel        (nsel),
+    .nsel        (nsel_setting),
     .manual_band (manual_band),
     .manual_trim (manual_trim),
     .trim_enable (trim_enable),
@@ -139,6 +177,7 @@ module foydl_logic (
     .lock_lost   (lock_lost),
     .cal_fail    (cal_fail),
     .busy        (busy),
+    .reference_lost(reference_lost_sync),
     .band        (band),
     .trim        (trim),
     .icp         (icp),
@@ -148,5 +187,14 @@ module foydl_logic (
   // Manual codes reach the pins through these muxes, one clk50 cycle after the write.
   assign icp  = manual_icp ? icp_setting : icp_auto;
   assign trim = manual_trim ? trim_setting : trim_auto;
+
+  // A new nsel restarts the sequence one cycle after the write, so the pins
+  // wait for that edge, on which locked falls.
+  always_ff @(posedge clk50 or negedge rst_sync_n) begin
+    if (!rst_sync_n)
+      nsel <= 2'd2;
+    else
+      nsel <= nsel_setting;
+  end
 
 endmodule

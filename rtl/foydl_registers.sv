@@ -26,6 +26,7 @@ module foydl_registers (
   input  logic       lock_lost,
   input  logic       cal_fail,
   input  logic       busy,
+  input  logic       reference_lost,
   input  logic [3:0] band,
   input  logic [6:0] trim,
   input  logic [2:0] icp,
@@ -41,6 +42,7 @@ module foydl_registers (
   localparam logic [3:0] AddressFcountHi = 4'd6;
 
   logic loss_sticky;
+  logic reference_seen;
   logic bad_write;
   logic write_ok;
   logic [7:0] ctrl;
@@ -71,10 +73,17 @@ module foydl_registers (
       restart      <= 1'b0;
       bad_write    <= 1'b0;
       loss_sticky  <= 1'b0;
+      reference_seen <= 1'b0;
     end else begin
       restart <= 1'b0;
       if (lock_lost)
         loss_sticky <= 1'b1;
+
+      // reference lost, until the loop locks again
+      if (reference_lost)
+        reference_seen <= 1'b1;
+      else if (locked)
+        reference_seen <= 1'b0;
 
       if (write && !write_ok) begin
         bad_write <= 1'b1;
@@ -121,7 +130,7 @@ module foydl_registers (
         AddressBand:     read_data <= {4'd0, band};
         AddressTrim:     read_data <= {1'b0, trim};
         AddressIcp:      read_data <= {4'd0, manual_icp, icp};
-        AddressStatus:   read_data <= {3'd0, bad_write, busy, cal_fail, loss_sticky, locked};
+        AddressStatus:   read_data <= {2'd0, reference_seen, bad_write, busy, cal_fail, loss_sticky, locked};
         AddressFcountLo: read_data <= fcount[7:0];
         AddressFcountHi: read_data <= {7'd0, fcount[8]};
         default:         read_data <= '0;

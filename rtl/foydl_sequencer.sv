@@ -4,6 +4,8 @@
 // and keeps the band that holds the target nearest its centre. The two end
 // counts set icp and the vctrl preset; then the ring is captured, the trim is
 // searched from the early samples and tracked, and lock is judged on them.
+// A wake from standby and the return of a lost reference keep the band: they
+// preset vctrl from the stored code and correct it from one count.
 
 module foydl_sequencer #(
   parameter int BiasCycles     = 25,
@@ -44,10 +46,13 @@ module foydl_sequencer #(
 
   input  logic       early,
   input  logic       skip,
+  input  logic       reference_lost,
+  output logic       reference_clear,
 
   output logic       count_start,
   output logic       count_long,
   input  logic       count_done,
+  input  logic       count_idle,
   input  logic [8:0] count_value,
 
   output logic [3:0] band,
@@ -71,7 +76,7 @@ module foydl_sequencer #(
   typedef enum logic [4:0] {
     DISABLED, BIAS, SEARCH_SETTLE, SEARCH_COUNT, ENDS_SETTLE, ENDS_COUNT,
     CHOOSE, ICP_SEARCH, PRESET_CODE, PRESET_START, PRESET, CLEAR, CAPTURE, RELEASE, ACQUIRE,
-    TRIM_SETTLE, TRIM_SAMPLE, TRACK, STANDBY, WAKE, FAIL
+    TRIM_SETTLE, TRIM_SAMPLE, TRACK, STANDBY, WAKE, RETURN, CHECK_COUNT, FAIL
   } state_t;
 
   localparam logic [5:0] PresetCentre = 6'd32;
@@ -94,6 +99,8 @@ module foydl_sequencer #(
   logic [6:0]  trim_work;
   logic        calibrated;
   logic        trim_done;
+  logic        wake_check;
+  logic        correcting;
 
   // early statistics
   logic [3:0]  ones;
@@ -164,7 +171,21 @@ module foydl_sequencer #(
   assign trim_trial  = trim_work | (7'd1 << bit_index);
   assign trim_result = {votes, 1'b0} > 6'(TrimSamples) ? trim_trial : trim_work;
 
+  // The wake count has the end counts' length. A 32-cycle count resolves only
+  // 3 %, and the loop does not pull in from a start that far off.
+  logic [9:0]  shifted_low;
+  logic [8:0]  drifted_low;
+  logic        drifted;
+  assign shifted_low = 10'(span_low) + 10'(count_value);
+  assign drifted_low = shifted_low < 10'(LongTarget) ? 9'd0
+                     : shifted_low - 10'(LongTarget) > 10'h1ff ? 9'h1ff
+                     : 9'(shifted_low - 10'(LongTarget));
+  assign drifted     = count_value != 9'(LongTarget);
+
   assign busy = state != DISABLED && state != TRACK && state != STANDBY && state != FAIL;
+
+  // The flag of a lost reference is cleared once the loop is off in this state.
+  assign reference_clear = state == RETURN || state == STANDBY || state == FAIL || state == DISABLED;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -186,6 +207,8 @@ module foydl_sequencer #(
       trim_work   <= '0;
       calibrated  <= 1'b0;
       trim_done   <= 1'b0;
+      wake_check  <= 1'b0;
+      correcting  <= 1'b0;
       ones        <= '0;
       samples     <= '0;
       interval    <= '0;
@@ -250,6 +273,8 @@ module foydl_sequencer #(
         cal_fail   <= 1'b0;
         calibrated <= 1'b0;
         trim_done  <= 1'b0;
+        wake_check <= 1'b0;
+        correcting <= 1'b0;
         trim       <= 7'd64;
         band       <= manual_band ? band_setting : 4'd8;
       end else if (standby_request && state != STANDBY && state != FAIL) begin
@@ -262,6 +287,16 @@ module foydl_sequencer #(
         load      <= 1'b1;
         pump_en   <= 1'b0;
         locked    <= 1'b0;
+      end else if (reference_lost && state != RETURN && state != STANDBY && state != FAIL) begin
+        // The pins are already gated by the flag; the codes are kept.
+        state     <= RETURN;
+        preset_en <= 1'b0;
+        inj_en    <= 1'b0;
+        capture   <= 1'b0;
+        load      <= 1'b1;
+        pump_en   <= 1'b0;
+        locked    <= 1'b0;
+        lock_lost <= locked;
       end else begin
         case (state)
           BIAS: begin
@@ -374,19 +409,45 @@ module foydl_sequencer #(
             end
           end
           PRESET_START: begin
-            if (!calibrated)
+            if (!calibrated || correcting)
               preset <= (residual_twice > 18'(span) && preset_work != PresetTop) ? preset_work + 6'd1
                                                                                   : preset_work;
             calibrated <= 1'b1;
+            correcting <= 1'b0;
             preset_en  <= 1'b1;
             timer      <= 8'(SettleCycles);
             state      <= PRESET;
           end
+          // A count that a stop or standby cut short must drain first, because
+          // the frequency counter takes no start until then.
           PRESET: begin
-            if (timer == 0) begin
+            if (timer == 0 && wake_check && count_idle) begin
+              wake_check  <= 1'b0;
+              count_start <= 1'b1;
+              count_long  <= 1'b1;
+              state       <= CHECK_COUNT;
+            end else if (timer == 0 && !wake_check) begin
               preset_en <= 1'b0;
               load      <= 1'b1;
               state     <= CLEAR;
+            end
+          end
+
+          // count at the stored preset; a drift since calibration moves the
+          // low end count and the preset is interpolated again
+          CHECK_COUNT: begin
+            if (count_done) begin
+              if (drifted) begin
+                span_low    <= drifted_low;
+                preset_work <= '0;
+                bit_index   <= 3'd5;
+                correcting  <= 1'b1;
+                state       <= PRESET_CODE;
+              end else begin
+                preset_en <= 1'b0;
+                load      <= 1'b1;
+                state     <= CLEAR;
+              end
             end
           end
 
@@ -545,8 +606,25 @@ module foydl_sequencer #(
           // wake: bias first, then the filter switch, then the stored preset
           WAKE: begin
             if (timer == 0) begin
-              iso   <= 1'b0;
-              state <= PRESET_START;
+              iso        <= 1'b0;
+              load       <= 1'b0;
+              wake_check <= 1'b1;
+              state      <= PRESET_START;
+            end
+          end
+
+          // A stopped reference may have left vctrl at a rail, so its return
+          // takes the wake path. Before calibration ends it starts again.
+          RETURN: begin
+            if (!reference_lost) begin
+              if (calibrated) begin
+                iso        <= 1'b0;
+                load       <= 1'b0;
+                wake_check <= 1'b1;
+                state      <= PRESET_START;
+              end else begin
+                state <= DISABLED;
+              end
             end
           end
 

@@ -76,6 +76,53 @@ module tb_logic;
   always @(posedge bench.skipped)
     skips++;
 
+  // counts the logic starts, and the last clk50 edge
+  int  short_counts = 0;
+  int  long_counts = 0;
+  real last_clk50 = 0.0;
+  always @(posedge bench.clk50) begin
+    last_clk50 = $realtime;
+    if (bench.logic_top.count_start) begin
+      if (bench.logic_top.count_long)
+        long_counts++;
+      else
+        short_counts++;
+    end
+  end
+
+  // first fall of locked, pump_en and inj_en after a reference stop
+  bit  watch_stop = 0;
+  real locked_stop = -1.0;
+  real pump_stop = -1.0;
+  real inj_stop = -1.0;
+  real vctrl_stop;
+  always @(negedge bench.locked)
+    if (watch_stop && locked_stop < 0.0) begin
+      locked_stop = $realtime;
+      vctrl_stop  = bench.model.vctrl;
+    end
+  real rail_stop = -1.0;
+  always @(bench.model.vctrl)
+    if (watch_stop && rail_stop < 0.0 && (bench.model.vctrl <= 0.001 || bench.model.vctrl >= 1.199))
+      rail_stop = $realtime;
+  always @(negedge bench.pump_en)
+    if (watch_stop && pump_stop < 0.0)
+      pump_stop = $realtime;
+  always @(negedge bench.inj_en)
+    if (watch_stop && inj_stop < 0.0)
+      inj_stop = $realtime;
+
+  // the nsel pins and locked, each change time after a write
+  real nsel_change = -1.0;
+  real locked_fall = -1.0;
+  bit  watch_nsel = 0;
+  always @(bench.nsel)
+    if (watch_nsel && nsel_change < 0.0)
+      nsel_change = $realtime;
+  always @(negedge bench.locked)
+    if (watch_nsel && locked_fall < 0.0)
+      locked_fall = $realtime;
+
   // the ring leaves the preset this far off its target
   initial begin
     wait (bench.rst_n);
@@ -91,6 +138,13 @@ module tb_logic;
     int          trim_locked;
     int          band_locked;
     logic [19:0] codes;
+    int          level;
+    string       stop;
+    real         last_edge;
+    logic [3:0]  band_stop;
+    logic [2:0]  icp_stop;
+    logic [5:0]  preset_stop;
+    real         drift_pct;
 
     if (!$value$plusargs("case=%s", case_name))
       $fatal(1, "tb_logic: +case=NAME is needed");
@@ -108,6 +162,8 @@ module tb_logic;
       check($sformatf("cold_%0d_no_cal_fail", n), !bench.cal_fail);
       check($sformatf("cold_%0d_acquisition_inside_vctrl_window", n),
             bench.acquire_vctrl_min >= 0.35 && bench.acquire_vctrl_max <= 0.80);
+      $display("cold_acquire_vctrl_min_v = %0.4f", bench.acquire_vctrl_min);
+      $display("cold_acquire_vctrl_max_v = %0.4f", bench.acquire_vctrl_max);
       check($sformatf("cold_%0d_bandwidth_in_window", n),
             bench.loop_bandwidth_hz() >= 8.0e6 && bench.loop_bandwidth_hz() <= 15.0e6);
       bench.read_register(Status, value);
@@ -204,6 +260,84 @@ module tb_logic;
       wait_lock(1'b1, 150, seen);
       check("standby_relock_in_3us", seen);
       check("standby_no_band_search", bench.band == band_locked);
+
+    end else if (case_name == "ref_stop") begin
+      if (!$value$plusargs("level=%d", level))
+        $fatal(1, "tb_logic: ref_stop needs +level=0 or 1");
+      stop = level ? "ref_stop_high" : "ref_stop_low";
+      wait_lock(1'b1, int'(ColdLimitNs / 20.0), seen);
+      check({stop, "_locks_first"}, seen);
+      #1000;
+      if (!$value$plusargs("drift_pct=%f", drift_pct))
+        drift_pct = 0.0;
+      band_stop   = bench.band;
+      icp_stop    = bench.icp;
+      preset_stop = bench.preset;
+      codes     = {bench.band, bench.icp, bench.trim, bench.preset};
+
+      // stop from the next rising edge on
+      @(posedge bench.ref_in);
+      #1;
+      bench.reference.stop_level = level;
+      bench.reference.stopped    = 1'b1;
+      watch_stop = 1;
+      #200;
+      last_edge = bench.reference.last_rise;
+      $display("%s_locked_fall_ns = %0.3f", stop, locked_stop - last_edge);
+      $display("%s_vctrl_at_detect_v = %0.4f", stop, vctrl_stop);
+      if (rail_stop > 0.0)
+        $display("%s_vctrl_at_rail_ns = %0.3f", stop, rail_stop - last_edge);
+      check({stop, "_locked_falls_in_60ns"}, locked_stop > last_edge && locked_stop - last_edge <= 60.0);
+      check({stop, "_pump_and_injection_off_in_60ns"},
+            pump_stop > last_edge && inj_stop > last_edge && pump_stop - last_edge <= 60.0
+            && inj_stop - last_edge <= 60.0);
+      check({stop, "_no_clk50_edge"}, last_clk50 < last_edge + 1.0);
+      // A stop low leaves dn set. Stopped high, the reference is high at every
+      // window, so the skip holds the detector and vctrl stays.
+      if (!level)
+        check({stop, "_vctrl_at_clamp_before_detect"}, vctrl_stop <= 0.001);
+
+      #300;
+      check({stop, "_codes_held"}, {bench.band, bench.icp, bench.trim, bench.preset} == codes);
+      check({stop, "_loop_off"}, !bench.locked && !bench.pump_en && !bench.inj_en);
+
+      // a drift of the ring while stopped, which the wake count must correct
+      if (drift_pct != 0.0) begin
+        stop = "ref_stop_drift";
+        for (int point = 0; point < ring_points[band_stop]; point++)
+          ring_period[band_stop][point] *= 1.0 + drift_pct / 100.0;
+      end
+
+      // return: one count at the stored preset, no band search
+      short_counts = 0;
+      long_counts  = 0;
+      bench.reference.stopped = 1'b0;
+      repeat (4) @(posedge bench.clk50);
+      bench.read_register(Status, value);
+      check({stop, "_status_reference_lost"}, value[5] && !value[0] && value[3]);
+      wait_lock(1'b1, 250, seen);
+      check({stop, "_relock_in_5us"}, seen);
+      check({stop, "_band_and_icp_kept"}, bench.band == band_stop && bench.icp == icp_stop);
+      check({stop, "_one_count_no_search"}, short_counts == 0 && long_counts == 1);
+      bench.read_register(Status, value);
+      check({stop, "_status_clear_after_lock"}, !value[5] && value[0] && value[1]);
+      if (drift_pct != 0.0)
+        check({stop, "_preset_raised"}, bench.preset > preset_stop);
+      $display("%s_preset_codes = %0d", stop, int'(bench.preset) - int'(preset_stop));
+
+    end else if (case_name == "nsel_lock") begin
+      wait_lock(1'b1, int'(ColdLimitNs / 20.0), seen);
+      check("nsel_lock_locks_first", seen);
+      #1000;
+      watch_nsel = 1;
+      bench.write_register(Ctrl, 8'h45);
+      repeat (3) @(posedge bench.clk50);
+      $display("nsel_lock_pins_minus_locked_ns = %0.3f", nsel_change - locked_fall);
+      check("nsel_lock_pins_changed", nsel_change > 0.0 && bench.nsel == 2'd1);
+      check("nsel_lock_locked_fell", locked_fall > 0.0);
+      check("nsel_lock_same_edge", nsel_change == locked_fall);
+      wait_lock(1'b1, int'(ColdLimitNs / 20.0), seen);
+      check("nsel_lock_relocks_at_14", seen && bench.nsel == 2'd1);
 
     end else if (case_name == "registers") begin
       wait_lock(1'b1, int'(ColdLimitNs / 20.0), seen);

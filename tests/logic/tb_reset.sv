@@ -11,6 +11,7 @@ module tb_reset;
   logic       rst_n = 1'b0;
   logic       early = 1'b0;
   logic       skipped = 1'b0;
+  logic       ref_ok = 1'b1;
   logic [3:0] reg_addr = 4'd0;
   logic [7:0] reg_wdata = 8'd0;
   logic       reg_write = 1'b0;

@@ -46,8 +46,9 @@ Ports are in this order. Band, code and select bits are listed least significant
 | fanout | fb_p fb_n tap2_p tap2_n ref_p ref_n clk_p clk_n tapb_p tapb_n fbd_p fbd_n refd_p refd_n vbn vdd33 vss |
 | serializer_load | in_p in_n vbn vdd33 vss |
 | div4 | in out rst_n vdd vss |
+| ref_det | ref_cmos ref_ok vdd vss |
 | foydl (analog top) | ref_in clk_out_p clk_out_n clk50 early skipped fcount_clk rst_n band0 band1 band2 band3 nsel0 nsel1 icp0 icp1 icp2 trim0 trim1 trim2 trim3 trim4 trim5 trim6 preset0 preset1 preset2 preset3 preset4 preset5 preset_en iso inj_en capture load pump_en standby vdd33 vdd vss |
-| foydl_logic (rtl) | clk50 rst_n early skipped fcount_clk reg_addr[3:0] reg_wdata[7:0] reg_write, and out reg_rdata[7:0] locked cal_fail band[3:0] nsel[1:0] icp[2:0] trim[6:0] preset[5:0] preset_en iso inj_en capture load pump_en standby |
+| foydl_logic (rtl) | clk50 rst_n early skipped fcount_clk ref_ok reg_addr[3:0] reg_wdata[7:0] reg_write, and out reg_rdata[7:0] locked cal_fail band[3:0] nsel[1:0] icp[2:0] trim[6:0] preset[5:0] preset_en iso inj_en capture load pump_en standby |
 
 cml_latch is transparent while ck_p is above ck_n. Its ck inputs are at follower level, and d is at collector level. cml_and gives y = a AND b, with a on the upper pair at collector level and b on the lower pair at follower level (no block uses it since pfd_in builds its own gate). cml_ef shifts a collector-level pair down by one Vbe.
 
@@ -72,6 +73,7 @@ cml_latch is transparent while ck_p is above ck_n. Its ck inputs are at follower
 | capture | high with inj_en: select_ff holds sel high for the whole reference cycle, so the ring follows the reference and the counter sees one fb edge a reference cycle. capture and load fall together on a clk50 edge while the reference is high, and pump_en rises one clk50 edge later |
 | skipped | 1.2 V pulse from select_ff, rising 270 to 330 ps after a terminal count whose reference edge came before sel could open, and falling with the reference (about 2.5 ns). It holds the PFD in reset and is caught by the logic on its rising edge. It may pulse once just after inj_en rises, which the logic ignores until pump_en |
 | fcount_clk | the terminal count translated to 1.2 V, f_ring / N, for the logic's frequency count |
+| ref_ok | 1.2 V level from ref_det: low from power-up until the first rising edge on ref_cmos, high within 0.9 ns of a rising edge, and low again 27 to 50 ns after the last one, whether the reference stopped high or low |
 
 ## Loads between blocks
 
@@ -91,7 +93,7 @@ Every register is 8 bits wide. A write is taken on the rising clk50 edge where r
 | 1 | BAND | read/write | 0x08 | write: the band used while manual band is set. read: the band on the band pins |
 | 2 | TRIM | read/write | 0x40 | write: the trim used while manual trim is set. read: the trim on the trim pins |
 | 3 | ICP | read/write | 0x03 | bits 2:0 the icp code used while bit 3 (manual icp) is set. read: bit 3 and the icp code on the pins |
-| 4 | STATUS | read, write 1 to clear | 0x00 | bit 0 locked, bit 1 loss of lock (sticky), bit 2 cal_fail, bit 3 busy, bit 4 bad write (sticky) |
+| 4 | STATUS | read, write 1 to clear | 0x00 | bit 0 locked, bit 1 loss of lock (sticky), bit 2 cal_fail, bit 3 busy, bit 4 bad write (sticky), bit 5 reference lost (read only, clears when lock is declared again) |
 | 5 | FCOUNT_LO | read | 0x00 | bits 7:0 of the last frequency count |
 | 6 | FCOUNT_HI | read | 0x00 | bit 0 is bit 8 of the last frequency count |
 | 7 to 15 | | reserved | | read as 0 |
@@ -106,13 +108,25 @@ A bad write is ignored whole, and it sets the bad-write bit in STATUS. These wri
 | BAND above 15, TRIM above 127, ICP with any of bits 7:4 set | code out of range |
 | STATUS with a 1 in any bit other than 1 and 4 | only the sticky bits can be cleared |
 
-While manual band is set the sequencer skips the band search, counts only that band at both preset ends, and still sets icp and the preset from the two counts. Clearing trim enable freezes the trim where it is. Standby turns the tails and the pump off and opens the filter switch, and keeps every code. When standby is cleared, the sequencer waits 200 ns for the bias, closes the filter switch, presets vctrl from the stored code and captures the ring again with no band search. Lock is declared in our benches within 3 us of wake.
+While manual band is set the sequencer skips the band search, counts only that band at both preset ends, and still sets icp and the preset from the two counts. Clearing trim enable freezes the trim where it is. Standby turns the tails and the pump off and opens the filter switch, and keeps every code. When standby is cleared, the sequencer waits 200 ns for the bias, closes the filter switch, presets vctrl from the stored code, counts the ring once at that preset and captures the ring again with no band search. Lock is declared in our benches within 3 us of wake.
+
+The wake count uses M = 128, like the end counts. If it reads c instead of 128, the ring has drifted since calibration, so c0 is moved by c - 128 and the preset is interpolated again from the moved c0 and the stored d. For example, a ring 3 % slower than at calibration reads about 124, and with d = 17 the preset rises by about 15 codes. A 32-cycle count would resolve only 3 %, and the model does not pull in from a start that far off within 5 us.
+
+### Reference loss
+
+A reference that stops also stops clk50, so the logic cannot see the loss by itself. ref_det, a retriggerable one-shot on ref_cmos, drops ref_ok 27 to 50 ns after the last rising reference edge. ref_ok low sets the reference-lost flag asynchronously, and the flag gates locked, pump_en and inj_en low at once, with no clk50 edge. Every code (band, icp, trim, preset) is held. By the time the flag is set, a reference that stopped low has left dn set and the pump has driven vctrl to its rail (about 0.29 V a ns), so the stored preset, not vctrl, is the state that survives.
+
+When the reference returns, ref_ok rises on its first edge and clk50 runs again. The flag reaches the sequencer through two flops, and the sequencer turns its own pump_en, inj_en and locked off, sets the loss-of-lock bit if the loop was locked, and clears the flag. It then takes the wake path: filter switch closed, vctrl preset from the stored code, one count that corrects the preset, capture, and trim tracking with no trim search until lock. A frequency count that the stop cut short is left to drain before the wake count starts. A reference lost before calibration finished starts the whole sequence over. In standby, in cal_fail and while disabled the flag is only cleared.
+
+The reference-lost bit in STATUS is set while the sequencer sees the flag and stays set until lock is declared again, so a read after the return shows that the reference was lost. The register port runs on clk50, so nothing can be read while the reference is away. The locked pin reads 0 then.
+
+ref_det's output must reach the logic's ref_ok input as its own net. The top cell places ref_det on ref_cmos beside div4 and cmos2cml (ref_det x ref_cmos ref_ok vdd vss) and brings ref_ok out as a port next to clk50, with the same 5 fF wire estimate as every other CMOS net.
 
 The pump must not be enabled until its replica loop has settled, because until then the up current wins in the reset overlap and every detector event pushes vctrl up. On the whole transistor deck at tt the replica's control node settles about 45 ns after the supplies are up. The sequencer's first pump_en comes at least 0.5 us after reset and at least 0.3 us after wake, which covers it with margin. The wake at slow and after standby is not measured yet.
 
 ### Port timing
 
-Every output leaves a flop clocked by clk50, except icp and trim, which pass a two-way mux behind their flops that changes only on a register write. reg_addr, reg_wdata and reg_write are sampled on the rising clk50 edge. early, skipped and fcount_clk are asynchronous and are synchronised inside, so they carry no constraint. rst_n is asserted asynchronously and released through two flops.
+Every output leaves a flop clocked by clk50, except icp and trim, which pass a two-way mux behind their flops that changes only on a register write, and locked, pump_en and inj_en, which pass an AND gate with the reference-lost flag. The nsel pins leave a flop of their own one clk50 edge after the write, the edge on which the restart clears locked, so locked never reads 1 at a new ratio. reg_addr, reg_wdata and reg_write are sampled on the rising clk50 edge. early, skipped, fcount_clk and ref_ok are asynchronous and are synchronised inside, so they carry no constraint. ref_ok is the flag's asynchronous set; the flag's reset and clear are synchronous to clk50. rst_n is asserted asynchronously and released through two flops.
 
 | Pin group | Parameter | Value, against the rising edge of clk50 at the foydl pins |
 |---|---|---|
