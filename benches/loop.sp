@@ -96,8 +96,9 @@ Cclk50 clk50 0 5f
 Cearly early 0 3f
 Cskip skipped 0 3f
 Cfcount fcount_clk 0 3f
+Cref_ok ref_ok 0 3f
 
-Xdut ref_in clk_out_p clk_out_n clk50 early skipped fcount_clk rst_n
+Xdut ref_in clk_out_p clk_out_n clk50 early skipped fcount_clk ref_ok rst_n
 + band0 band1 band2 band3 nsel0 nsel1 icp0 icp1 icp2
 + trim0 trim1 trim2 trim3 trim4 trim5 trim6
 + preset0 preset1 preset2 preset3 preset4 preset5 preset_en iso_in

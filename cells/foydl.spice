@@ -1,5 +1,5 @@
 * foydl MDLL clock core; the control codes are ports until the logic is placed inside
-.subckt foydl ref_in clk_out_p clk_out_n clk50 early skipped fcount_clk rst_n
+.subckt foydl ref_in clk_out_p clk_out_n clk50 early skipped fcount_clk ref_ok rst_n
 + band0 band1 band2 band3 nsel0 nsel1 icp0 icp1 icp2
 + trim0 trim1 trim2 trim3 trim4 trim5 trim6
 + preset0 preset1 preset2 preset3 preset4 preset5 preset_en iso
@@ -12,6 +12,7 @@ Xbias standby vbn vdd33 vdd vss bias
 Xrx ref_in ref_cmos vdd vss ref_rx
 Xdiv ref_cmos clk50 rst_n vdd vss div4
 Xc2c ref_cmos ref_p ref_n vbn vdd33 vdd vss cmos2cml
+Xrd ref_cmos ref_ok vdd vss ref_det
 
 * ring: multiplexer and delay line
 * The delay line's outputs are crossed here, so fb is the multiplexer's B input and
@@ -85,6 +86,7 @@ Cw_early early vss 5f
 Cw_clk50 clk50 vss 5f
 Cw_skipped skipped vss 10f
 Cw_fcount_clk fcount_clk vss 5f
+Cw_ref_ok ref_ok vss 5f
 Cw_load load vss 10f
 Cw_capture capture vss 5f
 Cw_trim6 trim6 vss 5f
