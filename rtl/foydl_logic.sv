@@ -82,6 +82,10 @@ module foydl_logic (
   // at once. The sequencer clears it after it has turned the loop off itself.
   // Its reset is synchronous, because the flop takes one asynchronous load,
   // and ref_det holds ref_ok low from power-up to the first reference edge.
+  // ref_ok rises within a nanosecond of the first clk50 edge after a return,
+  // so a clear on that edge may resolve either way. That is safe, because the
+  // sequencer clears the flag only while its own locked, pump_en and inj_en
+  // are low, and it sees the flag through two flops.
   always_ff @(posedge clk50 or negedge ref_ok) begin
     if (!ref_ok)
       reference_lost <= 1'b1;
