@@ -47,7 +47,7 @@ Ports are in this order. Band, code and select bits are listed least significant
 | serializer_load | in_p in_n vbn vdd33 vss |
 | div4 | in out rst_n vdd vss |
 | ref_det | ref_cmos ref_ok vdd vss |
-| foydl (analog top) | ref_in clk_out_p clk_out_n clk50 early skipped fcount_clk rst_n band0 band1 band2 band3 nsel0 nsel1 icp0 icp1 icp2 trim0 trim1 trim2 trim3 trim4 trim5 trim6 preset0 preset1 preset2 preset3 preset4 preset5 preset_en iso inj_en capture load pump_en standby vdd33 vdd vss |
+| foydl (analog top) | ref_in clk_out_p clk_out_n clk50 early skipped fcount_clk ref_ok rst_n band0 band1 band2 band3 nsel0 nsel1 icp0 icp1 icp2 trim0 trim1 trim2 trim3 trim4 trim5 trim6 preset0 preset1 preset2 preset3 preset4 preset5 preset_en iso inj_en capture load pump_en standby vdd33 vdd vss |
 | foydl_logic (rtl) | clk50 rst_n early skipped fcount_clk ref_ok reg_addr[3:0] reg_wdata[7:0] reg_write, and out reg_rdata[7:0] locked cal_fail band[3:0] nsel[1:0] icp[2:0] trim[6:0] preset[5:0] preset_en iso inj_en capture load pump_en standby |
 
 cml_latch is transparent while ck_p is above ck_n. Its ck inputs are at follower level, and d is at collector level. cml_and gives y = a AND b, with a on the upper pair at collector level and b on the lower pair at follower level (no block uses it since pfd_in builds its own gate). cml_ef shifts a collector-level pair down by one Vbe.
@@ -120,7 +120,7 @@ When the reference returns, ref_ok rises on its first edge and clk50 runs again.
 
 The reference-lost bit in STATUS is set while the sequencer sees the flag and stays set until lock is declared again, so a read after the return shows that the reference was lost. The register port runs on clk50, so nothing can be read while the reference is away. The locked pin reads 0 then.
 
-ref_det's output must reach the logic's ref_ok input as its own net. The top cell places ref_det on ref_cmos beside div4 and cmos2cml (ref_det x ref_cmos ref_ok vdd vss) and brings ref_ok out as a port next to clk50, with the same 5 fF wire estimate as every other CMOS net.
+ref_det's output must reach the logic's ref_ok input as its own net. The top cell places ref_det on ref_cmos beside div4 and cmos2cml and brings ref_ok out as a port after fcount_clk, with the same 5 fF wire estimate as every other CMOS net.
 
 The pump must not be enabled until its replica loop has settled, because until then the up current wins in the reset overlap and every detector event pushes vctrl up. On the whole transistor deck at tt the replica's control node settles about 45 ns after the supplies are up. The sequencer's first pump_en comes at least 0.5 us after reset and at least 0.3 us after wake, which covers it with margin. The wake at slow and after standby is not measured yet.
 
