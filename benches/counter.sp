@@ -176,15 +176,17 @@ foreach name 12_3g2 14_3g2 16_3g2 12_2g4 14_2g8
 
   * thin gates of the tap and clear switches, against source, drain and well
   let run_thin = 0
-  foreach g xcnt.off6 xcnt.off7 xcnt.off8 load
-    let run_thin = larger(run_thin, vecmax(abs(v(vbn) - v({$g}))))
+  foreach g xcnt.len12 xcnt.len14 xcnt.len16 xcnt.off8 xcnt.load_n load
     let run_thin = larger(run_thin, vecmax(abs(v(vdd) - v({$g}))))
     let run_thin = larger(run_thin, vecmax(v({$g})))
   end
-  foreach t 6 7 8
-    let run_thin = larger(run_thin, vecmax(abs(v(xcnt.gate{$t}) - v(xcnt.off{$t}))))
+  let run_thin = larger(run_thin, vecmax(abs(v(xcnt.len12) - v(xcnt.source6))))
+  let run_thin = larger(run_thin, vecmax(abs(v(xcnt.len14) - v(xcnt.source7))))
+  let run_thin = larger(run_thin, vecmax(abs(v(xcnt.len16) - v(xcnt.source8))))
+  let run_thin = larger(run_thin, vecmax(abs(v(xcnt.load_n) - v(xcnt.c_switch))))
+  foreach d xcnt.source6 xcnt.source7 xcnt.source8 xcnt.c_switch
+    let run_thin = larger(run_thin, vecmax(v({$d})))
   end
-  let run_thin = larger(run_thin, vecmax(abs(v(xcnt.clear_gate) - v(load))))
   let vbn_max = vecmax(v(vbn))
   let load_max = vecmax(v(load))
   echo "vbn_max_v_$name = $&vbn_max"
@@ -192,6 +194,15 @@ foreach name 12_3g2 14_3g2 16_3g2 12_2g4 14_2g8
   if run_thin > $thin_max
     set thin_max = "$&run_thin"
   end
+
+  * vbn as load falls, against its level in the nanosecond before
+  meas tran vbn_rest avg v(vbn) from=1.4e-9 to=2.4e-9
+  meas tran q_vbn integ i(ebias) from=2.4e-9 to=3.9e-9
+  let window = (time gt 2.4e-9)*(time lt 3.9e-9)
+  let excursion = vecmax(abs(v(vbn) - vbn_rest)*window)*1e3
+  let charge = -q_vbn*1e15
+  echo "vbn_excursion_mv_load_$name = $&excursion"
+  echo "vbn_charge_fc_load_$name = $&charge"
   let i = i + 1
 end
 

@@ -317,6 +317,39 @@ echo "sel_max_skipped_mv = $&skip_sel"
 echo "skipped_width_ns = $&width"
 echo "ref_to_skipped_ps = $&delay"
 
+* vbn at capture and at release, against its level in the nanosecond before
+let vbn_from = vector(2)
+let vbn_from[0] = t_on
+let vbn_from[1] = t_off
+let k = 0
+foreach edge capture release
+  let t_edge = vbn_from[k]
+  let t_rest = t_edge - 1e-9
+  let t_end = t_edge + period
+  meas tran vbn_rest avg v(vbn) from=$&t_rest to=$&t_edge
+  meas tran q_vbn integ i(ebias) from=$&t_edge to=$&t_end
+  let window = (time gt t_edge)*(time lt t_end)
+  let excursion = vecmax(abs(v(vbn) - vbn_rest)*window)*1e3
+  let charge = -q_vbn*1e15
+  echo "vbn_excursion_mv_$edge = $&excursion"
+  echo "vbn_charge_fc_$edge = $&charge"
+  let k = k + 1
+end
+
+* largest voltage on any node that drives a thin gate, power-up included
+let thin_max = 0
+set thin_node = none
+foreach n capture inj_en xsel.flag xsel.flag_n xsel.hold_qn xsel.ref_b xsel.ref_slow xsel.set_n xsel.xhold.clkneg xsel.xhold.clkpos xsel.xhold.net1 xsel.xhold.net2 xsel.xhold.net4 xsel.xhold.net5 xsel.xhold.net6 xsel.xout.net1 xsel.xrefc.an xsel.xrefc.ap xsel.xrefc.ln xsel.xrefc.lp xsel.xrefc.mirror xsel.xrefc.o1 xsel.xrefc.ob xsel.xset.an xsel.xset.ap xsel.xset.ln xsel.xset.lp xsel.xset.mirror xsel.xset.o1 xsel.xset.ob
+  let peak = vecmax(v($n))
+  echo "thin_gate_peak $n $&peak"
+  if peak > thin_max
+    let thin_max = peak
+    set thin_node = $n
+  end
+end
+echo "thin_gate_max_v = $&thin_max"
+echo "thin_gate_worst_node $thin_node"
+
 * power of the two blocks over the reference cycle of r6
 meas tran icnt avg i(vcnt) from=$&r6 to=$&r7
 meas tran isel avg i(vsel) from=$&r6 to=$&r7

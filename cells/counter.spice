@@ -32,19 +32,20 @@ Xq8 m8_p m8_n ck4_p ck4_n q8_p q8_n clear vbn vdd33 vss counter_slave
 * clear level from load
 * The keep unit holds clear 0.6 V under vdd33 while load is high, above every
 * clock follower level. With load low the four extra units take it 1.8 V down.
+* They are switched at the source and keep vbn on their gate, so no edge of
+* load charges a tail gate from the bias line.
 XRc vdd33 clear vss rppd w=1u l=10.8u b=0                  $ 3 kohm, lets go about 0.6 ns after load falls
 XMck clear vbn vss vss sg13_hv_nmos w=20u l=1u ng=4         $ 2 units
-XMci clear clear_gate vss vss sg13_hv_nmos w=40u l=1u ng=8  $ 4 units
-XMcp clear_gate load vbn vdd sg13_lv_pmos w=2u l=0.13u ng=1     $ small, the gate it drives is static
-XMcn clear_gate load vss vss sg13_lv_nmos w=1u l=0.13u ng=1     $ thin oxide is safe, every node here stays under 1.2 V
+XMci clear vbn c_switch vss sg13_hv_nmos w=40u l=1u ng=8    $ 4 units
+XMcs c_switch load_n vss vss sg13_lv_nmos w=8u l=0.13u ng=2   $ a few mV at 400 uA, node stays under vbn
+Xload_n load_n load vdd vss sg13g2_inv_1
 
 * length decode, nsel 0 gives 12, 1 gives 14, 2 and 3 give 16
 Xinv0 nsel0_n nsel0 vdd vss sg13g2_inv_1
 Xnor12 len12 nsel0 nsel1 vdd vss sg13g2_nor2_1
 Xnor14 len14 nsel0_n nsel1 vdd vss sg13g2_nor2_1
-Xoff6 off6 len12 vdd vss sg13g2_inv_1
-Xoff7 off7 len14 vdd vss sg13g2_inv_1
 Xoff8 off8 nsel1 vdd vss sg13g2_inv_1
+Xlen16 len16 off8 vdd vss sg13g2_inv_1
 
 * Feedback tap, fb = q6, q7 or q8, fed back inverted into m1. The two
 * unselected pairs are left with floating emitters, which is harmless in a
@@ -57,19 +58,16 @@ XQ7p fb_n q7_p tap7 vss npn13G2 Nx=1
 XQ7n fb_p q7_n tap7 vss npn13G2 Nx=1
 XQ8p fb_n q8_p tap8 vss npn13G2 Nx=1
 XQ8n fb_p q8_n tap8 vss npn13G2 Nx=1
-XMt6 tap6 gate6 vss vss sg13_hv_nmos w=30u l=1u ng=6
-XMt7 tap7 gate7 vss vss sg13_hv_nmos w=30u l=1u ng=6
-XMt8 tap8 gate8 vss vss sg13_hv_nmos w=30u l=1u ng=6
 
-* tap gate switches, inverters supplied from vbn
-* The selected tail gets vbn on its gate and its source stays at vss, so the
-* unit keeps its whole overdrive. The gate node carries no current.
-XMg6p gate6 off6 vbn vdd sg13_lv_pmos w=2u l=0.13u ng=1         $ 2:1 to the NMOS, the tail gate settles once after nsel moves
-XMg6n gate6 off6 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-XMg7p gate7 off7 vbn vdd sg13_lv_pmos w=2u l=0.13u ng=1
-XMg7n gate7 off7 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-XMg8p gate8 off8 vbn vdd sg13_lv_pmos w=2u l=0.13u ng=1
-XMg8n gate8 off8 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+* Tap tails, switched at the source with vbn on every gate. Switching the gate
+* took its charge from vbn at each change of nsel. The switches are wide, so
+* the selected unit loses only a few mV of its overdrive.
+XMt6 tap6 vbn source6 vss sg13_hv_nmos w=30u l=1u ng=6
+XMt7 tap7 vbn source7 vss sg13_hv_nmos w=30u l=1u ng=6
+XMt8 tap8 vbn source8 vss sg13_hv_nmos w=30u l=1u ng=6
+XMs6 source6 len12 vss vss sg13_lv_nmos w=24u l=0.13u ng=6     $ about 10 ohm, 3 mV at 300 uA
+XMs7 source7 len14 vss vss sg13_lv_nmos w=24u l=0.13u ng=6
+XMs8 source8 len16 vss vss sg13_lv_nmos w=24u l=0.13u ng=6
 
 * tc is decoded from the masters, half a cycle ahead of the slaves. Clocked
 * from fb, that centres it on the select flop's sampling edge (tap2 falling).

@@ -3,10 +3,19 @@
 Xup up up_n ref vdd reset_n vdd vss sg13g2_dfrbp_2          $ x2 drive for the pump's switch gates
 Xdn dn dn_n fb vdd reset_n vdd vss sg13g2_dfrbp_2
 
-* Reset path. The buffer stretches the reset pulse, because the nand releases
-* it as soon as the faster flop has cleared.
-Xboth both_n up dn vdd vss sg13g2_nand2_1
-Xdelay both_d both_n vdd vss sg13g2_buf_1                  $ about 40 ps
+* Reset path. reset_n falls through a21oi's stacked pair as soon as up and dn
+* are both high, and stretch holds it low after the first flop has cleared.
+* stretch, en and skip reach reset_n through the gate's other input.
+* A kit gate with a light output rises 6 to 12 % over vdd before it falls when
+* a fast edge arrives at its input, through the gate-drain capacitance. up and
+* dn therefore meet a single NMOS gate drain on reset_n, and each slower node
+* carries a MIM capacitor, which also slows the edge it passes on.
+Xreset reset_n up dn stretch vdd vss sg13g2_a21oi_1
+XCreset reset_n vss cap_cmim w=3.2u l=3.2u                  $ 15 fF, sets the overlap
+Xboth both_n up dn vss vdd vss sg13g2_a21oi_1               $ a nand whose PMOS reach both_n through one more PMOS
+XCboth both_n vss cap_cmim w=3.2u l=3.2u                    $ 15 fF, both flop edges arrive together
 Xhold skip_n skip vdd vss sg13g2_inv_1
-Xgate reset_n both_d en skip_n vdd vss sg13g2_and3_1
+XChold skip_n vss cap_cmim w=3.2u l=3.2u                    $ 15 fF
+Xgate stretch both_n en skip_n vdd vss sg13g2_nand3_1
+XCgate stretch vss cap_cmim w=3.2u l=3.2u                   $ 15 fF
 .ends pfd

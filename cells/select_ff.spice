@@ -16,12 +16,13 @@ XMfk force vbn vss vss sg13_hv_nmos w=10u l=1u ng=2
 XMfi force vbn f_switch vss sg13_hv_nmos w=20u l=1u ng=4
 XMfs f_switch inj_en vss vss sg13_hv_nmos w=10u l=0.45u ng=2
 
-* hold level, the same levels as force but set by the capture flop
+* Hold level, the same levels as force but set by the capture flop. The extra
+* units keep vbn on their gate and are switched at the source from hold_qn,
+* because an inverter supplied from vbn took their gate charge from the bias line.
 XRh vdd33 hold vss rppd w=1u l=21.6u b=0                    $ 6 kohm, 0.6 V on one unit
 XMhk hold vbn vss vss sg13_hv_nmos w=10u l=1u ng=2           $ keep unit
-XMhi hold hold_gate vss vss sg13_hv_nmos w=20u l=1u ng=4     $ 2 units, 1.8 V in all when hold is off
-XMhp hold_gate hold_q vbn vdd sg13_lv_pmos w=2u l=0.13u ng=1  $ inverter supplied from vbn, small, static load
-XMhn hold_gate hold_q vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMhi hold vbn h_switch vss sg13_hv_nmos w=20u l=1u ng=4      $ 2 units, 1.8 V in all when hold is off
+XMhs h_switch hold_qn vss vss sg13_lv_nmos w=4u l=0.13u ng=1  $ a few mV at 200 uA, node stays under vbn
 
 * The master takes tc while tap2 is high and holds it from tap2 falling. The
 * slave passes master and not ref while tap2 is low, so sel opens on tap2
@@ -82,12 +83,20 @@ Xrefc rb_p rb_n ref_c vbn vdd33 vdd vss cml2cmos
 * Flag set by the skip latch and cleared while the reference is low. It ends
 * half a reference cycle before the next reference edge, so the detector that
 * it holds in reset is free again for that edge.
+* The translators' edges would lift the latch and clock nodes about 10 % over
+* vdd through the gates' gate-drain capacitance. The reference therefore reaches
+* its gates through a resistor, and the latch and clock nodes carry MIM
+* capacitors. set_n goes straight in, because its pulse is too short for a filter.
+XRref ref_c ref_slow vss rppd w=1u l=38.5u b=0              $ 10 kohm, about 25 ps on a gate input
 Xflag flag set_n flag_n vdd vss sg13g2_nand2_1
-Xflag_n flag_n ref_c flag vdd vss sg13g2_nand2_1
+Xflag_n flag_n ref_slow flag vdd vss sg13g2_nand2_1
+XCflag flag vss cap_cmim w=2.6u l=2.6u                      $ 10 fF
+XCflag_n flag_n vss cap_cmim w=2.6u l=2.6u
 Xout skipped flag vdd vss sg13g2_buf_2
 
 * Capture flop, capture taken at each falling reference edge. hold therefore
 * rises and falls only while the reference is low, and inj_en clears it.
-Xrefb ref_b ref_c vdd vss sg13g2_inv_1
+Xrefb ref_b ref_slow vdd vss sg13g2_inv_1
+XCrefb ref_b vss cap_cmim w=4u l=4u                          $ 24 fF, a slow clock edge for the flop's own nodes
 Xhold hold_q hold_qn ref_b capture inj_en vdd vss sg13g2_dfrbp_1
 .ends select_ff
