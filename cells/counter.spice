@@ -34,10 +34,10 @@ Xq8 m8_p m8_n ck4_p ck4_n q8_p q8_n clear vbn vdd33 vss counter_slave
 * clock follower level. With load low the four extra units take it 1.8 V down.
 * They are switched at the source and keep vbn on their gate, so no edge of
 * load charges a tail gate from the bias line.
-XRc vdd33 clear vss rppd w=1u l=10.8u b=0                  $ 3 kohm, lets go about 0.6 ns after load falls
+XRc vdd33 clear vss rppd w=1u l=10.8u b=0                  $ 3 kohm, lets go about 0.2 ns after load falls
 XMck clear vbn vss vss sg13_hv_nmos w=20u l=1u ng=4         $ 2 units
 XMci clear vbn c_switch vss sg13_hv_nmos w=40u l=1u ng=8    $ 4 units
-XMcs c_switch load_n vss vss sg13_lv_nmos w=8u l=0.13u ng=2   $ a few mV at 400 uA, node stays under vbn
+XMcs c_switch load_n vss vss sg13_lv_nmos w=8u l=0.13u ng=2   $ node stays under vbn, safe for thin oxide
 Xload_n load_n load vdd vss sg13g2_inv_1
 
 * length decode, nsel 0 gives 12, 1 gives 14, 2 and 3 give 16
@@ -61,11 +61,11 @@ XQ8n fb_p q8_n tap8 vss npn13G2 Nx=1
 
 * Tap tails, switched at the source with vbn on every gate. Switching the gate
 * took its charge from vbn at each change of nsel. The switches are wide, so
-* the selected unit loses only a few mV of its overdrive.
+* the selected unit keeps most of its overdrive (about 3 % less swing).
 XMt6 tap6 vbn source6 vss sg13_hv_nmos w=30u l=1u ng=6
 XMt7 tap7 vbn source7 vss sg13_hv_nmos w=30u l=1u ng=6
 XMt8 tap8 vbn source8 vss sg13_hv_nmos w=30u l=1u ng=6
-XMs6 source6 len12 vss vss sg13_lv_nmos w=24u l=0.13u ng=6     $ about 10 ohm, 3 mV at 300 uA
+XMs6 source6 len12 vss vss sg13_lv_nmos w=24u l=0.13u ng=6     $ wide, the tail's source stays near vss
 XMs7 source7 len14 vss vss sg13_lv_nmos w=24u l=0.13u ng=6
 XMs8 source8 len16 vss vss sg13_lv_nmos w=24u l=0.13u ng=6
 

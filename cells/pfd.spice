@@ -12,10 +12,10 @@ Xdn dn dn_n fb vdd reset_n vdd vss sg13g2_dfrbp_2
 * carries a MIM capacitor, which also slows the edge it passes on.
 Xreset reset_n up dn stretch vdd vss sg13g2_a21oi_1
 XCreset reset_n vss cap_cmim w=3.2u l=3.2u                  $ 15 fF, sets the overlap
-Xboth both_n up dn vss vdd vss sg13g2_a21oi_1               $ a nand whose PMOS reach both_n through one more PMOS
-XCboth both_n vss cap_cmim w=3.2u l=3.2u                    $ 15 fF, both flop edges arrive together
+Xboth both_n up dn vdd vss sg13g2_nand2_1
+XCboth both_n vss cap_cmim w=5.2u l=5.2u                    $ 40 fF, both flop edges arrive together
 Xhold skip_n skip vdd vss sg13g2_inv_1
 XChold skip_n vss cap_cmim w=3.2u l=3.2u                    $ 15 fF
-Xgate stretch both_n en skip_n vdd vss sg13g2_nand3_1
+Xgate stretch en skip_n both_n vdd vss sg13g2_nand3_1       $ both_n on the lowest NMOS, off the output
 XCgate stretch vss cap_cmim w=3.2u l=3.2u                   $ 15 fF
 .ends pfd

@@ -22,7 +22,7 @@ XMfs f_switch inj_en vss vss sg13_hv_nmos w=10u l=0.45u ng=2
 XRh vdd33 hold vss rppd w=1u l=21.6u b=0                    $ 6 kohm, 0.6 V on one unit
 XMhk hold vbn vss vss sg13_hv_nmos w=10u l=1u ng=2           $ keep unit
 XMhi hold vbn h_switch vss sg13_hv_nmos w=20u l=1u ng=4      $ 2 units, 1.8 V in all when hold is off
-XMhs h_switch hold_qn vss vss sg13_lv_nmos w=4u l=0.13u ng=1  $ a few mV at 200 uA, node stays under vbn
+XMhs h_switch hold_qn vss vss sg13_lv_nmos w=4u l=0.13u ng=1  $ node stays under vbn, safe for thin oxide
 
 * The master takes tc while tap2 is high and holds it from tap2 falling. The
 * slave passes master and not ref while tap2 is low, so sel opens on tap2
