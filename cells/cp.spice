@@ -5,18 +5,33 @@
 XMunit ref vbn vss vss sg13_hv_nmos w=10u l=1u ng=2           $ one unit, 100 uA
 XMref ref ref vdd vdd sg13_lv_pmos w=20u l=1u ng=10           $ 10 uA a 2u finger
 
-* icp legs: 50 uA fixed plus 27, 54 and 108 uA
-Xinv_i0 icp0_n icp0 vdd vss sg13g2_inv_1
-Xinv_i1 icp1_n icp1 vdd vss sg13g2_inv_1
-Xinv_i2 icp2_n icp2 vdd vss sg13g2_inv_1
-XMl5 l5 ref vdd vdd sg13_lv_pmos w=10u l=1u ng=5              $ 50 uA
-XMs5 sum vss l5 vdd sg13_lv_pmos w=2u l=0.13u ng=1            $ always on, same drop as the switched legs
-XMl0 l0 ref vdd vdd sg13_lv_pmos w=5.4u l=1u ng=3             $ 27 uA
-XMs0 sum icp0_n l0 vdd sg13_lv_pmos w=2u l=0.13u ng=1
-XMl1 l1 ref vdd vdd sg13_lv_pmos w=10.8u l=1u ng=6            $ 54 uA
-XMs1 sum icp1_n l1 vdd sg13_lv_pmos w=2u l=0.13u ng=1
-XMl2 l2 ref vdd vdd sg13_lv_pmos w=21.6u l=1u ng=12           $ 108 uA
-XMs2 sum icp2_n l2 vdd sg13_lv_pmos w=4u l=0.13u ng=2
+* icp thermometer, code k turns on legs 1 to k
+Xth1 th1_n icp0 icp1 icp2 vdd vss sg13g2_nor3_1
+Xth2 th2_n icp1 icp2 vdd vss sg13g2_nor2_1
+Xth3 th3_n icp0 icp1 icp2 vdd vss sg13g2_a21oi_1
+Xth4 th4_n icp2 vdd vss sg13g2_inv_1
+Xth5 th5_n icp0 icp1 icp2 vdd vss sg13g2_o21ai_1
+Xth6 th6_n icp1 icp2 vdd vss sg13g2_nand2_1
+Xth7 th7_n icp0 icp1 icp2 vdd vss sg13g2_nand3_1
+
+* Legs at 5 uA/um, each adding 0.245 of the total below it, so code k gives
+* 50 uA times 1.245 to the k: 50, 62, 78, 96, 120, 150, 186 and 232 uA.
+XMl0 l0 ref vdd vdd sg13_lv_pmos w=10u l=1u ng=5              $ 50 uA
+XMs0 sum vss l0 vdd sg13_lv_pmos w=2u l=0.13u ng=1            $ always on, same drop as the switched legs
+XMl1 l1 ref vdd vdd sg13_lv_pmos w=2.45u l=1u ng=1            $ 12.2 uA
+XMs1 sum th1_n l1 vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XMl2 l2 ref vdd vdd sg13_lv_pmos w=3.05u l=1u ng=2            $ 15.2 uA
+XMs2 sum th2_n l2 vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XMl3 l3 ref vdd vdd sg13_lv_pmos w=3.8u l=1u ng=2             $ 19.0 uA
+XMs3 sum th3_n l3 vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XMl4 l4 ref vdd vdd sg13_lv_pmos w=4.73u l=1u ng=2            $ 23.6 uA
+XMs4 sum th4_n l4 vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XMl5 l5 ref vdd vdd sg13_lv_pmos w=5.89u l=1u ng=3            $ 29.4 uA
+XMs5 sum th5_n l5 vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XMl6 l6 ref vdd vdd sg13_lv_pmos w=7.33u l=1u ng=4            $ 36.6 uA
+XMs6 sum th6_n l6 vdd sg13_lv_pmos w=3u l=0.13u ng=1
+XMl7 l7 ref vdd vdd sg13_lv_pmos w=9.12u l=1u ng=5            $ 45.6 uA
+XMs7 sum th7_n l7 vdd sg13_lv_pmos w=4u l=0.13u ng=2
 
 * Icp master, up source and the fixed share of the sink
 XMmaster sum sum vss vss sg13_lv_nmos w=40u l=2u ng=8         $ Vgs 0.40 V at 130 uA
