@@ -22,11 +22,9 @@ module foydl_sequencer #(
   parameter int LongTarget     = 128,
   // icp weights: 8192 * T_ref * Icp_eff(code) / (C * preset span * LongTarget),
   // with Icp_eff from settled detector events on a free vctrl and C = 0.705 pF,
-  // the pump and filter node as the model bench measures them at tt. Codes 5 to
-  // 7 weigh 0.9 of that: only the slow corner's smallest spans choose them, and
-  // there the pump's balance, which rises with vctrl, takes back about a tenth
-  // of the loop's gain.
-  parameter logic [71:0] IcpWeight = {9'd215, 9'd191, 9'd166, 9'd158, 9'd132, 9'd104, 9'd78, 9'd51},
+  // the pump and filter node as the model bench measures them at tt (geometric
+  // DAC, 51.7 to 218 uA).
+  parameter logic [71:0] IcpWeight = {9'd222, 9'd178, 9'd144, 9'd117, 9'd96, 9'd79, 9'd64, 9'd53},
   // The end counts see the ring's gain but not the pump's current over the
   // filter capacitance, which is about 1.2 times its tt value at fast. The
   // delay line's memory (alpha near 0.38) slows the loop's slower mode, so the

@@ -164,6 +164,8 @@ module tb_logic;
             bench.acquire_vctrl_min >= 0.35 && bench.acquire_vctrl_max <= 0.80);
       $display("cold_acquire_vctrl_min_v = %0.4f", bench.acquire_vctrl_min);
       $display("cold_acquire_vctrl_max_v = %0.4f", bench.acquire_vctrl_max);
+      $display("cold_bandwidth_mhz = %0.3f", bench.loop_bandwidth_hz() / 1.0e6);
+      $display("cold_icp = %0d", bench.icp);
       check($sformatf("cold_%0d_bandwidth_in_window", n),
             bench.loop_bandwidth_hz() >= 8.0e6 && bench.loop_bandwidth_hz() <= 15.0e6);
       bench.read_register(Status, value);
