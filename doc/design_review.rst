@@ -428,8 +428,11 @@ d48b28a unless the row names another run. The covering runs of the repairs are t
        ring's law to each band's window ends and checks it at the window's
        centre on bands 0 and 15, where it must hold within 0.5 ps (passes,
        residuals 0.10 to 0.30 ps over tt, slow and fast).
-       The geometric DAC is not yet covered and is listed in
-       ``signoff/pending``.
+       The icp DAC is now geometric, 50 uA times 1.245 to the code from a
+       thermometer of kit gates: the model bench's pump fit at tt gives
+       51.7, 62.9, 77.2, 94.4, 115.3, 141.6, 174.9 and 218.1 uA, steps of
+       1.22 to 1.25 (model bench, tt, 2026-12-22 from 10:08; passes), and
+       the logic's icp weights follow that fit.
    * - G2
      - The pump's charge at zero error moves 4.2 fC from vctrl 0.45 to
        0.70 V (tt, icp code 2, about 40 ps). The dump buffer and the replica
@@ -443,9 +446,13 @@ d48b28a unless the row names another run. The covering runs of the repairs are t
        within 1 mV of vctrl, and its switches are sized to the current.
      - Model bench fits the balance at three vctrl points (runs at every
        corner; the tt lock it predicts is still about 9 ps from the deck's,
-       listed in ``signoff/pending``). The
-       pump repair and the detector bench's balance span at icp codes 1, 3
-       and 7 are not yet covered and are listed in ``signoff/pending``.
+       listed in ``signoff/pending``). Detector bench prints the charge at
+       zero error at 0.40, 0.55 and 0.70 V for icp codes 1, 3 and 7: largest
+       span 4.0, 6.3 and 4.5 fC at tt, slow and fast against an aim of 1 fC
+       (runs of 2026-12-22 from 10:15; fails, listed). A repair without the
+       resistor was built and not kept, because its replica loop settled in
+       five reference cycles and woke in over 100 ns ("cp: the balance
+       repair that was not kept").
    * - G3
      - The fit's ring deck loaded fb with always-biased pairs, so the whole
        deck's ring ran 1.7 to 7.0 % faster than the fit's at the same vctrl.
@@ -500,9 +507,17 @@ d48b28a unless the row names another run. The covering runs of the repairs are t
      - high
      - Find the mechanism (likely a Miller kick from the dfrbp_2 edges on a
        5 fF node) and fix it in the cell.
-     - Not yet covered. Loop run ``thin_gate_max_v`` with no thin gate over
-       1.32 V on the PFD's reset path or in the select flop. Listed in
-       ``signoff/pending``.
+     - The mechanism is a gate-drain kick: an output about to fall first
+       rises above vdd when a fast edge meets a lightly loaded node ("pfd:
+       kit gate outputs over the thin-gate rating on fast edges"). The reset
+       path is rebuilt around an a21oi with loaded nodes: its largest node
+       falls from 1.352 to 1.234 V at tt and from 1.413 to 1.301 V at fast
+       (pfd_gates bench, 2026-12-22, schematic; passes), with the overlap
+       513, 743 and 369 ps. The select flop's largest node falls from 1.383
+       to 1.359 V at fast (select bench) but the kit capture flop's inner
+       nodes stay at 1.33 to 1.34 V, and the PFD flops' clock node at
+       1.352 V, driven from pfd_in (fails, listed). Loop run
+       ``thin_gate_max_v`` prints the whole deck's largest.
    * - G7
      - A reference that stops stops clk50, so nothing clears locked, the
        register port freezes, and the pump, left on, drives vctrl to a rail
@@ -511,14 +526,25 @@ d48b28a unless the row names another run. The covering runs of the repairs are t
      - ``ref_det``, a CMOS one-shot on ref_cmos that needs no clk50, clears
        locked and turns the pump and injection off. The return takes the
        wake path (H5).
-     - Not yet covered (``ref_det`` and the wake path on return). Listed in
-       ``signoff/pending``.
+     - ref_det bench (cells/ref_det.spice): ref_ok falls 35.1, 42.8 and
+       27.9 ns after the last edge at tt, slow and fast, stopped low or
+       high, and 27.5 to 50.0 ns at the crossings of slow with -40 C and
+       fast with 125 C at low supply, rises within 0.8 ns of the first new
+       edge, and holds through a single missing pulse (runs of 2026-12-22
+       from 07:26, schematic; passes). Logic bench cases stop the
+       reference low and high in lock: locked, pump_en and inj_en fall 50 ns
+       after the last edge with no clk50, STATUS shows the reference lost,
+       and the return takes the wake path with one count and no band
+       search and relocks (passes). The stop-high case is shown on the model
+       only.
    * - G8
      - The nsel pins change one clk50 cycle before locked falls, so locked
        reads 1 for a cycle at the new ratio.
      - medium
      - The pins change on the edge that clears locked.
-     - Not yet covered. Listed in ``signoff/pending``.
+     - Logic bench case nsel_lock: the nsel pins and locked change on the
+       same clk50 edge (passes; the release 0.2 logic fails it by one
+       cycle).
    * - G9
      - Small inverters supplied from vbn in select_ff and in the counter's
        gate drivers pull about 100 fC from the bias line at capture and load
@@ -526,8 +552,14 @@ d48b28a unless the row names another run. The covering runs of the repairs are t
        tail at a mode change.
      - medium
      - No gate in select_ff or the counter is supplied from vbn.
-     - Not yet covered. The select bench prints vbn's excursion at capture.
-       Listed in ``signoff/pending``.
+     - Every switched tail in select_ff and the counter keeps vbn on its
+       gate and is switched at its source from 1.2 V logic ("select_ff and
+       counter: tail gates switched from vbn"). The select bench prints vbn at
+       capture and release and the counter bench at load: the charge that
+       left vbn for good at each capture and release (about 200 fC) is gone,
+       and the units' own channel charge of 75 to 100 fC still moves to and
+       from vbn at each edge (runs of 2026-12-22, schematic; passes, the
+       counter still counts 12, 14 and 16).
    * - G10
      - The deck's pump moves vctrl by 0.093 mV per ps of error at tt and
        0.100 at fast, against the model's 0.147, so the transistor loop's K
