@@ -199,3 +199,21 @@ Development runs on 2026-12-22 from 03:11 (machine clock), schematic, three corn
 | cpu_s | 1051 | 1000 | 1202 |
 
 The kick takes the thermal drift out of the free-running point and moves slow's first measured cycle from +14.7 to +13.4 ps, but it does not change the picture: the capture's transient and the current into vctrl between events still keep every corner out of lock in the ten cycles, and spe_ps at slow stays over 8 ps.
+
+## Attempt 8
+
+The geometric icp DAC, the detector's rebuilt reset path, the source-switched tails in the select flop and the counter, and ref_det in the top cell. The pump keeps its release 0.2 amplifiers, because the repair without the r_mid resistor was not kept ("cp: the balance repair that was not kept").
+
+Development runs on 2026-12-22 from 10:15 (machine clock), schematic, three corners at once beside the model and detector benches. The logic's icp weights were recomputed for the new DAC after these runs had started, so the codes that CI chooses can differ.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| band, icp, trim | 5, 6, 74 | 1, 7, 71 | 10, 5, 80 |
+| deck_over_fit | 1.0015 | 0.9995 | 1.0028 |
+| locked | 0 | 0 | 0 |
+| spe_ps, dj_pp_ps | 8.91, 8.05 | 10.96, 9.59 | 1.05, 6.41 |
+| step_error_pct | 6.2 | 5.2 | 4.0 |
+| vctrl_excursion_mv, vctrl_current_na | 8.8, 132 | 10.8, 44 | 10.0, 172 |
+| power_mw, vce_max_v, thin_gate_max_v | 152.1, 1.221, 1.361 | 143.7, 1.201, 1.294 | 172.2, 1.259, 1.427 |
+
+Result: lock_typical, lock_3g2 and spe_loop (now at tt and slow) stay unmet. dj, hbt_vce, power at tt and model_agreement are met. The causes are unchanged from attempt 7: the capture's transient in the first measured cycle and the pump's current between events. The whole deck's largest thin-gate voltage rose at fast, on a node outside the detector's reset path that was not found yet.
