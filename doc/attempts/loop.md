@@ -204,7 +204,7 @@ The kick takes the thermal drift out of the free-running point and moves slow's 
 
 The geometric icp DAC, the detector's rebuilt reset path, the source-switched tails in the select flop and the counter, and ref_det in the top cell. The pump keeps its release 0.2 amplifiers, because the repair without the r_mid resistor was not kept ("cp: the balance repair that was not kept").
 
-Development runs on 2026-12-22 from 10:15 (machine clock), schematic, three corners at once beside the model and detector benches. The logic's icp weights were recomputed for the new DAC after these runs had started, so the codes that CI chooses can differ.
+Development runs on 2026-12-22 from 10:15 (machine clock), schematic, three corners at once beside the model and detector benches. The logic's icp weights were recomputed for the new DAC after these runs had started, so the codes that CI chooses can differ. The CI run of commit 7a409e4 from 11:56 (clean clone, empty HOME, green, SIGNOFF OPEN, 281 tests) gave the same figures at tt and slow. At fast it chose icp code 6 and read spe_ps 3.60, dj_pp_ps 8.55, step_error_pct 5.5, vctrl_excursion_mv 9.5 and vctrl_current_na 165, still locked 0.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
