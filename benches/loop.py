@@ -42,6 +42,7 @@ def main():
     setup = tl.environment()
     tl.spiceinit(setup.folder)
     hbts, gates = tl.rating_nodes(setup.cells)
+    blocks = tl.gate_blocks(setup.cells)
 
     codes, params, params_path, lock = tl.settle(setup)
 
@@ -61,7 +62,7 @@ def main():
         ("pump_match_v", f"{cycles['match'][0]:.4f} at the pump start, {cycles['match'][1]:.4f} at the end, "
                          f"{cycles['steer']['match_lock']:.4f} at the pump's own operating point"),
         ("vctrl_excursions_mv", " ".join(f"{value * 1e3:.3f}" for value in cycles["excursions"]))] + notes)
-    tl.show_ratings([cycles["ratings"]], "captured transistor run")
+    tl.show_ratings([cycles["ratings"]], "captured transistor run", blocks=blocks)
 
     # The transistors' errors from the settling event on give the loop's balance,
     # and the loop fitted to them takes the start that has not settled off the

@@ -18,6 +18,7 @@ def main():
     setup = tl.environment()
     tl.spiceinit(setup.folder)
     hbts, gates = tl.rating_nodes(setup.cells)
+    blocks = tl.gate_blocks(setup.cells)
 
     codes, params, _, lock = tl.settle(setup)
 
@@ -35,7 +36,7 @@ def main():
     tl.show(f"whole closed transistor run, last {MEASURE_CYCLES} of {cycles} reference cycles", shown + [
         ("start_offset_mv", f"{(start_v - run['steer']['a_lock']) * 1e3:.2f}")],
         [("own_errors_from_capture_ps", " ".join(f"{error * 1e12:.2f}" for error in own))] + notes)
-    tl.show_ratings([run["ratings"]], "whole closed transistor run")
+    tl.show_ratings([run["ratings"]], "whole closed transistor run", blocks=blocks)
 
     print(f"cpu_s = {tl.cpu_seconds():.0f}")
 

@@ -54,9 +54,10 @@ def test_ratings_take_the_largest_in_either_order(order):
     hbts = [("xq1", "c1", "e1"), ("xq2", "c2", "0")]
     gates = ["g1", "g2"]
     log = f"vce xq1 {order[0]}\nvce xq2 {order[1]}\ngate g1 {order[1] - 0.1}\ngate g2 {order[0] - 0.1}\n"
-    (vce, device), (gate, node) = tl.read_ratings(log, hbts, gates)
+    (vce, device), (gate, node), values = tl.read_ratings(log, hbts, gates)
     assert vce == 1.32 and device == ("xq1" if order[0] > order[1] else "xq2")
     assert gate == pytest.approx(1.22) and node == ("g1" if order[1] > order[0] else "g2")
+    assert values == pytest.approx({"g1": order[1] - 0.1, "g2": order[0] - 0.1})
 
 
 def test_ratings_missing_from_the_log_fail():
@@ -64,6 +65,77 @@ def test_ratings_missing_from_the_log_fail():
         tl.read_ratings("vce xq1 1.2\n", [("xq1", "c1", "e1"), ("xq2", "c2", "0")], [])
     with pytest.raises(tl.BenchError):
         tl.read_ratings("vce xq1 1.2\n", [("xq1", "c1", "e1")], ["g1"])
+
+
+@pytest.mark.parametrize("log", ["vce xq1 1.2\ngate g1 1.1\ngate g1 1.2\n",
+                                 "vce xq1 1.2\ngate g1 1.1\ngate g2 1..2\n",
+                                 "vce xq1 1.2\ngate g1 1.1\ngate g2 nan\n",
+                                 "vce xq1 1.2\ngate g1 1.1\ngate g3 1.2\n"])
+def test_a_repeated_garbled_or_foreign_gate_value_fails(log):
+    with pytest.raises(tl.BenchError):
+        tl.read_ratings(log, [("xq1", "c1", "e1")], ["g1", "g2"])
+
+
+BLOCKS_DECK = """
+.subckt inv a y vdd vss
+xp y a vdd vdd sg13_lv_pmos w=1u l=0.13u
+xn y a vss vss sg13_lv_nmos w=0.5u l=0.13u
+.ends
+.subckt pair a y vdd
+x1 a mid vdd 0 inv
+x2 mid y vdd 0 inv
+xq vdd y 0 npn13g2
+.ends
+.subckt top in out vdd
+xpfd in both vdd pair
+xsel both out vdd pair
+xoff 0 vdd 0 0 sg13_lv_nmos w=1u l=0.13u
+.ends
+xdut in out vdd top
+xload out z vdd 0 inv
+"""
+
+
+def test_thin_gates_are_grouped_by_the_block_that_holds_the_device():
+    from foydl import netlist
+    subcircuits, top = netlist.parse(BLOCKS_DECK)
+    assert tl.thin_gates(subcircuits, top) == {
+        "xdut.xpfd": ["in", "xdut.xpfd.mid"], "xdut.xsel": ["xdut.both", "xdut.xsel.mid"],
+        "xdut": ["vdd"], "xload": ["out"]}
+
+
+@pytest.mark.parametrize("path, block", [("xdut.xpfd.x1.xn", "xdut.xpfd"), ("xdut.xm1", "xdut"),
+                                         ("xload.x3.xp", "xload"), ("xlbias", "xlbias")])
+def test_block_of_a_device(path, block):
+    assert tl.block_of(path) == block
+
+
+@pytest.mark.parametrize("order", [(1.294, 1.427), (1.427, 1.294)])
+def test_each_block_keeps_its_own_worst_node_in_either_order(order):
+    values = {"xdut.xpfd.both_n": order[0], "xdut.xpfd.up": 1.20, "xdut.xsel.ref_b": order[1], "xdut.up": 1.25}
+    blocks = {"xdut.xpfd": ["xdut.up", "xdut.xpfd.both_n", "xdut.xpfd.up"],
+              "xdut.xsel": ["xdut.up", "xdut.xsel.ref_b"]}
+    worst = tl.block_ratings(values, blocks)
+    assert worst == {"xdut.xpfd": (order[0], "xdut.xpfd.both_n"), "xdut.xsel": (order[1], "xdut.xsel.ref_b")}
+
+
+def test_a_block_whose_node_has_no_value_fails():
+    with pytest.raises(tl.BenchError):
+        tl.block_ratings({"xdut.up": 1.2}, {"xdut.xpfd": ["xdut.up", "xdut.xpfd.both_n"]})
+    with pytest.raises(tl.BenchError):
+        tl.block_ratings({"xdut.up": 1.2}, {"xdut.xpfd": []})
+
+
+@pytest.mark.parametrize("order", [(1.30, 1.36), (1.36, 1.30)])
+def test_block_notes_take_the_worst_of_both_runs_largest_first(order, capsys):
+    blocks = {"xdut.xpfd": ["a"], "xdut.xsel": ["b"]}
+    first = ((1.1, "xq1"), (order[0], "a"), {"a": order[0], "b": 1.28})
+    second = ((1.1, "xq1"), (order[1], "a"), {"a": order[1], "b": 1.33})
+    tl.show_ratings([first, second], "two runs", blocks=blocks)
+    printed = capsys.readouterr().out.splitlines()
+    assert "thin_gate_max_v = 1.3600" in printed
+    notes = [line for line in printed if line.startswith("thin_gate_x")]
+    assert notes == ["thin_gate_xdut.xpfd: 1.3600 V at a", "thin_gate_xdut.xsel: 1.3300 V at b"]
 
 
 def test_rating_lines_measure_against_ground_or_the_emitter():

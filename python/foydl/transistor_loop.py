@@ -104,13 +104,34 @@ def rating_nodes(cells):
     hbts = [(path, nodes[0], nodes[2]) for path, nodes in netlist.devices(subcircuits, instances)]
     if not hbts:
         raise BenchError("no HBT found under the deck's top")
-    gates = set()
-    for kind in THIN_OXIDE:
-        gates.update(nodes[1] for _, nodes in netlist.devices(subcircuits, instances, cell=kind))
-    gates.discard("0")
+    gates = set().union(*thin_gates(subcircuits, instances).values())
     if not gates:
         raise BenchError("no thin-oxide device found under the deck's top")
     return hbts, sorted(gates)
+
+
+def gate_blocks(cells):
+    """{top-level block instance: its thin-oxide gate nodes}; a net into two blocks is in both."""
+    blocks = thin_gates(*hierarchy(cells))
+    if not blocks:
+        raise BenchError("no thin-oxide device found under the deck's top")
+    return blocks
+
+
+def thin_gates(subcircuits, instances):
+    blocks = collections.defaultdict(set)
+    for kind in THIN_OXIDE:
+        for path, nodes in netlist.devices(subcircuits, instances, cell=kind):
+            if nodes[1] != "0":
+                blocks[block_of(path)].add(nodes[1])
+    return {block: sorted(nodes) for block, nodes in blocks.items()}
+
+
+def block_of(path):
+    """The instance under xdut, or else under the deck's top, that holds a device."""
+    parts = path.split(".")
+    depth = 2 if parts[0] == "xdut" and len(parts) > 2 else 1
+    return ".".join(parts[:depth])
 
 
 def rating_lines(hbts, gates):
@@ -126,12 +147,36 @@ def rating_lines(hbts, gates):
 
 
 def read_ratings(log, hbts, gates):
-    """(largest Vce, its HBT) and (largest thin-oxide gate voltage, its node) from a run's log."""
-    vce = [(float(value), path) for path, value in re.findall(r"^vce (\S+) (\S+)$", log, re.M)]
-    gate = [(float(value), node) for node, value in re.findall(r"^gate (\S+) (\S+)$", log, re.M)]
+    """(largest Vce, its HBT), (largest thin-oxide gate voltage, its node) and {gate node: its largest voltage}."""
+    vce = [(rating_value(value), path) for path, value in re.findall(r"^vce (\S+) (\S+)$", log, re.M)]
+    gate = [(rating_value(value), node) for node, value in re.findall(r"^gate (\S+) (\S+)$", log, re.M)]
     if len(vce) != len(hbts) or len(gate) != len(gates):
         raise BenchError(f"{len(vce)} Vce values for {len(hbts)} HBTs, {len(gate)} gate values for {len(gates)} gates")
-    return max(vce), max(gate)
+    values = {node: value for value, node in gate}
+    if set(values) != set(gates):
+        raise BenchError("the log's gate values do not name every thin-oxide gate node once")
+    return max(vce), max(gate), values
+
+
+def rating_value(text):
+    try:
+        value = float(text)
+    except ValueError:
+        value = math.nan
+    if not math.isfinite(value):
+        raise BenchError(f"rating value {text} is not a number")
+    return value
+
+
+def block_ratings(values, blocks):
+    """{block: (largest thin-oxide gate voltage, its node)} from every node's largest voltage."""
+    worst = {}
+    for block, nodes in blocks.items():
+        missing = [node for node in nodes if node not in values]
+        if missing or not nodes:
+            raise BenchError(f"{block}: no gate value for {', '.join(missing) or 'any node'}")
+        worst[block] = max((values[node], node) for node in nodes)
+    return worst
 
 
 def rating_saves(hbts, gates):
@@ -771,13 +816,18 @@ def lock_lines(judged):
     return shown, notes
 
 
-def show_ratings(runs, names, ramp=RAMP):
-    """Largest Vce and thin-gate voltage over the transistor runs named."""
+def show_ratings(runs, names, ramp=RAMP, blocks=None):
+    """Largest Vce and thin-gate voltage over the transistor runs named, and with blocks each block's own."""
     vce, device = max(ratings[0] for ratings in runs)
     gate, node = max(ratings[1] for ratings in runs)
+    notes = [("worst_hbt", device), ("worst_thin_gate", node)]
+    if blocks is not None:
+        worst = [block_ratings(ratings[2], blocks) for ratings in runs]
+        per_block = {block: max(run[block] for run in worst) for block in blocks}
+        for block, (value, where) in sorted(per_block.items(), key=lambda item: (-item[1][0], item[0])):
+            notes.append((f"thin_gate_{block}", f"{value:.4f} V at {where}"))
     show(f"{names}, whole runs with {ramp * 1e9:g} ns supply ramps", [
-        ("vce_max_v", f"{vce:.4f}"), ("thin_gate_max_v", f"{gate:.4f}")],
-        [("worst_hbt", device), ("worst_thin_gate", node)])
+        ("vce_max_v", f"{vce:.4f}"), ("thin_gate_max_v", f"{gate:.4f}")], notes)
 
 
 ERRORS = (BenchError, fit.FitError, model_run.ModelError, measure.MeasureError, netlist.NetlistError,
