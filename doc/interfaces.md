@@ -73,7 +73,7 @@ cml_latch is transparent while ck_p is above ck_n. Its ck inputs are at follower
 | capture | high with inj_en: select_ff holds sel high for the whole reference cycle, so the ring follows the reference and the counter sees one fb edge a reference cycle. capture and load fall together on a clk50 edge while the reference is high, and pump_en rises one clk50 edge later |
 | skipped | 1.2 V pulse from select_ff, rising 270 to 330 ps after a terminal count whose reference edge came before sel could open, and falling with the reference (about 2.5 ns). It holds the PFD in reset and is caught by the logic on its rising edge. It may pulse once just after inj_en rises, which the logic ignores until pump_en |
 | fcount_clk | the terminal count translated to 1.2 V, f_ring / N, for the logic's frequency count |
-| ref_ok | 1.2 V level from ref_det: low from power-up until the first rising edge on ref_cmos, high within 0.9 ns of a rising edge, and low again 27 to 50 ns after the last one, whether the reference stopped high or low |
+| ref_ok | 1.2 V level from ref_det: low from power-up until the first rising edge on ref_cmos, high within 0.9 ns of a rising edge, and low again 27 to 51 ns after the last one, whether the reference stopped high or low |
 
 ## Loads between blocks
 
@@ -114,7 +114,7 @@ The wake count uses M = 128, like the end counts. If it reads c instead of 128, 
 
 ### Reference loss
 
-A reference that stops also stops clk50, so the logic cannot see the loss by itself. ref_det, a retriggerable one-shot on ref_cmos, drops ref_ok 27 to 50 ns after the last rising reference edge. ref_ok low sets the reference-lost flag asynchronously, and the flag gates locked, pump_en and inj_en low at once, with no clk50 edge. Every code (band, icp, trim, preset) is held. By the time the flag is set, a reference that stopped low has left dn set and the pump has driven vctrl to its rail (about 0.29 V a ns), so the stored preset, not vctrl, is the state that survives.
+A reference that stops also stops clk50, so the logic cannot see the loss by itself. ref_det, a retriggerable one-shot on ref_cmos, drops ref_ok 27 to 51 ns after the last rising reference edge. ref_ok low sets the reference-lost flag asynchronously, and the flag gates locked, pump_en and inj_en low at once, with no clk50 edge. Every code (band, icp, trim, preset) is held. By the time the flag is set, a reference that stopped low has left dn set and the pump has driven vctrl to its rail (about 0.29 V a ns), so the stored preset, not vctrl, is the state that survives.
 
 When the reference returns, ref_ok rises on its first edge and clk50 runs again. The flag reaches the sequencer through two flops, and the sequencer turns its own pump_en, inj_en and locked off, sets the loss-of-lock bit if the loop was locked, and clears the flag. It then takes the wake path: filter switch closed, vctrl preset from the stored code, one count that corrects the preset, capture, and trim tracking with no trim search until lock. A frequency count that the stop cut short is left to drain before the wake count starts. A reference lost before calibration finished starts the whole sequence over. In standby, in cal_fail and while disabled the flag is only cleared.
 
