@@ -39,7 +39,7 @@ The slow figures before are the whole deck's largest from an earlier run, which 
 
 The ref_det bench still passes at every corner (ref_det_ok 1). At the slow process with -40 C and 1.14 V, ref_ok now falls 50.69 ns after the last edge instead of 50.01 ns, and rises 0.809 ns after the first new edge instead of 0.787 ns, so the interface now gives 27 to 51 ns for the fall.
 
-At the fast process with 125 C and 1.14 V the ref_det bench no longer finishes. ngspice stops with a time step too small at 107.4 ns, on the cascode HBT of cmos2cml (xconv.xqp), which shares ref_cmos with the detector. Variants with a 5.6 um capacitor in XCD or 15 fF in XCG stop the same way at 17.4 ns, and gmin and rshunt change nothing, while the old cell gives 27.48 ns there. Each stop comes about 0.4 ns after a rising reference edge, when XI switches, and the only path from the detector to that HBT is the 10 kohm on ref_cmos, so we take it for a numerical failure, but the cause was not found.
+At the fast process with 125 C and 1.14 V the ref_det bench no longer finishes. ngspice stops with a time step too small at 107.4 ns, on the cascode HBT of cmos2cml (xconv.xqp), which shares ref_cmos with the detector. Variants with a 5.6 um capacitor in XCD or 15 fF in XCG stop the same way at 17.4 ns, and gmin and rshunt change nothing, while the old cell gives 27.48 ns there. Each stop comes about 0.4 ns after a rising reference edge, when XI switches. The failure is in trap's truncation-error control: the same deck with gear, or with trap and trtol=1, finishes and gives 27.51 ns for the fall and 0.50 ns for the rise (ref_det_ok 1), against 27.48 and 0.46 ns for the old cell. The bench keeps its options, so that crossing still stops.
 
 In the whole deck the detector is now under 1.32 V at every corner. The largest thin gate has moved to the pump's trim switch drive (xdut.xcp.tk_off_g), which is over the rating at fast, as are nodes in div4, pfd_in, the detector's flops and the select flop. The other loop figures moved by less than 0.05 ps (spe 8.907 to 8.953 ps at tt, 3.596 to 3.587 ps at fast, 10.96 to 10.976 ps at slow), which is about the shift of the ref_cmos edge.
 
@@ -55,4 +55,4 @@ In the whole deck the detector is now under 1.32 V at every corner. The largest 
 | ref_det after | ref_det, slow from 15:12 and tt from 15:40 and fast from 15:41, schematic |
 | 15 fF on charge_n | ref_det_gates, fast, 15:03, and ref_det, slow, 15:05, schematic; not kept |
 | cold crossing, before and after | ref_det at slow with temp -40, vdd 1.14 and vdd33 3.135, schematic, after from 15:50, before from 16:01 with the old cell in a scratch copy of the bench |
-| hot crossing, before and after | ref_det at fast with temp 125, vdd 1.14 and vdd33 3.135, schematic, after from 15:51 (stopped), before from 15:53 with the old cell in a scratch copy; the variants and the gmin run from 15:55 to 16:00 in scratch copies, not kept |
+| hot crossing, before and after | ref_det at fast with temp 125, vdd 1.14 and vdd33 3.135, schematic, after from 15:51 (stopped), before from 15:53 with the old cell in a scratch copy; the variants and the gmin run from 15:55 to 16:00, gear and trtol=1 from 16:04, all in scratch copies, not kept |
