@@ -107,20 +107,47 @@ vhold vctrl 0 pwl(0 {vctrl_v} 147.5n {vctrl_v} 148.5n 0.40 162.5n 0.40 163.5n 0.
 .control
 tran 2p 179n 0 10p
 
-* Charge into vctrl around each reference edge, from 1 ns before it to 1.5 ns
+* Charge into vctrl around each reference edge, from 1 ns before it to 2.4 ns
 * after it. The trim and vctrl steps fall 2.5 ns after an edge, outside every
-* window, so the charge that they move into the filter is not counted.
+* window, so the charge that they move into the filter is not counted. At the
+* slow corner an event ends about 1.4 ns after its edge and the charge left on
+* the pump's side of the isolation switch reaches vctrl over the next ns, so a
+* window that ends at 1.5 ns cuts off a part that moves with vctrl.
 let cycles = 23
 let charge = vector(cycles)
 let k = 0
 while k < cycles
   let t_from = 64n + k*5n
-  let t_to = t_from + 2.5n
+  let t_to = t_from + 3.4n
   meas tran q_cycle integ i(vhold) from=$&t_from to=$&t_to
   let charge[k] = q_cycle*1e15
   let k = k + 1
 end
 meas tran q_enable integ i(vhold) from=59n to=61.5n
+
+* Current into vctrl between events, 2.5 to 4.8 ns after the edges of the
+* settled zero-error cycles 1 and 2 at vctrl_v
+meas tran q_quiet1 integ i(vhold) from=72.5n to=74.8n
+meas tran q_quiet2 integ i(vhold) from=77.5n to=79.8n
+let i_between_na = (q_quiet1 + q_quiet2)/4.6n*1e9
+
+* Excursion of vctrl inside those cycles, from 1 ns before the edge to 4 ns
+* after it, as the swing of the running charge over the filter's 0.45 pF and
+* the pump's own load on out. That load is 0.19 pF, from an AC run of the
+* pump alone at 200 to 400 MHz (tt, vctrl 0.55 V, icp code 3, switches off).
+let c_node = 0.64p
+let q_run = integ(i(vhold))
+let swing = vector(2)
+let k = 0
+while k < 2
+  let t_from = 69n + k*5n
+  let in_cycle = (time ge t_from) and (time le t_from + 5n)
+  let q_high = vecmax(q_run*in_cycle - 1*(1 - in_cycle))
+  let q_low = vecmin(q_run*in_cycle + 1*(1 - in_cycle))
+  let swing[k] = q_high - q_low
+  let k = k + 1
+end
+let excursion_mv = vecmax(swing)/c_node*1e3
 
 * balance point and gain from the five errors near zero
 let errors = vector(5)
@@ -187,6 +214,10 @@ let q_t96 = charge[14]
 let q_t127 = charge[16]
 let q_v040 = charge[19]
 let q_v070 = charge[22]
+let q_v040_first = charge[17]
+let q_v040_second = charge[18]
+let q_v070_first = charge[20]
+let q_v070_second = charge[21]
 let dump_040_mv = (dump_040 - 0.40)*1e3
 let dump_070_mv = (dump_070 - 0.70)*1e3
 echo "offset_ps = $&offset_ps"
@@ -207,6 +238,10 @@ echo "q_err_p20_fc = $&q_p20"
 echo "q_v040_fc = $&q_v040"
 echo "q_v055_fc = $&q_zero"
 echo "q_v070_fc = $&q_v070"
+echo "q_v040_first_fc = $&q_v040_first"
+echo "q_v040_second_fc = $&q_v040_second"
+echo "q_v070_first_fc = $&q_v070_first"
+echo "q_v070_second_fc = $&q_v070_second"
 echo "q_trim000_fc = $&q_t0"
 echo "q_trim032_fc = $&q_t32"
 echo "q_trim064_fc = $&q_zero"
@@ -218,6 +253,8 @@ echo "dump_error_v055_mv = $&dump_error_mv"
 echo "dump_error_v040_mv = $&dump_040_mv"
 echo "dump_error_v070_mv = $&dump_070_mv"
 echo "match_gate_v = $&match_v"
+echo "i_between_na = $&i_between_na"
+echo "excursion_mv = $&excursion_mv"
 rusage totcputime
 .endc
 .end
