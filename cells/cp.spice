@@ -106,6 +106,12 @@ XMun_p up_on_g up_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XMup_on out up_on_g su vdd sg13_lv_pmos w=24u l=0.13u ng=8    $ 75 mV drop at 130 uA, body at vdd
 XMup_off dump up_off_g su vdd sg13_lv_pmos w=24u l=0.13u ng=8
 
+* The on-switch gates carry a MOS capacitor to the rail that slows their
+* edges. With fast edges alone the current moved from the dump switch to the
+* out switch at a point that followed su and sd, so the charge at zero error
+* rose with vctrl.
+XMup_load vdd up_on_g vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4  $ half of up_on's gate
+
 * dn pair
 Xinv_dn dn_a dn_g vdd vss sg13g2_inv_1
 XMtg_dn_n dn_g vdd dn_b vss sg13_lv_nmos w=0.74u l=0.13u ng=1
@@ -118,6 +124,7 @@ XMdf_n dn_off_g dn_d vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMdf_p dn_off_g dn_d vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1
 XMdn_on out dn_on_g sd vss sg13_lv_nmos w=8u l=0.13u ng=4     $ 60 mV drop at 130 uA
 XMdn_off dump dn_off_g sd vss sg13_lv_nmos w=8u l=0.13u ng=4
+XMdn_load vss dn_on_g vss vss sg13_lv_nmos w=4u l=0.13u ng=2   $ half of dn_on's gate
 
 * trim pairs, on only while up and dn overlap
 Xinv_both both_a both_g vdd vss sg13g2_inv_1
@@ -137,6 +144,12 @@ XMts_on out ts_on_g tsrc vdd sg13_lv_pmos w=4u l=0.13u ng=1    $ carries up to 1
 XMts_off dump ts_off_g tsrc vdd sg13_lv_pmos w=4u l=0.13u ng=1
 XMtk_on out tk_on_g tsnk vss sg13_lv_nmos w=2u l=0.13u ng=1    $ 63 units, 79 uA at icp code 7
 XMtk_off dump tk_off_g tsnk vss sg13_lv_nmos w=2u l=0.13u ng=1
+
+* The trim pair's weak pull-downs let each fast input edge lift its gates over
+* vdd through the driver's gate-drain capacitance, so each carries a MOS
+* capacitor of about its switch's gate.
+XMtk_on_load vss tk_on_g vss vss sg13_lv_nmos w=3u l=0.13u ng=2
+XMtk_off_load vss tk_off_g vss vss sg13_lv_nmos w=3u l=0.13u ng=2
 
 * Trim source, 127 units less the code, against a fixed sink of 63 units, so
 * code 64 is no trim and a higher code moves the balance later. A unit is
