@@ -445,14 +445,17 @@ d48b28a unless the row names another run. The covering runs of the repairs are t
        pump loses the resistor from r_mid to dump, its amplifiers hold
        within 1 mV of vctrl, and its switches are sized to the current.
      - Model bench fits the balance at three vctrl points (runs at every
-       corner; the tt lock it predicts is still about 9 ps from the deck's,
-       listed in ``signoff/pending``). Detector bench prints the charge at
-       zero error at 0.40, 0.55 and 0.70 V for icp codes 1, 3 and 7: largest
-       span 4.0, 6.3 and 4.5 fC at tt, slow and fast against an aim of 1 fC
-       (runs of 2026-12-22 from 10:15; fails, listed). A repair without the
-       resistor was built and not kept, because its replica loop settled in
-       five reference cycles and woke in over 100 ns ("cp: the balance
-       repair that was not kept").
+       corner). Detector bench prints the charge at zero error at 0.40, 0.55
+       and 0.70 V for icp codes 1, 3 and 7, each event's charge counted to
+       2.4 ns after the edge: largest span 3.55, 11.99 and 3.36 fC at tt,
+       slow and fast against an aim of 1 fC (runs of 2026-12-22 from 16:35,
+       schematic; fails, listed). The released cell keeps the resistor and
+       loads the on-switch gates, which took the span down from 5.85, 13.33
+       and 5.00 fC. Two repairs without the resistor were built and not kept
+       ("cp: the balance repairs that were not kept"). The second met 1 fC
+       at tt and fast on the detector bench, but its hold of r_mid at enable
+       started the loop bench 10 mV off and gave 29.6 ps of static error at
+       tt.
    * - G3
      - The fit's ring deck loaded fb with always-biased pairs, so the whole
        deck's ring ran 1.7 to 7.0 % faster than the fit's at the same vctrl.
@@ -513,11 +516,16 @@ d48b28a unless the row names another run. The covering runs of the repairs are t
        path is rebuilt around an a21oi with loaded nodes: its largest node
        falls from 1.352 to 1.234 V at tt and from 1.413 to 1.301 V at fast
        (pfd_gates bench, 2026-12-22, schematic; passes), with the overlap
-       513, 743 and 369 ps. The select flop's largest node falls from 1.383
-       to 1.359 V at fast (select bench) but the kit capture flop's inner
-       nodes stay at 1.33 to 1.34 V, and the PFD flops' clock node at
-       1.352 V, driven from pfd_in (fails, listed). Loop run
-       ``thin_gate_max_v`` prints the whole deck's largest.
+       513, 743 and 369 ps. The loop bench now prints each block's worst
+       thin gate. In the whole run the reset path stays under the rating,
+       and the worst nodes at fast are div4's flop and both pfd_in cells at
+       1.358 V, the PFD flops' clock node at 1.352 V, the pump's dn_off_g at
+       1.338 V and the select flop's kit capture flop at 1.336 V (loop
+       bench, development runs of 2026-12-22 from 16:42, schematic; fails,
+       listed). ref_det's kit delay gate, the worst node before at 1.427 V,
+       was replaced by an RC ("ref_det: the kit delay gate's inner nodes
+       over the thin-gate rating"), and the pump's trim drivers are loaded
+       ("cp: switch-driver gates over the thin-oxide rating").
    * - G7
      - A reference that stops stops clk50, so nothing clears locked, the
        register port freezes, and the pump, left on, drives vctrl to a rail
@@ -526,17 +534,19 @@ d48b28a unless the row names another run. The covering runs of the repairs are t
      - ``ref_det``, a CMOS one-shot on ref_cmos that needs no clk50, clears
        locked and turns the pump and injection off. The return takes the
        wake path (H5).
-     - ref_det bench (cells/ref_det.spice): ref_ok falls 35.1, 42.8 and
-       27.9 ns after the last edge at tt, slow and fast, stopped low or
-       high, and 27.5 to 50.0 ns at the crossings of slow with -40 C and
-       fast with 125 C at low supply, rises within 0.8 ns of the first new
-       edge, and holds through a single missing pulse (runs of 2026-12-22
-       from 07:26, schematic; passes). Logic bench cases stop the
-       reference low and high in lock: locked, pump_en and inj_en fall 50 ns
-       after the last edge with no clk50, STATUS shows the reference lost,
-       and the return takes the wake path with one count and no band
-       search and relocks (passes). The stop-high case is shown on the model
-       only.
+     - ref_det bench (cells/ref_det.spice): ref_ok falls 35.4, 43.1 and
+       28.2 ns after the last edge at tt, slow and fast, stopped low or
+       high, rises within 0.81 ns of the first new edge, and holds through
+       a single missing pulse (runs of 2026-12-22 from 15:12 to 15:41 with
+       the RC delay, schematic; passes). At slow with -40 C and low supply
+       it falls after 50.7 ns. At fast with 125 C and low supply the run
+       stops on a time step too small in cmos2cml since the RC delay went
+       in (fails, listed; the same deck with gear finishes at 27.5 ns).
+       Logic bench cases stop the reference low and high in lock: locked,
+       pump_en and inj_en fall 50 ns after the last edge with no clk50,
+       STATUS shows the reference lost, and the return takes the wake path
+       with one count and no band search and relocks (passes). The return
+       is shown on the model in the logic bench.
    * - G8
      - The nsel pins change one clk50 cycle before locked falls, so locked
        reads 1 for a cycle at the new ratio.
@@ -573,13 +583,13 @@ d48b28a unless the row names another run. The covering runs of the repairs are t
        lost gain. The pump's excursion and its current between events are
        to be made small in a later pump repair.
      - Loop bench prints vctrl's largest excursion inside a reference cycle
-       and its slope between events (runs: 7.0, 10.8 and 8.8 mV, 97, 44 and
-       146 nA at tt, slow and fast in the development runs of 2026-12-21 from 22:48). The aims of under
-       1 mV and under 10 nA are not yet covered and are listed in
-       ``signoff/pending``. The gain itself now agrees: ``k_transistor``
-       is 1.05 to 1.13 times ``k_model`` (G1). The loss read from release
-       0.2's waveforms came with a deck that ran 3 % fast and a start that
-       had not settled.
+       and its slope between events: 8.6, 10.7 and 10.0 mV and 132, 53 and
+       173 nA at tt, slow and fast (development runs of 2026-12-22 from
+       16:42, schematic; fails against 1 mV and 10 nA, listed). The
+       detector bench prints the same two figures with vctrl held. The
+       second pump repair took the current to 3 nA at tt but was not kept
+       (G2). The gain itself agrees: ``k_transistor`` is 0.91 to 1.15 times
+       ``k_model`` (G1).
    * - G11
      - The delay line keeps a share of each cycle's error: an edge's delay
        grows with the low phase before it.

@@ -217,3 +217,25 @@ Development runs on 2026-12-22 from 10:15 (machine clock), schematic, three corn
 | power_mw, vce_max_v, thin_gate_max_v | 152.1, 1.221, 1.361 | 143.7, 1.201, 1.294 | 172.2, 1.259, 1.427 |
 
 Result: lock_typical, lock_3g2 and spe_loop (now at tt and slow) stay unmet. dj, hbt_vce, power at tt and model_agreement are met. The causes are unchanged from attempt 7: the capture's transient in the first measured cycle and the pump's current between events. The whole deck's largest thin-gate voltage rose at fast, on a node outside the detector's reset path that was not found yet.
+
+### Attempt 8 with the pump's on-switch gates loaded
+
+The second pump repair without the r_mid resistor ("cp: the balance repairs that were not kept") was run once in this form at tt and read spe_ps 29.6 and dj_pp_ps 36.8, with the start 10 mV off, so it was not kept. The released cell keeps release 0.2's replica and dump buffer and carries MOS capacitors on the on-switch and trim gates. ref_det's delay is now an RC.
+
+Development runs on 2026-12-22 from 16:42 (machine clock) on commit d9d313d, schematic, three corners at once beside three detector runs.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| band, icp, trim | 5, 6, 75 | 1, 7, 72 | 10, 6, 77 |
+| deck_over_fit | 1.0015 | 0.9995 | 1.0034 |
+| own errors, settling event, then the measured cycles | -29.4; +17.6, +1.0, +5.4, +0.6 ps | -16.5; +15.0, +2.5, +4.1, +0.6 ps | -24.5; +3.4, -6.6, -5.9, -7.4 ps |
+| locked (failing checks) | 0 (steady, halves, vctrl_still) | 0 (same) | 0 (same) |
+| spe_ps, dj_pp_ps | 11.00, 10.33 | 11.81, 10.45 | 3.13, 8.08 |
+| step_error_pct | 6.4 | 5.7 | 4.8 |
+| k_transistor, k_model | 0.327, 0.360 | 0.319, 0.300 | 0.483, 0.420 |
+| balance fitted to the ten cycles, model's predicted error | -1.91, -0.11 ps | -3.45, -2.46 ps | -8.65, -1.11 ps |
+| vctrl_excursion_mv, vctrl_current_na | 8.6, 132 | 10.7, 53 | 10.0, 173 |
+| power_mw, vce_max_v, thin_gate_max_v | 152.1, 1.222, 1.298 | 143.7, 1.202, 1.233 | 172.4, 1.259, 1.358 |
+| cpu_s | 1150 | 1096 | 1261 |
+
+Result: lock_typical, lock_3g2 and spe_loop (tt and slow) stay unmet. dj, hbt_vce, power at tt and model_agreement stay met. The capture's transient still dominates the first measured cycle (+17.6 ps at tt, +15.0 at slow), and the current between events is unchanged, because the pump's replica is that of release 0.2.
