@@ -145,11 +145,6 @@ XMts_off dump ts_off_g tsrc vdd sg13_lv_pmos w=4u l=0.13u ng=1
 XMtk_on out tk_on_g tsnk vss sg13_lv_nmos w=2u l=0.13u ng=1    $ 63 units, 79 uA at icp code 7
 XMtk_off dump tk_off_g tsnk vss sg13_lv_nmos w=2u l=0.13u ng=1
 
-* The trim pair's weak pull-downs let each fast input edge lift its gates over
-* vdd through the driver's gate-drain capacitance, so each carries a MOS
-* capacitor of about its switch's gate.
-XMtk_on_load vss tk_on_g vss vss sg13_lv_nmos w=3u l=0.13u ng=2
-XMtk_off_load vss tk_off_g vss vss sg13_lv_nmos w=3u l=0.13u ng=2
 
 * Trim source, 127 units less the code, against a fixed sink of 63 units, so
 * code 64 is no trim and a higher code moves the balance later. A unit is

@@ -8,11 +8,16 @@ Release 0.2 adds the logic (band search, icp from the measured gain, vctrl prese
 - each bench fits what it uses in its own folder;
 - the model's ring follows the ring's law, its lag behind vctrl and the delay line's memory;
 - the pump is fitted on a free vctrl with the deck's edges;
-- the loop bench runs ten transistor cycles from the model's lock point, with each HBT's thermal node first brought to the temperature of its own power.
+- the loop bench runs ten transistor cycles from the model's lock point, with each HBT's thermal node first brought to the temperature of its own power;
+- the icp DAC is geometric, 50 uA times 1.245 to the code;
+- a reference detector (ref_det) clears locked and stops the pump and injection within 28 to 51 ns of a lost reference, and the logic returns through the wake path;
+- a write of nsel clears locked on the edge that changes the pins;
+- the switched tails of the select flop and the counter keep vbn on their gates;
+- the detector's reset path and ref_det's delay keep their thin gates under 1.32 V.
 
-The model now predicts the transistors' answer to a phase step within 5 % at every corner, and their gain per detector event within 13 %. The whole closed transistor loop locks at every corner.
+The model predicts the transistors' answer to a phase step within 7 % at every corner, and their gain per detector event within 15 %. The whole closed transistor loop locks at every corner.
 
-The release is not complete. The ten transistor cycles of the loop bench are not in lock at any corner, because the capture's transient is still in the first measured cycle and the pump lets current into vctrl between events. Their static phase error misses at slow (see Results). The pump's repair, the reference detector and the layout follow.
+The release is not complete. The ten transistor cycles of the loop bench are not in lock at any corner, because the capture's transient is still in the first measured cycle, and their static phase error misses at tt and slow (see Results). The pump's charge at zero error still moves with vctrl and a current flows into vctrl between events, because the pump keeps release 0.2's replica amplifier and the 10 kohm from r_mid to dump; two repairs without that resistor were built and not kept ([cp: the balance repairs that were not kept](doc/failures/cp-balance-repair.md)). Layout follows in release 0.3.
 
 ## Block diagram
 
@@ -30,8 +35,9 @@ The release is not complete. The ten transistor cycles of the loop bench are not
                                                   [cp + overlap trim]--pump--[cfilt: C, preset DAC, iso]--vctrl--[vtoi]--itail--> dline
                                                                                                +--[driver]--> clk_out
  [bias] (constant gm) gives vbn to every tail, follower and pump reference
+ [ref_det] one-shot on ref_cmos --> ref_ok (low 28 to 51 ns after the last reference edge)
 
- [foydl_logic] on clk50: early, skipped, fcount_clk (tc) in;
+ [foydl_logic] on clk50: early, skipped, fcount_clk (tc), ref_ok in;
                band, nsel, icp, trim, preset, preset_en, iso, inj_en, capture, load, pump_en, standby out;
                registers CTRL, BAND, TRIM, ICP, STATUS, FCOUNT on reg_addr, reg_wdata, reg_write, reg_rdata;
                locked, cal_fail out
@@ -82,11 +88,18 @@ Block benches, schematic, run by `make bench BENCH=... CORNER=...` (signoff runs
 
 | Bench | Figure | tt | slow | fast |
 |---|---|---|---|---|
-| detector | untrimmed offset at trim 64, ps | -14.9 | -1.3 | -21.0 |
-| detector | gain near zero error (charge over Icp x error) | 1.02 | 1.06 | 1.01 |
-| detector | reset overlap, ps | 482 | 674 | 352 |
-| detector | trim step, ps, and reach | 2.00, +-127 | 1.38, -85 / +90 | 1.72, +-109 |
-| detector | charge per event at zero error, vctrl 0.40 / 0.55 / 0.70 V, fC | 1.6 / 1.9 / 3.7 | -0.2 / 0.1 / 4.5 | 1.5 / 3.0 / 5.3 |
+| detector | untrimmed offset at trim 64, icp code 3, ps | -29.3 | -35.1 | -26.7 |
+| detector | gain near zero error (charge over Icp x error), icp code 3 | 0.95 | 0.88 | 1.00 |
+| detector | reset overlap, ps | 513 | 739 | 372 |
+| detector | trim step at icp code 3, ps, and reach | 2.36, -150 / +149 | 3.16, -199 / +203 | 1.89, +-120 |
+| detector | span of the charge at zero error over vctrl 0.40 to 0.70 V at icp codes 1, 3, 7, fC (aim 1) | 3.55, 2.60, 2.49 | 9.80, 11.55, 11.99 | 0.77, 1.40, 3.36 |
+| detector | current between events, icp code 3, first cycles after enable, nA (aim 10) | 69 | 430 | 10 |
+| detector | vctrl's excursion in a cycle on 0.64 pF, icp code 3, mV (aim 1) | 12.3 | 12.1 | 13.9 |
+| pfd_gates | detector's reset path, largest thin-gate voltage, V | 1.234 | 1.169 | 1.301 |
+| cp_gates | pump's switch drivers, largest thin-gate voltage, icp code 6, trim 78, V | 1.283 | 1.220 | 1.341 |
+| ref_det | ref_ok falls after the last reference edge, stopped low or high, ns | 35.4 | 43.1 | 28.2 |
+| ref_det | ref_ok rises after the first edge, ns | 0.57 | 0.81 | 0.39 |
+| ref_det_gates | reference detector's largest thin-gate voltage, V | 1.247 | 1.181 | 1.309 |
 | translator | pfd_in delay spread over 100 ps to 2.5 ns pulses, ps | under 0.9 | under 0.9 | under 0.9 |
 | translator | largest thin-gate voltage, V | 1.212 | 1.151 | 1.271 |
 | counter | N at nsel 0, 1, 2 | 12, 14, 16 | 12, 14, 16 | 12, 14, 16 |
@@ -94,12 +107,13 @@ Block benches, schematic, run by `make bench BENCH=... CORNER=...` (signoff runs
 | select | capture: ring edge after the reference, ps | 6.5 | 8.4 | 5.2 |
 | select | first injection, window margins with the tap buffer, ps | 58.7 / 64.3 | 53.0 / 56.3 | 63.7 / 61.2 |
 | select | largest Vce over the run, power-up included, V | 1.223 | 1.202 | 1.239 |
+| select | vbn's excursion and charge at capture, mV and fC | 2.96, -80.8 | 1.99, -78.4 | 2.05, -73.6 |
 | dline | memory alpha, ps of delay per ps of longer low phase | 0.382 | 0.349 | 0.410 |
 | dline | CPU time, s (aim 240) | 120 | 261 | 145 |
 
 The fan-out buffers (cells/fanout.spice) take the loads off the ring: fb drives only the multiplexer's B input and two buffer pairs, one for the counter and the driver and one for the detector cells and the sampling flop, whose reference side has an equal buffer, and tap2 drives one buffer for the select flop. The band bench and the model bench's ring deck share the ring of benches/ring_loads.inc, with the bias cell, the buffers and the devices behind them ([no operating point with the cells behind the fan-out buffers](doc/failures/dline-bench-cells-op.md)). The dline figures are from the CI run above, with the plate bleeds in. The model bench's ring deck (`fit.measure_ring`, scratch run at tt with the dline run's netlist, before the plate bleeds) agreed with the band bench within 0.04 % in bands 0 and 5 at both window ends. The top band reaches 3.741 GHz at slow, just over the 3.7 GHz that the band plan keeps for extraction. The same bench measures alpha, the delay line's memory, by swapping reference edges in up to 10 ps early and late. It stays near 0.38 at tt in bands 4 to 6 over the window (0.387 at band 4 and 0.37 V, 0.380 at band 6 and 0.78 V, through `fit.measure_memory`), because four single-pole stages in a half period each keep about a sixteenth of their last swing, so it was not reduced. The select figures are from `signoff sim signoff/foydl.toml select --corner tt,slow,fast` started at 00:54 on 2026-12-22, on the cells with the plate bleeds, schematic. Its largest Vce is now under 1.4 V at every corner, where a run before the fan-out buffers read 1.79 V at tt and 2.07 V at fast in its first 200 ps; which change brought it down was not examined. Its skip case still sees no skipped injection, because after its vctrl step the reference comes 192, 139 and 250 ps before the window (see signoff/pending).
 
-The detector row is from the run of the final cells at icp code 3 and vctrl 0.55 V. The translator figures are from the run of the final cml2cmos (also at tt -40 C: spread 1.13 ps over 70 ps to 2.5 ns, under 0.9 ps from 100 ps). The counter figures are from their designer's runs before the last cml2cmos change. The failure notes in doc/failures give the history of each block, and the design review with its covering runs, passing or failing, is in [doc/design_review.rst](doc/design_review.rst).
+The detector rows are from `signoff sim signoff/foydl.toml detector --corner tt,slow,fast --at icp_code=K` on the cells of commit d9d313d (2026-12-22 from 16:35 for code 1, 16:42 for code 3 and 16:44 for code 7, schematic). The bench counts each event's charge to 2.4 ns after the edge ([detector bench: charge window that ended before the event](doc/failures/detector-bench-window.md)). Most of the span at slow is its point at 0.70 V, where the pump's replica has not settled three cycles after the bench's 300 mV step, and its current between events is read in the first cycles after enable, so the loop bench's figures for the same effects (Results) are the ones that count. The cp_gates rows are from the run of 16:47 on the same cells, the ref_det rows from the runs of 15:12 to 15:41 with the RC delay, the pfd_gates row from the runs of the rebuilt reset path before the pump's gate loads, and the select vbn row from the runs of the source-switched tails ([select_ff and counter: tail gates switched from vbn](doc/failures/select_ff-vbn-gates.md)), all schematic. The translator figures are from the run of the final cml2cmos (also at tt -40 C: spread 1.13 ps over 70 ps to 2.5 ns, under 0.9 ps from 100 ps). The counter figures are from their designer's runs before the last cml2cmos change. The failure notes in doc/failures give the history of each block, and the design review with its covering runs, passing or failing, is in [doc/design_review.rst](doc/design_review.rst).
 
 Plots: the bands of the model's ring at each corner and the ring's law with the measured points (doc/plots/tuning_curves.png, from the model bench's development run of commit 4336120 from 22:48, schematic fits), vctrl over the whole closed transistor run at tt (doc/plots/lock_transient.png, loop_full run of commit d7f17ae from 23:57, schematic), and vctrl over the loop bench's ten cycles at tt (doc/plots/phase_step.png, loop bench development run of commit 4336120, schematic). `make plots` redraws them from the newest runs of model, loop_full and loop under build/signoff.
 
