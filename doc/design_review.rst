@@ -447,8 +447,8 @@ d48b28a unless the row names another run. The covering runs of the repairs are t
      - Model bench fits the balance at three vctrl points (runs at every
        corner). Detector bench prints the charge at zero error at 0.40, 0.55
        and 0.70 V for icp codes 1, 3 and 7, each event's charge counted to
-       2.4 ns after the edge: largest span 3.55, 11.99 and 3.36 fC at tt,
-       slow and fast against an aim of 1 fC (runs of 2026-12-22 from 16:35,
+       2.4 ns after the edge: largest span 3.65, 12.04 and 3.45 fC at tt,
+       slow and fast against an aim of 1 fC (runs of 2026-12-22 from 18:10,
        schematic; fails, listed). The released cell keeps the resistor and
        loads the on-switch gates, which took the span down from 5.85, 13.33
        and 5.00 fC. Two repairs without the resistor were built and not kept
@@ -518,14 +518,15 @@ d48b28a unless the row names another run. The covering runs of the repairs are t
        (pfd_gates bench, 2026-12-22, schematic; passes), with the overlap
        513, 743 and 369 ps. The loop bench now prints each block's worst
        thin gate. In the whole run the reset path stays under the rating,
-       and the worst nodes at fast are div4's flop and both pfd_in cells at
-       1.358 V, the PFD flops' clock node at 1.352 V, the pump's dn_off_g at
-       1.338 V and the select flop's kit capture flop at 1.336 V (loop
-       bench, development runs of 2026-12-22 from 16:42, schematic; fails,
-       listed). ref_det's kit delay gate, the worst node before at 1.427 V,
+       and the worst nodes at fast are the pump's tk_off_g at 1.363 V,
+       div4's flop and both pfd_in cells at 1.358 V, the PFD flops' clock
+       node at 1.352 V and the select flop's kit capture flop at 1.336 V
+       (loop bench, CI run of 32ba77e, 2026-12-22 from 18:09, schematic;
+       fails, listed). ref_det's kit delay gate, the worst node before at 1.427 V,
        was replaced by an RC ("ref_det: the kit delay gate's inner nodes
-       over the thin-gate rating"), and the pump's trim drivers are loaded
-       ("cp: switch-driver gates over the thin-oxide rating").
+       over the thin-gate rating"). Loads on the pump's trim drivers were
+       tried and taken out ("cp: switch-driver gates over the thin-oxide
+       rating").
    * - G7
      - A reference that stops stops clk50, so nothing clears locked, the
        register port freezes, and the pump, left on, drives vctrl to a rail
@@ -583,12 +584,12 @@ d48b28a unless the row names another run. The covering runs of the repairs are t
        lost gain. The pump's excursion and its current between events are
        to be made small in a later pump repair.
      - Loop bench prints vctrl's largest excursion inside a reference cycle
-       and its slope between events: 8.6, 10.7 and 10.0 mV and 132, 53 and
-       173 nA at tt, slow and fast (development runs of 2026-12-22 from
-       16:42, schematic; fails against 1 mV and 10 nA, listed). The
+       and its slope between events: 8.6, 9.8 and 9.9 mV and 141, 66 and
+       177 nA at tt, slow and fast (CI run of 32ba77e, 2026-12-22 from
+       18:09, schematic; fails against 1 mV and 10 nA, listed). The
        detector bench prints the same two figures with vctrl held. The
        second pump repair took the current to 3 nA at tt but was not kept
-       (G2). The gain itself agrees: ``k_transistor`` is 0.91 to 1.15 times
+       (G2). The gain itself agrees: ``k_transistor`` is 0.91 to 1.17 times
        ``k_model`` (G1).
    * - G11
      - The delay line keeps a share of each cycle's error: an edge's delay

@@ -47,7 +47,7 @@ Four CML buffers (cell `fanout`) sit between the ring and its loads: one on fb f
 
 ## Results
 
-Every figure below comes from the schematic (transistor cells with estimated wire loads) or from the block model fitted to schematic runs at the same corner, through `signoff`. Nothing is from an extracted layout. The figures are those of the full `.ci/run` of commit 05af5bb on a clean clone (a copy of shared/ beside it, an empty HOME, CI=true), started at 04:14 on 2026-12-22 (machine clock). It ended SIGNOFF OPEN (spec 14 of 26 items passed, faults 2 of 2, every failure on the pending list) with 281 tests passed, exit status 0 and 1482 s of wall time. The development runs of the loop bench from 03:11 gave the same figures to the printed digit. The commits after 05af5bb change only this page, the CPU records, the design review's text and the reason text of pending rows; the CI run of 4c31d10 (04:45, exit status 0, 281 tests, 1660 s of wall time) gave the same figures. Rows that are not met, and every part not built yet, are in `signoff/pending` with their reasons.
+Every figure below comes from the schematic (transistor cells with estimated wire loads) or from the block model fitted to schematic runs at the same corner, through `signoff`. Nothing is from an extracted layout. The figures are those of the full `.ci/run` of commit 32ba77e on a clean clone (a copy of shared/ beside it, an empty HOME, CI=true), started at 18:09 on 2026-12-22 (machine clock). It ended SIGNOFF OPEN (spec 14 of 26 items passed, faults 2 of 2, every failure on the pending list) with 295 tests passed, exit status 0 and 1445 s of wall time. The commits after 32ba77e change only this page, the records in doc and the reason text of pending rows. Rows that are not met, and every part not built yet, are in `signoff/pending` with their reasons. The whole closed runs (loop_full) are older, of release 0.2's cells before this release's repairs.
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
@@ -56,47 +56,47 @@ Every figure below comes from the schematic (transistor cells with estimated wir
 | least band overlap | at least 3 % | 4.83 | 3.34 | 6.15 | dline |
 | lock at 2.4 GHz, N = 12 | 1 | 1 | 1 | 1 | model, fitted at the corner |
 | lock at 2.8 GHz, N = 14 | 1 | 1 | 1 | 1 | model, fitted at the corner |
-| closed-loop bandwidth at N = 12, 14, 16 | 8 to 15 MHz | 10.99, 13.06, 12.44 | 9.23, 8.80, 8.88 | 9.88, 11.36, 10.67 | model, slower mode with the memory and the ring's lag |
+| closed-loop bandwidth at N = 12, 14, 16 | 8 to 15 MHz | 10.93, 10.80, 10.27 | 8.75, 8.41, 8.47 | 10.76, 9.56, 9.34 | model, slower mode with the memory and the ring's lag |
 | cold-start lock, worst of N and a 2 % start either side | at most 10 us | 7.99 | 7.99 | 7.99 | model with the logic |
 | lock on transistors at 3.2 GHz | 1 | 0 (not met) | 0 (not met) | 0 (not met) | loop, ten transistor cycles |
-| static phase error | at most 8 ps | 4.95 | 11.16 (not met) | 1.50 | loop, ten transistor cycles |
-| deterministic jitter, peak to peak | at most 12 ps | 4.24 | 10.15 | 5.07 | loop, ten transistor cycles |
-| power, both supplies | at most 160 mW at tt | 152.5 | (144.0) | (172.7) | loop, ten transistor cycles |
-| largest HBT Vce, whole run with 2 ns supply ramps | at most 1.4 V | 1.226 | 1.200 | 1.254 | loop, ten transistor cycles |
-| model against transistors after a 20 ps step | at most 20 % | 3.5 | 5.8 | 4.5 | loop and model |
+| static phase error | at most 8 ps | 11.02 (not met) | 11.78 (not met) | 3.07 | loop, ten transistor cycles |
+| deterministic jitter, peak to peak | at most 12 ps | 10.36 | 10.44 | 7.99 | loop, ten transistor cycles |
+| power, both supplies | at most 160 mW at tt | 152.1 | (143.7) | (172.4) | loop, ten transistor cycles |
+| largest HBT Vce, whole run with 2 ns supply ramps | at most 1.4 V | 1.223 | 1.202 | 1.259 | loop, ten transistor cycles |
+| model against transistors after a 20 ps step | at most 20 % | 6.4 | 5.8 | 4.6 | loop and model |
 | logic bench failures | 0 | 0 (2 listed misses) | | | logic, RTL and model (test parameters) |
 | calibration failure flagged | 1 | 1 | | | logic |
 | outputs unknown after reset | 0 | 0 | | | logic, Icarus |
-| largest thin-gate voltage, whole run | (1.32 V) | 1.332 (a kit nand2 in the PFD) | 1.268 | 1.394 | loop |
-| select window margins, before and after | (plan about 55 ps) | 50.5 / 85.8 | 41.6 / 84.3 | 59.3 / 89.5 | loop |
-| deck_over_fit, the whole deck's ring period over the fit's | (within 0.5 %) | 1.0017 | 0.9997 | 1.0033 | loop, free-running point |
-| k_transistor and k_model, gain per detector event | (within 20 %) | 0.437, 0.412 | 0.321, 0.314 | 0.502, 0.441 | loop and model, from the answer to the step |
-| memory read from the step, transistors and model | | 0.162, 0.193 | 0.193, 0.198 | 0.183, 0.210 | loop and model |
-| bandwidth from k_transistor and its memory | (8 to 15 MHz) | 13.7 | 9.4 | 15.6 (not met) | loop |
-| vctrl's largest excursion in a cycle, current between events | (1 mV, 10 nA) | 7.0 mV, 96 nA | 10.1 mV, 30 nA | 8.6 mV, 144 nA | loop |
-| codes of the model's calibration, N = 16 (band, icp, trim) | | 5, 6, 74 | 1, 7, 72 | 10, 5, 80 | loop, settling run on the model with manual band |
+| largest thin-gate voltage, whole run | (1.32 V) | 1.303 (the pump's tk_off_g) | 1.239 | 1.363 (not met) | loop |
+| select window margins, before and after | (plan about 55 ps) | 42.2 / 75.8 | 40.2 / 82.6 | 58.6 / 88.5 | loop |
+| deck_over_fit, the whole deck's ring period over the fit's | (within 0.5 %) | 1.0015 | 0.9995 | 1.0034 | loop, free-running point |
+| k_transistor and k_model, gain per detector event | (within 20 %) | 0.326, 0.359 | 0.315, 0.299 | 0.492, 0.420 | loop and model, from the answer to the step |
+| memory read from the step, transistors and model | | 0.241, 0.217 | 0.192, 0.205 | 0.163, 0.221 | loop and model |
+| bandwidth from k_transistor and its memory | (8 to 15 MHz) | 9.0 | 9.2 | 15.6 (not met) | loop |
+| vctrl's largest excursion in a cycle, current between events | (1 mV, 10 nA) | 8.6 mV, 141 nA | 9.8 mV, 66 nA | 9.9 mV, 177 nA | loop |
+| codes of the model's calibration, N = 16 (band, icp, trim) | | 5, 6, 75 | 1, 7, 72 | 10, 6, 77 | loop, settling run on the model with manual band |
 | lock in the whole closed run, last 8 of 28 cycles | (1) | 1 | 1 | 1 | loop_full, development runs of 03:33 (below) |
 | static phase error and jitter in the whole closed run | (8 and 12 ps) | 2.14, 2.94 | 0.86, 1.56 | 5.71, 6.40 | loop_full |
 
-The loop bench fits only the band it locks in (the ring's law from five vctrl points, its lag behind vctrl, and the pump, filter and memory decks), runs the model's calibration with that band set by hand, and then one whole-deck run of about 86 ns: 2 ns supply ramps, each HBT's thermal node kicked to the temperature of its own mean power, a free-running point that sets vctrl for the model's predicted error, capture, a skipped edge, one settling event, four measured cycles, a 20 ps reference step and five compared cycles ([Loop bench runs](doc/runs/loop.md)). The whole deck's ring now runs within 0.4 % of the fit's, because the open band capacitors' plates no longer float up with the supply ramp ([dline: floating band plates made the whole deck's ring 3 % fast](doc/failures/dline-band-plates.md)), and its HBTs, which warm with 11 ns thermal networks, are no longer still warming when the free-running period is read ([loop: the HBTs still warming through the ten cycles](doc/failures/loop-thermal-start.md)). The model's ring follows vctrl through the lag that the V-to-I and the swing replica give ([model: the ring follows vctrl at once, the deck's about 2 ns later](doc/failures/model-ring-lag.md)), and with it the model's answer to the step lies within 5 % of the transistors' at every corner. No corner is in lock in its four measured cycles. The first of them still carries the capture's transient, because the ring's first cycle after 2.5 ns at the multiplexer ends 34 to 60 ps late, and vctrl drifts between events with the pump's current. These are the findings of attempt 7 in [Transistor loop: lock, static phase error, jitter and agreement with the model](doc/attempts/loop.md). The whole closed runs of `make loop-full`, which give the loop 20 cycles before they judge it, lock at every corner ([Whole closed transistor loop](doc/runs/loop_full.md)).
+The loop bench fits only the band it locks in (the ring's law from five vctrl points, its lag behind vctrl, and the pump, filter and memory decks), runs the model's calibration with that band set by hand, and then one whole-deck run of about 86 ns: 2 ns supply ramps, each HBT's thermal node kicked to the temperature of its own mean power, a free-running point that sets vctrl for the model's predicted error, capture, a skipped edge, one settling event, four measured cycles, a 20 ps reference step and five compared cycles ([Loop bench runs](doc/runs/loop.md)). The whole deck's ring now runs within 0.4 % of the fit's, because the open band capacitors' plates no longer float up with the supply ramp ([dline: floating band plates made the whole deck's ring 3 % fast](doc/failures/dline-band-plates.md)), and its HBTs, which warm with 11 ns thermal networks, are no longer still warming when the free-running period is read ([loop: the HBTs still warming through the ten cycles](doc/failures/loop-thermal-start.md)). The model's ring follows vctrl through the lag that the V-to-I and the swing replica give ([model: the ring follows vctrl at once, the deck's about 2 ns later](doc/failures/model-ring-lag.md)), and with it the model's answer to the step lies within 7 % of the transistors' at every corner. No corner is in lock in its four measured cycles. The first of them still carries the capture's transient, because the ring's first cycle after 2.5 ns at the multiplexer ends 34 to 60 ps late, and vctrl drifts between events with the pump's current. These are the findings of attempts 7 and 8 in [Transistor loop: lock, static phase error, jitter and agreement with the model](doc/attempts/loop.md). The whole closed runs of `make loop-full`, which give the loop 20 cycles before they judge it, lock at every corner ([Whole closed transistor loop](doc/runs/loop_full.md)).
 
 With the ring's lag the model's bandwidth is met at every corner and N ([attempts at the bandwidth](doc/attempts/bandwidth.md), attempt 4), and the pump mirror fault is caught at every corner (21 to 56 MHz). The lag also makes acquisition from a start 2 % slow swing vctrl to 0.85 V at N = 14 and 16, over the window's 0.80 V. Those two checks of the logic bench are listed misses in `signoff/pending`, and the pump gate of the design review's R9 is their repair.
 
-CPU minutes, as .ci/run prints them in the run of 05af5bb (in parentheses, the run of 4c31d10 from 04:45 on 2026-12-22, whose benches are the same and which gave the same figures to the printed digit): loop 17.8, 17.5 and 19.7 at tt, slow and fast (18.9, 18.2, 21.6), model 4.1, 4.5 and 5.1 (4.9, 5.8, 6.1), dline 2.0, 4.3 and 2.4 (2.0, 4.9, 2.8), logic 0.3 (0.4), and the faults' runs 4.0, 4.3 and 4.6 for the pump mirror fault's model benches (5.1, 5.5, 5.6) and 0.4 for the logic fault (0.5), 91.1 CPU minutes in all (102.2), inside the plan's 165 and under 200. The loop bench (aim 18), the model bench (aim 5) and the dline bench at slow (aim 4) are over their aims, and CPU time on this machine moves by up to 15 % from one run to the next ([CPU time of the benches](doc/attempts/cpu.md)). They are listed in `signoff/pending`.
+CPU minutes, as .ci/run prints them in the run of 32ba77e: loop 16.5, 15.9 and 18.3 at tt, slow and fast, model 4.3, 4.7 and 4.9, dline 2.1, 5.3 and 2.7, logic 0.5, and the faults' runs 3.9, 4.3 and 4.5 for the pump mirror fault's model benches and 0.4 for the logic fault, 88.4 CPU minutes in all, inside the plan's 168 and under 200. The loop bench at fast (aim 18) and the dline bench at slow (aim 4) are over their aims, and CPU time on this machine moves by up to 15 % from one run to the next ([CPU time of the benches](doc/attempts/cpu.md)). They are listed in `signoff/pending`. A CI run made while other simulations shared the machine (commit 7a409e4) read 207.2 CPU minutes for nearly the same benches.
 
 Block benches, schematic, run by `make bench BENCH=... CORNER=...` (signoff runs only the benches that a row names, so CI does not run these):
 
 | Bench | Figure | tt | slow | fast |
 |---|---|---|---|---|
-| detector | untrimmed offset at trim 64, icp code 3, ps | -29.3 | -35.1 | -26.7 |
-| detector | gain near zero error (charge over Icp x error), icp code 3 | 0.95 | 0.88 | 1.00 |
+| detector | untrimmed offset at trim 64, icp code 3, ps | -28.9 | -34.2 | -26.1 |
+| detector | gain near zero error (charge over Icp x error), icp code 3 | 0.95 | 0.88 | 0.99 |
 | detector | reset overlap, ps | 513 | 739 | 372 |
-| detector | trim step at icp code 3, ps, and reach | 2.36, -150 / +149 | 3.16, -199 / +203 | 1.89, +-120 |
-| detector | span of the charge at zero error over vctrl 0.40 to 0.70 V at icp codes 1, 3, 7, fC (aim 1) | 3.55, 2.60, 2.49 | 9.80, 11.55, 11.99 | 0.77, 1.40, 3.36 |
-| detector | current between events, icp code 3, first cycles after enable, nA (aim 10) | 69 | 430 | 10 |
-| detector | vctrl's excursion in a cycle on 0.64 pF, icp code 3, mV (aim 1) | 12.3 | 12.1 | 13.9 |
+| detector | trim step at icp code 3, ps, and reach | 2.36, -150 / +149 | 3.15, -198 / +202 | 1.89, +-120 |
+| detector | span of the charge at zero error over vctrl 0.40 to 0.70 V at icp codes 1, 3, 7, fC (aim 1) | 3.65, 2.68, 2.52 | 9.88, 11.62, 12.04 | 0.84, 1.53, 3.45 |
+| detector | current between events, icp code 3, first cycles after enable, nA (aim 10) | 70 | 448 | 10 |
+| detector | vctrl's excursion in a cycle on 0.64 pF, icp code 3, mV (aim 1) | 12.2 | 12.0 | 13.7 |
 | pfd_gates | detector's reset path, largest thin-gate voltage, V | 1.234 | 1.169 | 1.301 |
-| cp_gates | pump's switch drivers, largest thin-gate voltage, icp code 6, trim 78, V | 1.283 | 1.220 | 1.341 |
+| cp_gates | pump's switch drivers, largest thin-gate voltage, icp code 6, trim 78, V | 1.308 | 1.244 | 1.366 |
 | ref_det | ref_ok falls after the last reference edge, stopped low or high, ns | 35.4 | 43.1 | 28.2 |
 | ref_det | ref_ok rises after the first edge, ns | 0.57 | 0.81 | 0.39 |
 | ref_det_gates | reference detector's largest thin-gate voltage, V | 1.247 | 1.181 | 1.309 |
@@ -113,7 +113,7 @@ Block benches, schematic, run by `make bench BENCH=... CORNER=...` (signoff runs
 
 The fan-out buffers (cells/fanout.spice) take the loads off the ring: fb drives only the multiplexer's B input and two buffer pairs, one for the counter and the driver and one for the detector cells and the sampling flop, whose reference side has an equal buffer, and tap2 drives one buffer for the select flop. The band bench and the model bench's ring deck share the ring of benches/ring_loads.inc, with the bias cell, the buffers and the devices behind them ([no operating point with the cells behind the fan-out buffers](doc/failures/dline-bench-cells-op.md)). The dline figures are from the CI run above, with the plate bleeds in. The model bench's ring deck (`fit.measure_ring`, scratch run at tt with the dline run's netlist, before the plate bleeds) agreed with the band bench within 0.04 % in bands 0 and 5 at both window ends. The top band reaches 3.741 GHz at slow, just over the 3.7 GHz that the band plan keeps for extraction. The same bench measures alpha, the delay line's memory, by swapping reference edges in up to 10 ps early and late. It stays near 0.38 at tt in bands 4 to 6 over the window (0.387 at band 4 and 0.37 V, 0.380 at band 6 and 0.78 V, through `fit.measure_memory`), because four single-pole stages in a half period each keep about a sixteenth of their last swing, so it was not reduced. The select figures are from `signoff sim signoff/foydl.toml select --corner tt,slow,fast` started at 00:54 on 2026-12-22, on the cells with the plate bleeds, schematic. Its largest Vce is now under 1.4 V at every corner, where a run before the fan-out buffers read 1.79 V at tt and 2.07 V at fast in its first 200 ps; which change brought it down was not examined. Its skip case still sees no skipped injection, because after its vctrl step the reference comes 192, 139 and 250 ps before the window (see signoff/pending).
 
-The detector rows are from `signoff sim signoff/foydl.toml detector --corner tt,slow,fast --at icp_code=K` on the cells of commit d9d313d (2026-12-22 from 16:35 for code 1, 16:42 for code 3 and 16:44 for code 7, schematic). The bench counts each event's charge to 2.4 ns after the edge ([detector bench: charge window that ended before the event](doc/failures/detector-bench-window.md)). Most of the span at slow is its point at 0.70 V, where the pump's replica has not settled three cycles after the bench's 300 mV step, and its current between events is read in the first cycles after enable, so the loop bench's figures for the same effects (Results) are the ones that count. The cp_gates rows are from the run of 16:47 on the same cells, the ref_det rows from the runs of 15:12 to 15:41 with the RC delay, the pfd_gates row from the runs of the rebuilt reset path before the pump's gate loads, and the select vbn row from the runs of the source-switched tails ([select_ff and counter: tail gates switched from vbn](doc/failures/select_ff-vbn-gates.md)), all schematic. The translator figures are from the run of the final cml2cmos (also at tt -40 C: spread 1.13 ps over 70 ps to 2.5 ns, under 0.9 ps from 100 ps). The counter figures are from their designer's runs before the last cml2cmos change. The failure notes in doc/failures give the history of each block, and the design review with its covering runs, passing or failing, is in [doc/design_review.rst](doc/design_review.rst).
+The detector rows are from `signoff sim signoff/foydl.toml detector --corner tt,slow,fast --at icp_code=K` on the cells of commit 32ba77e (2026-12-22 from 18:10 for code 1, 18:14 for code 3 and 18:16 for code 7, schematic). The bench counts each event's charge to 2.4 ns after the edge ([detector bench: charge window that ended before the event](doc/failures/detector-bench-window.md)). Most of the span at slow is its point at 0.70 V, where the pump's replica has not settled three cycles after the bench's 300 mV step, and its current between events is read in the first cycles after enable, so the loop bench's figures for the same effects (Results) are the ones that count. The cp_gates and pfd_gates rows are from the runs of 18:02 on the same cells, the ref_det rows from the runs of 15:12 to 15:41 with the RC delay, and the select vbn row from the runs of the source-switched tails ([select_ff and counter: tail gates switched from vbn](doc/failures/select_ff-vbn-gates.md)), all schematic. The translator figures are from the run of the final cml2cmos (also at tt -40 C: spread 1.13 ps over 70 ps to 2.5 ns, under 0.9 ps from 100 ps). The counter figures are from their designer's runs before the last cml2cmos change. The failure notes in doc/failures give the history of each block, and the design review with its covering runs, passing or failing, is in [doc/design_review.rst](doc/design_review.rst).
 
 Plots: the bands of the model's ring at each corner and the ring's law with the measured points (doc/plots/tuning_curves.png, from the model bench's development run of commit 4336120 from 22:48, schematic fits), vctrl over the whole closed transistor run at tt (doc/plots/lock_transient.png, loop_full run of commit d7f17ae from 23:57, schematic), and vctrl over the loop bench's ten cycles at tt (doc/plots/phase_step.png, loop bench development run of commit 4336120, schematic). `make plots` redraws them from the newest runs of model, loop_full and loop under build/signoff.
 

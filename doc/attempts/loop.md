@@ -220,22 +220,22 @@ Result: lock_typical, lock_3g2 and spe_loop (now at tt and slow) stay unmet. dj,
 
 ### Attempt 8 with the pump's on-switch gates loaded
 
-The second pump repair without the r_mid resistor ("cp: the balance repairs that were not kept") was run once in this form at tt and read spe_ps 29.6 and dj_pp_ps 36.8, with the start 10 mV off, so it was not kept. The released cell keeps release 0.2's replica and dump buffer and carries MOS capacitors on the on-switch and trim gates. ref_det's delay is now an RC.
+The second pump repair without the r_mid resistor ("cp: the balance repairs that were not kept") was run once in this form at tt and read spe_ps 29.6 and dj_pp_ps 36.8, with the start 10 mV off, so it was not kept. The released cell keeps release 0.2's replica and dump buffer and carries MOS capacitors on the on-switch gates. ref_det's delay is now an RC. Loads on the trim drivers were in the development runs of commit d9d313d (from 16:42) and were taken out, because with them the model bench's cold start at fast took 10.55 us ("cp: switch-driver gates over the thin-oxide rating"). Those runs differ from the ones below by at most 0.1 ps in spe_ps and dj_pp_ps.
 
-Development runs on 2026-12-22 from 16:42 (machine clock) on commit d9d313d, schematic, three corners at once beside three detector runs.
+CI run of commit 32ba77e on 2026-12-22 from 18:09 (machine clock), clean clone, empty HOME, green with SIGNOFF OPEN, schematic.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
 | band, icp, trim | 5, 6, 75 | 1, 7, 72 | 10, 6, 77 |
 | deck_over_fit | 1.0015 | 0.9995 | 1.0034 |
-| own errors, settling event, then the measured cycles | -29.4; +17.6, +1.0, +5.4, +0.6 ps | -16.5; +15.0, +2.5, +4.1, +0.6 ps | -24.5; +3.4, -6.6, -5.9, -7.4 ps |
+| own errors, settling event, then the measured cycles | -29.7; +17.6, +1.0, +5.4, +0.6 ps | -17.1; +14.9, +2.5, +4.0, +0.6 ps | -22.5; +3.4, -6.5, -5.9, -7.4 ps |
 | locked (failing checks) | 0 (steady, halves, vctrl_still) | 0 (same) | 0 (same) |
-| spe_ps, dj_pp_ps | 11.00, 10.33 | 11.81, 10.45 | 3.13, 8.08 |
-| step_error_pct | 6.4 | 5.7 | 4.8 |
-| k_transistor, k_model | 0.327, 0.360 | 0.319, 0.300 | 0.483, 0.420 |
-| balance fitted to the ten cycles, model's predicted error | -1.91, -0.11 ps | -3.45, -2.46 ps | -8.65, -1.11 ps |
-| vctrl_excursion_mv, vctrl_current_na | 8.6, 132 | 10.7, 53 | 10.0, 173 |
-| power_mw, vce_max_v, thin_gate_max_v | 152.1, 1.222, 1.298 | 143.7, 1.202, 1.233 | 172.4, 1.259, 1.358 |
-| cpu_s | 1150 | 1096 | 1261 |
+| spe_ps, dj_pp_ps | 11.02, 10.36 | 11.78, 10.44 | 3.07, 7.99 |
+| step_error_pct | 6.4 | 5.8 | 4.6 |
+| k_transistor, k_model | 0.326, 0.359 | 0.315, 0.299 | 0.492, 0.420 |
+| balance fitted to the ten cycles, model's predicted error | -1.91, -0.24 ps | -3.54, -2.76 ps | -8.58, -0.41 ps |
+| vctrl_excursion_mv, vctrl_current_na | 8.6, 141 | 9.8, 66 | 9.9, 177 |
+| power_mw, vce_max_v, thin_gate_max_v | 152.1, 1.223, 1.303 | 143.7, 1.202, 1.239 | 172.4, 1.259, 1.363 |
+| cpu_s | 988 | 955 | 1098 |
 
-Result: lock_typical, lock_3g2 and spe_loop (tt and slow) stay unmet. dj, hbt_vce, power at tt and model_agreement stay met. The capture's transient still dominates the first measured cycle (+17.6 ps at tt, +15.0 at slow), and the current between events is unchanged, because the pump's replica is that of release 0.2.
+Result: lock_typical, lock_3g2 and spe_loop (tt and slow) stay unmet. dj, hbt_vce, power at tt and model_agreement stay met. The capture's transient still dominates the first measured cycle (+17.6 ps at tt, +14.9 at slow), and the current between events is unchanged, because the pump's replica is that of release 0.2.
