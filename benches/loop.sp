@@ -12,7 +12,7 @@ Vdd vdd 0 pwl(0 0 @RAMP@ {vdd})
 Vdd33 vdd33 0 pwl(0 0 @RAMP@ {vdd33})
 
 * reference through 50 ohm with 100 ps edges
-Vref ref_src 0 @REF_SPEC@
+@REFERENCE@
 Rref ref_src ref_in 50
 
 * static codes through 1 kohm
@@ -66,9 +66,9 @@ Rstb stb standby 1k
 * sequence from the logic
 Vpre pre_src 0 @PRESET_PWL@
 Vld load_src 0 @LOAD_PWL@
-Vinj inj_src 0 @INJECT_PWL@
+@INJECT@
 Vcap cap_src 0 @CAPTURE_PWL@
-Vpmp pmp_src 0 @PUMP_PWL@
+@PUMP@
 Rpre pre_src preset_en 1k
 Rld load_src load 1k
 Rinj inj_src inj_en 1k
@@ -86,6 +86,9 @@ Ikick 0 xdut.vctrl @KICK@
 * slow nodes to their operating point once the supplies are up.
 Ikick_match 0 xdut.xcp.match @KICK_MATCH@
 Ikick_dump 0 xdut.xcp.dump @KICK_DUMP@
+
+* sources that a run started in lock adds: the reference's delay, the hold on vctrl
+@START_SOURCES@
 
 * The HBTs warm through their thermal networks for tens of ns after power-up,
 * so these kick each thermal node to the temperature of its own mean power.

@@ -485,14 +485,14 @@ def source_lead(source):
     return ohms * (load + WIRE_F) * math.log(2)
 
 
-def pump_sources(vdd33, swing=0.3, reference_on=False, key=None):
+def pump_sources(vdd33, swing=0.3, reference_on=False, key=None, sequence=None):
     """Reference, ring and select pairs for the events of run key; the ring's last edge comes error after the reference.
 
     Every input starts at 0 V unless reference_on, which starts both legs of the
     reference pair at REFERENCE_START_V so that its cell conducts.
     """
     ref, fb, sel = [], [], []
-    for moment, error in events(key or PUMP_RUNS[0]):
+    for moment, error in events(key or PUMP_RUNS[0], sequence):
         ref += [(moment, True), (moment + REF_PERIOD / 2, False)]
         ring = moment + error
         for back in (1, 0):
@@ -521,14 +521,14 @@ def measured_errors(key):
     return MEASURED_ERRORS if key[:2] == (FIT_ICP, NO_TRIM) else CHECK_ERRORS
 
 
-def events(key):
-    """(moment, error) of every event of run key, the settling ones first."""
-    return tuple((FIRST_EVENT + index * REF_PERIOD, error)
-                 for index, error in enumerate(SETTLING_ERRORS + measured_errors(key)))
+def events(key, sequence=None):
+    """(moment, error) of every event of run key, the settling ones first, or of the errors in sequence."""
+    errors = tuple(sequence) if sequence is not None else SETTLING_ERRORS + measured_errors(key)
+    return tuple((FIRST_EVENT + index * REF_PERIOD, error) for index, error in enumerate(errors))
 
 
-def pump_stop(key):
-    return events(key)[-1][0] + WINDOW[1] + 0.1e-9
+def pump_stop(key, sequence=None):
+    return events(key, sequence)[-1][0] + WINDOW[1] + 0.1e-9
 
 
 def measured_events(key):
@@ -540,31 +540,32 @@ def run_name(icp, trim, vctrl):
     return f"{icp}_{trim}_{vctrl:.2f}"
 
 
-def pump_runs(vdd, runs=PUMP_RUNS):
+def pump_runs(vdd, runs=PUMP_RUNS, sequence=None):
     lines = []
     for icp, trim, vctrl in runs:
         lines.append("destroy all")
         for source, level in code_levels("icp", 3, icp, vdd) + code_levels("trim", 7, trim, vdd):
             lines.append(f"alter {source} dc = {level:g}")
         lines.append(f"alter vset dc = {vctrl:g}")
-        lines.append(f"tran {PUMP_TMAX:g} {pump_stop((icp, trim, vctrl)):.6g} 0 {PUMP_TMAX:g}")
+        lines.append(f"tran {PUMP_TMAX:g} {pump_stop((icp, trim, vctrl), sequence):.6g} 0 {PUMP_TMAX:g}")
         lines.append("let ref_cml = v(ref_p) - v(ref_n)")
         lines.append("let fb_cml = v(fb_p) - v(fb_n)")
         lines.append(f"wrdata pump_{run_name(icp, trim, vctrl)}.txt {' '.join(PUMP_COLUMNS)}")
     return "\n".join(lines)
 
 
-def pump_deck(header, netlist, vdd, vdd33, method="trap", reference_on=False, runs=PUMP_RUNS, reltol=RELTOL):
+def pump_deck(header, netlist, vdd, vdd33, method="trap", reference_on=False, runs=PUMP_RUNS, reltol=RELTOL,
+              sequence=None):
     return fill(open(os.path.join(ROOT, "benches", "model_pump.sp")).read(), {
         "HEADER": header, "NETLIST": netlist, "STDCELLS": STDCELLS, "PARENTS": parents(("pfd_in",)),
         "METHOD": method, "RELTOL": f"{reltol:g}",
-        "CML_SOURCES": pump_sources(vdd33, reference_on=reference_on, key=runs[0]),
+        "CML_SOURCES": pump_sources(vdd33, reference_on=reference_on, key=runs[0], sequence=sequence),
         "CODE_SOURCES": code_sources(), "VCTRL": f"{runs[0][2]:g}",
         "REF_OHMS": f"{REF_SOURCE[0]:g}", "REF_LOAD": f"{REF_SOURCE[1]:g}",
         "FB_OHMS": f"{FB_SOURCE[0]:g}", "FB_LOAD": f"{FB_SOURCE[1]:g}", "WIRE": f"{WIRE_F:g}",
         "SET_OHMS": f"{SET_OHMS:g}",
         "RELEASE": f"{INPUTS_UP + 0.5e-9:g}", "RELEASE_END": f"{INPUTS_UP + 0.55e-9:g}",
-        "RUNS": pump_runs(vdd, runs),
+        "RUNS": pump_runs(vdd, runs, sequence),
     })
 
 

@@ -239,7 +239,12 @@ def thermal_saves(sizes):
     return " ".join(f"v({path}.t)" for path, _ in sizes)
 
 
-def thermal_kick_lines(sizes, networks, start, stop, length):
+def moment_text(moment):
+    """A time for a nutmeg line: a number, or a vector of the run's own given as '$&name'."""
+    return moment if isinstance(moment, str) else f"{moment:.6g}"
+
+
+def thermal_kick_lines(sizes, networks, start, stop, length, tag="thermal_deficit"):
     """nutmeg lines that kick every thermal node from stop to the temperature of its mean power from start."""
     lines = []
     for index, (path, size) in enumerate(sizes):
@@ -251,19 +256,19 @@ def thermal_kick_lines(sizes, networks, start, stop, length):
                   f"let thd{index} = {tau / (stop - start):.9g} * (thb{index} - tha{index}) + thm{index} - thb{index}",
                   f"let thk{index} = thd{index} * {measure.thermal_kick(1.0, rth, tau, length):.9g}",
                   f"alter ith{index} dc = $&thk{index}",
-                  f"echo \"thermal_deficit {path} $&thd{index}\""]
+                  f"echo \"{tag} {path} $&thd{index}\""]
     return lines
 
 
-def thermal_drift_lines(sizes, start, stop):
+def thermal_drift_lines(sizes, start, stop, tag="thermal_drift"):
     """nutmeg lines that print each thermal node's change from start to stop."""
     lines = []
     for index, (path, _) in enumerate(sizes):
         node = f"v({path}.t)"
-        lines += [f"meas tran thc{index} find {node} at={start:.6g}",
-                  f"meas tran the{index} find {node} at={stop:.6g}",
+        lines += [f"meas tran thc{index} find {node} at={moment_text(start)}",
+                  f"meas tran the{index} find {node} at={moment_text(stop)}",
                   f"let thr{index} = the{index} - thc{index}",
-                  f"echo \"thermal_drift {path} $&thr{index}\""]
+                  f"echo \"{tag} {path} $&thr{index}\""]
     return lines
 
 
@@ -328,10 +333,10 @@ def capture_sequence(capture_at, running=None):
     """
     start, end = capture_at - 2 * REF_PERIOD + LOGIC_DELAY, capture_at - REF_PERIOD + LOGIC_DELAY
     return {
-        "INJECT_PWL": levels(0, [(start, 1)]),
+        "INJECT": f"Vinj inj_src 0 {levels(0, [(start, 1)])}",
         "CAPTURE_PWL": levels(0, [(start, 1), (end, 0)]),
         "LOAD_PWL": levels(1, ([(running[0], 0), (running[1], 1)] if running else []) + [(end, 0)]),
-        "PUMP_PWL": levels(0, [(pump_start(capture_at), 1)]),
+        "PUMP": f"Vpmp pmp_src 0 {levels(0, [(pump_start(capture_at), 1)])}",
     }
 
 
@@ -376,7 +381,7 @@ def base_fields(setup, codes, vctrl_ic, stop, waves, names, extra, klu=True, ram
         "BAND": codes["band"], "ICP": codes["icp"], "TRIM": codes["trim"], "NSEL": NSEL,
         "PRESET_SOURCES": preset_sources(codes.get("preset", 0)),
         "IC": f"v(xdut.vctrl)={vctrl_ic:.5f} v(xdut.xflt.xc.1)={vctrl_ic:.5f} v(xdut.ring_p)=0.2",
-        "KICK": "dc 0", "KICK_MATCH": "dc 0", "KICK_DUMP": "dc 0", "THERMAL": "",
+        "KICK": "dc 0", "KICK_MATCH": "dc 0", "KICK_DUMP": "dc 0", "THERMAL": "", "START_SOURCES": "",
         "SOLVER": "klu" if klu else "",
         "TRAN": f"tran {TIME_STEP:.6g} {stop:.6g} 0 {TIME_STEP:.6g} uic",
         "WAVES": waves, "COLUMNS": saved, "SAVES": saved, "RATINGS": "",
@@ -628,7 +633,7 @@ def captured_run(setup, codes, params, lock, hbts, gates, after, step_from=None,
                          CAPTURED_EXTRA)
     stepped = None if step_from is None else capture_edge + step_from
     fields.update({
-        "REF_SPEC": reference(REF_FIRST, stop, stepped, step),
+        "REFERENCE": f"Vref ref_src 0 {reference(REF_FIRST, stop, stepped, step)}",
         "PRESET_PWL": levels(1, [(times["release"], 0)]),
         **capture_sequence(capture_at, running=(COUNTER_FROM, times["a_end"] + 0.1e-9)),
         "TRAN": steered_tran(stop, params["ring"][codes["band"]], target, params, times, slow, (sizes, networks)),
