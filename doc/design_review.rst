@@ -681,3 +681,118 @@ the plan was changed.
        capture.
      - Not yet covered, a later repair with G7. Listed in
        ``signoff/pending``.
+
+Review of commit 5337d5e
+------------------------
+
+The CI run of commit 5337d5e (green, SIGNOFF OPEN) was read with the loop
+bench's printed sequence and its record, and the plan for the close of
+release 0.2 was checked by arithmetic. Rows J1 to J4 are findings in the
+loop bench's start, K1 to K5 in the plan that was to repair it. The covering
+runs are the loop bench's development runs of commit ec23683 from 21:29 on
+2026-12-22 (attempt 9 in doc/attempts/loop.md, schematic), unless the row
+names another.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - 
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - J1
+     - The ten transistor cycles begin with a capture. The ring waits about
+       2.5 ns at the multiplexer, the delay line's memory saturates, and the
+       first measured cycle still carries +8.6, +13.4 and +2.6 ps at tt,
+       slow and fast, so steady and halves fail while the whole closed runs
+       lock at every corner.
+     - high
+     - No capture. The bench reads the window's ring edge from the select
+       flop's master and tapb, delays the reference once by stretching one
+       low phase two cycles before injection, raises inj_en 2.2 ns before
+       the first injected edge and pump_en 2 ns after it.
+     - Loop bench: the first injection is a normal one at every corner (two
+       whole select pulses of 152 to 165 ps, no skipped flag, up and dn
+       clear before the first event), placed 5.1, 1.9 and 3.9 ps from its
+       aim. tests/test_lock_start.py checks the stretch, inj_en and pump_en
+       for delays of 0 to 5 ns on ngspice. Lock still fails on halves (J2).
+   * - J2
+     - The bench aims at the model's balance, but the deck settles 2 to 6 ps
+       away, with 30 to 144 nA into vctrl between events that the model's
+       pump deck does not carry.
+     - high
+     - The aim is the error of zero charge of a pump deck run at the run's
+       codes and the model's lock vctrl with steady errors of +4 and -4 ps,
+       so each event carries the tail that the dump buffer's recovery puts
+       into vctrl before the next. The loop bench prints the aimed balance
+       beside the one that the ten cycles show.
+     - Loop bench ``aimed_balance_ps`` against ``balance_transistor_ps``:
+       -0.06 against -2.43 ps at tt, -4.17 against -1.88 at slow, -7.12
+       against -8.61 at fast. Not met: the loop still moves through the
+       measured cycles and halves fails at every corner. The cause of the
+       remaining difference is not found (listed in ``signoff/pending``).
+       tests/test_lock_start.py checks the balance of a known pump run.
+   * - J3
+     - The thermal kick takes each HBT's power while the preset DAC holds
+       vctrl, and the charge then moves itail, so the HBTs relax into the
+       measured cycles.
+     - medium
+     - A second kick at the held lock vctrl, and each node's drift printed
+       over the measured cycles as well as over the free-running segment.
+     - Loop bench ``thermal_kick_2_k`` (5.8, 4.8 and 6.7 K the largest) and
+       ``thermal_drift_measured_k`` (-0.59, -0.62 and +0.60 K the largest).
+       tests/test_lock_start.py checks that the script kicks twice, before
+       the period read and after the hold.
+   * - J4
+     - The pending list blamed vctrl_still on the current between events,
+       which cancels out of a check sampled at the same point of every
+       cycle.
+     - low
+     - The pending rows name the unsettled correction. The lock rules are
+       unchanged.
+     - ``signoff/pending`` rows lock_typical and lock_3g2. vctrl_still now
+       passes at tt and fast, where the start is within 2 ps of the deck's
+       balance.
+   * - K1
+     - A kick after the charge alone would read the ring's period with HBTs
+       at 40 % of their rise, and a second shift of the reference cannot
+       mend a vctrl error, since every injection restarts the ring.
+     - high
+     - Kick before the period read and again after the hold. vctrl is
+       corrected from the ring's period over a whole reference cycle, once
+       before the reference's delay and once just before pump_en.
+     - Loop bench ``early_charge_mv`` and ``fine_charge_mv`` (2.13 and
+       -1.38 mV at tt, 6.49 and 0.14 at slow, -3.27 and -1.92 at fast);
+       the period before injection is then within 0.14, 0.01 and 0.20 ps
+       of its aim. tests/test_lock_start.py checks the correction's size
+       and sign.
+   * - K2
+     - The first revised start ran 92 ns, 19 to 23 CPU minutes a corner.
+     - medium
+     - The reference runs from the start and is delayed once, late in a low
+       phase; one settling event; about 87 ns in all.
+     - Loop bench ``cpu_s``: 915, 880 and 1073 s at tt, slow and fast,
+       inside 18 minutes.
+   * - K3
+     - A single missing reference pulse leaves dn set for a reference cycle
+       (0.7 to 1.1 V on vctrl), and acquisition from 2 % slow at N = 14 and
+       16 takes vctrl to 0.85 V.
+     - high
+     - A detector that holds only one of up and dn when sel falls is reset
+       then, and a normal event keeps its whole overlap. The model carries
+       the same rule.
+     - K3_COVER
+   * - K4
+     - The extraction margin would be measured only after the ring is final.
+     - high
+     - One drawn and extracted stage first, in release 0.3.
+     - Not yet covered, release 0.3. Listed in ``signoff/pending``.
+   * - K5
+     - A shift of the reference while both waveforms are low has no
+       solution for shifts near half a period.
+     - medium
+     - The reference is delayed by 0 to 5 ns by stretching one low phase.
+     - tests/test_lock_start.py, delays of 0, 1.7, 2.45 and 4.99 ns, and
+       the loop bench's delays of 1.07, 1.01 and 0.58 ns.

@@ -239,3 +239,29 @@ CI run of commit 32ba77e on 2026-12-22 from 18:09 (machine clock), clean clone, 
 | cpu_s | 988 | 955 | 1098 |
 
 Result: lock_typical, lock_3g2 and spe_loop (tt and slow) stay unmet. dj, hbt_vce, power at tt and model_agreement stay met. The capture's transient still dominates the first measured cycle (+17.6 ps at tt, +14.9 at slow), and the current between events is unchanged, because the pump's replica is that of release 0.2.
+
+## Attempt 9
+
+The ten cycles now start in lock, with no capture. The deck powers up with the pump and injection off, the reference running and the ring free, and the preset DAC holds the model's code while the ring's period is read over 16 cycles from 12 ns, after the first thermal kick. A bench source of 100 ohm then holds vctrl at the lock value that this period gives, because a floating vctrl follows the dump buffer's settling with the pump off ("loop: vctrl drifts while the pump is off, so the start in lock holds it"). A second kick brings each HBT's thermal node to the temperature of its power at the held vctrl. Late in the low phase that ends 7.8 ns or more after the hold, the bench reads the ring's period over the reference cycle before, moves the hold by the period's error (the early correction), finds the window's ring edge from the select flop's master and tapb, and stretches that one low phase by 0 to 5 ns, so that the reference edge two cycles later lands on the ring's own edge plus the aimed balance. inj_en rises 2.2 ns before that edge, the period over the cycle before it sets a fine correction 0.6 ns after it, and pump_en releases the hold 2 ns after it. One settling event, four measured cycles, the 20 ps step and five compared cycles follow, about 87 ns in all. The aimed balance is the error of zero charge of a pump deck run at the run's codes and the model's lock vctrl, with four events at +4 ps and then four at -4 ps, so that each event's charge carries the vctrl tail that the dump buffer's recovery leaves between events.
+
+Development runs of commit ec23683 on 2026-12-22 from 21:29 (machine clock), schematic, three corners at once beside two other ngspice runs.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| band, icp, trim | 5, 6, 75 | 1, 7, 72 | 10, 6, 77 |
+| reference delay, ns | 1.066 | 1.008 | 0.577 |
+| early and fine correction of vctrl, mV | 2.13, -1.38 | 6.49, 0.14 | -3.27, -1.92 |
+| placement error at the first injection, ps | -5.1 | -1.9 | -3.9 |
+| aimed balance, balance fitted to the ten cycles, ps | -0.06, -2.43 | -4.17, -1.88 | -7.12, -8.61 |
+| own errors, settling event, then the measured cycles, ps | +0.28; -0.34, -0.49, -1.29, -1.79 | -7.89; -5.29, -2.93, -1.95, -1.72 | -5.82; -6.83, -7.40, -7.90, -8.22 |
+| errors at the injected edge, ps | -2.89, -2.74, -1.77, -1.17 | +1.34, -1.63, -2.86, -3.16 | +6.58, +7.35, +8.02, +8.45 |
+| locked (failing checks) | 0 (halves) | 0 (steady, halves, vctrl_still) | 0 (halves) |
+| spe_ps, dj_pp_ps | 2.14, 3.10 | 1.58, 3.76 | 7.60, 9.14 |
+| step_error_pct, k_transistor, k_model | 3.1, 0.378, 0.359 | 8.2, 0.323, 0.299 | 5.5, 0.482, 0.420 |
+| select pulses at the first two injections, ps | 157.8, 152.4 | 156.5, 158.5 | 165.2, 159.6 |
+| up and dn before the first event, V | 0.001 | 0.001 | 0.001 |
+| largest thermal drift over the measured cycles, K | -0.59 | -0.62 | +0.60 |
+| vctrl_current_na | 78 | -38 | 151 |
+| cpu_s | 915 | 880 | 1073 |
+
+The capture's transient is gone: the first injection is a normal one at every corner (two full select pulses, no skipped flag, both detector flops clear before the first event), and the own errors no longer jump by 20 to 30 ps. spe_ps is now met at every corner, and the loop bench stays inside 18 CPU minutes a corner. What keeps every corner out of lock is the aimed balance. The pump deck puts it 2.4 ps late at tt, 2.3 ps early at slow and 1.5 ps late at fast against the balance that the ten cycles show, so the loop is still moving towards its own balance through the measured cycles, and the halves check (0.5 ps) fails. At slow the start is also 3 to 6 ps off, which fails steady and vctrl_still. The same pump run with the fan-out buffers in front of the detector cells (a scratch deck, 21:58) read -1.00, -7.28 and -8.77 ps, no nearer at tt and further at slow, so the difference is not the buffers alone and is not found yet. Earlier development runs of this start, from 20:10 to 21:10, read the ring's period before it had followed the hold and placed the first edge 5 to 27 ps off. They are not counted as attempts.
