@@ -277,3 +277,28 @@ def test_a_run_with_an_event_missing_fails():
     columns["fb_cml"][cut - 200:cut + 200] = [-1.0] * 400
     with pytest.raises(fit.FitError):
         ls.steady_balance(time, columns, ls.AIM_SEQUENCE, ls.AIM_READ, 0.5, 0.7e-12)
+
+
+# The bench's own check of the run's delay
+
+FOUND = {"w_ref": 21.9881e-9, "shift": 3.699e-12, "d_ref": 425.2e-12, "delay_ns": 0.0}
+
+
+def delay_case(aim=-0.06e-12):
+    placed = FOUND["w_ref"] + FOUND["shift"]
+    target = RING + 0.01e-12
+    while placed < 35.5e-9 + FOUND["d_ref"] + aim:
+        placed += 16 * target
+    return dict(FOUND, delay_ns=(placed - aim - FOUND["d_ref"] - 35.5e-9) * 1e9), target, aim
+
+
+def test_a_delay_that_the_bench_repeats_passes():
+    found, target, aim = delay_case()
+    ls.check_delay(found, 35.5e-9, target, aim)
+
+
+@pytest.mark.parametrize("moved", [2e-3, -2e-3, 5.0])
+def test_a_delay_that_the_bench_does_not_repeat_fails(moved):
+    found, target, aim = delay_case()
+    with pytest.raises(tl.BenchError):
+        ls.check_delay(dict(found, delay_ns=found["delay_ns"] + moved), 35.5e-9, target, aim)

@@ -233,6 +233,15 @@ def locked_tran(stop, ring, target, params, times, slow, thermal, aim, slope):
     return "\n".join(lines)
 
 
+def check_delay(found, first, target, aim):
+    """The run's reference delay against ours from the values it printed; a difference is a bench error."""
+    reach = first + found["d_ref"] + aim - found["w_ref"] - found["shift"]
+    placed = found["w_ref"] + found["shift"] + math.ceil(reach / (RATIO * target)) * RATIO * target - aim - found["d_ref"]
+    ours = (placed - first) * 1e9
+    if not 0 <= ours < RATIO * target * 1e9 or abs(ours - found["delay_ns"]) > 1e-3:
+        raise BenchError(f"the run delayed the reference by {found['delay_ns']:.4f} ns, the bench by {ours:.4f} ns")
+
+
 # The run
 
 CAPTURED_EXTRA = tl.CAPTURED_EXTRA + ["v(xdut.up)", "v(xdut.dn)", "v(xdut.xsel.mq_p)", "v(xdut.xsel.mq_n)",
@@ -331,6 +340,8 @@ def started_run(setup, codes, params, lock, aim, hbts, gates, after, measured, s
     fields["SAVES"] += " " + tl.rating_saves(hbts, gates) + " " + tl.thermal_saves(sizes)
     log = tl.simulate(setup.folder, name, tl.deck(fields))
     found = tl.read_echoes(log, "start", START, "the run started in lock")
+    tl.check_steer(found, params, codes["band"], target)
+    check_delay(found, start["first"], target, aim)
 
     time, table = tl.read(setup.folder, f"{name}.txt", tl.CAPTURED, CAPTURED_EXTRA)
     first_source = first + found["delay_ns"] * 1e-9

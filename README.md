@@ -78,7 +78,7 @@ Every figure below comes from the schematic (transistor cells with estimated wir
 | lock in the whole closed run, last 8 of 28 cycles | (1) | 1 | 1 | 1 | loop_full, development runs of 03:33 (below) |
 | static phase error and jitter in the whole closed run | (8 and 12 ps) | 2.14, 2.94 | 0.86, 1.56 | 5.71, 6.40 | loop_full |
 
-The loop bench fits only the band it locks in (the ring's law from five vctrl points, its lag behind vctrl, and the pump, filter and memory decks), runs the model's calibration with that band set by hand, and then one whole-deck run of about 86 ns: 2 ns supply ramps, each HBT's thermal node kicked to the temperature of its own mean power, a free-running point that sets vctrl for the model's predicted error, capture, a skipped edge, one settling event, four measured cycles, a 20 ps reference step and five compared cycles ([Loop bench runs](doc/runs/loop.md)). The whole deck's ring now runs within 0.4 % of the fit's, because the open band capacitors' plates no longer float up with the supply ramp ([dline: floating band plates made the whole deck's ring 3 % fast](doc/failures/dline-band-plates.md)), and its HBTs, which warm with 11 ns thermal networks, are no longer still warming when the free-running period is read ([loop: the HBTs still warming through the ten cycles](doc/failures/loop-thermal-start.md)). The model's ring follows vctrl through the lag that the V-to-I and the swing replica give ([model: the ring follows vctrl at once, the deck's about 2 ns later](doc/failures/model-ring-lag.md)), and with it the model's answer to the step lies within 7 % of the transistors' at every corner. No corner is in lock in its four measured cycles. The first of them still carries the capture's transient, because the ring's first cycle after 2.5 ns at the multiplexer ends 34 to 60 ps late, and vctrl drifts between events with the pump's current. These are the findings of attempts 7 and 8 in [Transistor loop: lock, static phase error, jitter and agreement with the model](doc/attempts/loop.md). The whole closed runs of `make loop-full`, which give the loop 20 cycles before they judge it, lock at every corner ([Whole closed transistor loop](doc/runs/loop_full.md)).
+The loop bench fits only the band it locks in (the ring's law from five vctrl points, its lag behind vctrl, and the pump, filter and memory decks), runs the model's calibration with that band set by hand, and then one whole-deck run of about 87 ns that starts in lock, with no capture ([Loop bench runs](doc/runs/loop.md)). The deck powers up over 2 ns with the pump and injection off, the reference running and the ring free, and each HBT's thermal node is kicked to the temperature of its own power before the ring's period is read over 16 cycles. A bench source then holds vctrl at the lock value for the aimed balance, because vctrl drifts with the pump's dump buffer while the pump is off ([loop: vctrl drifts while the pump is off, so the start in lock holds it](doc/failures/loop-start-hold.md)), and the thermal nodes are kicked again at that power. Late in a low phase the bench reads the ring's period over the reference cycle before, corrects the hold, finds the window's ring edge from the select flop's master and tapb, and stretches that one low phase so that the reference edge two cycles later lands on the ring's own edge plus the aimed balance. inj_en rises 2.2 ns before that edge, vctrl is corrected once more from the ring's period just before it, and pump_en releases the hold 2 ns after it. One settling event, four measured cycles, a 20 ps reference step and five compared cycles follow. The aimed balance comes from a pump deck run at the run's codes with steady errors of +4 and -4 ps, and the bench prints it beside the balance that the ten cycles show. The first injection is now a normal one at every corner and the static phase error is met, but no corner is in lock, because the aimed balance lies 1.5 to 2.4 ps from the deck's own and the loop still moves through the measured cycles (attempt 9 in [Transistor loop: lock, static phase error, jitter and agreement with the model](doc/attempts/loop.md)). The whole closed runs of `make loop-full`, which capture and give the loop 20 cycles before they judge it, lock at every corner ([Whole closed transistor loop](doc/runs/loop_full.md)).
 
 With the ring's lag the model's bandwidth is met at every corner and N ([attempts at the bandwidth](doc/attempts/bandwidth.md), attempt 4), and the pump mirror fault is caught at every corner (21 to 56 MHz). The lag also makes acquisition from a start 2 % slow swing vctrl to 0.85 V at N = 14 and 16, over the window's 0.80 V. Those two checks of the logic bench are listed misses in `signoff/pending`, and the pump gate of the design review's R9 is their repair.
 

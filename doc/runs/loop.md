@@ -2,11 +2,15 @@
 
 The loop bench (`benches/loop.py`, signoff bench `loop`) runs in the specification's two-run form, and it fits what it uses in its own folder. A binary search over the ring deck at vctrl 0.575 V finds the band that runs nearest 3.2 GHz at the window's centre, in four or five short runs. That band is measured at five vctrl points, the V-to-I's tail current is swept from 0.30 to 0.85 V, and the band's period is fitted to the ring's law, a fixed delay plus a charge over the tail current. The filter and pump decks follow as in the model bench. The model, fitted to those blocks, then runs the logic's cold start with the band set by hand (manual band in CTRL, so no band search), which gives the icp, trim and preset codes, and a model run from there gives the lock vctrl and the injected edge's own error at lock.
 
-One run of the whole transistor deck does the rest. Both supplies ramp over 2 ns, and the preset DAC holds the model's vctrl while the ring runs free. From 12 ns, once the HBTs have warmed and the band plates' bleeds have settled, the ring's period over 16 cycles gives the ratio of the deck's ring to the fitted one (printed as deck_over_fit), and the fitted curve scaled by that ratio gives the lock vctrl, the vctrl at which the free ring puts its 16th edge at the model's error (plus alpha times that error, for the delay line's memory). The DAC then lets go, and 1 ns later a 1 ns bench charge moves vctrl to the lock vctrl, with a second, smaller one 2.2 ns before the pump starts. The ring is captured on the next reference edge that the capture sequence allows, about 24 ns into the run. The detector skips the first edge after capture, because the ring's first cycle after waiting at the multiplexer ends late. The second edge is the settling event, the next four cycles are measured, and the reference then steps by 20 ps for five compared cycles. Count, static phase error, jitter and lock are judged on the four, and the model's answer to the same step is compared on the five. The whole closed run of `make loop-full` uses the same run with a start 15 mV above the lock vctrl and 28 cycles after capture.
+One run of the whole transistor deck does the rest, and it starts in lock, with no capture. Both supplies ramp over 2 ns, the pump and injection are off, the reference runs from the start, and the preset DAC holds the model's code while the ring runs free and the counter counts (load falls at 6.4 ns and stays low). Each HBT's thermal node is kicked to the temperature of its own power at 11.4 ns. From 12 ns the ring's period over 16 cycles gives the ratio of the deck's ring to the fitted one (printed as deck_over_fit), and the fitted curve scaled by that ratio gives the lock vctrl, the vctrl at which the free ring puts its 16th edge at the aimed error (plus alpha times that error, for the delay line's memory). From 17.46 ns a 100 ohm bench source holds vctrl there, the DAC lets go, and the thermal nodes are kicked again at the power of the held vctrl. Late in the low phase that ends at 25.5 ns the run reads the ring's period over the 16 cycles before and moves the hold by its error (early_charge_mv), carries the window's ring edge (found from the select flop's master latch and tapb) to the last ring edge, predicts the ring's own edge two reference cycles on with the fitted lag, and stretches that low phase by 0 to 5 ns, so that the reference edge two cycles later reaches the multiplexer at that edge plus the aimed balance. inj_en rises 2.2 ns before that first injected edge. 0.6 ns after it the run reads the ring's period over the cycle before it and moves the hold once more (fine_charge_mv), and pump_en releases the hold 2 ns after the edge. The next edge is the settling event, the four cycles after it are measured, and the reference then steps by 20 ps for five compared cycles. Count, static phase error, jitter and lock are judged on the four, and the model's answer to the same step is compared on the five. The run prints where the first injected edge fell against its aim (placement_error_ps), the select pulses of the first two injections and the state of the detector flops before the first event.
 
-The ten own errors from the settling event on are fitted with the loop's recursion, each error (1 - K - alpha) times the one before plus alpha times the one before that plus K times the balance, with the step as a known input (`measure.sequence_gain`). That gives the transistors' balance, and the fitted loop run on without the step is taken off the errors after it, so the start that has not settled leaves the answer to the step. The model runs the same cycles from capture at its own lock vctrl, once with the step at the same cycle and once without, and the difference is its answer. Both answers are then read alike for the gain per detector event and the memory (`measure.step_gain`: the first error after the step is -(K + alpha) times it), which give k_transistor, k_model, alpha and the bandwidth of the slower mode. vctrl's largest peak-to-peak inside a measured cycle, and its slope from 2.5 to 4.8 ns after each reference edge, show what the pump does to the control node between and during events.
+The aimed balance is the own error of zero charge of one pump deck run at the run's icp and trim codes and the model's lock vctrl, with four events at +4 ps and then four at -4 ps. After each event the pump's dump buffer recovers over several ns and pulls vctrl with it, so an event's charge depends on the error before it. The last two events of each block therefore carry the charge that a steady error leaves, with what flows into vctrl between events. The run's balance, fitted to its own errors, is printed beside it (balance_transistor_ps).
 
-The arithmetic of the free-running point runs inside ngspice, between pauses of the transient (stop, alter, resume), because it must act within the run. The bench repeats it in Python from the values that the run prints, and stops with an error when the two disagree by more than 0.1 mV.
+The whole closed run of `make loop-full` keeps the captured run: the DAC lets go, a bench charge moves vctrl to 15 mV above the lock vctrl, the ring is captured and 28 cycles follow.
+
+The ten own errors from the settling event on are fitted with the loop's recursion, each error (1 - K - alpha) times the one before plus alpha times the one before that plus K times the balance, with the step as a known input (`measure.sequence_gain`). That gives the transistors' balance, and the fitted loop run on without the step is taken off the errors after it, so the start that has not settled leaves the answer to the step. The model runs the same cycles at its own lock vctrl, once with the step at the same cycle and once without, and the difference is its answer. Both answers are then read alike for the gain per detector event and the memory (`measure.step_gain`: the first error after the step is -(K + alpha) times it), which give k_transistor, k_model, alpha and the bandwidth of the slower mode. vctrl's largest peak-to-peak inside a measured cycle, and its slope from 2.5 to 4.8 ns after each reference edge, show what the pump does to the control node between and during events.
+
+The arithmetic of the free-running point, the corrections and the reference's delay runs inside ngspice, between pauses of the transient (stop, alter, resume), because it must act within the run. The bench repeats the lock vctrl and the delay in Python from the values that the run prints, and stops with an error when they disagree by more than 0.1 mV or 1 ps.
 
 ## Solver check
 
