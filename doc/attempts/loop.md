@@ -264,4 +264,4 @@ Development runs of commit ec23683 on 2026-12-22 from 21:29 (machine clock), sch
 | vctrl_current_na | 78 | -38 | 151 |
 | cpu_s | 915 | 880 | 1073 |
 
-The capture's transient is gone: the first injection is a normal one at every corner (two full select pulses, no skipped flag, both detector flops clear before the first event), and the own errors no longer jump by 20 to 30 ps. spe_ps is now met at every corner, and the loop bench stays inside 18 CPU minutes a corner. What keeps every corner out of lock is the aimed balance. The pump deck puts it 2.4 ps late at tt, 2.3 ps early at slow and 1.5 ps late at fast against the balance that the ten cycles show, so the loop is still moving towards its own balance through the measured cycles, and the halves check (0.5 ps) fails. At slow the start is also 3 to 6 ps off, which fails steady and vctrl_still. The same pump run with the fan-out buffers in front of the detector cells (a scratch deck, 21:58) read -1.00, -7.28 and -8.77 ps, no nearer at tt and further at slow, so the difference is not the buffers alone. At slow the pump run's vctrl sat 35 mV above the lock vctrl (0.537 V against 0.501 V) while its events ran, where the charge at zero error moves by about 0.04 fC a mV, which may account for slow's share. At tt it sat 3 mV below, and tt's 2.4 ps is not explained yet. A next attempt must aim at a balance measured in conditions nearer the deck's: vctrl held at the lock value, the deck's own bias line and the fan-out buffers. Earlier development runs of this start, from 20:10 to 21:10, read the ring's period before it had followed the hold and placed the first edge 5 to 27 ps off. They are not counted as attempts.
+The capture's transient is gone: the first injection is a normal one at every corner (two full select pulses, no skipped flag, both detector flops clear before the first event), and the own errors no longer jump by 20 to 30 ps. spe_ps is now met at every corner, and the loop bench stays inside 18 CPU minutes a corner. What keeps every corner out of lock is the aimed balance. The pump deck puts it 2.4 ps late at tt, 2.3 ps early at slow and 1.5 ps late at fast against the balance that the ten cycles show, so the loop is still moving towards its own balance through the measured cycles, and the halves check (0.5 ps) fails. At slow the start is also 3 to 6 ps off, which fails steady and vctrl_still. The same pump run with the fan-out buffers in front of the detector cells (a scratch deck, 21:58) read -1.00, -7.28 and -8.77 ps, no nearer at tt and further at slow, so the difference is not the buffers alone. At slow the pump run's vctrl sat 35 mV above the lock vctrl (0.537 V against 0.501 V) while its events ran, where the charge at zero error moves by about 0.04 fC a mV, which may account for slow's share. At tt it sat 3 mV below, and tt's 2.4 ps is not explained yet. A pump run with vctrl held through 20 kohm as well as the fan-out buffers (scratch deck, 22:07) read -1.44, -8.02 and -4.22 ps, further off at slow and fast, so holding vctrl is not the answer either. A next attempt must find what the deck's detector sees that the pump deck does not, for example the deck's own bias line or the select flop's window. Earlier development runs of this start, from 20:10 to 21:10, read the ring's period before it had followed the hold and placed the first edge 5 to 27 ps off. They are not counted as attempts.
