@@ -1,58 +1,70 @@
-detector: input cells, PFD and pump at 3.2 GHz with vctrl held, charge per event
+detector: input cells, PFD and pump at zero error over vctrl and icp, and one reference pulse missing
 .include $ROOT/cells/pfd_in.spice
-.options method=trap klu gmin=1e-10 rshunt=1e10
-
-* operating point and select window, change these for another icp code or vctrl
-.param icp_code=3
-.param vctrl_v=0.55
-.param sel_late=100p
-
+.options method=trap klu gmin=1e-10 rshunt=1e10 trtol=1
+* trtol=1, because with the default the slow corner stopped on a time step too
+* small in the CML buffers as sel's translator switched.
+.csparam vdd_param = {vdd}
 .param tring=312.5p
-.func bit(code, k) {floor(code/pow(2, k)) - 2*floor(code/pow(2, k+1))}
 
 * Supplies ramp from zero, because the operating point of the CML cells does
 * not converge from a cold guess. The bias is one unit into a diode, buffered
 * so that the tail gates of the input cells charge within the ramp.
-vdd vdd 0 pwl(0 0 200p {vdd})
-vdd33 vdd33 0 pwl(0 0 200p {vdd33})
+vdd vdd 0 pwl(0 0 2n {vdd})
+vdd33 vdd33 0 pwl(0 0 2n {vdd33})
 ibias vdd33 vbn_ref 100u
 xbias_diode vbn_ref vbn_ref 0 0 sg13_hv_nmos w=10u l=1u ng=2
 ebias vbn_drive 0 vbn_ref 0 1
 rbias vbn_drive vbn 10
 
-* Ring and select. The ring runs at 3.2 GHz with a rising edge every 5 ns from
-* 65 ns on, and sel opens 55 ps before that edge and closes sel_late after it.
-vfb_p vdd33 fb_src_p pulse(0.3 0 {65n-tring} 25p 25p {tring/2-25p} {tring})
-vfb_n vdd33 fb_src_n pulse(0 0.3 {65n-tring} 25p 25p {tring/2-25p} {tring})
-vsel_p vdd33 sel_src_p pulse(0.3 0 {65n-67.5p} 25p 25p {sel_late+30p} 5n)
-vsel_n vdd33 sel_src_n pulse(0 0.3 {65n-67.5p} 25p 25p {sel_late+30p} 5n)
+* Events every 5 ns from 60 ns. The ring gives its last two cycles before
+* each event, and sel opens 55 ps before the ring's edge and closes 100 ps
+* after it. Two pulse sources in series make the two ring cycles.
+vfb_p vdd33 fb_mid_p pulse(0.3 0 {60n-tring-12.5p} 25p 25p {tring/2-25p} 5n)
+vfb_late_p fb_mid_p fb_src_p pulse(0 -0.3 {60n-12.5p} 25p 25p {tring/2-25p} 5n)
+vfb_n vdd33 fb_mid_n pulse(0 0.3 {60n-tring-12.5p} 25p 25p {tring/2-25p} 5n)
+vfb_late_n fb_mid_n fb_src_n pulse(0 0.3 {60n-12.5p} 25p 25p {tring/2-25p} 5n)
+vsel_p vdd33 sel_src_p pulse(0.3 0 {60n-67.5p} 25p 25p 130p 5n)
+vsel_n vdd33 sel_src_n pulse(0 0.3 {60n-67.5p} 25p 25p 130p 5n)
 
-* Reference, one edge a cycle, placed so that the error e = t_ring - t_ref is
-* 0, 0, 0, -20, -10, 10, 20, 200 and -200 ps in cycles 0 to 8 and 0 after that.
-vref_p vdd33 ref_src_p pwl(0 0.3 65n 0.3 65.025n 0 67.5n 0 67.525n 0.3 70n 0.3 70.025n 0 72.5n 0
-+ 72.525n 0.3 75n 0.3 75.025n 0 77.5n 0 77.525n 0.3 80.02n 0.3 80.045n 0 82.52n 0 82.545n 0.3
-+ 85.01n 0.3 85.035n 0 87.51n 0 87.535n 0.3 89.99n 0.3 90.015n 0 92.49n 0 92.515n 0.3 94.98n 0.3
-+ 95.005n 0 97.48n 0 97.505n 0.3 99.8n 0.3 99.825n 0 102.3n 0 102.325n 0.3 105.2n 0.3 105.225n 0 107.7n 0
-+ 107.725n 0.3 110n 0.3 110.025n 0 112.5n 0 112.525n 0.3 115n 0.3 115.025n 0 117.5n 0 117.525n 0.3 120n 0.3
-+ 120.025n 0 122.5n 0 122.525n 0.3 125n 0.3 125.025n 0 127.5n 0 127.525n 0.3 130n 0.3 130.025n 0
-+ 132.5n 0 132.525n 0.3 135n 0.3 135.025n 0 137.5n 0 137.525n 0.3 140n 0.3 140.025n 0 142.5n 0
-+ 142.525n 0.3 145n 0.3 145.025n 0 147.5n 0 147.525n 0.3 150n 0.3 150.025n 0 152.5n 0 152.525n 0.3
-+ 155n 0.3 155.025n 0 157.5n 0 157.525n 0.3 160n 0.3 160.025n 0 162.5n 0 162.525n 0.3 165n 0.3
-+ 165.025n 0 167.5n 0 167.525n 0.3 170n 0.3 170.025n 0 172.5n 0 172.525n 0.3 175n 0.3 175.025n 0
-+ 177.5n 0 177.525n 0.3)
-vref_n vdd33 ref_src_n pwl(0 0 65n 0 65.025n 0.3 67.5n 0.3 67.525n 0 70n 0 70.025n 0.3 72.5n 0.3
-+ 72.525n 0 75n 0 75.025n 0.3 77.5n 0.3 77.525n 0 80.02n 0 80.045n 0.3 82.52n 0.3 82.545n 0 85.01n 0
-+ 85.035n 0.3 87.51n 0.3 87.535n 0 89.99n 0 90.015n 0.3 92.49n 0.3 92.515n 0 94.98n 0 95.005n 0.3
-+ 97.48n 0.3 97.505n 0 99.8n 0 99.825n 0.3 102.3n 0.3 102.325n 0 105.2n 0 105.225n 0.3 107.7n 0.3
-+ 107.725n 0 110n 0 110.025n 0.3 112.5n 0.3 112.525n 0 115n 0 115.025n 0.3 117.5n 0.3 117.525n 0 120n 0
-+ 120.025n 0.3 122.5n 0.3 122.525n 0 125n 0 125.025n 0.3 127.5n 0.3 127.525n 0 130n 0 130.025n 0.3
-+ 132.5n 0.3 132.525n 0 135n 0 135.025n 0.3 137.5n 0.3 137.525n 0 140n 0 140.025n 0.3 142.5n 0.3
-+ 142.525n 0 145n 0 145.025n 0.3 147.5n 0.3 147.525n 0 150n 0 150.025n 0.3 152.5n 0.3 152.525n 0
-+ 155n 0 155.025n 0.3 157.5n 0.3 157.525n 0 160n 0 160.025n 0.3 162.5n 0.3 162.525n 0 165n 0
-+ 165.025n 0.3 167.5n 0.3 167.525n 0 170n 0 170.025n 0.3 172.5n 0.3 172.525n 0 175n 0 175.025n 0.3
-+ 177.5n 0.3 177.525n 0)
+* The reference comes with the ring's edge except in event 3, 95 ps after it
+* (the window's late end), event 4, 40 ps before it, and event 5, where it is
+* missing.
+vref_p vdd33 ref_src_p pwl(0p 0.3 59987.5p 0.3 60012.5p 0 62487.5p 0 62512.5p 0.3 64987.5p 0.3
++ 65012.5p 0 67487.5p 0 67512.5p 0.3 69987.5p 0.3 70012.5p 0 72487.5p 0 72512.5p 0.3 75082.5p 0.3
++ 75107.5p 0 77582.5p 0 77607.5p 0.3 79947.5p 0.3 79972.5p 0 82447.5p 0 82472.5p 0.3 89987.5p 0.3
++ 90012.5p 0 92487.5p 0 92512.5p 0.3 94987.5p 0.3 95012.5p 0 97487.5p 0 97512.5p 0.3 99987.5p 0.3
++ 100012.5p 0 102487.5p 0 102512.5p 0.3 104987.5p 0.3 105012.5p 0 107487.5p 0 107512.5p 0.3
++ 109987.5p 0.3 110012.5p 0 112487.5p 0 112512.5p 0.3 114987.5p 0.3 115012.5p 0 117487.5p 0
++ 117512.5p 0.3 119987.5p 0.3 120012.5p 0 122487.5p 0 122512.5p 0.3 124987.5p 0.3 125012.5p 0
++ 127487.5p 0 127512.5p 0.3 129987.5p 0.3 130012.5p 0 132487.5p 0 132512.5p 0.3 134987.5p 0.3
++ 135012.5p 0 137487.5p 0 137512.5p 0.3 139987.5p 0.3 140012.5p 0 142487.5p 0 142512.5p 0.3
++ 144987.5p 0.3 145012.5p 0 147487.5p 0 147512.5p 0.3 149987.5p 0.3 150012.5p 0 152487.5p 0
++ 152512.5p 0.3 154987.5p 0.3 155012.5p 0 157487.5p 0 157512.5p 0.3 159987.5p 0.3 160012.5p 0
++ 162487.5p 0 162512.5p 0.3 164987.5p 0.3 165012.5p 0 167487.5p 0 167512.5p 0.3 169987.5p 0.3
++ 170012.5p 0 172487.5p 0 172512.5p 0.3 174987.5p 0.3 175012.5p 0 177487.5p 0 177512.5p 0.3
++ 179987.5p 0.3 180012.5p 0 182487.5p 0 182512.5p 0.3 184987.5p 0.3 185012.5p 0 187487.5p 0
++ 187512.5p 0.3 189987.5p 0.3 190012.5p 0 192487.5p 0 192512.5p 0.3 194987.5p 0.3 195012.5p 0
++ 197487.5p 0 197512.5p 0.3 199987.5p 0.3 200012.5p 0 202487.5p 0 202512.5p 0.3 204987.5p 0.3
++ 205012.5p 0 207487.5p 0 207512.5p 0.3 209987.5p 0.3 210012.5p 0 212487.5p 0 212512.5p 0.3)
+vref_n vdd33 ref_src_n pwl(0p 0 59987.5p 0 60012.5p 0.3 62487.5p 0.3 62512.5p 0 64987.5p 0
++ 65012.5p 0.3 67487.5p 0.3 67512.5p 0 69987.5p 0 70012.5p 0.3 72487.5p 0.3 72512.5p 0 75082.5p 0
++ 75107.5p 0.3 77582.5p 0.3 77607.5p 0 79947.5p 0 79972.5p 0.3 82447.5p 0.3 82472.5p 0 89987.5p 0
++ 90012.5p 0.3 92487.5p 0.3 92512.5p 0 94987.5p 0 95012.5p 0.3 97487.5p 0.3 97512.5p 0 99987.5p 0
++ 100012.5p 0.3 102487.5p 0.3 102512.5p 0 104987.5p 0 105012.5p 0.3 107487.5p 0.3 107512.5p 0
++ 109987.5p 0 110012.5p 0.3 112487.5p 0.3 112512.5p 0 114987.5p 0 115012.5p 0.3 117487.5p 0.3
++ 117512.5p 0 119987.5p 0 120012.5p 0.3 122487.5p 0.3 122512.5p 0 124987.5p 0 125012.5p 0.3
++ 127487.5p 0.3 127512.5p 0 129987.5p 0 130012.5p 0.3 132487.5p 0.3 132512.5p 0 134987.5p 0
++ 135012.5p 0.3 137487.5p 0.3 137512.5p 0 139987.5p 0 140012.5p 0.3 142487.5p 0.3 142512.5p 0
++ 144987.5p 0 145012.5p 0.3 147487.5p 0.3 147512.5p 0 149987.5p 0 150012.5p 0.3 152487.5p 0.3
++ 152512.5p 0 154987.5p 0 155012.5p 0.3 157487.5p 0.3 157512.5p 0 159987.5p 0 160012.5p 0.3
++ 162487.5p 0.3 162512.5p 0 164987.5p 0 165012.5p 0.3 167487.5p 0.3 167512.5p 0 169987.5p 0
++ 170012.5p 0.3 172487.5p 0.3 172512.5p 0 174987.5p 0 175012.5p 0.3 177487.5p 0.3 177512.5p 0
++ 179987.5p 0 180012.5p 0.3 182487.5p 0.3 182512.5p 0 184987.5p 0 185012.5p 0.3 187487.5p 0.3
++ 187512.5p 0 189987.5p 0 190012.5p 0.3 192487.5p 0.3 192512.5p 0 194987.5p 0 195012.5p 0.3
++ 197487.5p 0.3 197512.5p 0 199987.5p 0 200012.5p 0.3 202487.5p 0.3 202512.5p 0 204987.5p 0
++ 205012.5p 0.3 207487.5p 0.3 207512.5p 0 209987.5p 0 210012.5p 0.3 212487.5p 0.3 212512.5p 0)
 
-* CML buffers from 50 ohm sources, 20 fF of wire on each net
+* CML buffers from 50 ohm sources, wire on each net
 rref_p ref_src_p ref_in_p 50
 rref_n ref_src_n ref_in_n 50
 rfb_p fb_src_p fb_in_p 50
@@ -69,7 +81,7 @@ cfb_n fb_n 0 20f
 csel_p sel_p 0 10f
 csel_n sel_n 0 10f
 
-* detector inputs as in the top cell
+* detector inputs and the CMOS image of sel, as in the top cell
 xtie open_p open_n vbn vdd33 0 cml_tie
 copen_p open_p 0 10f
 copen_n open_n 0 10f
@@ -77,184 +89,154 @@ xin_ref ref_p ref_n open_p open_n ref_pfd vbn vdd33 vdd 0 pfd_in
 xin_fb fb_p fb_n sel_p sel_n fb_pfd vbn vdd33 vdd 0 pfd_in
 cref_pfd ref_pfd 0 5f
 cfb_pfd fb_pfd 0 5f
+xsel_buf sel_p sel_n selb_p selb_n vbn vdd33 0 cml_buf
+xsel_cmos selb_p selb_n sel_cmos vbn vdd33 vdd 0 cml2cmos
+cselb_p selb_p 0 5f
+cselb_n selb_n 0 5f
+csel_cmos sel_cmos 0 5f
 
-* Detector and pump, enabled at 60 ns after the mirrors have settled
-ven en 0 pwl(0 0 60n 0 60.05n {vdd})
+* detector and pump, enabled at 58 ns once the replica loop has come up
+ven en 0 pwl(0 0 58n 0 58.05n {vdd})
 vskip skip 0 0
-xpfd ref_pfd fb_pfd en skip up dn vdd 0 pfd
+xpfd ref_pfd fb_pfd sel_cmos en skip up dn vdd 0 pfd
 cup up 0 5f
 cdn dn 0 5f
-vicp0 icp0 0 {vdd*bit(icp_code, 0)}
-vicp1 icp1 0 {vdd*bit(icp_code, 1)}
-vicp2 icp2 0 {vdd*bit(icp_code, 2)}
-xcp up dn icp0 icp1 icp2 trim0 trim1 trim2 trim3 trim4 trim5 trim6 en pump vbn vdd 0 cp
+xcp up dn icp0 icp1 icp2 trim trim trim trim trim trim trim6 en pump vbn vdd 0 cp
 cpump pump 0 5f
+vtrim trim 0 0
+vtrim6 trim6 0 {vdd}
 
-* trim 64, then 0, 32, 96 and 127 for two cycles each in cycles 9 to 16
-vtrim0 trim0 0 pwl(0 0 137.5n 0 137.55n {vdd} 147.5n {vdd} 147.55n 0)
-vtrim1 trim1 0 pwl(0 0 137.5n 0 137.55n {vdd} 147.5n {vdd} 147.55n 0)
-vtrim2 trim2 0 pwl(0 0 137.5n 0 137.55n {vdd} 147.5n {vdd} 147.55n 0)
-vtrim3 trim3 0 pwl(0 0 137.5n 0 137.55n {vdd} 147.5n {vdd} 147.55n 0)
-vtrim4 trim4 0 pwl(0 0 137.5n 0 137.55n {vdd} 147.5n {vdd} 147.55n 0)
-vtrim5 trim5 0 pwl(0 0 117.5n 0 117.55n {vdd} 147.5n {vdd} 147.55n 0)
-vtrim6 trim6 0 pwl(0 {vdd} 107.5n {vdd} 107.55n 0 127.5n 0 127.55n {vdd})
-
-* filter with its preset off, vctrl held at vctrl_v, then 0.40 V (cycles 17 to 19) and 0.70 V (20 to 22)
+* Codes and vctrl move 2.5 ns after an edge and hold for three events, the
+* last of which is measured: code 3 at 0.55 V (events 0 to 6), 0.70 V (7 to 9),
+* code 7 at 0.70 V (10 to 12), 0.55 V (13 to 15) and 0.40 V (16 to 18), code 3
+* at 0.40 V (19 to 21), code 1 at 0.40 V (22 to 24), 0.55 V (25 to 27) and
+* 0.70 V (28 to 30).
+vicp0 icp0 0 {vdd}
+vicp1 icp1 0 pwl(0 {vdd} 167.5n {vdd} 167.55n 0)
+vicp2 icp2 0 pwl(0 0 107.5n 0 107.55n {vdd} 152.5n {vdd} 152.55n 0)
 vlow low 0 0
 xfilt vctrl pump low low low low low low low low vdd 0 cfilt
-vhold vctrl 0 pwl(0 {vctrl_v} 147.5n {vctrl_v} 148.5n 0.40 162.5n 0.40 163.5n 0.70)
+vhold vctrl 0 pwl(0 0.55 92.5n 0.55 93.5n 0.70 122.5n 0.70 123.5n 0.55 137.5n 0.55 138.5n 0.40
++ 182.5n 0.40 183.5n 0.55 197.5n 0.55 198.5n 0.70)
 
 .control
-tran 2p 179n 0 10p
+tran 2p 213.5n 0 20p
 
-* Charge into vctrl around each reference edge, from 1 ns before it to 2.4 ns
-* after it. The trim and vctrl steps fall 2.5 ns after an edge, outside every
-* window, so the charge that they move into the filter is not counted. At the
-* slow corner an event ends about 1.4 ns after its edge and the charge left on
-* the pump's side of the isolation switch reaches vctrl over the next ns, so a
-* window that ends at 1.5 ns cuts off a part that moves with vctrl.
-let cycles = 23
-let charge = vector(cycles)
+* charge into vctrl from 1 ns before each event to 2.4 ns after it
+let events = 31
+let charge = vector(events)
 let k = 0
-while k < cycles
-  let t_from = 64n + k*5n
+while k < events
+  let t_from = 59n + k*5n
   let t_to = t_from + 3.4n
-  meas tran q_cycle integ i(vhold) from=$&t_from to=$&t_to
-  let charge[k] = q_cycle*1e15
+  meas tran q_window integ i(vhold) from=$&t_from to=$&t_to
+  let charge[k] = q_window*1e15
   let k = k + 1
 end
-meas tran q_enable integ i(vhold) from=59n to=61.5n
 
-* Current into vctrl between events, 2.5 to 4.8 ns after the edges of the
-* settled zero-error cycles 1 and 2 at vctrl_v
-meas tran q_quiet1 integ i(vhold) from=72.5n to=74.8n
-meas tran q_quiet2 integ i(vhold) from=77.5n to=79.8n
-let i_between_na = (q_quiet1 + q_quiet2)/4.6n*1e9
-
-* Excursion of vctrl inside those cycles, from 1 ns before the edge to 4 ns
-* after it, as the swing of the running charge over the filter's 0.45 pF and
-* the pump's own load on out. That load is 0.19 pF, from an AC run of the
-* pump alone at 200 to 400 MHz (tt, vctrl 0.55 V, icp code 3, switches off).
-let c_node = 0.64p
-let q_run = integ(i(vhold))
-let swing = vector(2)
-let k = 0
-while k < 2
-  let t_from = 69n + k*5n
-  let in_cycle = (time ge t_from) and (time le t_from + 5n)
-  let q_high = vecmax(q_run*in_cycle - 1*(1 - in_cycle))
-  let q_low = vecmin(q_run*in_cycle + 1*(1 - in_cycle))
-  let swing[k] = q_high - q_low
-  let k = k + 1
+* overlap of up and dn with the reference on the ring's edge (event 2) and at the window's late end (event 3)
+foreach event 2 3
+  let t_start = 59.5n + $event*5n
+  meas tran up_rise when v(up)=0.6 rise=1 td=$&t_start
+  meas tran up_fall when v(up)=0.6 fall=1 td=$&t_start
+  meas tran dn_rise when v(dn)=0.6 rise=1 td=$&t_start
+  meas tran dn_fall when v(dn)=0.6 fall=1 td=$&t_start
+  let first_fall = up_fall
+  if dn_fall < up_fall
+    let first_fall = dn_fall
+  end
+  let last_rise = up_rise
+  if dn_rise > up_rise
+    let last_rise = dn_rise
+  end
+  let overlap_$event = (first_fall - last_rise)*1e12
 end
-let excursion_mv = vecmax(swing)/c_node*1e3
 
-* balance point and gain from the five errors near zero
-let errors = vector(5)
-let points = vector(5)
-let errors[0] = -20
-let errors[1] = -10
-let errors[2] = 0
-let errors[3] = 10
-let errors[4] = 20
-let points[0] = charge[3]
-let points[1] = charge[4]
-let points[2] = charge[1]
-let points[3] = charge[5]
-let points[4] = charge[6]
-let q_mean = mean(points)
-let slope = mean(errors*(points - q_mean))/mean(errors*errors)
-let offset_ps = -q_mean/slope
-
-* Icp from the two large errors, each against the nearer small one
-let icp_up_ua = (charge[7] - charge[6])/180*1e3
-let icp_dn_ua = (charge[3] - charge[8])/180*1e3
-let icp_ua = (icp_up_ua + icp_dn_ua)/2
-let gain = slope*1e3/icp_ua
-let icp_eff_ua = slope*1e3
-
-* overlap of up and dn at zero error
-let t_start = 69n
-meas tran up_rise when v(up)=0.6 rise=1 td=$&t_start
-meas tran up_fall when v(up)=0.6 fall=1 td=$&t_start
-meas tran dn_rise when v(dn)=0.6 rise=1 td=$&t_start
-meas tran dn_fall when v(dn)=0.6 fall=1 td=$&t_start
-let first_fall = up_fall
-if dn_fall < up_fall
-  let first_fall = dn_fall
-end
-let last_rise = up_rise
-if dn_rise > up_rise
-  let last_rise = dn_rise
-end
-let overlap_ps = (first_fall - last_rise)*1e12
-
-* trim read as a move of the balance point from code 64
-let q_zero = charge[1]
-let reach_low = -(charge[10] - q_zero)/slope
-let reach_high = -(charge[16] - q_zero)/slope
-let trim_step_ps = (reach_high - reach_low)/127
-
-* settling checks
+* Event 5 has no reference edge. Its charge, net of a normal event's, must be
+* less than one side of the pump gives over a normal event's overlap, with
+* Icp read from events 3 and 4, 135 ps apart.
+meas tran lone_rise when v(dn)=0.6 rise=1 td=84.5n
+meas tran lone_fall when v(dn)=0.6 fall=1 td=84.5n
+meas tran up_missing max v(up) from=84.5n to=88n
+let missing_dn_ps = (lone_fall - lone_rise)*1e12
+let icp_ua = (charge[4] - charge[3])/135*1e3
+let q_missing = charge[5] - charge[2]
+let q_side = icp_ua*overlap_2*1e-3
+let missing_ratio = abs(q_missing)/q_side
+let q_after = charge[6] - charge[2]
 let q_settle = charge[2] - charge[1]
-let q_enable_fc = q_enable*1e15
-meas tran dump_055 find v(xcp.dump) at=147.4n
-meas tran dump_040 find v(xcp.dump) at=162.4n
-meas tran dump_070 find v(xcp.dump) at=177.4n
-meas tran match_v find v(xcp.match) at=147.4n
-let dump_error_mv = (dump_055 - v(vctrl)[0])*1e3
 
-let q_m20 = charge[3]
-let q_m10 = charge[4]
-let q_p10 = charge[5]
-let q_p20 = charge[6]
-let q_t0 = charge[10]
-let q_t32 = charge[12]
-let q_t96 = charge[14]
-let q_t127 = charge[16]
-let q_v040 = charge[19]
-let q_v070 = charge[22]
-let q_v040_first = charge[17]
-let q_v040_second = charge[18]
-let q_v070_first = charge[20]
-let q_v070_second = charge[21]
-let dump_040_mv = (dump_040 - 0.40)*1e3
-let dump_070_mv = (dump_070 - 0.70)*1e3
-echo "offset_ps = $&offset_ps"
-echo "gain = $&gain"
-echo "icp_ua = $&icp_ua"
-echo "icp_up_ua = $&icp_up_ua"
-echo "icp_dn_ua = $&icp_dn_ua"
-echo "icp_eff_ua = $&icp_eff_ua"
-echo "overlap_ps = $&overlap_ps"
-echo "trim_step_ps = $&trim_step_ps"
-echo "trim_reach_low_ps = $&reach_low"
-echo "trim_reach_high_ps = $&reach_high"
-echo "q_err_m20_fc = $&q_m20"
-echo "q_err_m10_fc = $&q_m10"
+* charge at zero error, each code over vctrl, and its spread
+let c1 = vector(3)
+let c3 = vector(3)
+let c7 = vector(3)
+let c1[0] = charge[24]
+let c1[1] = charge[27]
+let c1[2] = charge[30]
+let c3[0] = charge[21]
+let c3[1] = charge[2]
+let c3[2] = charge[9]
+let c7[0] = charge[18]
+let c7[1] = charge[15]
+let c7[2] = charge[12]
+* change over the last two events of each point, a check that the pump has settled
+let settle = vector(8)
+let j = 0
+foreach last 9 12 15 18 21 24 27 30
+  let settle[j] = abs(charge[$last] - charge[$last - 1])
+  let j = j + 1
+end
+let settle_max = vecmax(settle)
+let span1 = vecmax(c1) - vecmin(c1)
+let span3 = vecmax(c3) - vecmin(c3)
+let span7 = vecmax(c7) - vecmin(c7)
+let balance_span = span1
+if span3 > balance_span
+  let balance_span = span3
+end
+if span7 > balance_span
+  let balance_span = span7
+end
+
+let q_zero = charge[2]
+let q_late = charge[3]
+let q_early = charge[4]
+echo "overlap_ps = $&overlap_2"
+echo "overlap_late_ps = $&overlap_3"
 echo "q_err_0_fc = $&q_zero"
-echo "q_err_p10_fc = $&q_p10"
-echo "q_err_p20_fc = $&q_p20"
-echo "q_v040_fc = $&q_v040"
-echo "q_v055_fc = $&q_zero"
-echo "q_v070_fc = $&q_v070"
-echo "q_v040_first_fc = $&q_v040_first"
-echo "q_v040_second_fc = $&q_v040_second"
-echo "q_v070_first_fc = $&q_v070_first"
-echo "q_v070_second_fc = $&q_v070_second"
-echo "q_trim000_fc = $&q_t0"
-echo "q_trim032_fc = $&q_t32"
-echo "q_trim064_fc = $&q_zero"
-echo "q_trim096_fc = $&q_t96"
-echo "q_trim127_fc = $&q_t127"
 echo "q_settle_fc = $&q_settle"
-echo "q_enable_fc = $&q_enable_fc"
-echo "dump_error_v055_mv = $&dump_error_mv"
-echo "dump_error_v040_mv = $&dump_040_mv"
-echo "dump_error_v070_mv = $&dump_070_mv"
-echo "match_gate_v = $&match_v"
-echo "i_between_na = $&i_between_na"
-echo "excursion_mv = $&excursion_mv"
-rusage totcputime
+echo "q_ref_late95_fc = $&q_late"
+echo "q_ref_early40_fc = $&q_early"
+echo "icp_ua = $&icp_ua"
+echo "missing_pulse_fc = $&q_missing"
+echo "missing_pulse_dn_ps = $&missing_dn_ps"
+echo "missing_pulse_up_max_v = $&up_missing"
+echo "one_side_overlap_fc = $&q_side"
+echo "missing_pulse_ratio = $&missing_ratio"
+echo "after_missing_fc = $&q_after"
+let q_c1_v040 = c1[0]
+let q_c1_v055 = c1[1]
+let q_c1_v070 = c1[2]
+let q_c3_v040 = c3[0]
+let q_c3_v055 = c3[1]
+let q_c3_v070 = c3[2]
+let q_c7_v040 = c7[0]
+let q_c7_v055 = c7[1]
+let q_c7_v070 = c7[2]
+echo "q_c1_v040_fc = $&q_c1_v040"
+echo "q_c1_v055_fc = $&q_c1_v055"
+echo "q_c1_v070_fc = $&q_c1_v070"
+echo "span_c1_fc = $&span1"
+echo "q_c3_v040_fc = $&q_c3_v040"
+echo "q_c3_v055_fc = $&q_c3_v055"
+echo "q_c3_v070_fc = $&q_c3_v070"
+echo "span_c3_fc = $&span3"
+echo "q_c7_v040_fc = $&q_c7_v040"
+echo "q_c7_v055_fc = $&q_c7_v055"
+echo "q_c7_v070_fc = $&q_c7_v070"
+echo "span_c7_fc = $&span7"
+echo "balance_span_fc = $&balance_span"
+echo "span_settle_fc = $&settle_max"
+rusage time
 .endc
 .end

@@ -64,6 +64,9 @@ cen en 0 5f
 cskip skip 0 10f
 
 * detector and pump on the filter, vctrl held
-xpfd ref_pfd fb_pfd en skip up dn vdd 0 pfd
+xsel_buf sel_p sel_n selb_p selb_n vbn vdd33 0 cml_buf
+xsel_cmos selb_p selb_n sel_cmos vbn vdd33 vdd 0 cml2cmos
+csel_cmos sel_cmos 0 5f
+xpfd ref_pfd fb_pfd sel_cmos en skip up dn vdd 0 pfd
 cup up 0 5f
 cdn dn 0 5f

@@ -59,7 +59,10 @@ Rpump_en pump_en_src pump_en 1k
 * skip holds the detector in reset until the inputs have risen to their levels
 Vskip skip_src 0 pwl(0 {vdd} @RELEASE@ {vdd} @RELEASE_END@ 0)
 Rskip skip_src skip 1k
-Xpfd ref_pfd fb_pfd pump_en skip up dn vdd 0 pfd
+Xsel_buf sel_p sel_n selb_p selb_n vbn vdd33 0 cml_buf
+Xsel_cmos selb_p selb_n sel_cmos vbn vdd33 vdd 0 cml2cmos
+Cw_sel_cmos sel_cmos 0 5f
+Xpfd ref_pfd fb_pfd sel_cmos pump_en skip up dn vdd 0 pfd
 Cw_up up 0 5f
 Cw_dn dn 0 5f
 Xcp up dn icp0 icp1 icp2 trim0 trim1 trim2 trim3 trim4 trim5 trim6 pump_en pump vbn vdd 0 cp

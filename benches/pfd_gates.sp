@@ -1,4 +1,4 @@
-pfd_gates: thin-gate voltages of the detector's flops and reset path, power-up included
+pfd_gates: thin-gate voltages of the detector's flops, reset path and sel image, power-up included
 .include $ROOT/cells/pfd_in.spice
 .options method=trap klu gmin=1e-10 rshunt=1e10
 .include $ROOT/benches/detector_drive.inc
@@ -23,7 +23,7 @@ let run_window = time gt 4n
 
 * reset path, then the flops and the detector's inputs
 let worst = 0
-foreach n xpfd.both_n xpfd.stretch xpfd.reset_n xpfd.skip_n
+foreach n xpfd.both_n xpfd.stretch xpfd.reset_n xpfd.skip_n xpfd.sel_n xpfd.win xpfd.win_n xpfd.arm xpfd.hold_arm xpfd.up_n xpfd.dn_n
   let power_up = vecmax(v($n)*up_window)
   let running = vecmax(v($n)*run_window)
   let worst = larger(worst, larger(power_up, running))
@@ -43,7 +43,20 @@ foreach n ref_pfd fb_pfd en skip up dn xpfd.xup.net1 xpfd.xup.net2 xpfd.xup.net4
 end
 echo "flops_and_inputs_max_v = $&worst"
 let worst = larger(worst, reset_path)
-wrdata pfd_waves v(ref_pfd) v(fb_pfd) v(up) v(dn) v(xpfd.both_n) v(xpfd.stretch) v(xpfd.reset_n) v(xpfd.skip_n) v(skip) v(xpfd.xup.clkneg)
+let flops = worst
+
+* the translator that gives the detector its image of sel
+let worst = 0
+foreach n sel_cmos xsel_cmos.lp xsel_cmos.ln xsel_cmos.ap xsel_cmos.an xsel_cmos.mirror xsel_cmos.o1 xsel_cmos.ob
+  let power_up = vecmax(v($n)*up_window)
+  let running = vecmax(v($n)*run_window)
+  let worst = larger(worst, larger(power_up, running))
+  echo "peak $n power_up $&power_up running $&running"
+  meas tran at_peak max v($n) from=4n to=70n
+end
+echo "sel_image_max_v = $&worst"
+let worst = larger(worst, flops)
+wrdata pfd_waves v(ref_pfd) v(fb_pfd) v(up) v(dn) v(xpfd.both_n) v(xpfd.stretch) v(xpfd.reset_n) v(xpfd.skip_n) v(skip) v(xpfd.xup.clkneg) v(sel_cmos) v(xpfd.win_n) v(xpfd.arm)
 echo "thin_gate_max_v = $&worst"
 
 * overlap of up and dn at zero error, reference edges at 20 and 45 ns

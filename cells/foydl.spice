@@ -41,8 +41,12 @@ Xinf fbd_p fbd_n sel_p sel_n fb_pfd vbn vdd33 vdd vss pfd_in
 
 * detector, pump and filter
 * A skipped injection holds the detector in reset for a reference cycle, so the
-* ring edge it never compared cannot leave up set.
-Xpfd ref_pfd fb_pfd pump_en skipped up dn vdd vss pfd
+* ring edge it never compared cannot leave up set. The detector takes sel
+* through its own buffer and translator, which keeps the translator's MOS
+* followers off the multiplexer's select pair.
+Xsel_buf sel_p sel_n selb_p selb_n vbn vdd33 vss cml_buf
+Xsel_cmos selb_p selb_n sel_cmos vbn vdd33 vdd vss cml2cmos
+Xpfd ref_pfd fb_pfd sel_cmos pump_en skipped up dn vdd vss pfd
 Xcp up dn icp0 icp1 icp2 trim0 trim1 trim2 trim3 trim4 trim5 trim6 pump_en pump vbn vdd vss cp
 Xflt vctrl pump preset0 preset1 preset2 preset3 preset4 preset5 preset_en iso vdd vss cfilt
 
@@ -77,6 +81,9 @@ Cw_clk_n clk_out_n vss 10f
 Cw_ref_cmos ref_cmos vss 5f
 Cw_ref_pfd ref_pfd vss 5f
 Cw_fb_pfd fb_pfd vss 5f
+Cw_selb_p selb_p vss 5f
+Cw_selb_n selb_n vss 5f
+Cw_sel_cmos sel_cmos vss 5f
 Cw_up up vss 5f
 Cw_dn dn vss 5f
 Cw_pump pump vss 5f

@@ -1,5 +1,5 @@
 * tri-state phase-frequency detector
-.subckt pfd ref fb en skip up dn vdd vss
+.subckt pfd ref fb sel en skip up dn vdd vss
 Xup up up_n ref vdd reset_n vdd vss sg13g2_dfrbp_2          $ x2 drive for the pump's switch gates
 Xdn dn dn_n fb vdd reset_n vdd vss sg13g2_dfrbp_2
 
@@ -11,11 +11,32 @@ Xdn dn dn_n fb vdd reset_n vdd vss sg13g2_dfrbp_2
 * dn therefore meet a single NMOS gate drain on reset_n, and each slower node
 * carries a MIM capacitor, which also slows the edge it passes on.
 Xreset reset_n up dn stretch vdd vss sg13g2_a21oi_1
-XCreset reset_n vss cap_cmim w=3.2u l=3.2u                  $ 15 fF, sets the overlap
+XCreset reset_n vss cap_cmim w=2u l=2u                      $ 6 fF, sets the overlap with the lone stack's drain
 Xboth both_n up dn vdd vss sg13g2_nand2_1
 XCboth both_n vss cap_cmim w=5.2u l=5.2u                    $ 40 fF, both flop edges arrive together
 Xhold skip_n skip vdd vss sg13g2_inv_1
 XChold skip_n vss cap_cmim w=3.2u l=3.2u                    $ 15 fF
 Xgate stretch en skip_n both_n vdd vss sg13g2_nand3_1       $ both_n on the lowest NMOS, off the output
 XCgate stretch vss cap_cmim w=3.2u l=3.2u                   $ 15 fF
+
+* Lone reset at the end of the select window. win_n rises three gates after
+* sel's image falls, by when a normal event has set both flops, and the stack
+* then pulls reset_n down past the delay that sets the overlap if either flop
+* is still clear. It reads the flops' complements, which lead Q by about 95 ps,
+* because both_n comes too late. win_n sits at the top, so reset_n never shares
+* charge with the stack's emptied inner nodes while the flops are being set.
+* arm rises only after win_n has fallen, so the stack never conducts at the
+* window's start, when up may hold a late ring's pull-in, and it ends the
+* reset about 0.4 ns later.
+Xsel_n sel_n sel vdd vss sg13g2_inv_1
+Xwin win sel_n vdd vss sg13g2_inv_1
+Xwin_n win_n win vdd vss sg13g2_inv_2                          $ drives the stack's 16 fF top gate
+XMarm hold_arm win vss vss sg13_lv_nmos w=1u l=0.13u ng=1          $ empties hold_arm inside the window
+XRarm vdd hold_arm vss rppd w=1u l=38.5u b=0                  $ 10 kohm, sets the pulse width
+XCarm hold_arm vss cap_cmim w=4u l=4u                         $ 24 fF
+Xarm arm win_n hold_arm vdd vss sg13g2_nand2_1
+XMlone_top reset_n win_n lone_a vss sg13_lv_nmos w=8u l=0.13u ng=2  $ wins over a21oi's two series PMOS at once
+XMlone_up lone_a up_n lone_b vss sg13_lv_nmos w=4u l=0.13u ng=1        $ half the top, a light load on the flops' Q_N
+XMlone_dn lone_a dn_n lone_b vss sg13_lv_nmos w=4u l=0.13u ng=1
+XMlone_low lone_b arm vss vss sg13_lv_nmos w=8u l=0.13u ng=2          $ as the top device
 .ends pfd

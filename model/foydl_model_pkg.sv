@@ -29,6 +29,7 @@ package foydl_model_pkg;
   real   mux_delay_s;
   real   counter_delay_s;
   real   skip_pulse_s;
+  real   lone_reset_s;
   real   alpha;
   real   lag_s;
   bit    loaded;
@@ -84,6 +85,7 @@ package foydl_model_pkg;
     mux_delay_s      = 0.0;
     counter_delay_s  = 0.0;
     skip_pulse_s     = 4.5e-9;
+    lone_reset_s     = 0.32e-9;
     alpha            = 0.0;
     lag_s            = 0.0;
 
@@ -179,6 +181,8 @@ package foydl_model_pkg;
           counter_delay_s = first;
         end else if (key == "skip_pulse_s") begin
           skip_pulse_s = first;
+        end else if (key == "lone_reset_s") begin
+          lone_reset_s = first;
         end else if (key == "alpha") begin
           alpha = first;
         end else if (key == "lag_s") begin

@@ -294,8 +294,10 @@ module tb_logic;
             pump_stop > last_edge && inj_stop > last_edge && pump_stop - last_edge <= 60.0
             && inj_stop - last_edge <= 60.0);
       check({stop, "_no_clk50_edge"}, last_clk50 < last_edge + 1.0);
-      // A stop low leaves dn set. Stopped high, the reference is high at every
-      // window, so the skip holds the detector and vctrl stays.
+      // Stopped low, every window still sets dn until the lone reset clears it,
+      // about 0.5 ns a cycle, which takes vctrl to the clamp within the
+      // detector's 50 ns. Stopped high, the reference is high at every window,
+      // so the skip holds the detector and vctrl stays.
       if (!level)
         check({stop, "_vctrl_at_clamp_before_detect"}, vctrl_stop <= 0.001);
 
