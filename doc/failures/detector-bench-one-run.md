@@ -1,6 +1,6 @@
 # detector bench: one short run for every corner
 
-The detector bench runs once a corner in CI, so its nine points (icp codes 1, 3 and 7 at vctrl 0.40, 0.55 and 0.70 V) and the missing reference pulse share one transient. The codes and vctrl step 2.5 ns after an event and hold for three events, of which the last is measured. The ring only gives its last two cycles before each event, which halves the time steps between events. The run is 213.5 ns at a 20 ps largest step and takes one and a half to two minutes a corner.
+The detector bench runs once a corner in CI, so its nine points (icp codes 1, 3 and 7 at vctrl 0.40, 0.55 and 0.70 V) and the missing reference pulse share one transient. The codes and vctrl step 2.5 ns after an event and hold for three events, of which the last is measured. The ring only gives its last two cycles before each event, which halves the time steps between events. The run is 213.5 ns at a 20 ps largest step and takes 90.5, 90.0 and 106.4 CPU seconds at tt, slow and fast (ngspice's analysis time, runs of 2026-12-22 21:39 and 21:45), against an aim of one minute.
 
 ## Cause
 
