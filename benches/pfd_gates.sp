@@ -23,7 +23,7 @@ let run_window = time gt 4n
 
 * reset path, then the flops and the detector's inputs
 let worst = 0
-foreach n xpfd.both_n xpfd.stretch xpfd.reset_n xpfd.skip_n xpfd.sel_n xpfd.win xpfd.win_n xpfd.arm xpfd.hold_arm xpfd.up_n xpfd.dn_n
+foreach n xpfd.both_n xpfd.stretch xpfd.reset_n xpfd.skip_n xpfd.sel_n xpfd.win xpfd.win_n xpfd.arm xpfd.hold_arm xpfd.up_n xpfd.dn_n xpfd.up_q xpfd.up_clear xpfd.dn_q xpfd.dn_clear
   let power_up = vecmax(v($n)*up_window)
   let running = vecmax(v($n)*run_window)
   let worst = larger(worst, larger(power_up, running))
