@@ -95,8 +95,13 @@ First review
      - Loop run starts inside the window and its margins are printed. The
        ``select_ff`` bench shows a skipped injection. The logic bench's half
        reference cycle case and cold starts cover acquisition (model view).
-       The pump is not gated to cycles inside the window, so a late ring
-       still pumps vctrl up during skips, which is listed.
+       Since K3 a cycle with a window but no reference edge pumps less than
+       one side of a normal event (detector bench, 22:23). A late ring still
+       pumps vctrl up through every skipped injection, 0.27 to 0.47 ns a
+       cycle from the reference edge to the skip flag, because no window
+       opens there (logic bench with a model trace of the N = 14 cold case,
+       21:05), so the pump is not yet gated to cycles whose reference edge
+       fell inside the window. Listed.
    * - R10
      - The loop run was estimated at 28 to 47 minutes a corner.
      - medium
@@ -783,7 +788,19 @@ names another.
      - A detector that holds only one of up and dn when sel falls is reset
        then, and a normal event keeps its whole overlap. The model carries
        the same rule.
-     - K3_COVER
+     - Detector bench at tt, slow and fast (commit f1a466a, 2026-12-22
+       from 22:23, schematic): with one reference pulse missing the event
+       leaves 0.78, 0.72 and 0.95 of the charge that one side gives over a
+       normal overlap (``missing_pulse_ratio``, a project row, met; 2.84 at
+       tt and 4.57 at fast with the cell before), and the normal overlap is
+       510.8, 721.0 and 376.4 ps as before. The model bench's rows stay met
+       (bandwidth 8.60 to 8.95 MHz at slow, run of 22:04), once the stack
+       reads the flops through inverters of its own ("pfd: lone reset that
+       cut the overlap or came too late"). tests/test_model_pfd.py checks the model's
+       rule. Open: the logic bench's acquisition from 2 % slow still swings
+       vctrl to 0.826 and 0.820 V at N = 14 and 16, because the pull-in comes
+       through skipped injections, where no window opens (R9), and the new
+       inverters are over 1.32 V at fast (listed).
    * - K4
      - The extraction margin would be measured only after the ring is final.
      - high
