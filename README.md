@@ -84,7 +84,7 @@ With the ring's lag the model's bandwidth is met at every corner and N ([attempt
 
 CPU minutes, as .ci/run prints them in the run of 32ba77e: loop 16.5, 15.9 and 18.3 at tt, slow and fast, model 4.3, 4.7 and 4.9, dline 2.1, 5.3 and 2.7, logic 0.5, and the faults' runs 3.9, 4.3 and 4.5 for the pump mirror fault's model benches and 0.4 for the logic fault, 88.4 CPU minutes in all, inside the plan's 168 and under 200. The loop bench at fast (aim 18) and the dline bench at slow (aim 4) are over their aims, and CPU time on this machine moves by up to 15 % from one run to the next ([CPU time of the benches](doc/attempts/cpu.md)). They are listed in `signoff/pending`. A CI run made while other simulations shared the machine (commit 7a409e4) read 207.2 CPU minutes for nearly the same benches.
 
-Block benches, schematic, run by `make bench BENCH=... CORNER=...` (signoff runs only the benches that a row names, so CI does not run these):
+Block benches, schematic, run by `make bench BENCH=... CORNER=...` (signoff runs only the benches that a row names, so of these CI runs only the detector bench):
 
 | Bench | Figure | tt | slow | fast |
 |---|---|---|---|---|
