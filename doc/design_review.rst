@@ -694,9 +694,9 @@ The CI run of commit 5337d5e (green, SIGNOFF OPEN) was read with the loop
 bench's printed sequence and its record, and the plan for the close of
 release 0.2 was checked by arithmetic. Rows J1 to J4 are findings in the
 loop bench's start, K1 to K5 in the plan that was to repair it. The covering
-runs are the loop bench's development runs of commit ec23683 from 21:29 on
-2026-12-22 (attempt 9 in doc/attempts/loop.md, schematic), unless the row
-names another.
+runs are the loop bench's runs in the CI run of commit cb18d1a from 22:43 on
+2026-12-22 (clean clone, empty HOME, SIGNOFF OPEN, schematic; attempt 9 in
+doc/attempts/loop.md), unless the row names another.
 
 .. list-table::
    :header-rows: 1
@@ -719,8 +719,8 @@ names another.
        low phase two cycles before injection, raises inj_en 2.2 ns before
        the first injected edge and pump_en 2 ns after it.
      - Loop bench: the first injection is a normal one at every corner (two
-       whole select pulses of 152 to 165 ps, no skipped flag, up and dn
-       clear before the first event), placed 5.1, 1.9 and 3.9 ps from its
+       whole select pulses of 154 to 165 ps, no skipped flag, up and dn
+       clear before the first event), placed 2.2, 3.3 and 3.2 ps from its
        aim. tests/test_lock_start.py checks the stretch, inj_en and pump_en
        for delays of 0 to 5 ns on ngspice. Lock still fails on halves (J2).
    * - J2
@@ -734,8 +734,8 @@ names another.
        into vctrl before the next. The loop bench prints the aimed balance
        beside the one that the ten cycles show.
      - Loop bench ``aimed_balance_ps`` against ``balance_transistor_ps``:
-       -0.06 against -2.43 ps at tt, -4.17 against -1.88 at slow, -7.12
-       against -8.61 at fast. Not met: the loop still moves through the
+       -0.44 against -2.42 ps at tt, -4.97 against -1.78 at slow, -7.14
+       against -8.48 at fast. Not met: the loop still moves through the
        measured cycles and halves fails at every corner. The cause of the
        remaining difference is not found (listed in ``signoff/pending``).
        tests/test_lock_start.py checks the balance of a known pump run.
@@ -768,9 +768,9 @@ names another.
      - Kick before the period read and again after the hold. vctrl is
        corrected from the ring's period over a whole reference cycle, once
        before the reference's delay and once just before pump_en.
-     - Loop bench ``early_charge_mv`` and ``fine_charge_mv`` (2.13 and
-       -1.38 mV at tt, 6.49 and 0.14 at slow, -3.27 and -1.92 at fast);
-       the period before injection is then within 0.14, 0.01 and 0.20 ps
+     - Loop bench ``early_charge_mv`` and ``fine_charge_mv`` (1.95 and
+       -0.53 mV at tt, 6.40 and -0.19 at slow, -3.22 and -1.70 at fast);
+       the period before injection is then within 0.05, 0.02 and 0.18 ps
        of its aim. tests/test_lock_start.py checks the correction's size
        and sign.
    * - K2
@@ -778,8 +778,9 @@ names another.
      - medium
      - The reference runs from the start and is delayed once, late in a low
        phase; one settling event; about 87 ns in all.
-     - Loop bench ``cpu_s``: 915, 880 and 1073 s at tt, slow and fast,
-       inside 18 minutes.
+     - Loop bench ``cpu_s``: 1042, 1006 and 1188 s at tt, slow and fast,
+       over 18 minutes at fast (listed; 915, 880 and 1073 s in the
+       development runs of commit ec23683 from 21:29).
    * - K3
      - A single missing reference pulse leaves dn set for a reference cycle
        (0.7 to 1.1 V on vctrl), and acquisition from 2 % slow at N = 14 and
@@ -812,4 +813,4 @@ names another.
      - medium
      - The reference is delayed by 0 to 5 ns by stretching one low phase.
      - tests/test_lock_start.py, delays of 0, 1.7, 2.45 and 4.99 ns, and
-       the loop bench's delays of 1.07, 1.01 and 0.58 ns.
+       the loop bench's delays of 1.10, 1.02 and 0.59 ns.

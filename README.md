@@ -47,7 +47,7 @@ Four CML buffers (cell `fanout`) sit between the ring and its loads: one on fb f
 
 ## Results
 
-Every figure below comes from the schematic (transistor cells with estimated wire loads) or from the block model fitted to schematic runs at the same corner, through `signoff`. Nothing is from an extracted layout. The figures are those of the full `.ci/run` of commit 32ba77e on a clean clone (a copy of shared/ beside it, an empty HOME, CI=true), started at 18:09 on 2026-12-22 (machine clock). It ended SIGNOFF OPEN (spec 14 of 26 items passed, faults 2 of 2, every failure on the pending list) with 295 tests passed, exit status 0 and 1445 s of wall time. The commits after 32ba77e change only this page, the records in doc and the reason text of pending rows. Rows that are not met, and every part not built yet, are in `signoff/pending` with their reasons. The whole closed runs (loop_full) are older, of release 0.2's cells before this release's repairs.
+Every figure below comes from the schematic (transistor cells with estimated wire loads) or from the block model fitted to schematic runs at the same corner, through `signoff`. Nothing is from an extracted layout. The figures are those of the full `.ci/run` of commit cb18d1a on a clean clone (a copy of shared/ beside it, an empty HOME, CI=true), started at 22:43 on 2026-12-22 (machine clock). It ended SIGNOFF OPEN (spec 16 of 28 items passed, faults 2 of 2, every failure on the pending list) with 325 tests passed and 1510 s of wall time; its exit status was not captured, but each condition that the script's exit tests held (tests passed, a SIGNOFF OPEN verdict, the CPU table printed). The commits after cb18d1a change only this page, the records in doc and the reason text of pending rows. Rows that are not met, and every part not built yet, are in `signoff/pending` with their reasons. The whole closed runs (loop_full) are older, of release 0.2's cells before this release's repairs.
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
@@ -56,33 +56,37 @@ Every figure below comes from the schematic (transistor cells with estimated wir
 | least band overlap | at least 3 % | 4.83 | 3.34 | 6.15 | dline |
 | lock at 2.4 GHz, N = 12 | 1 | 1 | 1 | 1 | model, fitted at the corner |
 | lock at 2.8 GHz, N = 14 | 1 | 1 | 1 | 1 | model, fitted at the corner |
-| closed-loop bandwidth at N = 12, 14, 16 | 8 to 15 MHz | 10.93, 10.80, 10.27 | 8.75, 8.41, 8.47 | 10.76, 9.56, 9.34 | model, slower mode with the memory and the ring's lag |
-| cold-start lock, worst of N and a 2 % start either side | at most 10 us | 7.99 | 7.99 | 7.99 | model with the logic |
-| lock on transistors at 3.2 GHz | 1 | 0 (not met) | 0 (not met) | 0 (not met) | loop, ten transistor cycles |
-| static phase error | at most 8 ps | 11.02 (not met) | 11.78 (not met) | 3.07 | loop, ten transistor cycles |
-| deterministic jitter, peak to peak | at most 12 ps | 10.36 | 10.44 | 7.99 | loop, ten transistor cycles |
-| power, both supplies | at most 160 mW at tt | 152.1 | (143.7) | (172.4) | loop, ten transistor cycles |
-| largest HBT Vce, whole run with 2 ns supply ramps | at most 1.4 V | 1.223 | 1.202 | 1.259 | loop, ten transistor cycles |
-| model against transistors after a 20 ps step | at most 20 % | 6.4 | 5.8 | 4.6 | loop and model |
+| closed-loop bandwidth at N = 12, 14, 16 | 8 to 15 MHz | 11.08, 10.96, 10.40 | 8.95, 8.60, 8.64 | 11.63, 10.34, 9.95 | model, slower mode with the memory and the ring's lag |
+| cold-start lock, worst of N and a 2 % start either side | at most 10 us | 9.87 | 7.99 | 8.91 | model with the logic |
+| lock on transistors at 3.2 GHz | 1 | 0 (not met) | 0 (not met) | 0 (not met) | loop, ten transistor cycles started in lock |
+| static phase error | at most 8 ps | 1.91 | 0.81 | 7.45 | loop, ten transistor cycles |
+| deterministic jitter, peak to peak | at most 12 ps | 2.63 | 3.50 | 8.91 | loop, ten transistor cycles |
+| power, both supplies | at most 160 mW at tt | 156.8 | (147.8) | (177.9) | loop, ten transistor cycles |
+| largest HBT Vce, whole run with 2 ns supply ramps | at most 1.4 V | 1.210 | 1.181 | 1.252 | loop, ten transistor cycles |
+| model against transistors after a 20 ps step | at most 20 % | 3.2 | 7.4 | 4.7 | loop and model |
 | logic bench failures | 0 | 0 (2 listed misses) | | | logic, RTL and model (test parameters) |
 | calibration failure flagged | 1 | 1 | | | logic |
 | outputs unknown after reset | 0 | 0 | | | logic, Icarus |
-| largest thin-gate voltage, whole run | (1.32 V) | 1.303 (the pump's tk_off_g) | 1.239 | 1.363 (not met) | loop |
-| select window margins, before and after | (plan about 55 ps) | 42.2 / 75.8 | 40.2 / 82.6 | 58.6 / 88.5 | loop |
-| deck_over_fit, the whole deck's ring period over the fit's | (within 0.5 %) | 1.0015 | 0.9995 | 1.0034 | loop, free-running point |
-| k_transistor and k_model, gain per detector event | (within 20 %) | 0.326, 0.359 | 0.315, 0.299 | 0.492, 0.420 | loop and model, from the answer to the step |
-| memory read from the step, transistors and model | | 0.241, 0.217 | 0.192, 0.205 | 0.163, 0.221 | loop and model |
-| bandwidth from k_transistor and its memory | (8 to 15 MHz) | 9.0 | 9.2 | 15.6 (not met) | loop |
-| vctrl's largest excursion in a cycle, current between events | (1 mV, 10 nA) | 8.6 mV, 141 nA | 9.8 mV, 66 nA | 9.9 mV, 177 nA | loop |
+| largest thin-gate voltage, whole run | (1.32 V) | 1.306 (the detector's sel_n) | 1.239 | 1.366 (not met) | loop |
+| select window margins, before and after | (plan about 55 ps) | 54.9 / 98.0 | 48.8 / 102.1 | 59.0 / 95.2 | loop |
+| deck_over_fit, the whole deck's ring period over the fit's | (within 0.5 %) | 1.0013 | 0.9996 | 1.0034 | loop, free-running point |
+| k_transistor and k_model, gain per detector event | (within 20 %) | 0.382, 0.363 | 0.298, 0.303 | 0.487, 0.445 | loop and model, from the answer to the step |
+| memory read from the step, transistors and model | | 0.209, 0.215 | 0.207, 0.203 | 0.153, 0.210 | loop and model |
+| bandwidth from k_transistor and its memory | (8 to 15 MHz) | 11.1 | 8.5 | 15.7 (not met) | loop |
+| vctrl's largest excursion in a cycle, current between events | (1 mV, 10 nA) | 6.4 mV, 75 nA | 5.9 mV, -45 nA | 8.3 mV, 150 nA | loop |
+| aimed balance and the balance that the ten cycles show, ps | | -0.44, -2.42 | -4.97, -1.78 | -7.14, -8.48 | loop |
+| first injected edge against its aim, ps | | -2.2 | -3.3 | -3.2 | loop |
+| one reference pulse missing, charge over one side's in a normal overlap | at most 1 (project row) | 0.78 | 0.72 | 0.95 | detector |
+| span of the charge at zero error over vctrl and icp code | at most 1 fC (project row) | 3.96 (not met) | 25.92 (not met) | 3.92 (not met) | detector |
 | codes of the model's calibration, N = 16 (band, icp, trim) | | 5, 6, 75 | 1, 7, 72 | 10, 6, 77 | loop, settling run on the model with manual band |
 | lock in the whole closed run, last 8 of 28 cycles | (1) | 1 | 1 | 1 | loop_full, development runs of 03:33 (below) |
 | static phase error and jitter in the whole closed run | (8 and 12 ps) | 2.14, 2.94 | 0.86, 1.56 | 5.71, 6.40 | loop_full |
 
-The loop bench fits only the band it locks in (the ring's law from five vctrl points, its lag behind vctrl, and the pump, filter and memory decks), runs the model's calibration with that band set by hand, and then one whole-deck run of about 87 ns that starts in lock, with no capture ([Loop bench runs](doc/runs/loop.md)). The deck powers up over 2 ns with the pump and injection off, the reference running and the ring free, and each HBT's thermal node is kicked to the temperature of its own power before the ring's period is read over 16 cycles. A bench source then holds vctrl at the lock value for the aimed balance, because vctrl drifts with the pump's dump buffer while the pump is off ([loop: vctrl drifts while the pump is off, so the start in lock holds it](doc/failures/loop-start-hold.md)), and the thermal nodes are kicked again at that power. Late in a low phase the bench reads the ring's period over the reference cycle before, corrects the hold, finds the window's ring edge from the select flop's master and tapb, and stretches that one low phase so that the reference edge two cycles later lands on the ring's own edge plus the aimed balance. inj_en rises 2.2 ns before that edge, vctrl is corrected once more from the ring's period just before it, and pump_en releases the hold 2 ns after it. One settling event, four measured cycles, a 20 ps reference step and five compared cycles follow. The aimed balance comes from a pump deck run at the run's codes with steady errors of +4 and -4 ps, and the bench prints it beside the balance that the ten cycles show. The first injection is now a normal one at every corner and the static phase error is met, but no corner is in lock, because the aimed balance lies 1.5 to 2.4 ps from the deck's own and the loop still moves through the measured cycles (attempt 9 in [Transistor loop: lock, static phase error, jitter and agreement with the model](doc/attempts/loop.md)). The whole closed runs of `make loop-full`, which capture and give the loop 20 cycles before they judge it, lock at every corner ([Whole closed transistor loop](doc/runs/loop_full.md)).
+The loop bench fits only the band it locks in (the ring's law from five vctrl points, its lag behind vctrl, and the pump, filter and memory decks), runs the model's calibration with that band set by hand, and then one whole-deck run of about 87 ns that starts in lock, with no capture ([Loop bench runs](doc/runs/loop.md)). The deck powers up over 2 ns with the pump and injection off, the reference running and the ring free, and each HBT's thermal node is kicked to the temperature of its own power before the ring's period is read over 16 cycles. A bench source then holds vctrl at the lock value for the aimed balance, because vctrl drifts with the pump's dump buffer while the pump is off ([loop: vctrl drifts while the pump is off, so the start in lock holds it](doc/failures/loop-start-hold.md)), and the thermal nodes are kicked again at that power. Late in a low phase the bench reads the ring's period over the reference cycle before, corrects the hold, finds the window's ring edge from the select flop's master and tapb, and stretches that one low phase so that the reference edge two cycles later lands on the ring's own edge plus the aimed balance. inj_en rises 2.2 ns before that edge, vctrl is corrected once more from the ring's period just before it, and pump_en releases the hold 2 ns after it. One settling event, four measured cycles, a 20 ps reference step and five compared cycles follow. The aimed balance comes from a pump deck run at the run's codes with steady errors of +4 and -4 ps, and the bench prints it beside the balance that the ten cycles show. The first injection is now a normal one at every corner and the static phase error is met, but no corner is in lock, because the aimed balance lies 1.3 to 3.2 ps from the deck's own and the loop still moves through the measured cycles (attempt 9 in [Transistor loop: lock, static phase error, jitter and agreement with the model](doc/attempts/loop.md)). The whole closed runs of `make loop-full`, which capture and give the loop 20 cycles before they judge it, lock at every corner ([Whole closed transistor loop](doc/runs/loop_full.md)).
 
-With the ring's lag the model's bandwidth is met at every corner and N ([attempts at the bandwidth](doc/attempts/bandwidth.md), attempt 4), and the pump mirror fault is caught at every corner (21 to 56 MHz). The lag also makes acquisition from a start 2 % slow swing vctrl to 0.85 V at N = 14 and 16, over the window's 0.80 V. Those two checks of the logic bench are listed misses in `signoff/pending`, and the pump gate of the design review's R9 is their repair.
+With the ring's lag the model's bandwidth is met at every corner and N ([attempts at the bandwidth](doc/attempts/bandwidth.md), attempt 4), and the pump mirror fault is caught at every corner. The lag also makes acquisition from a start 2 % slow swing vctrl to 0.826 and 0.820 V at N = 14 and 16, over the window's 0.80 V. The detector's reset at the select window's close does not change that, because the pull-in comes through skipped injections, where no window opens. Those two checks of the logic bench are listed misses in `signoff/pending`, and the pump gate of the design review's R9 is still their repair.
 
-CPU minutes, as .ci/run prints them in the run of 32ba77e: loop 16.5, 15.9 and 18.3 at tt, slow and fast, model 4.3, 4.7 and 4.9, dline 2.1, 5.3 and 2.7, logic 0.5, and the faults' runs 3.9, 4.3 and 4.5 for the pump mirror fault's model benches and 0.4 for the logic fault, 88.4 CPU minutes in all, inside the plan's 168 and under 200. The loop bench at fast (aim 18) and the dline bench at slow (aim 4) are over their aims, and CPU time on this machine moves by up to 15 % from one run to the next ([CPU time of the benches](doc/attempts/cpu.md)). They are listed in `signoff/pending`. A CI run made while other simulations shared the machine (commit 7a409e4) read 207.2 CPU minutes for nearly the same benches.
+CPU minutes, as .ci/run prints them in the run of cb18d1a: loop 17.4, 16.8 and 19.8 at tt, slow and fast, model 4.3, 4.6 and 5.1, dline 1.9, 4.0 and 2.3, detector 1.6, 1.5 and 1.9, logic 0.5, and the faults' runs 4.2, 4.8 and 4.9 for the pump mirror fault's model benches and 0.5 for the logic fault, 96.2 CPU minutes in all, inside the plan's 168 and under 200. The loop bench at fast (aim 18) and the detector bench (aim 1) are over their aims, and CPU time on this machine moves by up to 15 % from one run to the next ([CPU time of the benches](doc/attempts/cpu.md)). They are listed in `signoff/pending`.
 
 Block benches, schematic, run by `make bench BENCH=... CORNER=...` (signoff runs only the benches that a row names, so of these CI runs only the detector bench):
 

@@ -265,3 +265,25 @@ Development runs of commit ec23683 on 2026-12-22 from 21:29 (machine clock), sch
 | cpu_s | 915 | 880 | 1073 |
 
 The capture's transient is gone: the first injection is a normal one at every corner (two full select pulses, no skipped flag, both detector flops clear before the first event), and the own errors no longer jump by 20 to 30 ps. spe_ps is now met at every corner, and the loop bench stays inside 18 CPU minutes a corner. What keeps every corner out of lock is the aimed balance. The pump deck puts it 2.4 ps late at tt, 2.3 ps early at slow and 1.5 ps late at fast against the balance that the ten cycles show, so the loop is still moving towards its own balance through the measured cycles, and the halves check (0.5 ps) fails. At slow the start is also 3 to 6 ps off, which fails steady and vctrl_still. The same pump run with the fan-out buffers in front of the detector cells (a scratch deck, 21:58) read -1.00, -7.28 and -8.77 ps, no nearer at tt and further at slow, so the difference is not the buffers alone. At slow the pump run's vctrl sat 35 mV above the lock vctrl (0.537 V against 0.501 V) while its events ran, where the charge at zero error moves by about 0.04 fC a mV, which may account for slow's share. At tt it sat 3 mV below, and tt's 2.4 ps is not explained yet. A pump run with vctrl held through 20 kohm as well as the fan-out buffers (scratch deck, 22:07) read -1.44, -8.02 and -4.22 ps, further off at slow and fast, so holding vctrl is not the answer either. A next attempt must find what the deck's detector sees that the pump deck does not, for example the deck's own bias line or the select flop's window. Earlier development runs of this start, from 20:10 to 21:10, read the ring's period before it had followed the hold and placed the first edge 5 to 27 ps off. They are not counted as attempts.
+
+### Attempt 9 in CI, with the detector's reset at the window's close
+
+CI run of commit cb18d1a on 2026-12-22 from 22:43 (machine clock), clean clone, empty HOME, SIGNOFF OPEN, schematic. The cells now carry the detector's reset at the select window's close and sel's own buffer and translator ("pfd: lone reset that cut the overlap or came too late").
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| band, icp, trim | 5, 6, 75 | 1, 7, 72 | 10, 6, 77 |
+| reference delay, ns | 1.101 | 1.025 | 0.593 |
+| early and fine correction of vctrl, mV | 1.95, -0.53 | 6.40, -0.19 | -3.22, -1.70 |
+| placement error at the first injection, ps | -2.2 | -3.3 | -3.2 |
+| aimed balance, balance fitted to the ten cycles, ps | -0.44, -2.42 | -4.97, -1.78 | -7.14, -8.48 |
+| own errors, settling event, then the measured cycles, ps | -1.34; -0.66, -0.97, -1.53, -1.98 | -9.25; -6.22, -3.97, -2.88, -2.07 | -6.19; -6.77, -7.38, -7.84, -8.14 |
+| errors at the injected edge, ps | -2.66, -2.30, -1.62, -1.06 | +2.23, -0.58, -1.93, -2.97 | +6.43, +7.24, +7.86, +8.26 |
+| locked (failing checks) | 0 (halves) | 0 (steady, halves, vctrl_still) | 0 (halves) |
+| spe_ps, dj_pp_ps | 1.91, 2.63 | 0.81, 3.50 | 7.45, 8.91 |
+| step_error_pct, k_transistor, k_model | 3.2, 0.382, 0.363 | 7.4, 0.298, 0.303 | 4.7, 0.487, 0.445 |
+| power_mw, vce_max_v, thin_gate_max_v | 156.8, 1.210, 1.306 | 147.8, 1.181, 1.239 | 177.9, 1.252, 1.366 |
+| select window margins, ps | 54.9 / 98.0 | 48.8 / 102.1 | 59.0 / 95.2 |
+| cpu_s | 1042 | 1006 | 1188 |
+
+Result: spe_loop, dj, hbt_vce, power at tt and model_agreement are met. lock_typical and lock_3g2 stay unmet on the aimed balance, as in the development runs. The detector's new buffer, translator and inverters add 4.6 mW at tt (152.1 mW before), and its sel_n is now the deck's largest thin-gate node at tt and fast.
