@@ -47,7 +47,7 @@ Four CML buffers (cell `fanout`) sit between the ring and its loads: one on fb f
 
 ## Results
 
-Every figure below comes from the schematic (transistor cells with estimated wire loads) or from the block model fitted to schematic runs at the same corner, through `signoff`. Nothing is from an extracted layout. The figures are those of the full `.ci/run` of commit cb18d1a on a clean clone (a copy of shared/ beside it, an empty HOME, CI=true), started at 22:43 on 2026-12-22 (machine clock). It ended SIGNOFF OPEN (spec 16 of 28 items passed, faults 2 of 2, every failure on the pending list) with 325 tests passed and 1510 s of wall time; its exit status was not captured, but each condition that the script's exit tests held (tests passed, a SIGNOFF OPEN verdict, the CPU table printed). The commits after cb18d1a change only this page, the records in doc and the reason text of pending rows. Rows that are not met, and every part not built yet, are in `signoff/pending` with their reasons. The whole closed runs (loop_full) are older, of release 0.2's cells before this release's repairs.
+Every figure below comes from the schematic (transistor cells with estimated wire loads) or from the block model fitted to schematic runs at the same corner, through `signoff`. Nothing is from an extracted layout. The figures are those of the full `.ci/run` of commit cb18d1a on a clean clone (a copy of shared/ beside it, an empty HOME, CI=true), started at 22:43 on 2026-12-22 (machine clock). It ended SIGNOFF OPEN (spec 16 of 28 items passed, faults 2 of 2, every failure on the pending list) with 325 tests passed and 1510 s of wall time; its exit status was not captured, but each condition that the script's exit tests held (tests passed, a SIGNOFF OPEN verdict, the CPU table printed). The commits after cb18d1a change only this page, the records in doc and the reason text of pending rows. A second `.ci/run`, of commit 71feeda on a clean clone with an empty HOME from 23:19, exited 0 with the same verdict, the same figures, 325 tests passed, 1426 s of wall time and 91.4 CPU minutes. Rows that are not met, and every part not built yet, are in `signoff/pending` with their reasons. The whole closed runs (loop_full) are older, of release 0.2's cells before this release's repairs.
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
@@ -86,7 +86,7 @@ The loop bench fits only the band it locks in (the ring's law from five vctrl po
 
 With the ring's lag the model's bandwidth is met at every corner and N ([attempts at the bandwidth](doc/attempts/bandwidth.md), attempt 4), and the pump mirror fault is caught at every corner. The lag also makes acquisition from a start 2 % slow swing vctrl to 0.826 and 0.820 V at N = 14 and 16, over the window's 0.80 V. The detector's reset at the select window's close does not change that, because the pull-in comes through skipped injections, where no window opens. Those two checks of the logic bench are listed misses in `signoff/pending`, and the pump gate of the design review's R9 is still their repair.
 
-CPU minutes, as .ci/run prints them in the run of cb18d1a: loop 17.4, 16.8 and 19.8 at tt, slow and fast, model 4.3, 4.6 and 5.1, dline 1.9, 4.0 and 2.3, detector 1.6, 1.5 and 1.9, logic 0.5, and the faults' runs 4.2, 4.8 and 4.9 for the pump mirror fault's model benches and 0.5 for the logic fault, 96.2 CPU minutes in all, inside the plan's 168 and under 200. The loop bench at fast (aim 18) and the detector bench (aim 1) are over their aims, and CPU time on this machine moves by up to 15 % from one run to the next ([CPU time of the benches](doc/attempts/cpu.md)). They are listed in `signoff/pending`.
+CPU minutes, as .ci/run prints them in the run of cb18d1a (and in the second run, of 71feeda): loop 17.4, 16.8 and 19.8 at tt, slow and fast (16.2, 16.2 and 18.6), model 4.3, 4.6 and 5.1 (4.1, 4.5, 4.7), dline 1.9, 4.0 and 2.3 (1.7, 3.9, 2.2), detector 1.6, 1.5 and 1.9 (1.6, 1.5, 1.7), logic 0.5, and the faults' runs 4.2, 4.8 and 4.9 for the pump mirror fault's model benches and 0.5 for the logic fault (4.2, 4.6, 4.7 and 0.4), 96.2 CPU minutes in all (91.4), inside the plan's 168 and under 200. The loop bench at fast (aim 18) and the detector bench (aim 1) are over their aims in both runs. The dline bench at slow sits at its aim of 4 minutes (241.3 s in the first run, 236.5 s in the second), and CPU time on this machine moves by up to 15 % from one run to the next ([CPU time of the benches](doc/attempts/cpu.md)). The loop and detector benches are listed in `signoff/pending`.
 
 Block benches, schematic, run by `make bench BENCH=... CORNER=...` (signoff runs only the benches that a row names, so of these CI runs only the detector bench):
 
