@@ -1,5 +1,6 @@
 dline ring: 16 bands at both ends of the vctrl window, and the line's memory
 .include $ROOT/cells/pfd_in.spice
+.include $ROOT/cells/dline.spice
 .include $ROOT/benches/ring_loads.inc
 
 * rshunt gives each band capacitor's bottom plate a DC path, and the raised gmin
@@ -186,14 +187,14 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
 
     * largest HBT Vce on the ring, the fan-out buffers and the driver
     let vces = vector(22)
-    let vces[0] = vecmax(v(xdl.n1n) - v(xdl.tail1))
-    let vces[1] = vecmax(v(xdl.n1p) - v(xdl.tail1))
-    let vces[2] = vecmax(v(tap2_n) - v(xdl.tail2))
-    let vces[3] = vecmax(v(tap2_p) - v(xdl.tail2))
-    let vces[4] = vecmax(v(xdl.n3n) - v(xdl.tail3))
-    let vces[5] = vecmax(v(xdl.n3p) - v(xdl.tail3))
-    let vces[6] = vecmax(v(fb_n) - v(xdl.tail4))
-    let vces[7] = vecmax(v(fb_p) - v(xdl.tail4))
+    let vces[0] = vecmax(v(xdl.n1n) - v(xdl.xs1.tail))
+    let vces[1] = vecmax(v(xdl.n1p) - v(xdl.xs1.tail))
+    let vces[2] = vecmax(v(tap2_n) - v(xdl.xs2.tail))
+    let vces[3] = vecmax(v(tap2_p) - v(xdl.xs2.tail))
+    let vces[4] = vecmax(v(xdl.n3n) - v(xdl.xs3.tail))
+    let vces[5] = vecmax(v(xdl.n3p) - v(xdl.xs3.tail))
+    let vces[6] = vecmax(v(fb_n) - v(xdl.xs4.tail))
+    let vces[7] = vecmax(v(fb_p) - v(xdl.xs4.tail))
     let vces[8] = vecmax(v(xdl.rep) - v(xdl.tailrep))
     let vces[9] = vecmax(v(vdd33_mux) - v(xmux.fsel_p))
     let vces[10] = vecmax(v(vdd33_mux) - v(xmux.fsel_n))

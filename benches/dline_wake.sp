@@ -1,4 +1,5 @@
 dline wake: swing replica and ring frequency after a cold power-up
+.include $ROOT/cells/dline.spice
 
 * The whole-loop runs start from all nodes at 0 V with uic and these supply
 * ramps, so this deck starts the same way. rshunt gives the band capacitors'
@@ -216,14 +217,14 @@ echo "swing_v = $&swing"
 
 * largest HBT Vce over the whole run
 let vces = vector(31)
-let vces[0] = vecmax(v(xdl.n1n) - v(xdl.tail1))
-let vces[1] = vecmax(v(xdl.n1p) - v(xdl.tail1))
-let vces[2] = vecmax(v(tap2_n) - v(xdl.tail2))
-let vces[3] = vecmax(v(tap2_p) - v(xdl.tail2))
-let vces[4] = vecmax(v(xdl.n3n) - v(xdl.tail3))
-let vces[5] = vecmax(v(xdl.n3p) - v(xdl.tail3))
-let vces[6] = vecmax(v(fb_n) - v(xdl.tail4))
-let vces[7] = vecmax(v(fb_p) - v(xdl.tail4))
+let vces[0] = vecmax(v(xdl.n1n) - v(xdl.xs1.tail))
+let vces[1] = vecmax(v(xdl.n1p) - v(xdl.xs1.tail))
+let vces[2] = vecmax(v(tap2_n) - v(xdl.xs2.tail))
+let vces[3] = vecmax(v(tap2_p) - v(xdl.xs2.tail))
+let vces[4] = vecmax(v(xdl.n3n) - v(xdl.xs3.tail))
+let vces[5] = vecmax(v(xdl.n3p) - v(xdl.xs3.tail))
+let vces[6] = vecmax(v(fb_n) - v(xdl.xs4.tail))
+let vces[7] = vecmax(v(fb_p) - v(xdl.xs4.tail))
 let vces[8] = vecmax(v(xdl.rep) - v(xdl.tailrep))
 let vces[9] = vecmax(v(vdd33) - v(xmux.fsel_p))
 let vces[10] = vecmax(v(vdd33) - v(xmux.fsel_n))

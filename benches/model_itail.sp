@@ -2,6 +2,7 @@ model tail current: the V-to-I's output into the delay line over vctrl
 * The fields between at-signs are filled in by python/foydl/fit.py.
 .include @HEADER@
 .include @NETLIST@
+@PARENTS@
 
 .options rshunt=1e10 gmin=1e-10 abstol=1e-12
 .nodeset v(vbn)=1.05 v(xbias.vref)=0.97 v(xbias.pg)=1.95 v(xbias.x)=1.99 v(xbias.rep)=1.03 v(xbias.src)=0.17

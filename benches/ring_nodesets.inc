@@ -16,26 +16,26 @@
 .nodeset v(xcnt_ck1.xqn.t)=3.45 v(xcnt_ck1.xqp.s1)=1.31e-07 v(xcnt_ck1.xqp.t)=3.45 v(xcnt_ck2.xqn.s1)=1.31e-07 v(xcnt_ck2.xqn.t)=3.45 v(xcnt_ck2.xqp.s1)=1.31e-07
 .nodeset v(xcnt_ck2.xqp.t)=3.45 v(xcnt_ck3.xqn.s1)=1.31e-07 v(xcnt_ck3.xqn.t)=3.45 v(xcnt_ck3.xqp.s1)=1.31e-07 v(xcnt_ck3.xqp.t)=3.45 v(xcnt_ck4.xqn.s1)=1.31e-07
 .nodeset v(xcnt_ck4.xqn.t)=3.45 v(xcnt_ck4.xqp.s1)=1.31e-07 v(xcnt_ck4.xqp.t)=3.45 v(xdl.amptail)=0.768 v(xdl.mirror)={vdd33-0.994} v(xdl.n1n)={vdd33-0.135}
-.nodeset v(xdl.n1n_0)=0 v(xdl.n1n_1)=0 v(xdl.n1n_2)=0 v(xdl.n1n_3)=0 v(xdl.n1p)={vdd33-0.135} v(xdl.n1p_0)=0
-.nodeset v(xdl.n1p_1)=0 v(xdl.n1p_2)=0 v(xdl.n1p_3)=0 v(xdl.n3n)={vdd33-0.135} v(xdl.n3n_0)=0 v(xdl.n3n_1)=0
-.nodeset v(xdl.n3n_2)=0 v(xdl.n3n_3)=0 v(xdl.n3p)={vdd33-0.135} v(xdl.n3p_0)=0 v(xdl.n3p_1)=0 v(xdl.n3p_2)=0
-.nodeset v(xdl.n3p_3)=0 v(xdl.out_n_0)=0 v(xdl.out_n_1)=0 v(xdl.out_n_2)=0 v(xdl.out_n_3)=0 v(xdl.out_p_0)=0
-.nodeset v(xdl.out_p_1)=0 v(xdl.out_p_2)=0 v(xdl.out_p_3)=0 v(xdl.ref)={vdd33-0.318} v(xdl.ref_low)=1.78 v(xdl.rep)={vdd33-0.322}
-.nodeset v(xdl.rep_low)=1.78 v(xdl.repr1)={vdd33-0.080} v(xdl.repr2)={vdd33-0.161} v(xdl.repr3)={vdd33-0.241} v(xdl.tail1)={vdd33-0.981} v(xdl.tail2)={vdd33-0.965}
-.nodeset v(xdl.tail3)={vdd33-0.965} v(xdl.tail4)={vdd33-0.965} v(xdl.tailrep)={vdd33-0.808} v(xdl.tap2_n_0)=0 v(xdl.tap2_n_1)=0 v(xdl.tap2_n_2)=0
-.nodeset v(xdl.tap2_n_3)=0 v(xdl.tap2_p_0)=0 v(xdl.tap2_p_1)=0 v(xdl.tap2_p_2)=0 v(xdl.tap2_p_3)=0 v(xdl.vgate)={vdd33-1.250}
-.nodeset v(xdl.xcfixn3n.1)={vdd33-0.135} v(xdl.xcfixn3p.1)={vdd33-0.135} v(xdl.xcfixout_n.1)={vdd33-0.136} v(xdl.xcfixout_p.1)={vdd33-0.136} v(xdl.xcn1n0.1)={vdd33-0.135} v(xdl.xcn1n1.1)={vdd33-0.135}
-.nodeset v(xdl.xcn1n2.1)={vdd33-0.135} v(xdl.xcn1n3.1)={vdd33-0.135} v(xdl.xcn1p0.1)={vdd33-0.135} v(xdl.xcn1p1.1)={vdd33-0.135} v(xdl.xcn1p2.1)={vdd33-0.135} v(xdl.xcn1p3.1)={vdd33-0.135}
-.nodeset v(xdl.xcn3n0.1)={vdd33-0.135} v(xdl.xcn3n1.1)={vdd33-0.135} v(xdl.xcn3n2.1)={vdd33-0.135} v(xdl.xcn3n3.1)={vdd33-0.135} v(xdl.xcn3p0.1)={vdd33-0.135} v(xdl.xcn3p1.1)={vdd33-0.135}
-.nodeset v(xdl.xcn3p2.1)={vdd33-0.135} v(xdl.xcn3p3.1)={vdd33-0.135} v(xdl.xcout_n0.1)={vdd33-0.136} v(xdl.xcout_n1.1)={vdd33-0.136} v(xdl.xcout_n2.1)={vdd33-0.136} v(xdl.xcout_n3.1)={vdd33-0.136}
-.nodeset v(xdl.xcout_p0.1)={vdd33-0.136} v(xdl.xcout_p1.1)={vdd33-0.136} v(xdl.xcout_p2.1)={vdd33-0.136} v(xdl.xcout_p3.1)={vdd33-0.136} v(xdl.xctap2_n0.1)={vdd33-0.135} v(xdl.xctap2_n1.1)={vdd33-0.135}
-.nodeset v(xdl.xctap2_n2.1)={vdd33-0.135} v(xdl.xctap2_n3.1)={vdd33-0.135} v(xdl.xctap2_p0.1)={vdd33-0.135} v(xdl.xctap2_p1.1)={vdd33-0.135} v(xdl.xctap2_p2.1)={vdd33-0.135} v(xdl.xctap2_p3.1)={vdd33-0.135}
-.nodeset v(xdl.xq1a.s1)=1.26e-07 v(xdl.xq1a.t)=3.29 v(xdl.xq1b.s1)=1.26e-07 v(xdl.xq1b.t)=3.29 v(xdl.xq2a.s1)=1.26e-07 v(xdl.xq2a.t)=3.23
-.nodeset v(xdl.xq2b.s1)=1.26e-07 v(xdl.xq2b.t)=3.23 v(xdl.xq3a.s1)=1.26e-07 v(xdl.xq3a.t)=3.24 v(xdl.xq3b.s1)=1.26e-07 v(xdl.xq3b.t)=3.24
-.nodeset v(xdl.xq4a.s1)=1.26e-07 v(xdl.xq4a.t)=3.23 v(xdl.xq4b.s1)=1.26e-07 v(xdl.xq4b.t)=3.23 v(xdl.xqrep.s1)=1.19e-07 v(xdl.xqrep.t)=0.955
-.nodeset v(xdl.xrn1n.dt)=0 v(xdl.xrn1p.dt)=0 v(xdl.xrn3n.dt)=0 v(xdl.xrn3p.dt)=0 v(xdl.xrout_n.dt)=0 v(xdl.xrout_p.dt)=0
-.nodeset v(xdl.xrref.dt)=0 v(xdl.xrrep0.dt)=0 v(xdl.xrrep1.dt)=0 v(xdl.xrrep2.dt)=0 v(xdl.xrrep3.dt)=0 v(xdl.xrtap2_n.dt)=0
-.nodeset v(xdl.xrtap2_p.dt)=0 v(xdrv.tail)={vdd33-1.004} v(xdrv.xq1.s1)=2.2e-07 v(xdrv.xq1.t)=5.86 v(xdrv.xq2.s1)=2.2e-07 v(xdrv.xq2.t)=5.86
+.nodeset v(xdl.xs1.out_n_0)=0 v(xdl.xs1.out_n_1)=0 v(xdl.xs1.out_n_2)=0 v(xdl.xs1.out_n_3)=0 v(xdl.n1p)={vdd33-0.135} v(xdl.xs1.out_p_0)=0
+.nodeset v(xdl.xs1.out_p_1)=0 v(xdl.xs1.out_p_2)=0 v(xdl.xs1.out_p_3)=0 v(xdl.n3n)={vdd33-0.135} v(xdl.xs3.out_n_0)=0 v(xdl.xs3.out_n_1)=0
+.nodeset v(xdl.xs3.out_n_2)=0 v(xdl.xs3.out_n_3)=0 v(xdl.n3p)={vdd33-0.135} v(xdl.xs3.out_p_0)=0 v(xdl.xs3.out_p_1)=0 v(xdl.xs3.out_p_2)=0
+.nodeset v(xdl.xs3.out_p_3)=0 v(xdl.xs4.out_n_0)=0 v(xdl.xs4.out_n_1)=0 v(xdl.xs4.out_n_2)=0 v(xdl.xs4.out_n_3)=0 v(xdl.xs4.out_p_0)=0
+.nodeset v(xdl.xs4.out_p_1)=0 v(xdl.xs4.out_p_2)=0 v(xdl.xs4.out_p_3)=0 v(xdl.ref)={vdd33-0.318} v(xdl.ref_low)=1.78 v(xdl.rep)={vdd33-0.322}
+.nodeset v(xdl.rep_low)=1.78 v(xdl.repr1)={vdd33-0.080} v(xdl.repr2)={vdd33-0.161} v(xdl.repr3)={vdd33-0.241} v(xdl.xs1.tail)={vdd33-0.981} v(xdl.xs2.tail)={vdd33-0.965}
+.nodeset v(xdl.xs3.tail)={vdd33-0.965} v(xdl.xs4.tail)={vdd33-0.965} v(xdl.tailrep)={vdd33-0.808} v(xdl.xs2.out_n_0)=0 v(xdl.xs2.out_n_1)=0 v(xdl.xs2.out_n_2)=0
+.nodeset v(xdl.xs2.out_n_3)=0 v(xdl.xs2.out_p_0)=0 v(xdl.xs2.out_p_1)=0 v(xdl.xs2.out_p_2)=0 v(xdl.xs2.out_p_3)=0 v(xdl.vgate)={vdd33-1.250}
+.nodeset v(xdl.xcfixn3n.1)={vdd33-0.135} v(xdl.xcfixn3p.1)={vdd33-0.135} v(xdl.xcfixout_n.1)={vdd33-0.136} v(xdl.xcfixout_p.1)={vdd33-0.136} v(xdl.xs1.xcn0.1)={vdd33-0.135} v(xdl.xs1.xcn1.1)={vdd33-0.135}
+.nodeset v(xdl.xs1.xcn2.1)={vdd33-0.135} v(xdl.xs1.xcn3.1)={vdd33-0.135} v(xdl.xs1.xcp0.1)={vdd33-0.135} v(xdl.xs1.xcp1.1)={vdd33-0.135} v(xdl.xs1.xcp2.1)={vdd33-0.135} v(xdl.xs1.xcp3.1)={vdd33-0.135}
+.nodeset v(xdl.xs3.xcn0.1)={vdd33-0.135} v(xdl.xs3.xcn1.1)={vdd33-0.135} v(xdl.xs3.xcn2.1)={vdd33-0.135} v(xdl.xs3.xcn3.1)={vdd33-0.135} v(xdl.xs3.xcp0.1)={vdd33-0.135} v(xdl.xs3.xcp1.1)={vdd33-0.135}
+.nodeset v(xdl.xs3.xcp2.1)={vdd33-0.135} v(xdl.xs3.xcp3.1)={vdd33-0.135} v(xdl.xs4.xcn0.1)={vdd33-0.136} v(xdl.xs4.xcn1.1)={vdd33-0.136} v(xdl.xs4.xcn2.1)={vdd33-0.136} v(xdl.xs4.xcn3.1)={vdd33-0.136}
+.nodeset v(xdl.xs4.xcp0.1)={vdd33-0.136} v(xdl.xs4.xcp1.1)={vdd33-0.136} v(xdl.xs4.xcp2.1)={vdd33-0.136} v(xdl.xs4.xcp3.1)={vdd33-0.136} v(xdl.xs2.xcn0.1)={vdd33-0.135} v(xdl.xs2.xcn1.1)={vdd33-0.135}
+.nodeset v(xdl.xs2.xcn2.1)={vdd33-0.135} v(xdl.xs2.xcn3.1)={vdd33-0.135} v(xdl.xs2.xcp0.1)={vdd33-0.135} v(xdl.xs2.xcp1.1)={vdd33-0.135} v(xdl.xs2.xcp2.1)={vdd33-0.135} v(xdl.xs2.xcp3.1)={vdd33-0.135}
+.nodeset v(xdl.xs1.xqa.s1)=1.26e-07 v(xdl.xs1.xqa.t)=3.29 v(xdl.xs1.xqb.s1)=1.26e-07 v(xdl.xs1.xqb.t)=3.29 v(xdl.xs2.xqa.s1)=1.26e-07 v(xdl.xs2.xqa.t)=3.23
+.nodeset v(xdl.xs2.xqb.s1)=1.26e-07 v(xdl.xs2.xqb.t)=3.23 v(xdl.xs3.xqa.s1)=1.26e-07 v(xdl.xs3.xqa.t)=3.24 v(xdl.xs3.xqb.s1)=1.26e-07 v(xdl.xs3.xqb.t)=3.24
+.nodeset v(xdl.xs4.xqa.s1)=1.26e-07 v(xdl.xs4.xqa.t)=3.23 v(xdl.xs4.xqb.s1)=1.26e-07 v(xdl.xs4.xqb.t)=3.23 v(xdl.xqrep.s1)=1.19e-07 v(xdl.xqrep.t)=0.955
+.nodeset v(xdl.xs1.xrn.dt)=0 v(xdl.xs1.xrp.dt)=0 v(xdl.xs3.xrn.dt)=0 v(xdl.xs3.xrp.dt)=0 v(xdl.xs4.xrn.dt)=0 v(xdl.xs4.xrp.dt)=0
+.nodeset v(xdl.xrref.dt)=0 v(xdl.xrrep0.dt)=0 v(xdl.xrrep1.dt)=0 v(xdl.xrrep2.dt)=0 v(xdl.xrrep3.dt)=0 v(xdl.xs2.xrn.dt)=0
+.nodeset v(xdl.xs2.xrp.dt)=0 v(xdrv.tail)={vdd33-1.004} v(xdrv.xq1.s1)=2.2e-07 v(xdrv.xq1.t)=5.86 v(xdrv.xq2.s1)=2.2e-07 v(xdrv.xq2.t)=5.86
 .nodeset v(xdrv.xrn.dt)=0 v(xdrv.xrp.dt)=0 v(xfan.clk_tail)={vdd33-0.973} v(xfan.fbd_tail)={vdd33-0.962} v(xfan.refd_tail)={vdd33-0.856} v(xfan.tap_tail)={vdd33-0.962}
 .nodeset v(xfan.xqclk_a.s1)=1.25e-07 v(xfan.xqclk_a.t)=3.81 v(xfan.xqclk_b.s1)=1.25e-07 v(xfan.xqclk_b.t)=3.81 v(xfan.xqfbd_a.s1)=1.25e-07 v(xfan.xqfbd_a.t)=2.83
 .nodeset v(xfan.xqfbd_b.s1)=1.25e-07 v(xfan.xqfbd_b.t)=2.83 v(xfan.xqrefd_a.s1)=1.32e-07 v(xfan.xqrefd_a.t)=0.000156 v(xfan.xqrefd_b.s1)=1.18e-07 v(xfan.xqrefd_b.t)=3.82

@@ -105,6 +105,7 @@ cw_capture capture 0 5f
 .include $ROOT/cells/select_ff.spice
 .include $ROOT/cells/sample_ff.spice
 .include $ROOT/cells/pfd_in.spice
+.include $ROOT/cells/dline.spice
 
 .csparam vdd_param = {vdd}
 .csparam vdd33_param = {vdd33}

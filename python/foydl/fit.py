@@ -26,7 +26,7 @@ RING_PERIODS = 3
 RETRY_FROM_V = (0.575, 0.45)
 RETRY_SETTLE = 4e-9
 ITAIL_SWEEP = (0.30, 0.85, 0.05)
-RING_PARENTS = ("pfd_in",)
+RING_PARENTS = ("pfd_in", "dline")
 RING_LOADS = os.path.join(ROOT, "benches", "ring_loads.inc")
 RING_NODESETS = os.path.join(ROOT, "benches", "ring_nodesets.inc")
 MEMORY_NAME = "model_memory"
@@ -369,7 +369,7 @@ def point_list(points):
 
 def itail_deck(header, netlist):
     return fill(open(os.path.join(ROOT, "benches", "model_itail.sp")).read(), {
-        "HEADER": header, "NETLIST": netlist, "START": f"{ITAIL_SWEEP[0]:g}", "STOP": f"{ITAIL_SWEEP[1]:g}",
+        "HEADER": header, "NETLIST": netlist, "PARENTS": parents(("dline",)), "START": f"{ITAIL_SWEEP[0]:g}", "STOP": f"{ITAIL_SWEEP[1]:g}",
         "STEP": f"{ITAIL_SWEEP[2]:g}"})
 
 

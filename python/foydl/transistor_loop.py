@@ -17,7 +17,7 @@ RING_PERIOD = REF_PERIOD / RATIO
 RAMP = 2e-9
 EDGE = 100e-12
 TIME_STEP = 2.0e-12
-PARENTS = ["counter", "select_ff", "sample_ff", "pfd_in", "foydl"]
+PARENTS = ["counter", "select_ff", "sample_ff", "pfd_in", "dline", "foydl"]
 STDCELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                         "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
 THIN_OXIDE = ("sg13_lv_nmos", "sg13_lv_pmos")
