@@ -3,10 +3,11 @@ SIGNOFF ?= signoff
 CONFIG := signoff/foydl.toml
 CORNER ?= tt
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 VENV := build/venv
 VPYTHON := $(VENV)/bin/python
 
-.PHONY: all test loop loop-full dline logic bench signoff plots clean
+.PHONY: all test layout loop loop-full dline logic bench signoff plots clean
 
 all: test
 
@@ -19,6 +20,10 @@ $(VENV)/installed: requirements.txt
 # project tests: measurement code and netlist handling
 test: $(VENV)/installed
 	$(VPYTHON) -m pytest -p no:cacheprovider -q tests
+
+# the delay line's stage into build/gds, drawn by KLayout's Python
+layout:
+	$(PYTHON_EXE) layout/dline.py
 
 # one bench at one corner while designing, for example: make bench BENCH=select CORNER=slow
 loop:
@@ -39,7 +44,7 @@ bench:
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # every check of every configuration, as CI runs it
-signoff:
+signoff: layout
 	@for config in $$(ls signoff/*.toml | grep -v limits); do $(SIGNOFF) run $$config || exit 1; done
 
 plots: $(VENV)/installed
