@@ -47,8 +47,9 @@ bench:
 signoff: layout
 	@for config in $$(ls signoff/*.toml | grep -v limits); do $(SIGNOFF) run $$config || exit 1; done
 
-plots: $(VENV)/installed
+plots: $(VENV)/installed layout
 	$(VPYTHON) tools/plots.py
+	$(PYTHON_EXE) tools/layout_plot.py
 
 clean:
 	rm -rf build

@@ -814,3 +814,114 @@ doc/attempts/loop.md), unless the row names another.
      - The reference is delayed by 0 to 5 ns by stretching one low phase.
      - tests/test_lock_start.py, delays of 0, 1.7, 2.45 and 4.99 ns, and
        the loop bench's delays of 1.10, 1.02 and 0.59 ns.
+
+Review of commit 2689d3f
+------------------------
+
+The landed commit 2689d3f was read as netlists, benches and run records, its
+CI was repeated on a clean clone, and the loop bench's waveforms at every
+corner were read cycle by cycle. Rows L1 to L7 are findings in the ten
+transistor cycles and the records, M1 to M4 the check of L1 to L6 against the
+same waveforms. Lock at tt on transistors has failed nine recorded attempts,
+so the repairs of L1 to L3 and M1 to M3 wait until every part of the
+specification exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - 
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - halves fails at every corner because the loop is still converging
+       through the four measured cycles. The start misses the deck's balance
+       by 1.3 to 3.2 ps, and one settling event is not enough from there.
+     - high
+     - As M1.
+     - Not yet covered, after release 1.0. The lock rows stay in
+       ``signoff/pending``.
+   * - L2
+     - spe_loop at fast (7.45 ps, met) is read from cycles that have not
+       settled, and the whole closed run at fast settles at 8.94 ps. The
+       run's trim code is the model's, so "after trim" is not shown on
+       transistors.
+     - high
+     - As M2 and L7: spe only from cycles that pass the lock rules, and the
+       run's trim one correction from the model's code by the pump deck's
+       trim step.
+     - Not yet covered, after release 1.0. The settled figure at fast is
+       listed in ``signoff/pending`` as ``spe_settled_fast``.
+   * - L3
+     - The bandwidth from the transistors' gain is 15.7 MHz at fast, and
+       slow already sits at the top icp code with 8.5 MHz.
+     - high
+     - As M3.
+     - Not yet covered, after release 1.0. Listed as
+       ``loop_transistor_bandwidth``.
+   * - L4
+     - Power at tt is 156.8 mW against 160 mW, and release 0.3 must bring
+       the extracted ring back to speed, where each mA of 3.3 V tail costs
+       3.3 mW.
+     - medium
+     - The extracted ring's band target is met with the band plan and
+       capacitance, not tail current, and the loop bench prints each
+       top-level block's power by supply.
+     - Not yet covered, release 0.3 with the resized ring. The band bench
+       prints the delay line's, the multiplexer's and the V-to-I's power at
+       its working point. Listed as ``review_l4_block_power``.
+   * - L5
+     - The same commit's CI took 180.3 CPU minutes on a second host, about
+       twice the README's runs, and the loop bench at one corner is one
+       single-threaded chain.
+     - medium
+     - The CPU table stays in the README's minutes, the longest chain stays
+       under 30 minutes, and new benches run beside the loop.
+     - .ci/run starts the drawn stage's configuration beside the whole
+       project's, so its benches do not wait for the loop; CI prints each
+       bench's CPU minutes and their sum.
+   * - L6
+     - The README's status paragraph gave the capture's transient as the
+       reason the ten cycles are out of lock, against its own table.
+     - low
+     - The paragraph says what the table says, with L1's and L2's causes.
+     - README, status paragraph.
+   * - L7
+     - The whole closed runs lock at every corner, and at fast the settled
+       static phase error with the model's trim is 8.94 ps, over 8 ps. No
+       estimate from unsettled cycles matches a settled figure.
+     - high
+     - spe only from cycles that pass the lock rules; make loop-full at
+       every corner once a release as the settled reference; until then the
+       settled figure at fast is recorded as not met.
+     - The whole closed runs of this release (doc/runs/loop_full.md) and
+       the project's own pending row ``spe_settled_fast``.
+   * - M1
+     - At slow the balance itself moves through the measured cycles, as the
+       pump's current between events settles over about five events.
+     - high
+     - The bench prints the current between events and the sum of error and
+       own error cycle by cycle, and measures only once both are steady.
+     - Not yet covered, after release 1.0.
+   * - M2
+     - The trim nulls the ring's own error, while spe is a period difference
+       at clk_out, so after a trim spe keeps the period-profile term.
+     - high
+     - spe from cycles in lock; the run's trim one correction from the
+       model's code by the pump deck's measured trim step, with the sampling
+       flop's sign printed; the budget carries the period-profile term.
+     - Not yet covered, after release 1.0.
+   * - M3
+     - The gain target g = 0.31 comes from a formula without the delay
+       line's memory, and at slow no icp code is left above the top.
+     - high
+     - The target is set in the memory-aware K of the loop bench, and the
+       icp DAC gets a fourth bit.
+     - Not yet covered, after release 1.0.
+   * - M4
+     - The plan's text misstated the run's length and first edge.
+     - low
+     - Corrected in the plan.
+     - Nothing to run.
