@@ -18,15 +18,15 @@ def main():
     try:
         folder = os.environ["SIGNOFF_DIR"]
         header, extracted = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
+        vdd, vdd33 = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDD33"])
     except KeyError as error:
         raise stage.StageError(f"{error.args[0]} is not set; run this bench through signoff") from error
 
     # Both rings, the schematic first. The extracted ring starts from the estimate of the
     # schematic's settled fast run, so that equal stages give equal decks and equal figures.
     schematic, estimates = stage.measure_stage(os.path.join(folder, "schematic"), header,
-                                               os.path.join(ROOT, "cells", f"{stage.STAGE}.spice"), vdd)
-    drawn, _ = stage.measure_stage(os.path.join(folder, "extracted"), header, extracted, vdd,
+                                               os.path.join(ROOT, "cells", f"{stage.STAGE}.spice"), vdd, vdd33)
+    drawn, _ = stage.measure_stage(os.path.join(folder, "extracted"), header, extracted, vdd, vdd33,
                                    estimate=estimates["high"])
 
     # per point

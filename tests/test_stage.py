@@ -185,3 +185,21 @@ def test_accepted_estimates_need_every_point():
     with pytest.raises(StageError, match="accepted twice"):
         stage.accepted_estimates("stage run high: estimate 2E-10 s, done 1\nstage run high: estimate 2E-10 s, done 1\n"
                                  "stage run low: estimate 5E-10 s, done 1\n")
+
+
+# nodesets
+
+def test_plain_nodesets_work_out_each_supply(tmp_path):
+    path = stage.plain_nodesets(os.path.join(CASES, "stage_nodesets_ok.inc"), str(tmp_path / "ring.inc"), 1.2, 3.3)
+    with open(path) as handle:
+        text = handle.read()
+    assert "v(cb_n)=3.142 v(fb_pfd)=2.62e-07 v(fb_pfd_n)=1.2\n" in text
+    assert "v(xdl.xs1.xcn0.1)=1.8\n" in text
+    assert "{" not in text
+
+
+@pytest.mark.parametrize("name, says", [("stage_nodesets_garbled.inc", "not a supply less a number"),
+                                        ("missing.inc", "cannot read"), ("stage_log_ok.txt", "no nodesets")])
+def test_plain_nodesets_fail_on_a_bad_file(tmp_path, name, says):
+    with pytest.raises(StageError, match=says):
+        stage.plain_nodesets(os.path.join(CASES, name), str(tmp_path / "ring.inc"), 1.2, 3.3)

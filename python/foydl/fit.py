@@ -270,13 +270,13 @@ def newton_failed(log):
     return bool(re.search(r"transient op started|gmin stepping|source stepping", log, re.I))
 
 
-def probe_deck(header, netlist, vdd):
+def probe_deck(header, netlist, vdd, nodesets=RING_NODESETS):
     """The ring deck's circuit at band 0 and its default vctrl, with one operating point on Newton alone.
 
     Gmin and source stepping are off, and the transient fallback runs for 1 ps
     only, so that a failed Newton costs little; the probe keeps no result.
     """
-    deck = ring_deck(header, netlist, vdd, bands=(0,), points=(CENTRE_POINT,))
+    deck = ring_deck(header, netlist, vdd, bands=(0,), points=(CENTRE_POINT,), nodesets=nodesets)
     return deck[:deck.index(".control")] + "\n".join((
         ".control", "optran 1 0 0 1p 1p 0", "op", f'echo "{PROBE_DONE}"', "quit", ".endc", ".end", ""))
 
@@ -284,11 +284,11 @@ def probe_deck(header, netlist, vdd):
 _op_options = {}
 
 
-def op_options(folder, header, netlist, vdd, report=print):
+def op_options(folder, header, netlist, vdd, report=print, nodesets=RING_NODESETS):
     """Operating-point options of the ring and memory decks in folder, from one probe a folder and corner."""
-    key = (os.path.abspath(folder), header, netlist)
+    key = (os.path.abspath(folder), header, netlist, nodesets)
     if key not in _op_options:
-        failed = newton_failed(simulate(folder, PROBE_NAME, probe_deck(header, netlist, vdd), tolerate=True))
+        failed = newton_failed(simulate(folder, PROBE_NAME, probe_deck(header, netlist, vdd, nodesets), tolerate=True))
         _op_options[key] = SOURCE_OPTIONS if failed else NEWTON_OPTIONS
         report(f"ring probe: Newton {'failed, so source stepping alone' if failed else 'converged'}")
     return _op_options[key]
@@ -338,7 +338,7 @@ def parents(names):
 
 
 def ring_deck(header, netlist, vdd, bands=BANDS, points=VCTRL_POINTS, ramp_from=None, estimate=None, checks=(),
-              options=NEWTON_OPTIONS):
+              options=NEWTON_OPTIONS, nodesets=RING_NODESETS):
     """The ring deck. estimate, a period near the first run's, sets that run's step and length, the
     bands in checks run at CENTRE_POINT too, and options are its operating point's."""
     ramp = ramp_from is not None
@@ -351,7 +351,7 @@ def ring_deck(header, netlist, vdd, bands=BANDS, points=VCTRL_POINTS, ramp_from=
         source = "Vctrlramp vctrl_src vctrl_base 0"
     return fill(open(os.path.join(ROOT, "benches", "model_ring.sp")).read(), {
         "HEADER": header, "NETLIST": netlist, "STDCELLS": STDCELLS, "PARENTS": parents(RING_PARENTS),
-        "RING": RING_LOADS, "NODESETS": RING_NODESETS, "OP_OPTIONS": options, "VDD": f"{vdd:g}", "RAMP": source,
+        "RING": RING_LOADS, "NODESETS": nodesets, "OP_OPTIONS": options, "VDD": f"{vdd:g}", "RAMP": source,
         "ESTIMATE": f"{estimate or 180e-12:.4g}", "SPAN": f"{1.2 * estimate if estimate else 330e-12:.4g}",
         "SETTLE": f"{RETRY_SETTLE if ramp else 0:g}",
         "BANDS": " ".join(str(band) for band in bands), "POINTS": point_list(points),

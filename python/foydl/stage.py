@@ -200,6 +200,38 @@ def cells_file(folder, stage_netlist):
     return path
 
 
+SUPPLY_EXPRESSION = re.compile(r"\{([^}]*)\}")
+SUPPLY_OFFSET = re.compile(r"(vdd33|vdd)-(\d+(?:\.\d*)?)")
+
+
+def plain_nodesets(source, destination, vdd, vdd33):
+    """Copy the ring's nodesets with each {vdd33-x} or {vdd-x} worked out; any other expression raises.
+
+    ngspice stops with a syntax error on a nodeset whose node does not exist and
+    whose value is an expression, and the extracted stage has lost the inner
+    nodes of the schematic's devices. A plain number on a missing node is only
+    a warning.
+    """
+    supplies = {"vdd": vdd, "vdd33": vdd33}
+
+    def value(found):
+        offset = SUPPLY_OFFSET.fullmatch(found.group(1).replace(" ", ""))
+        if not offset:
+            raise StageError(f"{source}: nodeset value {found.group(0)} is not a supply less a number")
+        return f"{supplies[offset.group(1)] - float(offset.group(2)):.6g}"
+
+    try:
+        with open(source) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise StageError(f"cannot read {source}: {error}") from error
+    if ".nodeset" not in text:
+        raise StageError(f"{source}: no nodesets")
+    with open(destination, "w") as handle:
+        handle.write(SUPPLY_EXPRESSION.sub(value, text))
+    return destination
+
+
 def gate_levels(band, vdd):
     return [f"{vdd if band >> bit & 1 else 0:g}" for bit in range(4)]
 
@@ -248,10 +280,10 @@ def point_runs(vdd, points=POINTS):
     return "\n".join(lines)
 
 
-def ring_deck(header, cells, vdd, options, estimate=FIRST_ESTIMATE_S, points=POINTS):
+def ring_deck(header, cells, vdd, options, nodesets, estimate=FIRST_ESTIMATE_S, points=POINTS):
     return fit.fill(open(os.path.join(fit.ROOT, "benches", "stage.sp")).read(), {
         "HEADER": header, "CELLS": cells, "STDCELLS": fit.STDCELLS, "PARENTS": fit.parents(fit.RING_PARENTS),
-        "RING": fit.RING_LOADS, "NODESETS": fit.RING_NODESETS, "OP_OPTIONS": options,
+        "RING": fit.RING_LOADS, "NODESETS": nodesets, "OP_OPTIONS": options,
         "ESTIMATE": f"{estimate:.9g}", "RUNS": point_runs(vdd, points)})
 
 
@@ -274,19 +306,20 @@ def accepted_estimates(log, points=POINTS):
     return found
 
 
-def measure_stage(folder, header, stage_netlist, vdd, estimate=FIRST_ESTIMATE_S, report=print):
+def measure_stage(folder, header, stage_netlist, vdd, vdd33, estimate=FIRST_ESTIMATE_S, report=print):
     """{point: (period, delays)} of the ring with the stage from stage_netlist, run in folder, and
     {point: the estimate of its settled run}."""
     os.makedirs(folder, exist_ok=True)
     fit.spiceinit(folder)
     cells = cells_file(folder, stage_netlist)
-    options = fit.op_options(folder, header, cells, vdd, report)
+    nodesets = plain_nodesets(fit.RING_NODESETS, os.path.join(folder, "ring_nodesets.inc"), vdd, vdd33)
+    options = fit.op_options(folder, header, cells, vdd, report, nodesets)
     for name, _, _ in POINTS:
         stale = os.path.join(folder, f"stage_{name}.txt")
         if os.path.exists(stale):
             os.remove(stale)
     try:
-        log = fit.simulate(folder, "stage_ring", ring_deck(header, cells, vdd, options, estimate), tolerate=True)
+        log = fit.simulate(folder, "stage_ring", ring_deck(header, cells, vdd, options, nodesets, estimate), tolerate=True)
     except fit.FitError as error:
         raise StageError(str(error)) from error
     results = {}
