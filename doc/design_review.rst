@@ -806,7 +806,21 @@ doc/attempts/loop.md), unless the row names another.
      - The extraction margin would be measured only after the ring is final.
      - high
      - One drawn and extracted stage first, in release 0.3.
-     - Not yet covered, release 0.3. Listed in ``signoff/pending``.
+     - Stage bench of the drawn stage (``signoff/dline_stage.toml``, DRC
+       and LVS clean). With all four stages extracted the ring keeps 0.906,
+       0.905 and 0.905 of its schematic frequency in the top band at tt,
+       slow and fast, where the stage's delay is 1.12 times its schematic's
+       (1.01 in the bottom band), so the top band at slow reads 3.388 GHz
+       with no route between stages. The stage's own wiring is 8.81 fF on
+       each output and 0.64 fF on each input; lumped on the schematic it
+       gives the extracted ring within 0.4 % at slow. A route of about
+       6 fF between stages 1 and 2 and between 3 and 4 takes the extracted
+       top band at slow to 3.270 GHz, and about 11 fF to 3.185 GHz. The schematic
+       target for release 0.3 is a top band at slow of at least 3.41 GHz
+       with those estimates in the schematic (3.88 GHz without them), 5 %
+       over 3.2 GHz after the stage and about 1 % for the multiplexer.
+       Today's ring gives 3.283 GHz with them, about 4 % short, so the ring
+       is resized with release 0.3's bands. Listed in ``signoff/pending``.
    * - K5
      - A shift of the reference while both waveforms are low has no
        solution for shifts near half a period.

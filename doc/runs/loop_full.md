@@ -4,24 +4,27 @@
 
 ## Runs on the present cells
 
-`signoff sim signoff/foydl.toml loop_full --corner tt,slow,fast` from 03:33 on 2026-12-22 (machine clock) on commit 8180152, schematic, with the plate bleeds in and each HBT's thermal node kicked to the temperature of its own power before the free-running point. The model gives the run only its codes and lock point.
+`signoff sim signoff/foydl.toml loop_full --corner tt,slow,fast` from 03:00 to 03:32 on 2026-12-23 (machine clock) on commit 42de8c1, schematic, with the detector's reset at the select window's close and the delay line built of four dline_stage instances. The model gives the run only its codes and lock point.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| band, icp, trim | 5, 6, 74 | 1, 7, 72 | 10, 5, 80 |
-| deck_over_fit | 1.0017 | 0.9997 | 1.0033 |
-| start_offset_mv at the pump's start | 12.4 | 11.9 | 12.3 |
-| own errors, first five cycles after capture | +43.3, -44.9, -6.2, -5.3, -3.8 ps | +29.6, -27.1, -5.2, -5.5, -1.8 ps | +60.3, -67.4, -2.8, -5.4, -5.2 ps |
-| own errors, last 8 cycles | -4.36 to -4.41 ps | -3.58 to -3.64 ps | -6.16 to -6.19 ps |
+| band, icp, trim | 5, 6, 75 | 1, 7, 72 | 10, 6, 77 |
+| deck_over_fit | 1.0013 | 0.9996 | 1.0034 |
+| start_offset_mv at the pump's start | 13.0 | 11.9 | 12.3 |
+| own errors, first five cycles after capture | +31.9, -33.6, -7.0, -6.7, -4.2 ps | +25.1, -25.2, -6.9, -6.3, -3.1 ps | +57.0, -62.3, -6.1, -7.7, -8.1 ps |
+| own errors, last 8 cycles | -3.35 to -3.40 ps | -4.24 to -4.30 ps | -8.64 to -8.68 ps |
+| errors at the injected edge, last 8 cycles | +0.66 to +0.72 ps | -0.25 to -0.32 ps | +8.92 to +8.96 ps |
 | locked | 1 | 1 | 1 |
-| spe_ps, dj_pp_ps | 2.14, 2.94 | 0.86, 1.56 | 5.71, 6.40 |
-| vctrl_v | 0.5419 | 0.5031 | 0.6226 |
-| sel margins, ps | 57.0 / 95.5 | 52.2 / 98.6 | 60.9 / 92.9 |
-| power_mw | 152.54 | 144.06 | 172.71 |
-| vce_max_v, thin_gate_max_v | 1.227, 1.333 | 1.199, 1.261 | 1.255, 1.394 |
-| cpu_s | 2130 | 2101 | 2416 |
+| spe_ps, dj_pp_ps | 0.69, 1.45 | 0.29, 1.30 | 8.94 (not met), 9.59 |
+| vctrl_v | 0.5411 | 0.5034 | 0.6247 |
+| sel margins, ps | 54.7 / 98.2 | 48.9 / 102.2 | 59.0 / 95.4 |
+| power_mw | 156.76 | 147.78 | 177.94 |
+| vce_max_v, thin_gate_max_v | 1.235, 1.305 | 1.202, 1.239 | 1.252, 1.365 |
+| cpu_s | 1629 | 1594 | 1910 |
 
-The whole closed transistor loop locks at every corner from a start 12 mV above its lock vctrl, and holds every lock condition over its last 8 cycles, with the static phase error and the jitter inside the specification's 8 and 12 ps. After capture the first cycle ends 30 to 60 ps late, because the ring waited 2.5 ns at the multiplexer and the delay line's memory is saturated after so long a level, and the errors settle within 1 ps of their end value by the fourth cycle at tt and fast and the tenth at slow. The ring's own edge settles 3.6 to 6.2 ps before the reference, where the model put it at -0.5 to -1.8 ps. The runs before the thermal kick (2026-12-21 from 22:10 and 23:57, commits be93515 and d7f17ae) ended at the same figures to the printed digit. The thin-gate figure at tt and fast is over 1.32 V (listed as thin_gate_overshoot), and the power at fast is over 160 mW, which the specification holds at tt only.
+The whole closed transistor loop locks at every corner from a start 12 to 13 mV above its lock vctrl and holds every lock condition over its last 8 cycles. With the model's trim codes the settled static phase error is 0.69 ps at tt and 0.29 ps at slow, and 8.94 ps at fast, over the specification's 8 ps, while the loop bench's ten cycles read 7.45 ps at fast from cycles that have not settled (listed as spe_settled_fast). The jitter is inside 12 ps at every corner. The own error settles within 0.05 ps of its end value by about the 8th event at tt, the 14th at slow and the 10th at fast, and the sum of the error at the injected edge and the own error is -2.68, -4.56 and +0.29 ps, which is what a trim that nulls the own error would leave. The figures equal those of the same cells before the delay line was split into stage instances (design review L7) to the printed digit. The thin-gate figure at fast is over 1.32 V (thin_gate_overshoot), and the power at fast is over 160 mW, which the specification holds at tt only.
+
+The runs of 2026-12-22 from 03:33 on commit 8180152, before the detector's reset at the window's close and the pump's on-switch loads, locked at every corner with spe 2.14, 0.86 and 5.71 ps and dj 2.94, 1.56 and 6.40 ps.
 
 ## Runs of release 0.2
 
