@@ -39,7 +39,7 @@ let supply = @vsup12[dc]
 set vdd_v = "$&supply"
 let supply = @vsup33[dc]
 set vdd33_v = "$&supply"
-echo "band,vctrl_v,freq_ghz" > bands.csv
+echo "band,vctrl_v,freq_ghz,swing_v,working" > bands.csv
 set failures = 0
 set vce_max = 0
 set nearest = 1
@@ -87,13 +87,42 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     * because at 50 and 70 transients stopped now and then with a time step too small.
     * Bands run from fast to slow, and vctrl from high to low, so the last period
     * with a quarter added bounds the next one.
-    let period = $estimate * 1.25
-    let step = period / 100
-    let settle = 0.3e-9 + 1.5 * period
-    let stop = settle + 4.2 * period
-    set settle = "$&settle"
-    set stop = "$&stop"
-    tran $&step $&stop 0 $&step
+    *
+    * A run that stops short of its end, with a time step too small, is run again
+    * at half the step and then at a third. A later kick does not help, because
+    * the step grid follows the kick and the stop comes at the same point of the
+    * waveform. Only the run that reaches its end is measured.
+    set divisor = 100
+    set tries = 1
+    set reached = 0
+    while $reached = 0
+      let period = $estimate * 1.25
+      let step = period / $divisor
+      let settle = 0.3e-9 + 1.5 * period
+      let stop = settle + 4.2 * period
+      set settle = "$&settle"
+      set stop = "$&stop"
+      set previous = "$curplot"
+      tran $&step $&stop 0 $&step
+      strcmp same "$curplot" "$previous"
+      set last = 0
+      if $same <> 0
+        let finish = time[length(time) - 1]
+        set last = "$&finish"
+      end
+      if $last > 0.999 * $stop
+        set reached = 1
+      else
+        echo "band $band at vctrl $vctrl: try $tries stopped at $last s of $stop s"
+        if $tries = 3
+          set reached = -1
+        end
+        let count = $tries + 1
+        set tries = "$&count"
+        let divisor = 100 * $tries
+        set divisor = "$&divisor"
+      end
+    end
 
     * Each result is preset to a failing value, because a failed meas keeps the
     * value of an earlier run.
@@ -101,19 +130,43 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     let ta = -1
     let tb = -1
     let swing = 0
-    meas tran ta when fbd=0 td=$settle rise=1
-    meas tran tb when fbd=0 td=$settle rise=4
-    meas tran swing pp fbd from=$settle to=$stop
+    set edges = 0
     set ok = 0
-    if ta > 0 and tb > ta and swing > 0.3
-      set ok = 1
+    if $vctrl > 0.5
+      set freq_top = 0
     end
-    if $ok > 0
+    if $reached > 0
+      meas tran ta when fbd=0 td=$settle rise=1
+      meas tran tb when fbd=0 td=$settle rise=4
+      meas tran swing pp fbd from=$settle to=$stop
+      if ta > 0 and tb > ta
+        set edges = 1
+      end
+      if $edges > 0 and swing > 0.3
+        set ok = 1
+      end
+    end
+
+    * A run with edges but less than 0.3 V pp at fb is written with its frequency
+    * and marked short. It does not count as a failed run here, because the post
+    * script names it and keeps the band rows from it.
+    if $edges > 0
       let freq = 3 / (tb - ta) / 1e9
       let measured = (tb - ta) / 3
       set estimate = "$&measured"
       echo "freq_band{$band}_{$vctrl} = $&freq"
-      echo "$band,$vctrl,$&freq" >> bands.csv
+      echo "$band,$vctrl,$&freq,$&swing,$ok" >> bands.csv
+    else
+      let count = $failures + 1
+      set failures = "$&count"
+      if $reached < 0
+        echo "ERROR: band $band at vctrl $vctrl stopped in every try"
+      else
+        echo "ERROR: band $band at vctrl $vctrl did not oscillate (swing $&swing V)"
+      end
+      echo "$band,$vctrl,nan,$&swing,0" >> bands.csv
+    end
+    if $ok > 0
       if $vctrl > 0.5
         set freq_top = "$&freq"
       else
@@ -126,11 +179,6 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
           set memory_vctrl = "$&point"
         end
       end
-    else
-      let count = $failures + 1
-      set failures = "$&count"
-      echo "ERROR: band $band at vctrl $vctrl did not oscillate (swing $&swing V)"
-      echo "$band,$vctrl,nan" >> bands.csv
     end
 
     * multiplexer and stage delays on one ring edge
@@ -258,10 +306,10 @@ else
   meas tran tr when refd=0 rise=1
   meas tran t0 when ringd=0 td=0.7n rise=1
   meas tran t3 when ringd=0 td=0.7n rise=4
-  if tr < 0 or t0 < 0 or t3 < t0
+  if tr < 0 or t0 < 0 or t3 < t0 or time[length(time) - 1] < 2.59e-9
     let count = $failures + 1
     set failures = "$&count"
-    echo "ERROR: the memory's free run gave no edges"
+    echo "ERROR: the memory's free run gave no edges or stopped short"
   else
     * Targets are times at the multiplexer output. The reference's delay is taken
     * from the source's mid-point, and the A path adds about 10 ps after ref.
@@ -300,9 +348,15 @@ else
     alter @vselin_p[pwl] = [ $selwave_p ]
     alter @vselin_n[pwl] = [ $selwave_n ]
     let stop = target
+    set stop = "$&stop"
     let ring_ps = ring_period * 1e12
     echo "memory_ring_period_ps = $&ring_ps"
-    tran 1.5p $&stop 0 1.5p
+    tran 1.5p $stop 0 1.5p
+    if time[length(time) - 1] < 0.999 * $stop
+      let count = $failures + 1
+      set failures = "$&count"
+      echo "ERROR: the memory run stopped short of its end"
+    end
     let muxd = v(ring_p) - v(ring_n)
     let lined = v(fb_n) - v(fb_p)
     let seld = v(sel_p) - v(sel_n)

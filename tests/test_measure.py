@@ -280,10 +280,39 @@ def test_band_figures_do_not_depend_on_row_order():
     assert measure.band_figures(bands, 3.2) == measure.band_figures(reversed_bands, 3.2)
 
 
-@pytest.mark.parametrize("name", ["bands_missing_end.csv", "bands_nan.csv", "no_such.csv"])
+BAD_BAND_TABLES = ["bands_missing_end.csv", "bands_nan.csv", "no_such.csv", "bands_no_swing.csv",
+                   "bands_garbled.csv", "bands_working_two.csv", "bands_twice.csv", "bands_no_swing_value.csv"]
+
+
+@pytest.mark.parametrize("name", BAD_BAND_TABLES + ["bands_short.csv"])
 def test_read_bands_refuses_bad_tables(name):
     with pytest.raises(MeasureError):
         measure.read_bands(os.path.join(CASES, name))
+
+
+@pytest.mark.parametrize("name", BAD_BAND_TABLES)
+def test_read_band_runs_refuses_bad_tables(name):
+    with pytest.raises(MeasureError):
+        measure.read_band_runs(os.path.join(CASES, name))
+
+
+def test_short_runs_keep_their_frequency_and_swing():
+    runs = measure.read_band_runs(os.path.join(CASES, "bands_short.csv"))
+    assert len(runs) == 6
+    assert runs[0] == {"band": 0, "vctrl_v": 0.80, "freq_ghz": 3.9445, "swing_v": 0.293, "working": 0}
+    short = measure.short_runs(runs)
+    assert [(run["band"], run["vctrl_v"]) for run in short] == [(0, 0.80), (0, 0.35), (1, 0.35), (2, 0.35)]
+    assert short[2]["freq_ghz"] == 3.0875 and short[2]["swing_v"] == 0.297
+    assert math.isnan(short[3]["freq_ghz"])
+
+
+def test_a_short_run_gives_no_band_table():
+    runs = measure.read_band_runs(os.path.join(CASES, "bands_short.csv"))
+    with pytest.raises(MeasureError, match="band 0 at 0.80 V, band 0 at 0.35 V, band 1 at 0.35 V, band 2 at 0.35 V"):
+        measure.band_table(runs)
+    working = [run for run in runs if run["working"]]
+    assert measure.short_runs(working) == []
+    assert measure.band_table(working) == {1: {0.80: 3.6699}, 2: {0.80: 3.3675}}
 
 
 @pytest.mark.parametrize("near, far", [(5, 6), (6, 5)])

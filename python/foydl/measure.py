@@ -434,28 +434,65 @@ def mean_power(time, currents, volts, start, stop):
 
 # Delay-line bands
 
-def read_bands(path):
-    """Rows of bands.csv as {band: {vctrl: freq_ghz}}; every band needs both window ends."""
+def read_band_runs(path):
+    """Rows of bands.csv as runs, each {band, vctrl_v, freq_ghz, swing_v, working}, in the table's order.
+
+    Every band needs both window ends, once each. A working run needs a
+    frequency. A run that is not working is short of swing at fb, and its
+    frequency is nan where the ring gave no edges.
+    """
     try:
         with open(path, newline="") as handle:
             rows = list(csv.DictReader(handle))
     except OSError as error:
         raise MeasureError(f"cannot read {path}: {error}") from error
-    bands = {}
+    runs = []
+    ends = {}
     for number, row in enumerate(rows, start=2):
         try:
-            band, vctrl, freq = int(row["band"]), float(row["vctrl_v"]), float(row["freq_ghz"])
+            run = {"band": int(row["band"]), "vctrl_v": float(row["vctrl_v"]), "freq_ghz": float(row["freq_ghz"]),
+                   "swing_v": float(row["swing_v"]), "working": int(row["working"])}
         except (KeyError, TypeError, ValueError) as error:
             raise MeasureError(f"{path}:{number}: bad row {row}") from error
-        if not freq > 0 or math.isinf(freq):
-            raise MeasureError(f"{path}:{number}: no frequency for band {band}")
-        bands.setdefault(band, {})[vctrl] = freq
-    if not bands:
+        if run["working"] not in (0, 1):
+            raise MeasureError(f"{path}:{number}: working is {run['working']}, need 0 or 1")
+        if not run["swing_v"] >= 0 or math.isinf(run["swing_v"]):
+            raise MeasureError(f"{path}:{number}: no swing for band {run['band']}")
+        freq = run["freq_ghz"]
+        if math.isinf(freq) or freq <= 0 or run["working"] and math.isnan(freq):
+            raise MeasureError(f"{path}:{number}: no frequency for band {run['band']}")
+        if run["vctrl_v"] in ends.setdefault(run["band"], set()):
+            raise MeasureError(f"{path}:{number}: band {run['band']} at {run['vctrl_v']} V twice")
+        ends[run["band"]].add(run["vctrl_v"])
+        runs.append(run)
+    if not runs:
         raise MeasureError(f"{path}: no rows")
-    for band, ends in bands.items():
-        if len(ends) != 2:
-            raise MeasureError(f"{path}: band {band} has {len(ends)} window ends, need 2")
+    for band, found in ends.items():
+        if len(found) != 2:
+            raise MeasureError(f"{path}: band {band} has {len(found)} window ends, need 2")
+    return runs
+
+
+def short_runs(runs):
+    """The runs that are not working, so the band rows cannot be taken from the table."""
+    return [run for run in runs if not run["working"]]
+
+
+def band_table(runs):
+    """{band: {vctrl: freq_ghz}} for band_figures; every run must be working."""
+    short = short_runs(runs)
+    if short:
+        named = ", ".join(f"band {run['band']} at {run['vctrl_v']:.2f} V" for run in short)
+        raise MeasureError(f"{named} short of swing, so no band figures")
+    bands = {}
+    for run in runs:
+        bands.setdefault(run["band"], {})[run["vctrl_v"]] = run["freq_ghz"]
     return bands
+
+
+def read_bands(path):
+    """Rows of bands.csv as {band: {vctrl: freq_ghz}}; every band needs both window ends, each working."""
+    return band_table(read_band_runs(path))
 
 
 def band_figures(bands, target_ghz):
