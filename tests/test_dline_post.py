@@ -65,3 +65,28 @@ def test_missing_or_short_inputs_fail(tmp_path, table, memory):
     result = run_post(tmp_path, table, memory)
     assert result.returncode == 1
     assert "dline post failed" in result.stderr
+
+
+@pytest.fixture
+def bench():
+    sys.path.insert(0, os.path.join(ROOT, "benches"))
+    import dline
+    yield dline
+    sys.path.remove(os.path.join(ROOT, "benches"))
+
+
+def test_the_bench_deck_takes_the_corner_after_its_title(bench):
+    text = bench.deck("/run/header.spice", "/run/cells.spice")
+    lines = text.splitlines()
+    with open(os.path.join(ROOT, "benches", "dline.sp")) as handle:
+        assert lines[0] == handle.readline().rstrip("\n")
+    assert lines[1:3] == [".include /run/header.spice", ".include /run/cells.spice"]
+    assert lines[3].startswith(".include ") and lines[3].endswith("sg13g2_stdcell.spice")
+    assert "$ROOT" not in text
+    assert f".include {os.path.abspath(ROOT)}/cells/dline.spice" in lines
+
+
+def test_the_bench_needs_signoff(bench, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(bench.BenchError, match="SIGNOFF_HEADER"):
+        bench.main()
