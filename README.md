@@ -118,6 +118,15 @@ Block benches, schematic, run by `make bench BENCH=... CORNER=...` (signoff runs
 
 The fan-out buffers (cells/fanout.spice) take the loads off the ring: fb drives only the multiplexer's B input and two buffer pairs, one for the counter and the driver and one for the detector cells and the sampling flop, whose reference side has an equal buffer, and tap2 drives one buffer for the select flop. The band bench and the model bench's ring deck share the ring of benches/ring_loads.inc, with the bias cell, the buffers and the devices behind them ([no operating point with the cells behind the fan-out buffers](doc/failures/dline-bench-cells-op.md)). The dline figures are from the CI run above, with the plate bleeds in. The model bench's ring deck (`fit.measure_ring`, scratch run at tt with the dline run's netlist, before the plate bleeds) agreed with the band bench within 0.04 % in bands 0 and 5 at both window ends. The top band reaches 3.741 GHz at slow, just over the 3.7 GHz that the band plan keeps for extraction. The same bench measures alpha, the delay line's memory, by swapping reference edges in up to 10 ps early and late. It stays near 0.38 at tt in bands 4 to 6 over the window (0.387 at band 4 and 0.37 V, 0.380 at band 6 and 0.78 V, through `fit.measure_memory`), because four single-pole stages in a half period each keep about a sixteenth of their last swing, so it was not reduced. The select figures are from `signoff sim signoff/foydl.toml select --corner tt,slow,fast` started at 00:54 on 2026-12-22, on the cells with the plate bleeds, schematic. Its largest Vce is now under 1.4 V at every corner, where a run before the fan-out buffers read 1.79 V at tt and 2.07 V at fast in its first 200 ps; which change brought it down was not examined. Its skip case still sees no skipped injection, because after its vctrl step the reference comes 192, 139 and 250 ps before the window (see signoff/pending).
 
+The band bench also runs at any corner inside the specification's range through `--at`, for example `signoff sim signoff/foydl.toml dline --corner tt --at temp=125` or `--corner fast --at temp=125 --at vdd=1.14 --at vdd33=3.135`. At 125 C some of its transients stop with a time step too small and are run again at half the step ([transients stopped at 125 C](doc/failures/dline-bench-hot-stop.md)). Because the stop stays in the log, which voids a deck bench's run, the bench is a command (benches/dline.py) that runs benches/dline.sp and checks the log itself. A band run whose swing at fb is under the bench's 0.3 V is printed with its frequency and swing and marked short, and the band rows are then left without a value ([short swing at the slow process and -40 C](doc/failures/dline-bench-cold-swing.md)). Over the range the band rows are not all met (signoff/pending, dline_hot_overlap and dline_cold_swing):
+
+| Corner (schematic, commits 2be42fb and fcda165) | lowest band, GHz | highest band, GHz | least overlap, % | alpha | runs retried | CPU s |
+|---|---|---|---|---|---|---|
+| tt, -40 C | 1.904 | 5.385 | 6.61 | 0.390 | 0 | 137.5 |
+| tt, 125 C | 1.631 | 4.450 | 2.67 | 0.374 | 2 | 270.6 |
+| ss, -40 C, low supplies, wcs | six runs short | | | 0.361 | 0 | 224.9 |
+| ff, 125 C, low supplies, bcs | 1.979 | 5.212 | 2.76 | 0.401 | 5 | 289.2 |
+
 The detector now runs in CI at every corner, as one short run that steps icp code and vctrl, with a reference pulse left out once. Its rows (the reset overlap, the missing pulse and the span) are from `signoff sim signoff/foydl.toml detector --corner tt,slow,fast` on the cells of commit f1a466a (2026-12-22 from 22:23, schematic), where the detector resets a flop left alone when the select window closes ([pfd: lone reset that cut the overlap or came too late](doc/failures/pfd-lone-reset.md)). The span is read on the third event after each step, where the pump's replica has not settled, so the loop bench's figures for the same effects (Results) are the ones that count. The offset, gain, trim step and current-between-events rows are from the long deck of release 0.2 (now `detector_trim`) on the cells of commit 32ba77e (18:10 to 18:16, schematic), which was not rerun with the new reset ([detector bench: one short run for every corner](doc/failures/detector-bench-one-run.md)). The cp_gates and pfd_gates rows are from the runs of 18:02 on the same cells, the ref_det rows from the runs of 15:12 to 15:41 with the RC delay, and the select vbn row from the runs of the source-switched tails ([select_ff and counter: tail gates switched from vbn](doc/failures/select_ff-vbn-gates.md)), all schematic. The translator figures are from the run of the final cml2cmos (also at tt -40 C: spread 1.13 ps over 70 ps to 2.5 ns, under 0.9 ps from 100 ps). The counter figures are from their designer's runs before the last cml2cmos change. The failure notes in doc/failures give the history of each block, and the design review with its covering runs, passing or failing, is in [doc/design_review.rst](doc/design_review.rst).
 
 Plots: the bands of the model's ring at each corner and the ring's law with the measured points (doc/plots/tuning_curves.png, from the model bench's development run of commit 4336120 from 22:48, schematic fits), vctrl over the whole closed transistor run at tt (doc/plots/lock_transient.png, loop_full run of commit d7f17ae from 23:57, schematic), and vctrl over the loop bench's ten cycles at tt (doc/plots/phase_step.png, loop bench development run of commit 4336120, schematic). `make plots` redraws them from the newest runs of model, loop_full and loop under build/signoff.
