@@ -28,6 +28,7 @@ Ports are in this order. Band, code and select bits are listed least significant
 | cmos2cml | in out_p out_n vbn vdd33 vdd vss |
 | mux | a_p a_n b_p b_n sel_p sel_n out_p out_n vbn vdd33 vss |
 | dline | in_p in_n out_p out_n tap2_p tap2_n itail band0 band1 band2 band3 vbn vdd33 vdd vss |
+| dline_stage | in_p in_n out_p out_n itail vgate band0 band1 band2 band3 vdd33 vss |
 | vtoi | vctrl itail en vbn vdd33 vdd vss |
 | cml_ef | in_p in_n out_p out_n vbn vdd33 vss |
 | cml_buf | in_p in_n out_p out_n vbn vdd33 vss |
