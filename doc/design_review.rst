@@ -807,7 +807,7 @@ doc/attempts/loop.md), unless the row names another.
      - high
      - One drawn and extracted stage first, in release 0.3.
      - Stage bench of the drawn stage (``signoff/dline_stage.toml``, DRC
-       and LVS clean). With all four stages extracted the ring keeps 0.906,
+       and LVS clean, SIGNOFF PASS in the CI run of commit 4787f90). With all four stages extracted the ring keeps 0.906,
        0.905 and 0.905 of its schematic frequency in the top band at tt,
        slow and fast, where the stage's delay is 1.12 times its schematic's
        (1.01 in the bottom band), so the top band at slow reads 3.388 GHz

@@ -17,7 +17,9 @@ Release 0.2 adds the logic (band search, icp from the measured gain, vctrl prese
 
 The model predicts the transistors' answer to a phase step within 7 % at every corner, and their gain per detector event within 15 %. The whole closed transistor loop locks at every corner.
 
-The release is not complete. The ten transistor cycles of the loop bench are not in lock at any corner, because the capture's transient is still in the first measured cycle, and their static phase error misses at tt and slow (see Results). The pump's charge at zero error still moves with vctrl and a current flows into vctrl between events, because the pump keeps release 0.2's replica amplifier and the 10 kohm from r_mid to dump; two repairs without that resistor were built and not kept ([cp: the balance repairs that were not kept](doc/failures/cp-balance-repair.md)). Layout follows in release 0.3.
+Release 0.3 begins with one drawn stage of the delay line. The delay line is now four instances of one stage cell (cells/dline_stage.spice), which `layout/dline.py` draws from the kit's PCells with its own wires. It passes the kit's DRC deck and LVS in its own configuration (signoff/dline_stage.toml), and its extraction runs in the band bench's ring in place of the schematic stage. With all four stages extracted the ring keeps 0.905 of its schematic frequency at every corner, 3.388 GHz in the fastest band at slow, so the schematic's fastest band at slow must reach 3.41 GHz once the stage's wiring and the routes between stages are carried as estimates ([Drawn delay-line stage and what extraction costs](doc/runs/stage.md)). Today's ring gives 3.283 GHz with them, about 4 % short, and is resized against that target with the bands that hold over temperature. The band bench now runs at any corner inside the specification's range, where it misses the 3 % band overlap at 125 C and the swing check at the slow process and -40 C.
+
+The release is not complete. The ten transistor cycles of the loop bench are not in lock at any corner, because the loop is still converging through the four measured cycles. The start misses the deck's balance by 1.3 to 3.2 ps, and after pump_en the pump's current between events settles over about five events, so at slow the balance itself moves through them (design review, L1 and M1). Their static phase error reads as met at every corner, but it is read from cycles that have not settled. The whole closed run at fast settles at 8.94 ps with the model's trim, over the 8 ps limit, so the settled figure is listed as not met (spe_settled_fast; L2 and L7). The pump's charge at zero error still moves with vctrl and a current flows into vctrl between events, because the pump keeps release 0.2's replica amplifier and the 10 kohm from r_mid to dump; two repairs without that resistor were built and not kept ([cp: the balance repairs that were not kept](doc/failures/cp-balance-repair.md)). These rows wait, with the rest of lock on transistors, until every part of the specification exists.
 
 ## Block diagram
 
@@ -47,7 +49,7 @@ Four CML buffers (cell `fanout`) sit between the ring and its loads: one on fb f
 
 ## Results
 
-Every figure below comes from the schematic (transistor cells with estimated wire loads) or from the block model fitted to schematic runs at the same corner, through `signoff`. Nothing is from an extracted layout. The figures are those of the full `.ci/run` of commit cb18d1a on a clean clone (a copy of shared/ beside it, an empty HOME, CI=true), started at 22:43 on 2026-12-22 (machine clock). It ended SIGNOFF OPEN (spec 16 of 28 items passed, faults 2 of 2, every failure on the pending list) with 325 tests passed and 1510 s of wall time; its exit status was not captured, but each condition that the script's exit tests held (tests passed, a SIGNOFF OPEN verdict, the CPU table printed). The commits after cb18d1a change only this page, the records in doc and the reason text of pending rows. A second `.ci/run`, of commit 71feeda on a clean clone with an empty HOME from 23:19, exited 0 with the same verdict, the same figures, 325 tests passed, 1426 s of wall time and 91.4 CPU minutes. Rows that are not met, and every part not built yet, are in `signoff/pending` with their reasons. The whole closed runs (loop_full) are older, of release 0.2's cells before this release's repairs.
+Every figure below comes from the schematic (transistor cells with estimated wire loads), from the block model fitted to schematic runs at the same corner, or, where the run says extracted, from the drawn delay-line stage extracted with capacitance only, through `signoff`. The figures are those of the full `.ci/run` of commit 4787f90 on a clean clone (a copy of shared/ beside it, an empty HOME, CI=true), started at 04:28 on 2026-12-23 (machine clock). It exited 0 after 1592 s of wall time with 398 tests passed, SIGNOFF OPEN for signoff/foydl.toml (spec 16 of 28 items passed, faults 2 of 2, every failure on the pending list) and SIGNOFF PASS for signoff/dline_stage.toml (drc, lvs, pex and the stage row), in 103.5 CPU minutes. The commits after 4787f90 change only this page, the records in doc and the reason text of project rows in the pending list. Every figure of the loop, model, dline and detector benches equals that of the CI run of commit cb18d1a (2026-12-22 from 22:43), because the cells did not change. Rows that are not met, and every part not built yet, are in `signoff/pending` with their reasons. The whole closed runs (loop_full) are development runs of this release's cells.
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
@@ -79,14 +81,18 @@ Every figure below comes from the schematic (transistor cells with estimated wir
 | one reference pulse missing, charge over one side's in a normal overlap | at most 1 (project row) | 0.78 | 0.72 | 0.95 | detector |
 | span of the charge at zero error over vctrl and icp code | at most 1 fC (project row) | 3.96 (not met) | 25.92 (not met) | 3.92 (not met) | detector |
 | codes of the model's calibration, N = 16 (band, icp, trim) | | 5, 6, 75 | 1, 7, 72 | 10, 6, 77 | loop, settling run on the model with manual band |
-| lock in the whole closed run, last 8 of 28 cycles | (1) | 1 | 1 | 1 | loop_full, development runs of 03:33 (below) |
-| static phase error and jitter in the whole closed run | (8 and 12 ps) | 2.14, 2.94 | 0.86, 1.56 | 5.71, 6.40 | loop_full |
+| lock in the whole closed run, last 8 of 28 cycles | (1) | 1 | 1 | 1 | loop_full, development runs of 2026-12-23 from 03:00 (below) |
+| static phase error and jitter in the whole closed run | (8 and 12 ps; fast listed as spe_settled_fast) | 0.69, 1.45 | 0.29, 1.30 | 8.94 (not met), 9.59 | loop_full |
+| drawn stage: DRC errors, LVS | 0, match | 0, match | | | stage configuration, extracted (capacitance only) |
+| ring with all four stages extracted, fastest band at 0.80 V, GHz | at least 3.2 (project row) | 4.528 | 3.388 | 5.750 | stage, extracted |
+| ring frequency extracted over schematic, worse of the fastest and slowest band | | 0.906 | 0.905 | 0.905 | stage |
+| stage delay extracted over schematic, fastest band | | 1.118 | 1.120 | 1.116 | stage |
 
-The loop bench fits only the band it locks in (the ring's law from five vctrl points, its lag behind vctrl, and the pump, filter and memory decks), runs the model's calibration with that band set by hand, and then one whole-deck run of about 87 ns that starts in lock, with no capture ([Loop bench runs](doc/runs/loop.md)). The deck powers up over 2 ns with the pump and injection off, the reference running and the ring free, and each HBT's thermal node is kicked to the temperature of its own power before the ring's period is read over 16 cycles. A bench source then holds vctrl at the lock value for the aimed balance, because vctrl drifts with the pump's dump buffer while the pump is off ([loop: vctrl drifts while the pump is off, so the start in lock holds it](doc/failures/loop-start-hold.md)), and the thermal nodes are kicked again at that power. Late in a low phase the bench reads the ring's period over the reference cycle before, corrects the hold, finds the window's ring edge from the select flop's master and tapb, and stretches that one low phase so that the reference edge two cycles later lands on the ring's own edge plus the aimed balance. inj_en rises 2.2 ns before that edge, vctrl is corrected once more from the ring's period just before it, and pump_en releases the hold 2 ns after it. One settling event, four measured cycles, a 20 ps reference step and five compared cycles follow. The aimed balance comes from a pump deck run at the run's codes with steady errors of +4 and -4 ps, and the bench prints it beside the balance that the ten cycles show. The first injection is now a normal one at every corner and the static phase error is met, but no corner is in lock, because the aimed balance lies 1.3 to 3.2 ps from the deck's own and the loop still moves through the measured cycles (attempt 9 in [Transistor loop: lock, static phase error, jitter and agreement with the model](doc/attempts/loop.md)). The whole closed runs of `make loop-full`, which capture and give the loop 20 cycles before they judge it, lock at every corner ([Whole closed transistor loop](doc/runs/loop_full.md)).
+The loop bench fits only the band it locks in (the ring's law from five vctrl points, its lag behind vctrl, and the pump, filter and memory decks), runs the model's calibration with that band set by hand, and then one whole-deck run of about 87 ns that starts in lock, with no capture ([Loop bench runs](doc/runs/loop.md)). The deck powers up over 2 ns with the pump and injection off, the reference running and the ring free, and each HBT's thermal node is kicked to the temperature of its own power before the ring's period is read over 16 cycles. A bench source then holds vctrl at the lock value for the aimed balance, because vctrl drifts with the pump's dump buffer while the pump is off ([loop: vctrl drifts while the pump is off, so the start in lock holds it](doc/failures/loop-start-hold.md)), and the thermal nodes are kicked again at that power. Late in a low phase the bench reads the ring's period over the reference cycle before, corrects the hold, finds the window's ring edge from the select flop's master and tapb, and stretches that one low phase so that the reference edge two cycles later lands on the ring's own edge plus the aimed balance. inj_en rises 2.2 ns before that edge, vctrl is corrected once more from the ring's period just before it, and pump_en releases the hold 2 ns after it. One settling event, four measured cycles, a 20 ps reference step and five compared cycles follow. The aimed balance comes from a pump deck run at the run's codes with steady errors of +4 and -4 ps, and the bench prints it beside the balance that the ten cycles show. The first injection is now a normal one at every corner, but no corner is in lock, because the aimed balance lies 1.3 to 3.2 ps from the deck's own and the loop still moves through the measured cycles, and the static phase error that these cycles show is read before the loop has settled (attempt 9 in [Transistor loop: lock, static phase error, jitter and agreement with the model](doc/attempts/loop.md)). The whole closed runs of `make loop-full`, which capture and give the loop 20 cycles before they judge it, lock at every corner, and at fast their settled static phase error with the model's trim is 8.94 ps ([Whole closed transistor loop](doc/runs/loop_full.md)).
 
 With the ring's lag the model's bandwidth is met at every corner and N ([attempts at the bandwidth](doc/attempts/bandwidth.md), attempt 4), and the pump mirror fault is caught at every corner. The lag also makes acquisition from a start 2 % slow swing vctrl to 0.826 and 0.820 V at N = 14 and 16, over the window's 0.80 V. The detector's reset at the select window's close does not change that, because the pull-in comes through skipped injections, where no window opens. Those two checks of the logic bench are listed misses in `signoff/pending`, and the pump gate of the design review's R9 is still their repair.
 
-CPU minutes, as .ci/run prints them in the run of cb18d1a (and in the second run, of 71feeda): loop 17.4, 16.8 and 19.8 at tt, slow and fast (16.2, 16.2 and 18.6), model 4.3, 4.6 and 5.1 (4.1, 4.5, 4.7), dline 1.9, 4.0 and 2.3 (1.7, 3.9, 2.2), detector 1.6, 1.5 and 1.9 (1.6, 1.5, 1.7), logic 0.5, and the faults' runs 4.2, 4.8 and 4.9 for the pump mirror fault's model benches and 0.5 for the logic fault (4.2, 4.6, 4.7 and 0.4), 96.2 CPU minutes in all (91.4), inside the plan's 168 and under 200. The loop bench at fast (aim 18) and the detector bench (aim 1) are over their aims in both runs. The dline bench at slow sits at its aim of 4 minutes (241.3 s in the first run, 236.5 s in the second), and CPU time on this machine moves by up to 15 % from one run to the next ([CPU time of the benches](doc/attempts/cpu.md)). The loop and detector benches are listed in `signoff/pending`.
+CPU minutes, as .ci/run prints them in the run of 4787f90: loop 18.4, 17.9 and 20.7 at tt, slow and fast, model 4.6, 5.2 and 5.4, dline 2.0, 4.5 and 2.5, detector 1.7, 1.7 and 1.9, logic 0.6, the faults' runs 4.4, 5.0 and 5.2 for the pump mirror fault's model benches and 0.5 for the logic fault, and the drawn stage's bench 0.4, 0.4 and 0.5, 103.5 CPU minutes in all, inside the plan's 180 and under 200. The same benches took 91.4 to 96.2 minutes in the two CI runs of 2026-12-22, and the dline bench's old deck and its new command form, run side by side on this machine on 2026-12-23, took 273.6 and 275.3 s at slow, so most of the rise is the machine's ([CPU time of the benches](doc/attempts/cpu.md)). The loop bench at tt and fast (aim 18), the model bench at slow and fast (aim 5), the dline bench at slow (aim 4) and the detector bench (aim 1) are over their aims and listed in `signoff/pending`. The drawn stage's configuration runs beside signoff/foydl.toml, so it adds nothing to the longest chain, the loop bench's fit and transistor cycles.
 
 Block benches, schematic, run by `make bench BENCH=... CORNER=...` (signoff runs only the benches that a row names, so of these CI runs only the detector bench):
 
@@ -127,13 +133,15 @@ The band bench also runs at any corner inside the specification's range through 
 | ss, -40 C, low supplies, wcs | six runs short | | | 0.361 | 0 | 224.9 |
 | ff, 125 C, low supplies, bcs | 1.979 | 5.212 | 2.76 | 0.401 | 5 | 289.2 |
 
+With band and vctrl held the ring at tt runs 17 % slower at 125 C than at -40 C (band 5 at 0.80 V, 3.734 against 3.093 GHz, the same runs), more than one band's span, so no band chosen at one end of the range holds its frequency at the other. The temperature-held bands of release 0.3 start from this figure.
+
 The detector now runs in CI at every corner, as one short run that steps icp code and vctrl, with a reference pulse left out once. Its rows (the reset overlap, the missing pulse and the span) are from `signoff sim signoff/foydl.toml detector --corner tt,slow,fast` on the cells of commit f1a466a (2026-12-22 from 22:23, schematic), where the detector resets a flop left alone when the select window closes ([pfd: lone reset that cut the overlap or came too late](doc/failures/pfd-lone-reset.md)). The span is read on the third event after each step, where the pump's replica has not settled, so the loop bench's figures for the same effects (Results) are the ones that count. The offset, gain, trim step and current-between-events rows are from the long deck of release 0.2 (now `detector_trim`) on the cells of commit 32ba77e (18:10 to 18:16, schematic), which was not rerun with the new reset ([detector bench: one short run for every corner](doc/failures/detector-bench-one-run.md)). The cp_gates and pfd_gates rows are from the runs of 18:02 on the same cells, the ref_det rows from the runs of 15:12 to 15:41 with the RC delay, and the select vbn row from the runs of the source-switched tails ([select_ff and counter: tail gates switched from vbn](doc/failures/select_ff-vbn-gates.md)), all schematic. The translator figures are from the run of the final cml2cmos (also at tt -40 C: spread 1.13 ps over 70 ps to 2.5 ns, under 0.9 ps from 100 ps). The counter figures are from their designer's runs before the last cml2cmos change. The failure notes in doc/failures give the history of each block, and the design review with its covering runs, passing or failing, is in [doc/design_review.rst](doc/design_review.rst).
 
-Plots: the bands of the model's ring at each corner and the ring's law with the measured points (doc/plots/tuning_curves.png, from the model bench's development run of commit 4336120 from 22:48, schematic fits), vctrl over the whole closed transistor run at tt (doc/plots/lock_transient.png, loop_full run of commit d7f17ae from 23:57, schematic), and vctrl over the loop bench's ten cycles at tt (doc/plots/phase_step.png, loop bench development run of commit 4336120, schematic). `make plots` redraws them from the newest runs of model, loop_full and loop under build/signoff.
+Plots: the bands of the model's ring at each corner and the ring's law with the measured points (doc/plots/tuning_curves.png, from the model bench's development run of commit 4336120 from 22:48, schematic fits), vctrl over the whole closed transistor run at tt (doc/plots/lock_transient.png, loop_full run of commit d7f17ae from 23:57, schematic), vctrl over the loop bench's ten cycles at tt (doc/plots/phase_step.png, loop bench development run of commit 4336120, schematic), and the drawn delay-line stage (doc/plots/dline_stage_layout.png, drawn by tools/layout_plot.py from the GDS of `make layout` at commit b374e28). `make plots` redraws them from the newest runs of model, loop_full and loop under build/signoff and from build/gds.
 
 ## Tools
 
-The project needs these tools on the machine: `signoff` (the sign-off command), ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog (the logic bench and the model), Yosys with read_slang (the logic's synthesis check), Python 3 with venv, and GNU make. make installs pytest and matplotlib into `build/venv` from `requirements.txt`. `signoff run` judges every locked row of the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list (`signoff/pending`).
+The project needs these tools on the machine: `signoff` (the sign-off command), ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog (the logic bench and the model), Yosys with read_slang (the logic's synthesis check), Python 3 with venv, KLayout's Python module (`klayout.db`, in `$PYTHON_EXE`, by default /opt/eda/bin/python3) for the layout script, and GNU make. make installs pytest and matplotlib into `build/venv` from `requirements.txt`. `signoff run` judges every locked row of the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list (`signoff/pending`).
 
 ## Set-up and use
 
@@ -144,17 +152,19 @@ make test      # the project's own tests
 make loop      # the loop bench at tt: fit, model settling run, captured transistor run
 ```
 
-`make bench BENCH=dline CORNER=slow` runs one bench at one corner, `make logic` runs the logic bench, `make loop-full CORNER=tt` the whole closed transistor run, and `make signoff` runs every check as CI does. CI runs `.ci/run`, which installs what it uses, calls `make test`, runs `signoff run` on each configuration in `signoff/`, prints the CPU minutes of every bench run and prints `signoff/pending`.
+`make layout` draws the delay-line stage into build/gds (never committed), `make bench BENCH=dline CORNER=slow` runs one bench at one corner, `signoff sim signoff/foydl.toml dline --corner tt --at temp=125` runs it at another point of the specification's range, `make logic` runs the logic bench, `make loop-full CORNER=tt` the whole closed transistor run, and `make signoff` runs every check as CI does. CI runs `.ci/run`, which installs what it uses, calls `make test` and `make layout`, starts `signoff run` on every configuration in `signoff/` together (signoff/foydl.toml and the drawn stage's signoff/dline_stage.toml), prints the CPU minutes of every bench run with their sum and prints `signoff/pending`.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cells | one SPICE subcircuit a block, and the top cell `foydl` |
+| layout | the KLayout Python script that draws the delay line's stage from the kit's PCells |
 | benches | ngspice benches and the scripts that measure them |
 | rtl | the logic, synthesisable SystemVerilog |
 | python/foydl | measurement, fit, model-running and netlist code used by the benches |
 | model | real-number SystemVerilog block models and their runners; model/spice holds the behavioural SPICE views used to bring up release 0.1 |
-| signoff | the configuration, the locked limits and the pending list |
+| signoff | the configurations (the whole IP, and the drawn stage), the locked limits and the pending list |
+| tools | CI's CPU table and the datasheet plots |
 | tests | tests of the measurement code with inputs in tests/cases, the logic bench in tests/logic, planted faults in tests/faults |
 | doc | interfaces and registers, design review, bring-up record, runs, attempts, failure notes |

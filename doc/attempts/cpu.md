@@ -49,3 +49,7 @@ Each of the 32 band runs needs its own operating point, and at slow every one fa
 Skipping the Newton step (noopiter) saved 3 % at slow but made the transients of tt and fast stop with a time step too small (scratch runs, 2026-12-22 from 02:36), so it was not kept. The deck now reads its supplies from the sources instead of an operating point of its own, one of 35.
 
 Result: slow stays at 4.1 to 4.9 minutes against 4. A ring that runs on from band to band without a new operating point would remove most of the cost, but it moves the band figures by about 0.2 % toward the thermal steady state, so it is left for a decision on which figure the bands should give.
+
+## The run of 2026-12-23
+
+The CI run of commit 4787f90 took 103.5 CPU minutes, against 91.4 and 96.2 on 2026-12-22 with the same cells. The dline bench at slow took 272.7 s against 236.5 to 241.3 s before, while its old deck and its new command form, run side by side the same morning, took 273.6 and 275.3 s with the same iterations and time points (98,706 and 26,461 at tt), so the rise comes from the machine and not from the bench. No bench was changed to save time in this release.

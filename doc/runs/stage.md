@@ -4,7 +4,7 @@ One stage of the delay line (cells/dline_stage.spice: the pair, its tail, the lo
 
 ## Extraction factor
 
-`signoff sim -j 2 signoff/dline_stage.toml stage --corner tt,slow,fast`, 2026-12-23 from 03:33 (machine clock), commit d6e487f, after `make layout`. DRC found no violation, LVS matched 31 devices and 12 ports, and pex gave 149.3 fF of wiring.
+`signoff sim -j 2 signoff/dline_stage.toml stage --corner tt,slow,fast`, 2026-12-23 from 03:33 (machine clock), commit d6e487f, after `make layout`. DRC found no violation, LVS matched 31 devices and 12 ports, and pex gave 149.3 fF of wiring. The CI run of commit 4787f90 (2026-12-23 from 04:28, clean clone, empty HOME, SIGNOFF PASS for this configuration) gave the same figures to the printed digit, in 23.2, 26.6 and 28.1 CPU s.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
