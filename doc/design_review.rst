@@ -939,3 +939,9 @@ specification exists.
      - low
      - Corrected in the plan.
      - Nothing to run.
+   * - M5
+     - Records gave spe at the model's trim as after trim, a linear icp
+       law, and a wake checked to 3 us.
+     - medium
+     - Each now states what was run, the geometric law and 2 us.
+     - README, Block interfaces, pending list.

@@ -19,7 +19,7 @@ The model predicts the transistors' answer to a phase step within 7 % at every c
 
 Release 0.3 begins with one drawn stage of the delay line. The delay line is now four instances of one stage cell (cells/dline_stage.spice), which `layout/dline.py` draws from the kit's PCells with its own wires. It passes the kit's DRC deck and LVS in its own configuration (signoff/dline_stage.toml), and its extraction runs in the band bench's ring in place of the schematic stage. With all four stages extracted the ring keeps 0.905 of its schematic frequency at every corner, 3.388 GHz in the fastest band at slow, so the schematic's fastest band at slow must reach 3.41 GHz once the stage's wiring and the routes between stages are carried as estimates ([Drawn delay-line stage and what extraction costs](doc/runs/stage.md)). Today's ring gives 3.283 GHz with them, about 4 % short, and is resized against that target with the bands that hold over temperature. The band bench now runs at any corner inside the specification's range, where it misses the 3 % band overlap at 125 C and the swing check at the slow process and -40 C.
 
-The release is not complete. The ten transistor cycles of the loop bench are not in lock at any corner, because the loop is still converging through the four measured cycles. The start misses the deck's balance by 1.3 to 3.2 ps, and after pump_en the pump's current between events settles over about five events, so at slow the balance itself moves through them (design review, L1 and M1). Their static phase error reads as met at every corner, but it is read from cycles that have not settled. The whole closed run at fast settles at 8.94 ps with the model's trim, over the 8 ps limit, so the settled figure is listed as not met (spe_settled_fast; L2 and L7). The pump's charge at zero error still moves with vctrl and a current flows into vctrl between events, because the pump keeps release 0.2's replica amplifier and the 10 kohm from r_mid to dump; two repairs without that resistor were built and not kept ([cp: the balance repairs that were not kept](doc/failures/cp-balance-repair.md)). These rows wait, with the rest of lock on transistors, until every part of the specification exists.
+The release is not complete. The ten transistor cycles of the loop bench are not in lock at any corner, because the loop is still converging through the four measured cycles. The start misses the deck's balance by 1.3 to 3.2 ps, and after pump_en the pump's current between events settles over about five events, so at slow the balance itself moves through them (design review, L1 and M1). Their static phase error reads as met at every corner, but it is read from cycles that have not settled. The whole closed run at fast settles at 8.94 ps with the model's trim, over the 8 ps limit, so the settled figure is listed as not met (spe_settled_fast; L2 and L7). Every static phase error and jitter figure on transistors, in the loop bench and in the whole closed runs, was read at the trim code that the model's calibration chose (75, 72 and 77 at tt, slow and fast), not at the code that the logic's tracking reaches. That code, where the sampling flop's early bit flips, lies lower at tt and slow and at or below the model's code at fast, and no bench has run the loop there. The error at the injected edge is larger there, close to the 8 ps limit at tt (whole-deck runs at N = 16 at trims near those codes, made outside the benches and not recorded in the project), so none of these figures is the specification's static phase error after trim. The pump's charge at zero error still moves with vctrl and a current flows into vctrl between events, because the pump keeps release 0.2's replica amplifier and the 10 kohm from r_mid to dump; two repairs without that resistor were built and not kept ([cp: the balance repairs that were not kept](doc/failures/cp-balance-repair.md)). These rows wait, with the rest of lock on transistors, until every part of the specification exists.
 
 ## Block diagram
 
@@ -61,8 +61,8 @@ Every figure below comes from the schematic (transistor cells with estimated wir
 | closed-loop bandwidth at N = 12, 14, 16 | 8 to 15 MHz | 11.08, 10.96, 10.40 | 8.95, 8.60, 8.64 | 11.63, 10.34, 9.95 | model, slower mode with the memory and the ring's lag |
 | cold-start lock, worst of N and a 2 % start either side | at most 10 us | 9.87 | 7.99 | 8.91 | model with the logic |
 | lock on transistors at 3.2 GHz | 1 | 0 (not met) | 0 (not met) | 0 (not met) | loop, ten transistor cycles started in lock |
-| static phase error | at most 8 ps | 1.91 | 0.81 | 7.45 | loop, ten transistor cycles |
-| deterministic jitter, peak to peak | at most 12 ps | 2.63 | 3.50 | 8.91 | loop, ten transistor cycles |
+| static phase error | at most 8 ps | 1.91 | 0.81 | 7.45 | loop, ten transistor cycles, at the model's trim code; the logic's tracking settles lower at tt and slow and at or below it at fast, which was not run |
+| deterministic jitter, peak to peak | at most 12 ps | 2.63 | 3.50 | 8.91 | loop, ten transistor cycles, at the model's trim code (as above) |
 | power, both supplies | at most 160 mW at tt | 156.8 | (147.8) | (177.9) | loop, ten transistor cycles |
 | largest HBT Vce, whole run with 2 ns supply ramps | at most 1.4 V | 1.210 | 1.181 | 1.252 | loop, ten transistor cycles |
 | model against transistors after a 20 ps step | at most 20 % | 3.2 | 7.4 | 4.7 | loop and model |
@@ -82,7 +82,7 @@ Every figure below comes from the schematic (transistor cells with estimated wir
 | span of the charge at zero error over vctrl and icp code | at most 1 fC (project row) | 3.96 (not met) | 25.92 (not met) | 3.92 (not met) | detector |
 | codes of the model's calibration, N = 16 (band, icp, trim) | | 5, 6, 75 | 1, 7, 72 | 10, 6, 77 | loop, settling run on the model with manual band |
 | lock in the whole closed run, last 8 of 28 cycles | (1) | 1 | 1 | 1 | loop_full, development runs of 2026-12-23 from 03:00 (below) |
-| static phase error and jitter in the whole closed run | (8 and 12 ps; fast listed as spe_settled_fast) | 0.69, 1.45 | 0.29, 1.30 | 8.94 (not met), 9.59 | loop_full |
+| static phase error and jitter in the whole closed run | (8 and 12 ps; fast listed as spe_settled_fast) | 0.69, 1.45 | 0.29, 1.30 | 8.94 (not met), 9.59 | loop_full, at the model's trim code (75, 72, 77), not after the logic's trim |
 | drawn stage: DRC errors, LVS | 0, match | 0, match | | | stage configuration, extracted (capacitance only) |
 | ring with all four stages extracted, fastest band at 0.80 V, GHz | at least 3.2 (project row) | 4.528 | 3.388 | 5.750 | stage, extracted |
 | ring frequency extracted over schematic, worse of the fastest and slowest band | | 0.906 | 0.905 | 0.905 | stage |

@@ -67,7 +67,7 @@ cml_latch is transparent while ck_p is above ck_n. Its ck inputs are at follower
 | early | 1 when fb_cml was already high at the rising reference edge (the ring edge came first) |
 | up, dn | up is set by the reference edge and moves vctrl up, which speeds the ring |
 | nsel | 0 gives N = 12, 1 gives 14, 2 and 3 give 16 |
-| icp | pump current 50 uA + 27 uA x code |
+| icp | pump current 50 uA x 1.245^code, geometric: 50, 62, 78, 96, 120, 150, 186 and 232 uA for codes 0 to 7 by design |
 | trim | 7 bits, offset binary, 64 is no trim; a higher code moves the balance point later (the ring's edge locks later). The trim current flows into vctrl only while up and dn are both on, and into the dump node otherwise |
 | preset | 6-bit code of the vctrl preset, 0.35 V at code 0 to 0.80 V at code 63 |
 | load | high: the counter is held cleared (q1 high, every other stage low) and tc stays low; the clear lets go about 0.58 ns after load falls, and the first tc comes with the (N - 1)-th rising fb edge after that |
@@ -109,7 +109,7 @@ A bad write is ignored whole, and it sets the bad-write bit in STATUS. These wri
 | BAND above 15, TRIM above 127, ICP with any of bits 7:4 set | code out of range |
 | STATUS with a 1 in any bit other than 1 and 4 | only the sticky bits can be cleared |
 
-While manual band is set the sequencer skips the band search, counts only that band at both preset ends, and still sets icp and the preset from the two counts. Clearing trim enable freezes the trim where it is. Standby turns the tails and the pump off and opens the filter switch, and keeps every code. When standby is cleared, the sequencer waits 200 ns for the bias, closes the filter switch, presets vctrl from the stored code, counts the ring once at that preset and captures the ring again with no band search. Lock is declared in our benches within 3 us of wake.
+While manual band is set the sequencer skips the band search, counts only that band at both preset ends, and still sets icp and the preset from the two counts. Clearing trim enable freezes the trim where it is. Standby turns the tails and the pump off and opens the filter switch, and keeps every code. When standby is cleared, the sequencer waits 200 ns for the bias, closes the filter switch, presets vctrl from the stored code, counts the ring once at that preset and captures the ring again with no band search. In the logic bench's standby case (the model with the tt test parameters, 1 us of standby) locked rises 2.08 us after the standby pin falls, so the built wake path misses the specification's 2 us; the case checks only that lock comes within 3 us (a scratch copy of that case that prints the time, commit 669fd6d, 2026-12-23 17:29, model, not committed).
 
 The wake count uses M = 128, like the end counts. If it reads c instead of 128, the ring has drifted since calibration, so c0 is moved by c - 128 and the preset is interpolated again from the moved c0 and the stored d. For example, a ring 3 % slower than at calibration reads about 124, and with d = 17 the preset rises by about 15 codes. A 32-cycle count would resolve only 3 %, and the model does not pull in from a start that far off within 5 us.
 
@@ -147,7 +147,7 @@ The loop gain is g = N Kt Icp / C. The two end counts c0 and c63 of the kept ban
 
 g = T_ref Icp d / (M C (V63 - V0)).
 
-The logic holds, for every icp code, the weight w(code) = 8192 T_ref Icp(code) / (128 C (V63 - V0)), with T_ref = 5 ns, C = 0.705 pF (the 0.45 pF capacitor with the pump's, the isolation switch's and the V-to-I converter's loading, as the model bench measures the node at tt), V63 - V0 = 0.45 V and Icp(code) = 0.8 (50 uA + 26.3 uA x code), and picks the code for which d w(code) lies nearest 0.295 x 8192. The pump's charge reaches the ring over the first few ring cycles after the edge, which makes the error decay about 5 % faster than g predicts, so the decay then lands near 0.31. For example, d = 17 gives 0.30 at code 5 and 0.35 at code 6, and code 5 is picked. The weights must be recomputed when the pump's measured Icp or the capacitor changes.
+The logic holds, for every icp code, the weight w(code) = 8192 T_ref Icp(code) / (128 C (V63 - V0)), with T_ref = 5 ns, C = 0.705 pF (the 0.45 pF capacitor with the pump's, the isolation switch's and the V-to-I converter's loading, as the model bench measures the node at tt), V63 - V0 = 0.45 V and Icp(code) the pump's effective current per detector event, from settled events on a free vctrl as the model bench fits the pump at tt. That current is geometric like the DAC, 51.7 uA at code 0 to 218 uA at code 7 in the fit from which the weights were set. The weights that the sequencer holds are 53, 64, 79, 96, 117, 144, 178 and 222 for codes 0 to 7, and the logic picks the code for which d w(code) lies nearest the target 0.40 x 8192 = 3277. The end counts see the ring's gain but not the pump's current over the filter capacitance, which is about 1.2 times its tt value at fast. The delay line's memory (alpha near 0.38) slows the loop's slower mode, and the target puts that mode near 9.7 MHz at tt on the model. For example, d = 17 gives d w = 2448 (0.30 of 8192) at code 5, 3026 (0.37) at code 6 and 3774 (0.46) at code 7, and code 6 is picked. The weights must be recomputed when the pump's measured Icp or the capacitor changes.
 
 The preset code is the linear interpolation p = 63 (128 - c0) / d, rounded to the nearest code. The logic finds it by a binary search over the six bits, which needs no divider.
 

@@ -22,7 +22,7 @@
 | vce_max_v, thin_gate_max_v | 1.235, 1.305 | 1.202, 1.239 | 1.252, 1.365 |
 | cpu_s | 1629 | 1594 | 1910 |
 
-The whole closed transistor loop locks at every corner from a start 12 to 13 mV above its lock vctrl and holds every lock condition over its last 8 cycles. With the model's trim codes the settled static phase error is 0.69 ps at tt and 0.29 ps at slow, and 8.94 ps at fast, over the specification's 8 ps, while the loop bench's ten cycles read 7.45 ps at fast from cycles that have not settled (listed as spe_settled_fast). The jitter is inside 12 ps at every corner. The own error settles within 0.05 ps of its end value by about the 8th event at tt, the 14th at slow and the 10th at fast, and the sum of the error at the injected edge and the own error is -2.68, -4.56 and +0.29 ps, which is what a trim that nulls the own error would leave. The figures equal those of the same cells before the delay line was split into stage instances (design review L7) to the printed digit. The thin-gate figure at fast is over 1.32 V (thin_gate_overshoot), and the power at fast is over 160 mW, which the specification holds at tt only.
+The whole closed transistor loop locks at every corner from a start 12 to 13 mV above its lock vctrl and holds every lock condition over its last 8 cycles. With the model's trim codes the settled static phase error is 0.69 ps at tt and 0.29 ps at slow, and 8.94 ps at fast, over the specification's 8 ps, while the loop bench's ten cycles read 7.45 ps at fast from cycles that have not settled (listed as spe_settled_fast). The jitter is inside 12 ps at every corner. The own error settles within 0.05 ps of its end value by about the 8th event at tt, the 14th at slow and the 10th at fast. Every figure here was read at the trim code that the model's calibration chose, not at the code that the logic's tracking reaches, where the sampling flop's early bit flips. That code lies lower at tt and slow and at or below the model's code at fast, and no bench has run the loop there. The error at the injected edge is larger there, close to the 8 ps limit at tt (whole-deck runs at N = 16 at trims near those codes, made outside the benches and not recorded in the project), so these figures are not the specification's static phase error after trim. The figures equal those of the same cells before the delay line was split into stage instances (design review L7) to the printed digit. The thin-gate figure at fast is over 1.32 V (thin_gate_overshoot), and the power at fast is over 160 mW, which the specification holds at tt only.
 
 The runs of 2026-12-22 from 03:33 on commit 8180152, before the detector's reset at the window's close and the pump's on-switch loads, locked at every corner with spe 2.14, 0.86 and 5.71 ps and dj 2.94, 1.56 and 6.40 ps.
 
