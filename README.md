@@ -92,7 +92,7 @@ The loop bench fits only the band it locks in (the ring's law from five vctrl po
 
 With the ring's lag the model's bandwidth is met at every corner and N ([attempts at the bandwidth](doc/attempts/bandwidth.md), attempt 4), and the pump mirror fault is caught at every corner. The lag also makes acquisition from a start 2 % slow swing vctrl to 0.826 and 0.820 V at N = 14 and 16, over the window's 0.80 V. The detector's reset at the select window's close does not change that, because the pull-in comes through skipped injections, where no window opens. Those two checks of the logic bench are listed misses in `signoff/pending`, and the pump gate of the design review's R9 is still their repair.
 
-CPU minutes, as .ci/run prints them in the run of 4787f90: loop 18.4, 17.9 and 20.7 at tt, slow and fast, model 4.6, 5.2 and 5.4, dline 2.0, 4.5 and 2.5, detector 1.7, 1.7 and 1.9, logic 0.6, the faults' runs 4.4, 5.0 and 5.2 for the pump mirror fault's model benches and 0.5 for the logic fault, and the drawn stage's bench 0.4, 0.4 and 0.5, 103.5 CPU minutes in all, inside the plan's 180 and under 200. The same benches took 91.4 to 96.2 minutes in the two CI runs of 2026-12-22, and the dline bench's old deck and its new command form, run side by side on this machine on 2026-12-23, took 273.6 and 275.3 s at slow, so most of the rise is the machine's ([CPU time of the benches](doc/attempts/cpu.md)). The loop bench at tt and fast (aim 18), the model bench at slow and fast (aim 5), the dline bench at slow (aim 4) and the detector bench (aim 1) are over their aims and listed in `signoff/pending`. The drawn stage's configuration runs beside signoff/foydl.toml, so it adds nothing to the longest chain, the loop bench's fit and transistor cycles. The CI run of 05dc6b5 (2026-12-23 from 17:45 on a clean clone, empty HOME, exit 0, 1856 s, the same cells and figures) took 115.4 CPU minutes: loop 20.7, 20.2 and 24.5, model 4.9, 5.4 and 5.6, dline 2.4, 4.9 and 2.8, detector 2.0, 1.6 and 2.0, logic 0.5, the faults' runs 4.9, 5.2, 5.6 and 0.6, and the stage 0.5, 0.6 and 0.6. The same rows are over their aims, and the loop bench at fast was over the plan's 18 by more than in the run of 4787f90.
+CPU minutes, as .ci/run prints them in the run of 4787f90: loop 18.4, 17.9 and 20.7 at tt, slow and fast, model 4.6, 5.2 and 5.4, dline 2.0, 4.5 and 2.5, detector 1.7, 1.7 and 1.9, logic 0.6, the faults' runs 4.4, 5.0 and 5.2 for the pump mirror fault's model benches and 0.5 for the logic fault, and the drawn stage's bench 0.4, 0.4 and 0.5, 103.5 CPU minutes in all, inside the plan's 180 and under 200. The same benches took 91.4 to 96.2 minutes in the two CI runs of 2026-12-22, and the dline bench's old deck and its new command form, run side by side on this machine on 2026-12-23, took 273.6 and 275.3 s at slow, so most of the rise is the machine's ([CPU time of the benches](doc/attempts/cpu.md)). The loop bench at tt and fast (aim 18), the model bench at slow and fast (aim 5), the dline bench at slow (aim 4) and the detector bench (aim 1) are over their aims and listed in `signoff/pending`. The drawn stage's configuration runs beside signoff/foydl.toml, so it adds nothing to the longest chain, the loop bench's fit and transistor cycles. The CI run of 05dc6b5 (2026-12-23 from 17:45 on a clean clone, empty HOME, exit 0, 1856 s, the same cells and figures) took 115.4 CPU minutes: loop 20.7, 20.2 and 24.5, model 4.9, 5.4 and 5.6, dline 2.4, 4.9 and 2.8, detector 2.0, 1.6 and 2.0, logic 0.5, the faults' runs 4.9, 5.2, 5.6 and 0.6, and the stage 0.5, 0.6 and 0.6. Over their aims in that run: the loop bench at every corner (at slow too this time), the model bench at slow and fast, the dline bench at slow (294 s against 240 s) and the detector bench.
 
 Block benches, schematic, run by `make bench BENCH=... CORNER=...` (signoff runs only the benches that a row names, so of these CI runs only the detector bench):
 
